@@ -1,0 +1,77 @@
+# ==============================================================================
+# Makefile          Build and check the tcam16x16 macro
+# ==============================================================================
+
+LEAVES  := tcam_cell replica_cell ml_sense sl_driver wr_driver row_decoder bias timing
+ROWS    := word replica
+XSCHEM  ?= xschem
+PYTHON  ?= python3
+export PDK := ihp-sg13g2
+
+.DELETE_ON_ERROR:
+
+SCH     := $(wildcard xschem/*.sch) $(wildcard xschem/*.sym)
+
+# ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
+
+.PHONY: all netlist rows stimulus clean test check
+all: netlist rows stimulus
+
+netlist: $(LEAVES:%=build/xschem/%.spice)
+
+# A home folder without .xschem makes some parallel xschem runs exit with no
+# netlist, and the undo buffer goes to memory for the same reason.
+build/xschem/%.spice: xschem/%.sch $(SCH) xschem/xschemrc
+	@mkdir -p build/xschem $(HOME)/.xschem
+	cd build/xschem && $(XSCHEM) -n -s -q -x --rcfile ../../xschem/xschemrc \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o . -N $*.spice ../../xschem/$*.sch > $*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "missing symbol in $@"; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Row netlists for signoff: the hand-written row with its leaves
+# ------------------------------------------------------------------------------
+
+rows: build/spice/word.spice build/spice/replica.spice
+
+build/spice/word.spice: spice/word.spice build/xschem/tcam_cell.spice build/xschem/ml_sense.spice
+	@mkdir -p build/spice
+	cat $^ > $@
+
+build/spice/replica.spice: spice/replica.spice build/xschem/replica_cell.spice build/xschem/ml_sense.spice
+	@mkdir -p build/spice
+	cat $^ > $@
+
+# ------------------------------------------------------------------------------
+# Bench stimulus
+# ------------------------------------------------------------------------------
+
+stimulus: build/stim/pattern.inc build/stim/search.inc build/stim/leakage.inc build/stim/margin.inc build/stim/mode.inc
+
+build/stim/pattern.inc: scripts/pattern.py scripts/stimulus.py
+	$(PYTHON) scripts/pattern.py build/stim
+
+build/stim/search.inc: scripts/search.py scripts/stimulus.py
+	$(PYTHON) scripts/search.py build/stim
+
+build/stim/leakage.inc: scripts/leakage.py scripts/search.py scripts/stimulus.py
+	$(PYTHON) scripts/leakage.py build/stim
+
+build/stim/margin.inc: scripts/margin.py scripts/stimulus.py
+	$(PYTHON) scripts/margin.py build/stim
+
+build/stim/mode.inc: scripts/mode.py scripts/search.py scripts/stimulus.py
+	$(PYTHON) scripts/mode.py build/stim
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# The README's test command: the measurement tests, then the whole sign-off.
+check: all test
+	signoff run signoff/tcam.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,174 @@
+sense margin bench of tcam16x16
+* ==============================================================================
+* margin.sp         Match and one-bit miss at the sense instant
+* ==============================================================================
+
+.include build/xschem/sl_driver.spice
+.include build/xschem/bias.spice
+.include build/xschem/timing.spice
+.include build/spice/word.spice
+.include build/spice/replica.spice
+.include $ROOT/build/stim/margin.inc
+.include bench/reference.inc
+
+* ------------------------------------------------------------------------------
+* Bias, timing and search-line drivers
+* ------------------------------------------------------------------------------
+rtrim TRIM VSS 500
+xbias IREF BIAS_EN TRIM VBP VBC VBS VREF VTRIP VDDML VDD VSS bias
+xtiming CLK SE WE BIAS_EN TRIP SFAR EVAL SRCH SENSE MLRST WLEN OLE MCLR READY VDD VSS timing
+xsl0  CLK KEY0 SRCH SL0 SLB0 VDDDRV VSS sl_driver
+xsl1  CLK KEY1 SRCH SL1 SLB1 VDDDRV VSS sl_driver
+xsl2  CLK KEY2 SRCH SL2 SLB2 VDDDRV VSS sl_driver
+xsl3  CLK KEY3 SRCH SL3 SLB3 VDDDRV VSS sl_driver
+xsl4  CLK KEY4 SRCH SL4 SLB4 VDDDRV VSS sl_driver
+xsl5  CLK KEY5 SRCH SL5 SLB5 VDDDRV VSS sl_driver
+xsl6  CLK KEY6 SRCH SL6 SLB6 VDDDRV VSS sl_driver
+xsl7  CLK KEY7 SRCH SL7 SLB7 VDDDRV VSS sl_driver
+xsl8  CLK KEY8 SRCH SL8 SLB8 VDDDRV VSS sl_driver
+xsl9  CLK KEY9 SRCH SL9 SLB9 VDDDRV VSS sl_driver
+xsl10 CLK KEY10 SRCH SL10 SLB10 VDDDRV VSS sl_driver
+xsl11 CLK KEY11 SRCH SL11 SLB11 VDDDRV VSS sl_driver
+xsl12 CLK KEY12 SRCH SL12 SLB12 VDDDRV VSS sl_driver
+xsl13 CLK KEY13 SRCH SL13 SLB13 VDDDRV VSS sl_driver
+xsl14 CLK KEY14 SRCH SL14 SLB14 VDDDRV VSS sl_driver
+xsl15 CLK KEY15 SRCH SL15 SLB15 VDDDRV VSS sl_driver
+
+* ------------------------------------------------------------------------------
+* Word under test and replica
+* ------------------------------------------------------------------------------
+* Write paths are idle: word line and bit lines held low.
+xword ML VSS
++ SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 SL8 SL9 SL10 SL11 SL12 SL13 SL14 SL15
++ SLB0 SLB1 SLB2 SLB3 SLB4 SLB5 SLB6 SLB7 SLB8 SLB9 SLB10 SLB11 SLB12 SLB13 SLB14 SLB15
++ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ VREF EVAL MLRST SENSE OLE MCLR VBP VBC VBS MATCH CMP VDDML VDD VSS word
+xreplica MLR VTRIP EVAL MLRST SFAR OLE MCLR VBP VBC VBS TRIP VDDML VDD VSS replica
+
+* ------------------------------------------------------------------------------
+* Fifteen more sense amplifiers on VREF, matching lines of 80 fF
+* ------------------------------------------------------------------------------
+xload1  ML_LOAD1 VREF EVAL MLRST SENSE OLE MCLR VBP VBC VBS MATCH_LOAD1 CMP_LOAD1 VDDML VDD VSS ml_sense
+xload2  ML_LOAD2 VREF EVAL MLRST SENSE OLE MCLR VBP VBC VBS MATCH_LOAD2 CMP_LOAD2 VDDML VDD VSS ml_sense
+xload3  ML_LOAD3 VREF EVAL MLRST SENSE OLE MCLR VBP VBC VBS MATCH_LOAD3 CMP_LOAD3 VDDML VDD VSS ml_sense
+xload4  ML_LOAD4 VREF EVAL MLRST SENSE OLE MCLR VBP VBC VBS MATCH_LOAD4 CMP_LOAD4 VDDML VDD VSS ml_sense
+xload5  ML_LOAD5 VREF EVAL MLRST SENSE OLE MCLR VBP VBC VBS MATCH_LOAD5 CMP_LOAD5 VDDML VDD VSS ml_sense
+xload6  ML_LOAD6 VREF EVAL MLRST SENSE OLE MCLR VBP VBC VBS MATCH_LOAD6 CMP_LOAD6 VDDML VDD VSS ml_sense
+xload7  ML_LOAD7 VREF EVAL MLRST SENSE OLE MCLR VBP VBC VBS MATCH_LOAD7 CMP_LOAD7 VDDML VDD VSS ml_sense
+xload8  ML_LOAD8 VREF EVAL MLRST SENSE OLE MCLR VBP VBC VBS MATCH_LOAD8 CMP_LOAD8 VDDML VDD VSS ml_sense
+xload9  ML_LOAD9 VREF EVAL MLRST SENSE OLE MCLR VBP VBC VBS MATCH_LOAD9 CMP_LOAD9 VDDML VDD VSS ml_sense
+xload10 ML_LOAD10 VREF EVAL MLRST SENSE OLE MCLR VBP VBC VBS MATCH_LOAD10 CMP_LOAD10 VDDML VDD VSS ml_sense
+xload11 ML_LOAD11 VREF EVAL MLRST SENSE OLE MCLR VBP VBC VBS MATCH_LOAD11 CMP_LOAD11 VDDML VDD VSS ml_sense
+xload12 ML_LOAD12 VREF EVAL MLRST SENSE OLE MCLR VBP VBC VBS MATCH_LOAD12 CMP_LOAD12 VDDML VDD VSS ml_sense
+xload13 ML_LOAD13 VREF EVAL MLRST SENSE OLE MCLR VBP VBC VBS MATCH_LOAD13 CMP_LOAD13 VDDML VDD VSS ml_sense
+xload14 ML_LOAD14 VREF EVAL MLRST SENSE OLE MCLR VBP VBC VBS MATCH_LOAD14 CMP_LOAD14 VDDML VDD VSS ml_sense
+xload15 ML_LOAD15 VREF EVAL MLRST SENSE OLE MCLR VBP VBC VBS MATCH_LOAD15 CMP_LOAD15 VDDML VDD VSS ml_sense
+cload1  ML_LOAD1 VSS 80f
+cload2  ML_LOAD2 VSS 80f
+cload3  ML_LOAD3 VSS 80f
+cload4  ML_LOAD4 VSS 80f
+cload5  ML_LOAD5 VSS 80f
+cload6  ML_LOAD6 VSS 80f
+cload7  ML_LOAD7 VSS 80f
+cload8  ML_LOAD8 VSS 80f
+cload9  ML_LOAD9 VSS 80f
+cload10 ML_LOAD10 VSS 80f
+cload11 ML_LOAD11 VSS 80f
+cload12 ML_LOAD12 VSS 80f
+cload13 ML_LOAD13 VSS 80f
+cload14 ML_LOAD14 VSS 80f
+cload15 ML_LOAD15 VSS 80f
+
+* Offset of one more sense amplifier, tracking, its input stepped through VREF
+xoffset ML_OFFSET VREF VSS VSS VSS VDD VSS VBP VBC VBS MATCH_OFFSET CMP_OFFSET VDDML VDD VSS ml_sense
+
+* ------------------------------------------------------------------------------
+* Wire loads as in the array
+* ------------------------------------------------------------------------------
+cml   ML   VSS 15f
+cmlr  MLR  VSS 15f
+csl0  SL0 VSS 12f
+cslb0  SLB0 VSS 12f
+csl1  SL1 VSS 12f
+cslb1  SLB1 VSS 12f
+csl2  SL2 VSS 12f
+cslb2  SLB2 VSS 12f
+csl3  SL3 VSS 12f
+cslb3  SLB3 VSS 12f
+csl4  SL4 VSS 12f
+cslb4  SLB4 VSS 12f
+csl5  SL5 VSS 12f
+cslb5  SLB5 VSS 12f
+csl6  SL6 VSS 12f
+cslb6  SLB6 VSS 12f
+csl7  SL7 VSS 12f
+cslb7  SLB7 VSS 12f
+csl8  SL8 VSS 12f
+cslb8  SLB8 VSS 12f
+csl9  SL9 VSS 12f
+cslb9  SLB9 VSS 12f
+csl10 SL10 VSS 12f
+cslb10 SLB10 VSS 12f
+csl11 SL11 VSS 12f
+cslb11 SLB11 VSS 12f
+csl12 SL12 VSS 12f
+cslb12 SLB12 VSS 12f
+csl13 SL13 VSS 12f
+cslb13 SLB13 VSS 12f
+csl14 SL14 VSS 12f
+cslb14 SLB14 VSS 12f
+csl15 SL15 VSS 12f
+cslb15 SLB15 VSS 12f
+ceval   EVAL   VSS 60f
+cmlrst  MLRST  VSS 30f
+cole    OLE    VSS 30f
+cmclr   MCLR   VSS 30f
+csrch   SRCH   VSS 40f
+ctrip   TRIP   VSS 10f
+csense1 SENSE  VSS 15f
+rsense  SENSE  SFAR 120
+csense2 SFAR   VSS 25f
+cvref   VREF   VSS 30f
+cmatch  MATCH  VSS 15f
+
+.control
+set num_threads=1
+save v(vdd) v(ml) v(vref) v(vtrip) v(sense) v(cmp_offset) v(ml_offset) v(match) v(mlr) v(eval)
+tran 20p 154n
+meas tran vdd_level find v(vdd) at=1n
+let half = vdd_level/2
+
+* sense instants
+meas tran t_match when v(sense)=$&half rise=1 from=92n
+meas tran t_miss  when v(sense)=$&half rise=1 from=102n
+meas tran ml_match  find v(ml)   at=$&t_match
+meas tran ref_match find v(vref) at=$&t_match
+meas tran ml_miss   find v(ml)   at=$&t_miss
+meas tran ref_miss  find v(vref) at=$&t_miss
+meas tran out_match find v(match) at=101n
+meas tran out_miss  find v(match) at=111n
+
+* offset of the tracking amplifier
+meas tran t_flip when v(cmp_offset)=$&half rise=1 from=124n
+meas tran offset find v(ml_offset,vref) at=$&t_flip
+
+let match_mv  = (ml_match - ref_match)*1e3
+let miss_mv   = (ref_miss - ml_miss)*1e3
+let offset_mv = offset*1e3
+let worst     = match_mv
+if miss_mv < match_mv
+  let worst = miss_mv
+end
+let margin = worst - abs(offset_mv)
+echo "match_mv = $&match_mv"
+echo "miss_mv = $&miss_mv"
+echo "offset_mv = $&offset_mv"
+echo "vref_v = $&ref_match"
+echo "match_out_v = $&out_match"
+echo "miss_out_v = $&out_miss"
+echo "margin_mv = $&margin"
+.endc
+.end

@@ -1,0 +1,118 @@
+.. ============================================================================
+.. design_review.rst   Review findings of the tcam16x16 plan and their runs
+.. ============================================================================
+
+Design review
+=============
+
+The plan of the macro was reviewed against the specification before the
+design work, and a second review added two cases. Every finding is listed
+below with the bench or run that tests it. A finding is closed only where
+that run was made and met its bound at the corners named; the figures name
+the run that made them.
+
+1. Findings
+-----------
+
+The table gives each finding, its severity, the fix taken into the design and
+the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 8 26 20 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - DR1
+     - Comparator references too high for a PMOS-input latch at cold; the
+       tail leaves saturation and the replica never trips.
+     - serious
+     - VREF near 0.22 V, VTRIP near 0.35 V, weak-inversion preamplifier
+       pair, rppd ladder.
+     - bench preamp_dc and ml_source_iv at cold, slow and sf; search at
+       every corner.
+     - open
+   * - DR2
+     - A search that never ends after bias loss, an open IREF or EVAL high
+       at power-up.
+     - serious
+     - BIAS_EN clears the operation, ready counter of 16 cycles, CLK-fall
+       backstop forcing MATCH low.
+     - mode bench at slow and fast.
+     - open
+   * - DR3
+     - A reference made from IREF and a poly resistor drifts away from the
+       miss level.
+     - serious
+     - Reference ladder from a copy of the match-line current through R2,
+       R1 and a compare stack.
+     - margin bench with mismatch at typ and sf; crossings outside CI.
+     - open
+   * - DR4
+     - The match-line reset races the far sense latches.
+     - serious
+     - SRCH and MLRST wait for SENSE-done from the far end of the SENSE
+       line through a latch-resolve delay.
+     - search bench probing SENSE, MLRST and words 0 and 15 at fast and
+       slow; pattern with 15 matches and one miss.
+     - open
+   * - DR5
+     - Kickback of 16 latches moves a high-impedance VREF.
+     - moderate
+     - Constant-tail preamplifier ahead of each latch, MIM decoupling.
+     - margin bench with VREF loaded by 16 sense amplifiers.
+     - open
+   * - DR6
+     - Steering crossover and reset coupling spike the VDDML current.
+     - serious
+     - Overlapping steering drive, current-limited reset, preamplifier
+       n-well on its common source.
+     - search bench (all match, all miss, mixed) at fast and typ.
+     - open
+   * - DR7
+     - A word line open while the address changes writes the wrong word.
+     - moderate
+     - Address and data flops, WLEN after a decoder-replica delay, closed at
+       the falling CLK edge.
+     - pattern writes 7 then 8 and 15 then 0 with complementary data.
+     - open
+   * - DR8
+     - Match-line capacitance and the search-time chain were under-budgeted.
+     - serious
+     - I_ML of 25 uA, VTRIP near 0.35 V, budget of 2.3 to 2.5 ns.
+     - search bench at slow and cold; C_ML printed from the replica ramp.
+     - open
+   * - DR9
+     - CI run time over 30 minutes on 8 cores.
+     - serious
+     - Faults aimed at short benches, pattern run timed and given its
+       minutes.
+     - whole signoff run on a clean clone, times in the README.
+     - open
+   * - DR10
+     - The bench reference counted as standby current.
+     - serious
+     - IREF leg opened by BIAS_EN, reference off in standby.
+     - leakage bench at fast, each pin printed, once more with the
+       reference left on.
+     - open
+   * - R2-1
+     - BIAS_EN falling just after the edge that accepted a write cuts the
+       word-line pulse and leaves a half-written word.
+     - serious
+     - BIAS_EN is sampled with WE and blocks only new writes; an accepted
+       WLEN pulse ends at the falling CLK edge.
+     - mode bench case 6 at slow and fast.
+     - open
+   * - R2-2
+     - No bench sets TRIM = 1, so a dead or oversized trim step ships
+       unseen.
+     - serious
+     - TRIM shorts part of R1 with an NMOS switch and lowers VREF by a
+       stated step below 70 mV.
+     - not built: TRIM = 1 cases of the mode bench.
+     - open

@@ -1,0 +1,76 @@
+# ==============================================================================
+# pattern_check.py   Compare sampled MATCH vectors with the pattern
+# ==============================================================================
+"""Prints wrong_bits and checked_bits for a pattern or mode run.
+
+Usage: pattern_check.py [BENCH | TABLE EXPECTED VDD]; with a bench name
+(default pattern) it reads $SIGNOFF_DIR/BENCH.txt, build/stim/BENCH_expect.txt
+and $SIGNOFF_VDD.
+"""
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from waveforms import WaveformError, column, read_table, sample
+
+WIDTH = 16
+
+
+def read_expected(path):
+    rows = []
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise WaveformError(f"cannot read {path}: {error.strerror}") from None
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        try:
+            if len(fields) != 2:
+                raise ValueError
+            rows.append((float(fields[0]), int(fields[1], 16)))
+        except ValueError:
+            raise WaveformError(f"{path}:{number}: expected 'time hex', got {line!r}") from None
+    if not rows:
+        raise WaveformError(f"{path}: no expected vectors")
+    return rows
+
+
+def compare(columns, expected, vdd):
+    time = next(iter(columns.values()))
+    wrong = checked = 0
+    for at, vector in expected:
+        for bit in range(WIDTH):
+            level = sample(time, column(columns, f"v(match{bit})"), at)
+            seen = 1 if level > vdd / 2 else 0
+            checked += 1
+            if seen != (vector >> bit) & 1:
+                wrong += 1
+    return wrong, checked
+
+
+def main(argv):
+    if len(argv) == 3:
+        table, expected_path, vdd = argv[0], argv[1], float(argv[2])
+    elif len(argv) <= 1:
+        bench = argv[0] if argv else "pattern"
+        run = os.environ.get("SIGNOFF_DIR")
+        vdd = os.environ.get("SIGNOFF_VDD")
+        if not run or not vdd:
+            raise WaveformError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
+        table, expected_path, vdd = os.path.join(run, f"{bench}.txt"), f"build/stim/{bench}_expect.txt", float(vdd)
+    else:
+        raise WaveformError("usage: pattern_check.py [BENCH | TABLE EXPECTED VDD]")
+    wrong, checked = compare(read_table(table), read_expected(expected_path), vdd)
+    print(f"wrong_bits = {wrong}")
+    print(f"checked_bits = {checked}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except WaveformError as error:
+        print(f"pattern_check: {error}", file=sys.stderr)
+        sys.exit(1)

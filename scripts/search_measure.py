@@ -1,0 +1,143 @@
+# ==============================================================================
+# search_measure.py  Search time and VDDML peak of a search run
+# ==============================================================================
+"""Prints search_ns and peak_over_mean_pct for a search run.
+
+Usage: search_measure.py [TABLE EXPECTED VDD]; without arguments it reads
+$SIGNOFF_DIR/search.txt, build/stim/search_expect.txt and $SIGNOFF_VDD.
+"""
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from waveforms import WaveformError, column, read_table, sample
+
+WIDTH = 16
+WINDOW = 100e-12
+SETTLED_BEFORE_EDGE = 0.5e-9
+
+
+def crossing(time, values, level, start, stop, rising):
+    """First crossing of level between start and stop, linearly interpolated."""
+    for k in range(1, len(time)):
+        if time[k] < start or time[k - 1] > stop:
+            continue
+        a, b = values[k - 1] - level, values[k] - level
+        if (rising and a < 0 <= b) or (not rising and a > 0 >= b):
+            t = time[k - 1] + (time[k] - time[k - 1]) * a / (a - b)
+            if start <= t <= stop:
+                return t
+    return None
+
+
+def read_expected(path):
+    rows = []
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise WaveformError(f"cannot read {path}: {error.strerror}") from None
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        try:
+            edge, end, vector = line.split()
+            rows.append((float(edge), float(end), int(vector, 16)))
+        except ValueError:
+            raise WaveformError(f"{path}:{number}: expected 'edge end hex', got {line!r}") from None
+    if not rows:
+        raise WaveformError(f"{path}: no searches")
+    return rows
+
+
+def search_times(columns, searches, vdd):
+    """Delay from each CLK rise to every MATCH output that changes in that search."""
+    time = next(iter(columns.values()))
+    clk = column(columns, "v(clk)")
+    delays = []
+    for edge, end, vector in searches:
+        clk_rise = crossing(time, clk, vdd / 2, edge - 0.5e-9, edge + 0.5e-9, True)
+        if clk_rise is None:
+            raise WaveformError(f"no CLK rise near {edge:.4e} s")
+        for bit in range(WIDTH):
+            match = column(columns, f"v(match{bit})")
+            before = sample(time, match, clk_rise) > vdd / 2
+            after = sample(time, match, end - SETTLED_BEFORE_EDGE) > vdd / 2
+            want = bool((vector >> bit) & 1)
+            if after != want:
+                raise WaveformError(f"MATCH{bit} reads {int(after)} after the search at {edge:.4e} s, expected {int(want)}")
+            if before == after:
+                continue
+            valid = crossing(time, match, vdd / 2, clk_rise, end, after)
+            if valid is None:
+                raise WaveformError(f"MATCH{bit} changes without a crossing after {edge:.4e} s")
+            delays.append(valid - clk_rise)
+    if not delays:
+        raise WaveformError("no MATCH output changed in any search")
+    return delays
+
+
+def window_average_peak(time, values, start, stop, window=WINDOW):
+    """Mean over start..stop and the largest window-long average inside it."""
+    if stop - start < window:
+        raise WaveformError("span shorter than the averaging window")
+    points = [(t, v) for t, v in zip(time, values) if start <= t <= stop]
+    if len(points) < 3:
+        raise WaveformError("too few samples in the span")
+    times = [p[0] for p in points]
+    area = [0.0]
+    for k in range(1, len(points)):
+        area.append(area[-1] + 0.5 * (points[k][1] + points[k - 1][1]) * (times[k] - times[k - 1]))
+    mean = area[-1] / (times[-1] - times[0])
+
+    def integral(at):
+        low = max(k for k in range(len(times)) if times[k] <= at)
+        if low == len(times) - 1:
+            return area[-1]
+        share = (at - times[low]) / (times[low + 1] - times[low])
+        value = points[low][1] + share * (points[low + 1][1] - points[low][1])
+        return area[low] + 0.5 * (points[low][1] + value) * (at - times[low])
+
+    peak = None
+    for t in times:
+        if t + window > times[-1]:
+            break
+        average = (integral(t + window) - integral(t)) / window
+        peak = average if peak is None else max(peak, average)
+    return mean, peak
+
+
+def peak_over_mean(columns, searches):
+    time = next(iter(columns.values()))
+    current = [-value for value in column(columns, "i(vvddml)")]
+    worst = None
+    for edge, end, _ in searches:
+        mean, peak = window_average_peak(time, current, edge, end)
+        if mean <= 0:
+            raise WaveformError(f"VDDML mean current {mean:.3e} A is not positive")
+        percent = 100.0 * (peak - mean) / mean
+        worst = percent if worst is None else max(worst, percent)
+    return worst
+
+
+def main(argv):
+    if len(argv) == 3:
+        table, expected_path, vdd = argv[0], argv[1], float(argv[2])
+    else:
+        run = os.environ.get("SIGNOFF_DIR")
+        vdd = os.environ.get("SIGNOFF_VDD")
+        if not run or not vdd:
+            raise WaveformError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
+        table, expected_path, vdd = os.path.join(run, "search.txt"), "build/stim/search_expect.txt", float(vdd)
+    columns = read_table(table)
+    searches = read_expected(expected_path)
+    print(f"search_ns = {max(search_times(columns, searches, vdd)) * 1e9:.4f}")
+    print(f"peak_over_mean_pct = {peak_over_mean(columns, searches):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except WaveformError as error:
+        print(f"search_measure: {error}", file=sys.stderr)
+        sys.exit(1)

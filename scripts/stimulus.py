@@ -1,0 +1,85 @@
+# ==============================================================================
+# stimulus.py        Clocked PWL stimulus for the macro benches
+# ==============================================================================
+"""Clocked input waveforms written as PWL sources behind a source resistance."""
+
+PERIOD = 10e-9
+FIRST_EDGE = 2e-9
+LAUNCH = 1e-9
+EDGE = 50e-12
+SOURCE_OHMS = 500
+CLOCK_OHMS = 100
+
+
+def edge_time(cycle):
+    return FIRST_EDGE + cycle * PERIOD
+
+
+def clock_edges(periods):
+    """Rising CLK edges for a list of cycle lengths, the first at FIRST_EDGE."""
+    edges = [FIRST_EDGE]
+    for period in periods:
+        edges.append(edges[-1] + period)
+    return edges
+
+
+class Stimulus:
+    """Input levels per pin, each change launched LAUNCH after a rising CLK edge."""
+
+    def __init__(self, pins, edges):
+        self.pins = list(pins)
+        self.edges = list(edges)
+        self.events = {pin: [(0.0, 0)] for pin in self.pins}
+
+    def edge(self, cycle):
+        return self.edges[cycle]
+
+    def set(self, cycle, pin, level, at=None):
+        time = self.edges[cycle] + LAUNCH if at is None else at
+        if pin not in self.events:
+            raise KeyError(f"unknown pin {pin}")
+        last_time, last_level = self.events[pin][-1]
+        if time < last_time:
+            raise ValueError(f"{pin}: change at {time:.3e} s comes before {last_time:.3e} s")
+        if level != last_level:
+            self.events[pin].append((time, level))
+
+    def set_bus(self, cycle, name, width, value, at=None):
+        for bit in range(width):
+            self.set(cycle, f"{name}{bit}", (value >> bit) & 1, at)
+
+    def pwl(self, pin):
+        points = ["0 0"]
+        for time, level in self.events[pin][1:]:
+            before = 0 if level else 1
+            points.append(f"{time * 1e9:.4f}n {{{before}*vdd}}")
+            points.append(f"{(time + EDGE) * 1e9:.4f}n {{{level}*vdd}}")
+        if self.events[pin][0][1]:
+            raise ValueError("pins start low")
+        return " ".join(points)
+
+    def clock_pwl(self):
+        points = ["0 0"]
+        for rise, next_rise in zip(self.edges, self.edges[1:]):
+            fall = rise + (next_rise - rise) / 2
+            for time, before, after in ((rise, 0, 1), (fall, 1, 0)):
+                points.append(f"{time * 1e9:.4f}n {{{before}*vdd}}")
+                points.append(f"{(time + EDGE) * 1e9:.4f}n {{{after}*vdd}}")
+        return " ".join(points)
+
+    def lines(self):
+        out = [f"vclk clk_src 0 pwl({self.clock_pwl()})", f"rclk clk_src CLK {CLOCK_OHMS}"]
+        for pin in self.pins:
+            name = pin.lower()
+            out.append(f"v{name} {name}_src 0 pwl({self.pwl(pin)})")
+            out.append(f"r{name} {name}_src {pin} {SOURCE_OHMS}")
+        return out
+
+
+def macro_pins():
+    pins = ["SE", "WE", "TRIM", "BIAS_EN"]
+    pins += [f"ADDR{i}" for i in range(4)]
+    pins += [f"DIN{i}" for i in range(16)]
+    pins += [f"DCARE{i}" for i in range(16)]
+    pins += [f"KEY{i}" for i in range(16)]
+    return pins

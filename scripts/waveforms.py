@@ -1,0 +1,58 @@
+# ==============================================================================
+# waveforms.py       Read ngspice wrdata tables and sample them
+# ==============================================================================
+import math
+
+
+class WaveformError(Exception):
+    pass
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise WaveformError(f"cannot read {path}: {error.strerror}") from None
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise WaveformError(f"{path}: fewer than two samples")
+    names = [name.lower() for name in lines[0]]
+    columns = {name: [] for name in names}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise WaveformError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise WaveformError(f"{path}:{number}: not a number in {' '.join(fields)}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise WaveformError(f"{path}:{number}: value is not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    time = columns[names[0]]
+    if any(b <= a for a, b in zip(time, time[1:])):
+        raise WaveformError(f"{path}: time does not increase")
+    return columns
+
+
+def sample(time, values, at):
+    """Linear interpolation of values at time at, inside the record only."""
+    if not time[0] <= at <= time[-1]:
+        raise WaveformError(f"sample at {at:.4e} s lies outside {time[0]:.4e} to {time[-1]:.4e} s")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= at:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    share = (at - time[low]) / span if span else 0.0
+    return values[low] + share * (values[high] - values[low])
+
+
+def column(columns, name):
+    if name not in columns:
+        raise WaveformError(f"no column {name}")
+    return columns[name]

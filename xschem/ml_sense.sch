@@ -1,0 +1,318 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {============================================================
+ml_sense.sch  Match-line source, sense amplifier and latch
+============================================================} 0 -600 0 0 0.4 0.4 {}
+C {iopin.sym} -600 0 0 0 {name=p1 lab=ML}
+C {ipin.sym} -600 20 0 0 {name=p2 lab=REF}
+C {ipin.sym} -600 40 0 0 {name=p3 lab=EVAL}
+C {ipin.sym} -600 60 0 0 {name=p4 lab=MLRST}
+C {ipin.sym} -600 80 0 0 {name=p5 lab=SENSE}
+C {ipin.sym} -600 100 0 0 {name=p6 lab=OLE}
+C {ipin.sym} -600 120 0 0 {name=p7 lab=MCLR}
+C {ipin.sym} -600 140 0 0 {name=p8 lab=VBP}
+C {ipin.sym} -600 160 0 0 {name=p9 lab=VBC}
+C {ipin.sym} -600 180 0 0 {name=p10 lab=VBS}
+C {opin.sym} -600 200 0 0 {name=p11 lab=MATCH}
+C {opin.sym} -600 220 0 0 {name=p12 lab=CMP}
+C {iopin.sym} -600 240 0 0 {name=p13 lab=VDDML}
+C {iopin.sym} -600 260 0 0 {name=p14 lab=VDD}
+C {iopin.sym} -600 280 0 0 {name=p15 lab=VSS}
+T {match-line source} 0 -240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MSRC l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDDML}
+C {lab_pin.sym} 20 30 0 0 {name=l2 lab=NCAS}
+C {lab_pin.sym} -20 0 0 0 {name=l3 lab=VBP}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDDML}
+T {MSRC 2/1: 2.5x bias diode, 25 uA} 90 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MCAS l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 170 0 0 {name=l5 lab=NCAS}
+C {lab_pin.sym} 20 230 0 0 {name=l6 lab=NSTEER}
+C {lab_pin.sym} -20 200 0 0 {name=l7 lab=VBC}
+C {lab_pin.sym} 20 200 0 0 {name=l8 lab=NCAS}
+T {MCAS 4/0.3: wide for low drop, well on source} 90 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MON l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 370 0 0 {name=l9 lab=NSTEER}
+C {lab_pin.sym} 20 430 0 0 {name=l10 lab=ML}
+C {lab_pin.sym} -20 400 0 0 {name=l11 lab=GON}
+C {lab_pin.sym} 20 400 0 0 {name=l12 lab=NSTEER}
+T {MON 1/0.13: small gate, fast steer} 90 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 570 0 0 {name=l13 lab=NSTEER}
+C {lab_pin.sym} 20 630 0 0 {name=l14 lab=VSS}
+C {lab_pin.sym} -20 600 0 0 {name=l15 lab=GOFF}
+C {lab_pin.sym} 20 600 0 0 {name=l16 lab=NSTEER}
+T {MOFF 1/0.13: matches MON} 90 590 0 0 0.2 0.2 {}
+T {match-line reset} 0 760 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MRST l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.051p ad=0.051p ps=0.98u pd=0.98u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 970 0 0 {name=l17 lab=ML}
+C {lab_pin.sym} 20 1030 0 0 {name=l18 lab=VSS}
+C {lab_pin.sym} -20 1000 0 0 {name=l19 lab=MLRST}
+C {lab_pin.sym} 20 1000 0 0 {name=l20 lab=VSS}
+T {MRST 0.15/1: long channel, under 40 uA} 90 990 0 0 0.2 0.2 {}
+T {steering drive} 0 1160 0 0 0.3 0.3 {}
+T {Skewed for a fast fall so that the switch turning on leads and one switch always conducts} 0 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MGONP l=0.5u w=0.22u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 1370 0 0 {name=l21 lab=VDD}
+C {lab_pin.sym} 20 1430 0 0 {name=l22 lab=GON}
+C {lab_pin.sym} -20 1400 0 0 {name=l23 lab=EVAL}
+C {lab_pin.sym} 20 1400 0 0 {name=l24 lab=VDD}
+T {MGONP 0.22/0.5: weak, slow rise} 90 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MGONN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 1570 0 0 {name=l25 lab=GON}
+C {lab_pin.sym} 20 1630 0 0 {name=l26 lab=VSS}
+C {lab_pin.sym} -20 1600 0 0 {name=l27 lab=EVAL}
+C {lab_pin.sym} 20 1600 0 0 {name=l28 lab=VSS}
+T {MGONN 1/0.13: strong, fast fall} 90 1590 0 0 0.2 0.2 {}
+C {tcam_inv.sym} 0 1820 0 0 {name=XEVB}
+C {lab_pin.sym} -80 1800 0 0 {name=l29 lab=EVAL}
+C {lab_pin.sym} 80 1800 0 0 {name=l30 lab=EVALB}
+C {lab_pin.sym} 80 1820 0 0 {name=l31 lab=VDD}
+C {lab_pin.sym} 80 1840 0 0 {name=l32 lab=VSS}
+T {XEVB: unit delay} 150 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2000 0 0 {name=MGOFFP l=0.5u w=0.22u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 1970 0 0 {name=l33 lab=VDD}
+C {lab_pin.sym} 20 2030 0 0 {name=l34 lab=GOFF}
+C {lab_pin.sym} -20 2000 0 0 {name=l35 lab=EVALB}
+C {lab_pin.sym} 20 2000 0 0 {name=l36 lab=VDD}
+T {MGOFFP 0.22/0.5: weak, slow rise} 90 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2200 0 0 {name=MGOFFN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 2170 0 0 {name=l37 lab=GOFF}
+C {lab_pin.sym} 20 2230 0 0 {name=l38 lab=VSS}
+C {lab_pin.sym} -20 2200 0 0 {name=l39 lab=EVALB}
+C {lab_pin.sym} 20 2200 0 0 {name=l40 lab=VSS}
+T {MGOFFN 1/0.13: strong, fast fall} 90 2190 0 0 0.2 0.2 {}
+T {preamplifier} 700 -240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=MPT l=1u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.136p ad=0.136p ps=1.48u pd=1.48u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 720 -30 0 0 {name=l41 lab=VDDML}
+C {lab_pin.sym} 720 30 0 0 {name=l42 lab=NPT}
+C {lab_pin.sym} 680 0 0 0 {name=l43 lab=VBS}
+C {lab_pin.sym} 720 0 0 0 {name=l44 lab=VDDML}
+T {MPT 0.4/1: half the diode, 5 uA} 790 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 200 0 0 {name=MPML l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 720 170 0 0 {name=l45 lab=NPT}
+C {lab_pin.sym} 720 230 0 0 {name=l46 lab=PM}
+C {lab_pin.sym} 680 200 0 0 {name=l47 lab=ML}
+C {lab_pin.sym} 720 200 0 0 {name=l48 lab=NPT}
+T {MPML 4/0.5: weak inversion, 2 um2 for offset} 790 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 400 0 0 {name=MPREF l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 720 370 0 0 {name=l49 lab=NPT}
+C {lab_pin.sym} 720 430 0 0 {name=l50 lab=PA}
+C {lab_pin.sym} 680 400 0 0 {name=l51 lab=REF}
+C {lab_pin.sym} 720 400 0 0 {name=l52 lab=NPT}
+T {MPREF 4/0.5: matches MPML} 790 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 600 0 0 {name=MPMD l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 720 570 0 0 {name=l53 lab=PM}
+C {lab_pin.sym} 720 630 0 0 {name=l54 lab=VSS}
+C {lab_pin.sym} 680 600 0 0 {name=l55 lab=PM}
+C {lab_pin.sym} 720 600 0 0 {name=l56 lab=VSS}
+T {MPMD 0.5/1: mirror diode, long for match} 790 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 800 0 0 {name=MPMO l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 720 770 0 0 {name=l57 lab=PA}
+C {lab_pin.sym} 720 830 0 0 {name=l58 lab=VSS}
+C {lab_pin.sym} 680 800 0 0 {name=l59 lab=PM}
+C {lab_pin.sym} 720 800 0 0 {name=l60 lab=VSS}
+T {MPMO 0.5/1: matches MPMD} 790 790 0 0 0.2 0.2 {}
+T {latch with steered tail} 1400 -240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MLT l=1u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.136p ad=0.136p ps=1.48u pd=1.48u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1420 -30 0 0 {name=l61 lab=VDDML}
+C {lab_pin.sym} 1420 30 0 0 {name=l62 lab=NLT}
+C {lab_pin.sym} 1380 0 0 0 {name=l63 lab=VBS}
+C {lab_pin.sym} 1420 0 0 0 {name=l64 lab=VDDML}
+T {MLT 0.4/1: half the diode, 5 uA} 1490 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 200 0 0 {name=MTRK l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1420 170 0 0 {name=l65 lab=NLT}
+C {lab_pin.sym} 1420 230 0 0 {name=l66 lab=NGS}
+C {lab_pin.sym} 1380 200 0 0 {name=l67 lab=SENSE}
+C {lab_pin.sym} 1420 200 0 0 {name=l68 lab=VDDML}
+T {MTRK 0.5/0.13: tail to gain stage, SENSE low} 1490 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 400 0 0 {name=MHLD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1420 370 0 0 {name=l69 lab=NLT}
+C {lab_pin.sym} 1420 430 0 0 {name=l70 lab=NXS}
+C {lab_pin.sym} 1380 400 0 0 {name=l71 lab=SENSEB}
+C {lab_pin.sym} 1420 400 0 0 {name=l72 lab=VDDML}
+T {MHLD 0.5/0.13: tail to cross pair, SENSE high} 1490 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 600 0 0 {name=MGA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1420 570 0 0 {name=l73 lab=NGS}
+C {lab_pin.sym} 1420 630 0 0 {name=l74 lab=LN}
+C {lab_pin.sym} 1380 600 0 0 {name=l75 lab=PA}
+C {lab_pin.sym} 1420 600 0 0 {name=l76 lab=NGS}
+T {MGA 1/0.13: small load on PA} 1490 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 800 0 0 {name=MGM l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1420 770 0 0 {name=l77 lab=NGS}
+C {lab_pin.sym} 1420 830 0 0 {name=l78 lab=LP}
+C {lab_pin.sym} 1380 800 0 0 {name=l79 lab=PM}
+C {lab_pin.sym} 1420 800 0 0 {name=l80 lab=NGS}
+T {MGM 1/0.13: matches MGA} 1490 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1000 0 0 {name=MXP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1420 970 0 0 {name=l81 lab=NXS}
+C {lab_pin.sym} 1420 1030 0 0 {name=l82 lab=LP}
+C {lab_pin.sym} 1380 1000 0 0 {name=l83 lab=LN}
+C {lab_pin.sym} 1420 1000 0 0 {name=l84 lab=NXS}
+T {MXP 0.5/0.13: small, fast regeneration} 1490 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1200 0 0 {name=MXN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1420 1170 0 0 {name=l85 lab=NXS}
+C {lab_pin.sym} 1420 1230 0 0 {name=l86 lab=LN}
+C {lab_pin.sym} 1380 1200 0 0 {name=l87 lab=LP}
+C {lab_pin.sym} 1420 1200 0 0 {name=l88 lab=NXS}
+T {MXN 0.5/0.13: matches MXP} 1490 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1400 0 0 {name=MKB l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.051p ad=0.051p ps=0.98u pd=0.98u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1420 1370 0 0 {name=l89 lab=VDDML}
+C {lab_pin.sym} 1420 1430 0 0 {name=l90 lab=NK}
+C {lab_pin.sym} 1380 1400 0 0 {name=l91 lab=VBS}
+C {lab_pin.sym} 1420 1400 0 0 {name=l92 lab=VDDML}
+T {MKB 0.15/2: about 1 uA sink bias} 1490 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1600 0 0 {name=MKD l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1420 1570 0 0 {name=l93 lab=NK}
+C {lab_pin.sym} 1420 1630 0 0 {name=l94 lab=VSS}
+C {lab_pin.sym} 1380 1600 0 0 {name=l95 lab=NK}
+C {lab_pin.sym} 1420 1600 0 0 {name=l96 lab=VSS}
+T {MKD 0.3/1: sink diode} 1490 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1800 0 0 {name=MKP l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1420 1770 0 0 {name=l97 lab=LP}
+C {lab_pin.sym} 1420 1830 0 0 {name=l98 lab=VSS}
+C {lab_pin.sym} 1380 1800 0 0 {name=l99 lab=NK}
+C {lab_pin.sym} 1420 1800 0 0 {name=l100 lab=VSS}
+T {MKP 0.3/1: 1 uA sink, rail-to-rail swing} 1490 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2000 0 0 {name=MKN l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1420 1970 0 0 {name=l101 lab=LN}
+C {lab_pin.sym} 1420 2030 0 0 {name=l102 lab=VSS}
+C {lab_pin.sym} 1380 2000 0 0 {name=l103 lab=NK}
+C {lab_pin.sym} 1420 2000 0 0 {name=l104 lab=VSS}
+T {MKN 0.3/1: matches MKP} 1490 1990 0 0 0.2 0.2 {}
+C {tcam_inv.sym} 1400 2220 0 0 {name=XSNB}
+C {lab_pin.sym} 1320 2200 0 0 {name=l105 lab=SENSE}
+C {lab_pin.sym} 1480 2200 0 0 {name=l106 lab=SENSEB}
+C {lab_pin.sym} 1480 2220 0 0 {name=l107 lab=VDD}
+C {lab_pin.sym} 1480 2240 0 0 {name=l108 lab=VSS}
+T {XSNB: hold steer drive} 1550 2210 0 0 0.2 0.2 {}
+T {conversion to VDD} 2100 -240 0 0 0.3 0.3 {}
+T {LP swings to about 0.2 V under VDDML, so the first inverter keeps a low threshold} 2100 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MCVP l=0.13u w=0.22u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2120 -30 0 0 {name=l109 lab=VDD}
+C {lab_pin.sym} 2120 30 0 0 {name=l110 lab=CMPB}
+C {lab_pin.sym} 2080 0 0 0 {name=l111 lab=LP}
+C {lab_pin.sym} 2120 0 0 0 {name=l112 lab=VDD}
+T {MCVP 0.22/0.13: weak, low threshold} 2190 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 200 0 0 {name=MCVN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.204p ad=0.204p ps=1.88u pd=1.88u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2120 170 0 0 {name=l113 lab=CMPB}
+C {lab_pin.sym} 2120 230 0 0 {name=l114 lab=VSS}
+C {lab_pin.sym} 2080 200 0 0 {name=l115 lab=LP}
+C {lab_pin.sym} 2120 200 0 0 {name=l116 lab=VSS}
+T {MCVN 0.6/0.13: strong, low threshold} 2190 190 0 0 0.2 0.2 {}
+C {tcam_inv4.sym} 2100 420 0 0 {name=XCMP}
+C {lab_pin.sym} 2020 400 0 0 {name=l117 lab=CMPB}
+C {lab_pin.sym} 2180 400 0 0 {name=l118 lab=CMP}
+C {lab_pin.sym} 2180 420 0 0 {name=l119 lab=VDD}
+C {lab_pin.sym} 2180 440 0 0 {name=l120 lab=VSS}
+T {XCMP: drives trip line and latch} 2250 410 0 0 0.2 0.2 {}
+T {output latch} 2100 560 0 0 0.3 0.3 {}
+C {tcam_inv.sym} 2100 820 0 0 {name=XOLB}
+C {lab_pin.sym} 2020 800 0 0 {name=l121 lab=OLE}
+C {lab_pin.sym} 2180 800 0 0 {name=l122 lab=OLEB}
+C {lab_pin.sym} 2180 820 0 0 {name=l123 lab=VDD}
+C {lab_pin.sym} 2180 840 0 0 {name=l124 lab=VSS}
+T {XOLB: enable complement} 2250 810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1000 0 0 {name=MTIN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2120 970 0 0 {name=l125 lab=CMP}
+C {lab_pin.sym} 2120 1030 0 0 {name=l126 lab=DL}
+C {lab_pin.sym} 2080 1000 0 0 {name=l127 lab=OLE}
+C {lab_pin.sym} 2120 1000 0 0 {name=l128 lab=VSS}
+T {MTIN 0.3/0.13: input gate} 2190 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1200 0 0 {name=MTIP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2120 1170 0 0 {name=l129 lab=CMP}
+C {lab_pin.sym} 2120 1230 0 0 {name=l130 lab=DL}
+C {lab_pin.sym} 2080 1200 0 0 {name=l131 lab=OLEB}
+C {lab_pin.sym} 2120 1200 0 0 {name=l132 lab=VDD}
+T {MTIP 0.3/0.13: input gate} 2190 1190 0 0 0.2 0.2 {}
+C {tcam_nor2.sym} 2100 1420 0 0 {name=XCLR}
+C {lab_pin.sym} 2020 1400 0 0 {name=l133 lab=DL}
+C {lab_pin.sym} 2020 1420 0 0 {name=l134 lab=MCLR}
+C {lab_pin.sym} 2180 1400 0 0 {name=l135 lab=NQ}
+C {lab_pin.sym} 2180 1420 0 0 {name=l136 lab=VDD}
+C {lab_pin.sym} 2180 1440 0 0 {name=l137 lab=VSS}
+T {XCLR: MCLR clears asynchronously} 2250 1410 0 0 0.2 0.2 {}
+C {tcam_inv4.sym} 2100 1620 0 0 {name=XOUT}
+C {lab_pin.sym} 2020 1600 0 0 {name=l138 lab=NQ}
+C {lab_pin.sym} 2180 1600 0 0 {name=l139 lab=MATCH}
+C {lab_pin.sym} 2180 1620 0 0 {name=l140 lab=VDD}
+C {lab_pin.sym} 2180 1640 0 0 {name=l141 lab=VSS}
+T {XOUT: 15 fF load} 2250 1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1800 0 0 {name=MFBN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.051p ad=0.051p ps=0.98u pd=0.98u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2120 1770 0 0 {name=l142 lab=MATCH}
+C {lab_pin.sym} 2120 1830 0 0 {name=l143 lab=DL}
+C {lab_pin.sym} 2080 1800 0 0 {name=l144 lab=OLEB}
+C {lab_pin.sym} 2120 1800 0 0 {name=l145 lab=VSS}
+T {MFBN 0.15/0.13: keeper gate} 2190 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2000 0 0 {name=MFBP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.051p ad=0.051p ps=0.98u pd=0.98u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2120 1970 0 0 {name=l146 lab=MATCH}
+C {lab_pin.sym} 2120 2030 0 0 {name=l147 lab=DL}
+C {lab_pin.sym} 2080 2000 0 0 {name=l148 lab=OLE}
+C {lab_pin.sym} 2120 2000 0 0 {name=l149 lab=VDD}
+T {MFBP 0.15/0.13: keeper gate} 2190 1990 0 0 0.2 0.2 {}
