@@ -40,6 +40,9 @@ set num_threads=1
 op
 let vref_0  = v(vref)
 let vtrip_0 = v(vtrip)
+echo "vref_v = $&vref_0"
+echo "vtrip_v = $&vtrip_0"
+set vref_low = "$&vref_0"
 
 * source current against ML
 dc vml 0 0.8 5m
@@ -50,14 +53,12 @@ let within  = abs(iml - iml_low) le 0.05*abs(iml_low)
 let reach   = vecmax(within*v(ml))
 echo "ml_current_ua = $&iml_ua"
 echo "ml_compliance_v = $&reach"
-echo "vref_v = $&vref_0"
-echo "vtrip_v = $&vtrip_0"
 
 * TRIM high
 alterparam trim_on=1
 reset
 op
-let step = (vref_0 - v(vref))*1e3
+let step = ($vref_low - v(vref))*1e3
 echo "trim_step_mv = $&step"
 .endc
 .end

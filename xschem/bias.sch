@@ -19,7 +19,7 @@ C {iopin.sym} -600 -160 0 0 {name=p8 lab=VDDML}
 C {iopin.sym} -600 -130 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -600 -100 0 0 {name=p10 lab=VSS}
 T {mirror and enable} 0 -200 0 0 0.3 0.3 {}
-T {cascode and tail lines} 600 -200 0 0 0.3 0.3 {}
+T {tail line} 600 -200 0 0 0.3 0.3 {}
 T {reference ladder} 1200 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MDIO l=1u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.272p ad=0.272p ps=2.28u pd=2.28u
@@ -77,22 +77,14 @@ C {lab_pin.sym} 580 200 2 0 {name=lMNDG lab=NB}
 C {lab_pin.sym} 620 230 0 0 {name=lMNDS lab=VSS}
 C {lab_pin.sym} 620 200 0 0 {name=lMNDB lab=VSS}
 T {MND 0.5/1: NMOS diode, long for match} 690 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MNC l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MNC l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 620 370 0 0 {name=lMNCD lab=VBC}
-C {lab_pin.sym} 580 400 2 0 {name=lMNCG lab=NB}
-C {lab_pin.sym} 620 430 0 0 {name=lMNCS lab=VSS}
-C {lab_pin.sym} 620 400 0 0 {name=lMNCB lab=VSS}
-T {MNC 0.5/1: 5 uA into the cascode diode} 690 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MVC l=6u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.051p ad=0.051p ps=0.98u pd=0.98u
-format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 620 570 0 0 {name=lMVCS lab=VDDML}
-C {lab_pin.sym} 580 600 2 0 {name=lMVCG lab=VBC}
-C {lab_pin.sym} 620 630 0 0 {name=lMVCD lab=VBC}
-C {lab_pin.sym} 620 600 0 0 {name=lMVCB lab=VDDML}
-T {MVC 0.15/6: weak diode, VSG 0.3 V over VBP} 690 590 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 570 0 0 {name=lMNCD lab=VBC}
+C {lab_pin.sym} -20 600 2 0 {name=lMNCG lab=BIAS_EN}
+C {lab_pin.sym} 20 630 0 0 {name=lMNCS lab=VSS}
+C {lab_pin.sym} 20 600 0 0 {name=lMNCB lab=VSS}
+T {MNC 0.5/0.5: holds VBC at ground, no DC path} 90 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=MNS l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -200,4 +192,5 @@ spiceprefix=X}
 C {lab_pin.sym} 1800 -30 0 0 {name=lCTRPP lab=VTRIP}
 C {lab_pin.sym} 1800 30 0 0 {name=lCTRPM lab=VSS}
 T {CTRP 22x22: 0.7 pF, holds VTRIP at SENSE} 1890 -10 0 0 0.2 0.2 {}
+T {VBP sits only 0.2-0.5 V above ground, so the cascode gate goes to ground: that leaves the most ML compliance and the source stays saturated} 0 700 0 0 0.2 0.2 {}
 T {TRIM shorts R1B; the switch sits at 0.1-0.25 V, so an NMOS alone passes it} 1500 700 0 0 0.2 0.2 {}

@@ -23,38 +23,38 @@ C {iopin.sym} -600 240 0 0 {name=p13 lab=VDDML}
 C {iopin.sym} -600 260 0 0 {name=p14 lab=VDD}
 C {iopin.sym} -600 280 0 0 {name=p15 lab=VSS}
 T {match-line source} 0 -240 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MSRC l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MSRC l=1u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.816p ad=0.816p ps=5.48u pd=5.48u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDDML}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=NCAS}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=VBP}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDDML}
-T {MSRC 2/1: 2.5x bias diode, 25 uA} 90 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MCAS l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=1.36p ad=1.36p ps=8.68u pd=8.68u
+T {MSRC 2.4/1: 2.5x bias diode plus narrow-width loss, 25 uA} 90 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MCAS l=0.3u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=2.72p ad=2.72p ps=16.7u pd=16.7u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 170 0 0 {name=l5 lab=NCAS}
 C {lab_pin.sym} 20 230 0 0 {name=l6 lab=NSTEER}
 C {lab_pin.sym} -20 200 0 0 {name=l7 lab=VBC}
 C {lab_pin.sym} 20 200 0 0 {name=l8 lab=NCAS}
-T {MCAS 4/0.3: wide for low drop, well on source} 90 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MON l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+T {MCAS 8/0.3: wide for low drop, well on source} 90 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MON l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 370 0 0 {name=l9 lab=NSTEER}
 C {lab_pin.sym} 20 430 0 0 {name=l10 lab=ML}
 C {lab_pin.sym} -20 400 0 0 {name=l11 lab=GON}
 C {lab_pin.sym} 20 400 0 0 {name=l12 lab=NSTEER}
-T {MON 1/0.13: small gate, fast steer} 90 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+T {MON 4/0.13: wide, low gate-source drop for compliance} 90 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MOFF l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 570 0 0 {name=l13 lab=NSTEER}
 C {lab_pin.sym} 20 630 0 0 {name=l14 lab=VSS}
 C {lab_pin.sym} -20 600 0 0 {name=l15 lab=GOFF}
 C {lab_pin.sym} 20 600 0 0 {name=l16 lab=NSTEER}
-T {MOFF 1/0.13: matches MON} 90 590 0 0 0.2 0.2 {}
+T {MOFF 4/0.13: matches MON} 90 590 0 0 0.2 0.2 {}
 T {match-line reset} 0 760 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MRST l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -113,38 +113,38 @@ C {lab_pin.sym} 720 30 0 0 {name=l42 lab=NPT}
 C {lab_pin.sym} 680 0 0 0 {name=l43 lab=VBS}
 C {lab_pin.sym} 720 0 0 0 {name=l44 lab=VDDML}
 T {MPT 0.4/1: half the diode, 5 uA} 790 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 200 0 0 {name=MPML l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=1.36p ad=1.36p ps=8.68u pd=8.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 200 0 0 {name=MPML l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 720 170 0 0 {name=l45 lab=NPT}
 C {lab_pin.sym} 720 230 0 0 {name=l46 lab=PM}
 C {lab_pin.sym} 680 200 0 0 {name=l47 lab=ML}
 C {lab_pin.sym} 720 200 0 0 {name=l48 lab=NPT}
-T {MPML 4/0.5: weak inversion, 2 um2 for offset} 790 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 400 0 0 {name=MPREF l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=1.36p ad=1.36p ps=8.68u pd=8.68u
+T {MPML 2/0.5: weak inversion, 1 um2 for offset} 790 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 400 0 0 {name=MPREF l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 720 370 0 0 {name=l49 lab=NPT}
 C {lab_pin.sym} 720 430 0 0 {name=l50 lab=PA}
 C {lab_pin.sym} 680 400 0 0 {name=l51 lab=REF}
 C {lab_pin.sym} 720 400 0 0 {name=l52 lab=NPT}
-T {MPREF 4/0.5: matches MPML} 790 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 600 0 0 {name=MPMD l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {MPREF 2/0.5: matches MPML} 790 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 600 0 0 {name=MPMD l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 720 570 0 0 {name=l53 lab=PM}
 C {lab_pin.sym} 720 630 0 0 {name=l54 lab=VSS}
 C {lab_pin.sym} 680 600 0 0 {name=l55 lab=PM}
 C {lab_pin.sym} 720 600 0 0 {name=l56 lab=VSS}
-T {MPMD 0.5/1: mirror diode, long for match} 790 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 800 0 0 {name=MPMO l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {MPMD 0.5/0.3: mirror diode, small gate} 790 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 800 0 0 {name=MPMO l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 720 770 0 0 {name=l57 lab=PA}
 C {lab_pin.sym} 720 830 0 0 {name=l58 lab=VSS}
 C {lab_pin.sym} 680 800 0 0 {name=l59 lab=PM}
 C {lab_pin.sym} 720 800 0 0 {name=l60 lab=VSS}
-T {MPMO 0.5/1: matches MPMD} 790 790 0 0 0.2 0.2 {}
+T {MPMO 0.5/0.3: matches MPMD} 790 790 0 0 0.2 0.2 {}
 T {latch with steered tail} 1400 -240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MLT l=1u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.136p ad=0.136p ps=1.48u pd=1.48u
@@ -186,133 +186,143 @@ C {lab_pin.sym} 1420 830 0 0 {name=l78 lab=LP}
 C {lab_pin.sym} 1380 800 0 0 {name=l79 lab=PM}
 C {lab_pin.sym} 1420 800 0 0 {name=l80 lab=NGS}
 T {MGM 1/0.13: matches MGA} 1490 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1000 0 0 {name=MXP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1000 0 0 {name=MXP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1420 970 0 0 {name=l81 lab=NXS}
 C {lab_pin.sym} 1420 1030 0 0 {name=l82 lab=LP}
 C {lab_pin.sym} 1380 1000 0 0 {name=l83 lab=LN}
 C {lab_pin.sym} 1420 1000 0 0 {name=l84 lab=NXS}
-T {MXP 0.5/0.13: small, fast regeneration} 1490 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1200 0 0 {name=MXN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
+T {MXP 1/0.13: small, fast regeneration} 1490 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1200 0 0 {name=MXN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1420 1170 0 0 {name=l85 lab=NXS}
 C {lab_pin.sym} 1420 1230 0 0 {name=l86 lab=LN}
 C {lab_pin.sym} 1380 1200 0 0 {name=l87 lab=LP}
 C {lab_pin.sym} 1420 1200 0 0 {name=l88 lab=NXS}
-T {MXN 0.5/0.13: matches MXP} 1490 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1400 0 0 {name=MKB l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {MXN 1/0.13: matches MXP} 1490 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1400 0 0 {name=MDP l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.085p ad=0.085p ps=1.18u pd=1.18u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1420 1370 0 0 {name=l89 lab=LP}
+C {lab_pin.sym} 1420 1430 0 0 {name=l90 lab=VSS}
+C {lab_pin.sym} 1380 1400 0 0 {name=l91 lab=LP}
+C {lab_pin.sym} 1420 1400 0 0 {name=l92 lab=VSS}
+T {MDP 0.25/0.13: diode load, short for speed} 1490 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1600 0 0 {name=MDN l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.085p ad=0.085p ps=1.18u pd=1.18u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1420 1570 0 0 {name=l93 lab=LN}
+C {lab_pin.sym} 1420 1630 0 0 {name=l94 lab=VSS}
+C {lab_pin.sym} 1380 1600 0 0 {name=l95 lab=LN}
+C {lab_pin.sym} 1420 1600 0 0 {name=l96 lab=VSS}
+T {MDN 0.25/0.13: matches MDP} 1490 1590 0 0 0.2 0.2 {}
+C {tcam_inv.sym} 1400 1820 0 0 {name=XSNB}
+C {lab_pin.sym} 1320 1800 0 0 {name=l97 lab=SENSE}
+C {lab_pin.sym} 1480 1800 0 0 {name=l98 lab=SENSEB}
+C {lab_pin.sym} 1480 1820 0 0 {name=l99 lab=VDD}
+C {lab_pin.sym} 1480 1840 0 0 {name=l100 lab=VSS}
+T {XSNB: hold steer drive} 1550 1810 0 0 0.2 0.2 {}
+T {conversion to VDD} 2100 -240 0 0 0.3 0.3 {}
+T {The pull-downs mirror the latch diodes six times, so no static current flows once the pair has flipped} 2100 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MCP l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.51p ad=0.51p ps=3.68u pd=3.68u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2120 -30 0 0 {name=l101 lab=YL}
+C {lab_pin.sym} 2120 30 0 0 {name=l102 lab=VSS}
+C {lab_pin.sym} 2080 0 0 0 {name=l103 lab=LP}
+C {lab_pin.sym} 2120 0 0 0 {name=l104 lab=VSS}
+T {MCP 1.5/0.13: 6x mirror of MDP} 2190 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 200 0 0 {name=MCN l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.51p ad=0.51p ps=3.68u pd=3.68u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2120 170 0 0 {name=l105 lab=YH}
+C {lab_pin.sym} 2120 230 0 0 {name=l106 lab=VSS}
+C {lab_pin.sym} 2080 200 0 0 {name=l107 lab=LN}
+C {lab_pin.sym} 2120 200 0 0 {name=l108 lab=VSS}
+T {MCN 1.5/0.13: 6x mirror of MDN} 2190 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 400 0 0 {name=MYL l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1420 1370 0 0 {name=l89 lab=VDDML}
-C {lab_pin.sym} 1420 1430 0 0 {name=l90 lab=NK}
-C {lab_pin.sym} 1380 1400 0 0 {name=l91 lab=VBS}
-C {lab_pin.sym} 1420 1400 0 0 {name=l92 lab=VDDML}
-T {MKB 0.15/2: about 1 uA sink bias} 1490 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1600 0 0 {name=MKD l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.102p ad=0.102p ps=1.28u pd=1.28u
+C {lab_pin.sym} 2120 370 0 0 {name=l109 lab=VDD}
+C {lab_pin.sym} 2120 430 0 0 {name=l110 lab=YL}
+C {lab_pin.sym} 2080 400 0 0 {name=l111 lab=YH}
+C {lab_pin.sym} 2120 400 0 0 {name=l112 lab=VDD}
+T {MYL 0.15/1: weak, loses to 30 uA mirror} 2190 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 600 0 0 {name=MYH l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1420 1570 0 0 {name=l93 lab=NK}
-C {lab_pin.sym} 1420 1630 0 0 {name=l94 lab=VSS}
-C {lab_pin.sym} 1380 1600 0 0 {name=l95 lab=NK}
-C {lab_pin.sym} 1420 1600 0 0 {name=l96 lab=VSS}
-T {MKD 0.3/1: sink diode} 1490 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1800 0 0 {name=MKP l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.102p ad=0.102p ps=1.28u pd=1.28u
+C {lab_pin.sym} 2120 570 0 0 {name=l113 lab=VDD}
+C {lab_pin.sym} 2120 630 0 0 {name=l114 lab=YH}
+C {lab_pin.sym} 2080 600 0 0 {name=l115 lab=YL}
+C {lab_pin.sym} 2120 600 0 0 {name=l116 lab=VDD}
+T {MYH 0.15/1: matches MYL} 2190 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 800 0 0 {name=MCMP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.408p ad=0.408p ps=3.08u pd=3.08u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1420 1770 0 0 {name=l97 lab=LP}
-C {lab_pin.sym} 1420 1830 0 0 {name=l98 lab=VSS}
-C {lab_pin.sym} 1380 1800 0 0 {name=l99 lab=NK}
-C {lab_pin.sym} 1420 1800 0 0 {name=l100 lab=VSS}
-T {MKP 0.3/1: 1 uA sink, rail-to-rail swing} 1490 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2000 0 0 {name=MKN l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.102p ad=0.102p ps=1.28u pd=1.28u
-format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1420 1970 0 0 {name=l101 lab=LN}
-C {lab_pin.sym} 1420 2030 0 0 {name=l102 lab=VSS}
-C {lab_pin.sym} 1380 2000 0 0 {name=l103 lab=NK}
-C {lab_pin.sym} 1420 2000 0 0 {name=l104 lab=VSS}
-T {MKN 0.3/1: matches MKP} 1490 1990 0 0 0.2 0.2 {}
-C {tcam_inv.sym} 1400 2220 0 0 {name=XSNB}
-C {lab_pin.sym} 1320 2200 0 0 {name=l105 lab=SENSE}
-C {lab_pin.sym} 1480 2200 0 0 {name=l106 lab=SENSEB}
-C {lab_pin.sym} 1480 2220 0 0 {name=l107 lab=VDD}
-C {lab_pin.sym} 1480 2240 0 0 {name=l108 lab=VSS}
-T {XSNB: hold steer drive} 1550 2210 0 0 0.2 0.2 {}
-T {conversion to VDD} 2100 -240 0 0 0.3 0.3 {}
-T {LP swings to about 0.2 V under VDDML, so the first inverter keeps a low threshold} 2100 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MCVP l=0.13u w=0.22u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
-format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2120 -30 0 0 {name=l109 lab=VDD}
-C {lab_pin.sym} 2120 30 0 0 {name=l110 lab=CMPB}
-C {lab_pin.sym} 2080 0 0 0 {name=l111 lab=LP}
-C {lab_pin.sym} 2120 0 0 0 {name=l112 lab=VDD}
-T {MCVP 0.22/0.13: weak, low threshold} 2190 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 200 0 0 {name=MCVN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 2120 770 0 0 {name=l117 lab=VDD}
+C {lab_pin.sym} 2120 830 0 0 {name=l118 lab=CMP}
+C {lab_pin.sym} 2080 800 0 0 {name=l119 lab=YL}
+C {lab_pin.sym} 2120 800 0 0 {name=l120 lab=VDD}
+T {MCMP 1.2/0.13: drives trip line and latch} 2190 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1000 0 0 {name=MCMN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2120 170 0 0 {name=l113 lab=CMPB}
-C {lab_pin.sym} 2120 230 0 0 {name=l114 lab=VSS}
-C {lab_pin.sym} 2080 200 0 0 {name=l115 lab=LP}
-C {lab_pin.sym} 2120 200 0 0 {name=l116 lab=VSS}
-T {MCVN 0.6/0.13: strong, low threshold} 2190 190 0 0 0.2 0.2 {}
-C {tcam_inv4.sym} 2100 420 0 0 {name=XCMP}
-C {lab_pin.sym} 2020 400 0 0 {name=l117 lab=CMPB}
-C {lab_pin.sym} 2180 400 0 0 {name=l118 lab=CMP}
-C {lab_pin.sym} 2180 420 0 0 {name=l119 lab=VDD}
-C {lab_pin.sym} 2180 440 0 0 {name=l120 lab=VSS}
-T {XCMP: drives trip line and latch} 2250 410 0 0 0.2 0.2 {}
-T {output latch} 2100 560 0 0 0.3 0.3 {}
-C {tcam_inv.sym} 2100 820 0 0 {name=XOLB}
-C {lab_pin.sym} 2020 800 0 0 {name=l121 lab=OLE}
-C {lab_pin.sym} 2180 800 0 0 {name=l122 lab=OLEB}
-C {lab_pin.sym} 2180 820 0 0 {name=l123 lab=VDD}
-C {lab_pin.sym} 2180 840 0 0 {name=l124 lab=VSS}
-T {XOLB: enable complement} 2250 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1000 0 0 {name=MTIN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 2120 970 0 0 {name=l121 lab=CMP}
+C {lab_pin.sym} 2120 1030 0 0 {name=l122 lab=VSS}
+C {lab_pin.sym} 2080 1000 0 0 {name=l123 lab=YL}
+C {lab_pin.sym} 2120 1000 0 0 {name=l124 lab=VSS}
+T {MCMN 0.6/0.13: balanced with MCMP} 2190 990 0 0 0.2 0.2 {}
+T {output latch} 2800 -240 0 0 0.3 0.3 {}
+C {tcam_inv.sym} 2800 20 0 0 {name=XOLB}
+C {lab_pin.sym} 2720 0 0 0 {name=l125 lab=OLE}
+C {lab_pin.sym} 2880 0 0 0 {name=l126 lab=OLEB}
+C {lab_pin.sym} 2880 20 0 0 {name=l127 lab=VDD}
+C {lab_pin.sym} 2880 40 0 0 {name=l128 lab=VSS}
+T {XOLB: enable complement} 2950 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 200 0 0 {name=MTIN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2120 970 0 0 {name=l125 lab=CMP}
-C {lab_pin.sym} 2120 1030 0 0 {name=l126 lab=DL}
-C {lab_pin.sym} 2080 1000 0 0 {name=l127 lab=OLE}
-C {lab_pin.sym} 2120 1000 0 0 {name=l128 lab=VSS}
-T {MTIN 0.3/0.13: input gate} 2190 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1200 0 0 {name=MTIP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 2820 170 0 0 {name=l129 lab=CMP}
+C {lab_pin.sym} 2820 230 0 0 {name=l130 lab=DL}
+C {lab_pin.sym} 2780 200 0 0 {name=l131 lab=OLE}
+C {lab_pin.sym} 2820 200 0 0 {name=l132 lab=VSS}
+T {MTIN 0.3/0.13: input gate} 2890 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 400 0 0 {name=MTIP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2120 1170 0 0 {name=l129 lab=CMP}
-C {lab_pin.sym} 2120 1230 0 0 {name=l130 lab=DL}
-C {lab_pin.sym} 2080 1200 0 0 {name=l131 lab=OLEB}
-C {lab_pin.sym} 2120 1200 0 0 {name=l132 lab=VDD}
-T {MTIP 0.3/0.13: input gate} 2190 1190 0 0 0.2 0.2 {}
-C {tcam_nor2.sym} 2100 1420 0 0 {name=XCLR}
-C {lab_pin.sym} 2020 1400 0 0 {name=l133 lab=DL}
-C {lab_pin.sym} 2020 1420 0 0 {name=l134 lab=MCLR}
-C {lab_pin.sym} 2180 1400 0 0 {name=l135 lab=NQ}
-C {lab_pin.sym} 2180 1420 0 0 {name=l136 lab=VDD}
-C {lab_pin.sym} 2180 1440 0 0 {name=l137 lab=VSS}
-T {XCLR: MCLR clears asynchronously} 2250 1410 0 0 0.2 0.2 {}
-C {tcam_inv4.sym} 2100 1620 0 0 {name=XOUT}
-C {lab_pin.sym} 2020 1600 0 0 {name=l138 lab=NQ}
-C {lab_pin.sym} 2180 1600 0 0 {name=l139 lab=MATCH}
-C {lab_pin.sym} 2180 1620 0 0 {name=l140 lab=VDD}
-C {lab_pin.sym} 2180 1640 0 0 {name=l141 lab=VSS}
-T {XOUT: 15 fF load} 2250 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1800 0 0 {name=MFBN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 2820 370 0 0 {name=l133 lab=CMP}
+C {lab_pin.sym} 2820 430 0 0 {name=l134 lab=DL}
+C {lab_pin.sym} 2780 400 0 0 {name=l135 lab=OLEB}
+C {lab_pin.sym} 2820 400 0 0 {name=l136 lab=VDD}
+T {MTIP 0.3/0.13: input gate} 2890 390 0 0 0.2 0.2 {}
+C {tcam_nor2.sym} 2800 620 0 0 {name=XCLR}
+C {lab_pin.sym} 2720 600 0 0 {name=l137 lab=DL}
+C {lab_pin.sym} 2720 620 0 0 {name=l138 lab=MCLR}
+C {lab_pin.sym} 2880 600 0 0 {name=l139 lab=NQ}
+C {lab_pin.sym} 2880 620 0 0 {name=l140 lab=VDD}
+C {lab_pin.sym} 2880 640 0 0 {name=l141 lab=VSS}
+T {XCLR: MCLR clears asynchronously} 2950 610 0 0 0.2 0.2 {}
+C {tcam_inv4.sym} 2800 820 0 0 {name=XOUT}
+C {lab_pin.sym} 2720 800 0 0 {name=l142 lab=NQ}
+C {lab_pin.sym} 2880 800 0 0 {name=l143 lab=MATCH}
+C {lab_pin.sym} 2880 820 0 0 {name=l144 lab=VDD}
+C {lab_pin.sym} 2880 840 0 0 {name=l145 lab=VSS}
+T {XOUT: 15 fF load} 2950 810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1000 0 0 {name=MFBN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2120 1770 0 0 {name=l142 lab=MATCH}
-C {lab_pin.sym} 2120 1830 0 0 {name=l143 lab=DL}
-C {lab_pin.sym} 2080 1800 0 0 {name=l144 lab=OLEB}
-C {lab_pin.sym} 2120 1800 0 0 {name=l145 lab=VSS}
-T {MFBN 0.15/0.13: keeper gate} 2190 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2000 0 0 {name=MFBP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 2820 970 0 0 {name=l146 lab=MATCH}
+C {lab_pin.sym} 2820 1030 0 0 {name=l147 lab=DL}
+C {lab_pin.sym} 2780 1000 0 0 {name=l148 lab=OLEB}
+C {lab_pin.sym} 2820 1000 0 0 {name=l149 lab=VSS}
+T {MFBN 0.15/0.13: keeper gate} 2890 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1200 0 0 {name=MFBP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2120 1970 0 0 {name=l146 lab=MATCH}
-C {lab_pin.sym} 2120 2030 0 0 {name=l147 lab=DL}
-C {lab_pin.sym} 2080 2000 0 0 {name=l148 lab=OLE}
-C {lab_pin.sym} 2120 2000 0 0 {name=l149 lab=VDD}
-T {MFBP 0.15/0.13: keeper gate} 2190 1990 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2820 1170 0 0 {name=l150 lab=MATCH}
+C {lab_pin.sym} 2820 1230 0 0 {name=l151 lab=DL}
+C {lab_pin.sym} 2780 1200 0 0 {name=l152 lab=OLE}
+C {lab_pin.sym} 2820 1200 0 0 {name=l153 lab=VDD}
+T {MFBP 0.15/0.13: keeper gate} 2890 1190 0 0 0.2 0.2 {}
