@@ -39,3 +39,64 @@ Back-to-back searches first made SE fall and rise at the same instant in the
 mode stimulus, which gave PWL points out of time order. SE now stays high
 when the next edge is also a search, and the stimulus class refuses a change
 that comes before the previous one.
+
+5. Miss level too high at slow
+------------------------------
+
+A block run of the bias ladder put the miss level of two series compare
+devices (W 0.3 um, L 0.13 um) at 25 uA at 0.30 V at slow and 0.26 V at
+cold, against about 0.12 V at typical. A reference that tracks it then puts
+VTRIP at 0.54 V at slow, above the 0.35 V that the preamplifier headroom
+allows at cold, and a matching line needs about 0.7 V of source compliance.
+The fix is still open. The likely one is wider compare devices in tcam_cell,
+which halves the stack resistance at the cost of match-line capacitance.
+
+6. Sense chain with too little gain
+-----------------------------------
+
+A first ml_sense with 5 uA tails and triode loads gave a preamplifier gain
+of about 2. That did not fully steer the constant-tail latch, whose
+cross-coupled loop gain was close to 1, and MATCH came out wrong for both a
+match and a one-bit miss at typical. That version was not kept. The version
+in the tree was designed after it and has not yet been tested in the joined
+macro.
+
+7. Bias diode in strong inversion
+---------------------------------
+
+The IREF diode of W 0.8 um and L 1 um at 10 uA needs 0.87 V of VSG at
+typical and 0.92 V at slow, so VBP sits only 0.16 to 0.45 V above ground and
+every mirror on it needs about 0.4 V. No cascode gate below VBP is then
+possible at slow. As a stopgap, VBC is held at ground by an NMOS gated by
+BIAS_EN, and the match-line switches are 4 um wide to save compliance. The
+fix still to be made is a lower current density in the whole source family
+(diode and sources several times wider).
+
+8. Mirror ratio off by the width offset
+---------------------------------------
+
+A 2 um copy of the 0.8 um diode gave 2.27 times the current instead of 2.5,
+because the model behaves as if each width were about 0.15 um wider. The
+diode was narrowed to 0.72 um, and a cascode gives it the same drain voltage
+as the match-line source.
+
+9. Trim step too small
+----------------------
+
+The first TRIM switch (2 um, about 430 Ohm) sat across 1.75 kOhm of R1 and
+gave a step of only 25 to 31 mV. A 4 um switch across 2.05 kOhm gives 38 to
+45 mV at every corner run (typ, slow, cold, fast and sf).
+
+10. Reference wake-up too slow
+------------------------------
+
+22 by 22 um MIM capacitors are 0.73 pF, not 0.5 pF, and with the ladder
+resistance they settled in about 200 ns at slow, over the 160 ns of the ready
+count. 18 by 18 um (0.49 pF) settles in 136 ns at slow and 139 ns at cold.
+
+11. Output latch cleared high
+-----------------------------
+
+A first output latch fed MCLR into a NOR followed by one inverter, so MCLR
+forced MATCH high. The latch now stores NOT CMP and has one more inverter in
+its loop, and MCLR gives MATCH = 0.

@@ -12,7 +12,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from stimulus import PERIOD, Stimulus, clock_edges, macro_pins
+from stimulus import PERIOD, Stimulus, clock_edges, macro_pins, match_vector
 
 VALUES = 0x5555
 WRITE_ORDER = list(range(1, 16)) + [0]
@@ -27,12 +27,7 @@ def stored(word):
 
 
 def expected(key):
-    vector = 0
-    for word in range(16):
-        din, care = stored(word)
-        if (key ^ din) & care == 0:
-            vector |= 1 << word
-    return vector
+    return match_vector([stored(word) for word in range(16)], key)
 
 
 def build():

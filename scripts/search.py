@@ -13,7 +13,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from stimulus import PERIOD, Stimulus, clock_edges, macro_pins
+from stimulus import PERIOD, Stimulus, clock_edges, macro_pins, match_vector
 
 BASE = 0x6B3C
 READY_PERIOD = 5e-9
@@ -27,12 +27,7 @@ def stored(word):
 
 
 def expected(key):
-    vector = 0
-    for word in range(16):
-        din, care = stored(word)
-        if (key ^ din) & care == 0:
-            vector |= 1 << word
-    return vector
+    return match_vector([stored(word) for word in range(16)], key)
 
 
 def initial_conditions():

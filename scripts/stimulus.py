@@ -76,6 +76,15 @@ class Stimulus:
         return out
 
 
+def match_vector(words, key):
+    """MATCH[15:0] of a key against (din, care) pairs, word 0 first."""
+    vector = 0
+    for word, (din, care) in enumerate(words):
+        if (key ^ din) & care == 0:
+            vector |= 1 << word
+    return vector
+
+
 def macro_pins():
     pins = ["SE", "WE", "TRIM", "BIAS_EN"]
     pins += [f"ADDR{i}" for i in range(4)]

@@ -302,7 +302,8 @@ csense3 SFAR      VSS 10f
 cvbp  VBP   VSS 30f
 cvbc  VBC   VSS 30f
 cvbs  VBS   VSS 30f
-cvref VREF  VSS 30f
+cvref  VREF  VSS 30f
+cvtrip VTRIP VSS 30f
 
 * match outputs to the classifier
 cmatch0  MATCH0 VSS 15f

@@ -281,48 +281,60 @@ C {lab_pin.sym} 2880 0 0 0 {name=l126 lab=OLEB}
 C {lab_pin.sym} 2880 20 0 0 {name=l127 lab=VDD}
 C {lab_pin.sym} 2880 40 0 0 {name=l128 lab=VSS}
 T {XOLB: enable complement} 2950 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 200 0 0 {name=MTIN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {tcam_inv.sym} 2800 220 0 0 {name=XCMI}
+C {lab_pin.sym} 2720 200 0 0 {name=l129 lab=CMP}
+C {lab_pin.sym} 2880 200 0 0 {name=l130 lab=CMPN}
+C {lab_pin.sym} 2880 220 0 0 {name=l131 lab=VDD}
+C {lab_pin.sym} 2880 240 0 0 {name=l132 lab=VSS}
+T {XCMI: latch stores the complement} 2950 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 400 0 0 {name=MTIN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2820 170 0 0 {name=l129 lab=CMP}
-C {lab_pin.sym} 2820 230 0 0 {name=l130 lab=DL}
-C {lab_pin.sym} 2780 200 0 0 {name=l131 lab=OLE}
-C {lab_pin.sym} 2820 200 0 0 {name=l132 lab=VSS}
-T {MTIN 0.3/0.13: input gate} 2890 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 400 0 0 {name=MTIP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.102p ad=0.102p ps=1.28u pd=1.28u
-format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2820 370 0 0 {name=l133 lab=CMP}
+C {lab_pin.sym} 2820 370 0 0 {name=l133 lab=CMPN}
 C {lab_pin.sym} 2820 430 0 0 {name=l134 lab=DL}
-C {lab_pin.sym} 2780 400 0 0 {name=l135 lab=OLEB}
-C {lab_pin.sym} 2820 400 0 0 {name=l136 lab=VDD}
-T {MTIP 0.3/0.13: input gate} 2890 390 0 0 0.2 0.2 {}
-C {tcam_nor2.sym} 2800 620 0 0 {name=XCLR}
-C {lab_pin.sym} 2720 600 0 0 {name=l137 lab=DL}
-C {lab_pin.sym} 2720 620 0 0 {name=l138 lab=MCLR}
-C {lab_pin.sym} 2880 600 0 0 {name=l139 lab=NQ}
-C {lab_pin.sym} 2880 620 0 0 {name=l140 lab=VDD}
-C {lab_pin.sym} 2880 640 0 0 {name=l141 lab=VSS}
-T {XCLR: MCLR clears asynchronously} 2950 610 0 0 0.2 0.2 {}
-C {tcam_inv4.sym} 2800 820 0 0 {name=XOUT}
-C {lab_pin.sym} 2720 800 0 0 {name=l142 lab=NQ}
-C {lab_pin.sym} 2880 800 0 0 {name=l143 lab=MATCH}
+C {lab_pin.sym} 2780 400 0 0 {name=l135 lab=OLE}
+C {lab_pin.sym} 2820 400 0 0 {name=l136 lab=VSS}
+T {MTIN 0.3/0.13: input gate} 2890 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 600 0 0 {name=MTIP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2820 570 0 0 {name=l137 lab=CMPN}
+C {lab_pin.sym} 2820 630 0 0 {name=l138 lab=DL}
+C {lab_pin.sym} 2780 600 0 0 {name=l139 lab=OLEB}
+C {lab_pin.sym} 2820 600 0 0 {name=l140 lab=VDD}
+T {MTIP 0.3/0.13: input gate} 2890 590 0 0 0.2 0.2 {}
+C {tcam_nor2.sym} 2800 820 0 0 {name=XCLR}
+C {lab_pin.sym} 2720 800 0 0 {name=l141 lab=DL}
+C {lab_pin.sym} 2720 820 0 0 {name=l142 lab=MCLR}
+C {lab_pin.sym} 2880 800 0 0 {name=l143 lab=NQ}
 C {lab_pin.sym} 2880 820 0 0 {name=l144 lab=VDD}
 C {lab_pin.sym} 2880 840 0 0 {name=l145 lab=VSS}
-T {XOUT: 15 fF load} 2950 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1000 0 0 {name=MFBN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {XCLR: MCLR clears asynchronously} 2950 810 0 0 0.2 0.2 {}
+C {tcam_inv.sym} 2800 1020 0 0 {name=XQB}
+C {lab_pin.sym} 2720 1000 0 0 {name=l146 lab=NQ}
+C {lab_pin.sym} 2880 1000 0 0 {name=l147 lab=QB}
+C {lab_pin.sym} 2880 1020 0 0 {name=l148 lab=VDD}
+C {lab_pin.sym} 2880 1040 0 0 {name=l149 lab=VSS}
+T {XQB: loop inverter} 2950 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1200 0 0 {name=MFBN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2820 970 0 0 {name=l146 lab=MATCH}
-C {lab_pin.sym} 2820 1030 0 0 {name=l147 lab=DL}
-C {lab_pin.sym} 2780 1000 0 0 {name=l148 lab=OLEB}
-C {lab_pin.sym} 2820 1000 0 0 {name=l149 lab=VSS}
-T {MFBN 0.15/0.13: keeper gate} 2890 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1200 0 0 {name=MFBP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.051p ad=0.051p ps=0.98u pd=0.98u
-format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2820 1170 0 0 {name=l150 lab=MATCH}
+C {lab_pin.sym} 2820 1170 0 0 {name=l150 lab=QB}
 C {lab_pin.sym} 2820 1230 0 0 {name=l151 lab=DL}
-C {lab_pin.sym} 2780 1200 0 0 {name=l152 lab=OLE}
-C {lab_pin.sym} 2820 1200 0 0 {name=l153 lab=VDD}
-T {MFBP 0.15/0.13: keeper gate} 2890 1190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2780 1200 0 0 {name=l152 lab=OLEB}
+C {lab_pin.sym} 2820 1200 0 0 {name=l153 lab=VSS}
+T {MFBN 0.15/0.13: keeper gate} 2890 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1400 0 0 {name=MFBP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.051p ad=0.051p ps=0.98u pd=0.98u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2820 1370 0 0 {name=l154 lab=QB}
+C {lab_pin.sym} 2820 1430 0 0 {name=l155 lab=DL}
+C {lab_pin.sym} 2780 1400 0 0 {name=l156 lab=OLE}
+C {lab_pin.sym} 2820 1400 0 0 {name=l157 lab=VDD}
+T {MFBP 0.15/0.13: keeper gate} 2890 1390 0 0 0.2 0.2 {}
+C {tcam_inv4.sym} 2800 1620 0 0 {name=XOUT}
+C {lab_pin.sym} 2720 1600 0 0 {name=l158 lab=QB}
+C {lab_pin.sym} 2880 1600 0 0 {name=l159 lab=MATCH}
+C {lab_pin.sym} 2880 1620 0 0 {name=l160 lab=VDD}
+C {lab_pin.sym} 2880 1640 0 0 {name=l161 lab=VSS}
+T {XOUT: 15 fF load} 2950 1610 0 0 0.2 0.2 {}

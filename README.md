@@ -27,10 +27,14 @@ same current through a compare stack, so the reference tracks the miss level.
 
 ## 2 Results
 
-The table lists every row of the specification with its limit. No figure has
-been recorded yet: the leaves were first netlisted together at the end of the
-first design session, and no whole `signoff run` has finished on them. Every
-row stands pending in signoff/pending until a run names its figure here.
+The table lists every row of the specification with its limit. No figure of
+the macro has been recorded yet. The leaves were first netlisted together at
+the end of the first design session, and no whole `signoff run` has finished
+on them. In block runs the sense amplifier's comparator output CMP followed
+the match line 1.0 to 1.6 ns after it crossed REF, against the 0.35 ns that
+the search-time budget allows, so the macro is not expected to meet its
+pattern yet. Every row stands pending in signoff/pending until a run names
+its figure here.
 
 | row | limit | corners | figure | source | state |
 |---|---|---|---|---|---|
