@@ -116,3 +116,32 @@ the run that covers it.
        stated step below 70 mV.
      - not built: TRIM = 1 cases of the mode bench.
      - open
+
+2. Findings of the block runs
+-----------------------------
+
+The block runs of the first cut, made by hand outside CI on one block at a
+time, showed three faults in the plan that the review did not find. They
+stay open until the macro runs show them fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 48 40
+
+   * - Finding
+     - Case and figure
+     - Run
+   * - Miss level
+     - Two series compare devices of W 0.3 um at 25 uA drop 0.30 V at slow
+       and 0.26 V at cold. VTRIP then reaches 0.41 to 0.43 V at slow, cold
+       and sf, above the 0.35 V that DR1 allows.
+     - bias block with ml_source_iv at typ, slow, cold, fast and sf
+   * - Bias density
+     - The IREF diode runs in strong inversion (VSG 0.92 V at slow), so no
+       cascode gate fits below VBP and the bench reference gives only
+       8.0 uA at slow.
+     - same bias block runs
+   * - Comparator delay
+     - CMP follows ML 1.17 ns (typ), 1.61 ns (slow) and 0.96 ns (fast)
+       after it crosses REF, against 0.35 ns in the search-time budget.
+     - ml_sense block transient with a stand-in bias at typ, slow and fast
