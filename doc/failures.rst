@@ -100,3 +100,28 @@ count. 18 by 18 um (0.49 pF) settles in 136 ns at slow and 139 ns at cold.
 A first output latch fed MCLR into a NOR followed by one inverter, so MCLR
 forced MATCH high. The latch now stores NOT CMP and has one more inverter in
 its loop, and MCLR gives MATCH = 0.
+
+12. CLK to EVAL too slow
+------------------------
+
+With EVAL taken from the search flop's output, CLK to EVAL was 0.45 ns at
+typical (clock-to-Q plus four gates). The search request is now also held
+in a latch that is transparent while CLK is low, and EVAL is CLK AND that
+latch AND not tripped, so EVAL waits only for the edge (0.38 ns at slow). A
+second latch, reset only while CLK is low, keeps EVAL off for the rest of
+the high phase once the search has tripped.
+
+13. Search lines lagging EVAL
+-----------------------------
+
+SRCH and MLRST driven from the search flop alone lagged EVAL by 0.46 ns at
+slow, so the match-line reset overlapped the start of the ramp. SRCH is now
+the flop OR EVAL, and MLRST its complement, which cuts the lag to about
+0.13 ns.
+
+14. SENSE-done delay too long
+-----------------------------
+
+The first latch-resolve delay, made of inverters with 1 um channels, was
+667 ps at typical. With 0.5 um channels it is 269 ps at fast, above the
+150 ps it must keep, and 480 ps at slow.
