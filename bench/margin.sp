@@ -45,27 +45,27 @@ xword ML VSS
 + VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
 + VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
 + VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
-+ VREF EVAL MLRST SENSE OLE MCLR VBP VBC VBS MATCH CMP VDDML VDD VSS word
-xreplica MLR VTRIP EVAL MLRST SFAR OLE MCLR VBP VBC VBS TRIP VDDML VDD VSS replica
++ VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH CMP VDDML VDD VSS word
+xreplica MLR VTRIP EVAL MLRST OLE MCLR VBP VBC VBS TRIP VDDML VDD VSS replica
 
 * ------------------------------------------------------------------------------
 * Fifteen more sense amplifiers on VREF, matching lines of 80 fF
 * ------------------------------------------------------------------------------
-xload1  ML_LOAD1 VREF EVAL MLRST SENSE OLE MCLR VBP VBC VBS MATCH_LOAD1 CMP_LOAD1 VDDML VDD VSS ml_sense
-xload2  ML_LOAD2 VREF EVAL MLRST SENSE OLE MCLR VBP VBC VBS MATCH_LOAD2 CMP_LOAD2 VDDML VDD VSS ml_sense
-xload3  ML_LOAD3 VREF EVAL MLRST SENSE OLE MCLR VBP VBC VBS MATCH_LOAD3 CMP_LOAD3 VDDML VDD VSS ml_sense
-xload4  ML_LOAD4 VREF EVAL MLRST SENSE OLE MCLR VBP VBC VBS MATCH_LOAD4 CMP_LOAD4 VDDML VDD VSS ml_sense
-xload5  ML_LOAD5 VREF EVAL MLRST SENSE OLE MCLR VBP VBC VBS MATCH_LOAD5 CMP_LOAD5 VDDML VDD VSS ml_sense
-xload6  ML_LOAD6 VREF EVAL MLRST SENSE OLE MCLR VBP VBC VBS MATCH_LOAD6 CMP_LOAD6 VDDML VDD VSS ml_sense
-xload7  ML_LOAD7 VREF EVAL MLRST SENSE OLE MCLR VBP VBC VBS MATCH_LOAD7 CMP_LOAD7 VDDML VDD VSS ml_sense
-xload8  ML_LOAD8 VREF EVAL MLRST SENSE OLE MCLR VBP VBC VBS MATCH_LOAD8 CMP_LOAD8 VDDML VDD VSS ml_sense
-xload9  ML_LOAD9 VREF EVAL MLRST SENSE OLE MCLR VBP VBC VBS MATCH_LOAD9 CMP_LOAD9 VDDML VDD VSS ml_sense
-xload10 ML_LOAD10 VREF EVAL MLRST SENSE OLE MCLR VBP VBC VBS MATCH_LOAD10 CMP_LOAD10 VDDML VDD VSS ml_sense
-xload11 ML_LOAD11 VREF EVAL MLRST SENSE OLE MCLR VBP VBC VBS MATCH_LOAD11 CMP_LOAD11 VDDML VDD VSS ml_sense
-xload12 ML_LOAD12 VREF EVAL MLRST SENSE OLE MCLR VBP VBC VBS MATCH_LOAD12 CMP_LOAD12 VDDML VDD VSS ml_sense
-xload13 ML_LOAD13 VREF EVAL MLRST SENSE OLE MCLR VBP VBC VBS MATCH_LOAD13 CMP_LOAD13 VDDML VDD VSS ml_sense
-xload14 ML_LOAD14 VREF EVAL MLRST SENSE OLE MCLR VBP VBC VBS MATCH_LOAD14 CMP_LOAD14 VDDML VDD VSS ml_sense
-xload15 ML_LOAD15 VREF EVAL MLRST SENSE OLE MCLR VBP VBC VBS MATCH_LOAD15 CMP_LOAD15 VDDML VDD VSS ml_sense
+xload1  ML_LOAD1 VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH_LOAD1 CMP_LOAD1 VDDML VDD VSS ml_sense
+xload2  ML_LOAD2 VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH_LOAD2 CMP_LOAD2 VDDML VDD VSS ml_sense
+xload3  ML_LOAD3 VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH_LOAD3 CMP_LOAD3 VDDML VDD VSS ml_sense
+xload4  ML_LOAD4 VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH_LOAD4 CMP_LOAD4 VDDML VDD VSS ml_sense
+xload5  ML_LOAD5 VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH_LOAD5 CMP_LOAD5 VDDML VDD VSS ml_sense
+xload6  ML_LOAD6 VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH_LOAD6 CMP_LOAD6 VDDML VDD VSS ml_sense
+xload7  ML_LOAD7 VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH_LOAD7 CMP_LOAD7 VDDML VDD VSS ml_sense
+xload8  ML_LOAD8 VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH_LOAD8 CMP_LOAD8 VDDML VDD VSS ml_sense
+xload9  ML_LOAD9 VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH_LOAD9 CMP_LOAD9 VDDML VDD VSS ml_sense
+xload10 ML_LOAD10 VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH_LOAD10 CMP_LOAD10 VDDML VDD VSS ml_sense
+xload11 ML_LOAD11 VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH_LOAD11 CMP_LOAD11 VDDML VDD VSS ml_sense
+xload12 ML_LOAD12 VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH_LOAD12 CMP_LOAD12 VDDML VDD VSS ml_sense
+xload13 ML_LOAD13 VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH_LOAD13 CMP_LOAD13 VDDML VDD VSS ml_sense
+xload14 ML_LOAD14 VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH_LOAD14 CMP_LOAD14 VDDML VDD VSS ml_sense
+xload15 ML_LOAD15 VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH_LOAD15 CMP_LOAD15 VDDML VDD VSS ml_sense
 cload1  ML_LOAD1 VSS 80f
 cload2  ML_LOAD2 VSS 80f
 cload3  ML_LOAD3 VSS 80f
@@ -83,7 +83,7 @@ cload14 ML_LOAD14 VSS 80f
 cload15 ML_LOAD15 VSS 80f
 
 * Offset of one more sense amplifier, tracking, its input stepped through VREF
-xoffset ML_OFFSET VREF VSS VSS VSS VDD VSS VBP VBC VBS MATCH_OFFSET CMP_OFFSET VDDML VDD VSS ml_sense
+xoffset ML_OFFSET VREF VSS VSS VDD VSS VBP VBC VBS MATCH_OFFSET CMP_OFFSET VDDML VDD VSS ml_sense
 
 * ------------------------------------------------------------------------------
 * Wire loads as in the array

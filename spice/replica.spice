@@ -2,7 +2,7 @@
 * replica.spice     Replica word that times the sense instant
 * ==============================================================================
 
-.subckt replica ML REF EVAL MLRST SENSE OLE MCLR VBP VBC VBS TRIP VDDML VDD VSS
+.subckt replica ML REF EVAL MLRST OLE MCLR VBP VBC VBS TRIP VDDML VDD VSS
 
 * care-bit loads
 xbit0  ML VDD VSS replica_cell
@@ -23,5 +23,5 @@ xbit14 ML VDD VSS replica_cell
 xbit15 ML VDD VSS replica_cell
 
 * comparator on VTRIP drives the trip line, its MATCH latch is unused
-xsense ML REF EVAL MLRST SENSE OLE MCLR VBP VBC VBS MATCH_UNUSED TRIP VDDML VDD VSS ml_sense
+xsense ML REF EVAL MLRST OLE MCLR VBP VBC VBS MATCH_UNUSED TRIP VDDML VDD VSS ml_sense
 .ends replica

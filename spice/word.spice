@@ -9,7 +9,7 @@
 + BLXB0 BLXB1 BLXB2 BLXB3 BLXB4 BLXB5 BLXB6 BLXB7 BLXB8 BLXB9 BLXB10 BLXB11 BLXB12 BLXB13 BLXB14 BLXB15
 + BLY0 BLY1 BLY2 BLY3 BLY4 BLY5 BLY6 BLY7 BLY8 BLY9 BLY10 BLY11 BLY12 BLY13 BLY14 BLY15
 + BLYB0 BLYB1 BLYB2 BLYB3 BLYB4 BLYB5 BLYB6 BLYB7 BLYB8 BLYB9 BLYB10 BLYB11 BLYB12 BLYB13 BLYB14 BLYB15
-+ REF EVAL MLRST SENSE OLE MCLR VBP VBC VBS MATCH CMP VDDML VDD VSS
++ REF EVAL MLRST OLE MCLR VBP VBC VBS MATCH CMP VDDML VDD VSS
 
 * bits
 xbit0  ML SL0 SLB0 WL BLX0 BLXB0 BLY0 BLYB0 VDD VSS tcam_cell
@@ -30,5 +30,5 @@ xbit14 ML SL14 SLB14 WL BLX14 BLXB14 BLY14 BLYB14 VDD VSS tcam_cell
 xbit15 ML SL15 SLB15 WL BLX15 BLXB15 BLY15 BLYB15 VDD VSS tcam_cell
 
 * sense amplifier
-xsense ML REF EVAL MLRST SENSE OLE MCLR VBP VBC VBS MATCH CMP VDDML VDD VSS ml_sense
+xsense ML REF EVAL MLRST OLE MCLR VBP VBC VBS MATCH CMP VDDML VDD VSS ml_sense
 .ends word

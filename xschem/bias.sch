@@ -133,22 +133,22 @@ C {lab_pin.sym} 1480 600 2 0 {name=lMTRMG lab=TRIM}
 C {lab_pin.sym} 1520 630 0 0 {name=lMTRMS lab=STK}
 C {lab_pin.sym} 1520 600 0 0 {name=lMTRMB lab=VSS}
 T {MTRM 4/0.13: wide, low on-resistance} 1590 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=MST1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.102p ad=0.102p ps=1.28u pd=1.28u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=MST1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1220 970 0 0 {name=lMST1D lab=STK}
 C {lab_pin.sym} 1180 1000 2 0 {name=lMST1G lab=VDD}
 C {lab_pin.sym} 1220 1030 0 0 {name=lMST1S lab=STKM}
 C {lab_pin.sym} 1220 1000 0 0 {name=lMST1B lab=VSS}
-T {MST1 0.3/0.13: cell data device} 1290 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=MST2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.102p ad=0.102p ps=1.28u pd=1.28u
+T {MST1 0.5/0.13: cell data device} 1290 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=MST2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1220 1170 0 0 {name=lMST2D lab=STKM}
 C {lab_pin.sym} 1180 1200 2 0 {name=lMST2G lab=VDD}
 C {lab_pin.sym} 1220 1230 0 0 {name=lMST2S lab=VSS}
 C {lab_pin.sym} 1220 1200 0 0 {name=lMST2B lab=VSS}
-T {MST2 0.3/0.13: cell search device} 1290 1190 0 0 0.2 0.2 {}
+T {MST2 0.5/0.13: cell search device} 1290 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=R2
 w=0.5u
 l=9.85u

@@ -5,13 +5,12 @@ V {}
 S {}
 E {}
 T {============================================================
-ml_sense.sch  Match-line source, sense amplifier and latch
+ml_sense.sch  Match-line source, comparator and output latch
 ============================================================} 0 -600 0 0 0.4 0.4 {}
 C {iopin.sym} -600 0 0 0 {name=p1 lab=ML}
 C {ipin.sym} -600 20 0 0 {name=p2 lab=REF}
 C {ipin.sym} -600 40 0 0 {name=p3 lab=EVAL}
 C {ipin.sym} -600 60 0 0 {name=p4 lab=MLRST}
-C {ipin.sym} -600 80 0 0 {name=p5 lab=SENSE}
 C {ipin.sym} -600 100 0 0 {name=p6 lab=OLE}
 C {ipin.sym} -600 120 0 0 {name=p7 lab=MCLR}
 C {ipin.sym} -600 140 0 0 {name=p8 lab=VBP}
@@ -105,175 +104,71 @@ C {lab_pin.sym} -20 2200 0 0 {name=l39 lab=EVALB}
 C {lab_pin.sym} 20 2200 0 0 {name=l40 lab=VSS}
 T {MGOFFN 1/0.13: strong, fast fall} 90 2190 0 0 0.2 0.2 {}
 T {preamplifier} 700 -240 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=MPT l=1u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.136p ad=0.136p ps=1.48u pd=1.48u
+T {Runs continuously on its constant tail, so its output follows ML as it crosses REF and VDDML sees no edge} 700 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=MPT l=1u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.408p ad=0.408p ps=3.08u pd=3.08u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 720 -30 0 0 {name=l41 lab=VDDML}
-C {lab_pin.sym} 720 30 0 0 {name=l42 lab=NPT}
-C {lab_pin.sym} 680 0 0 0 {name=l43 lab=VBS}
-C {lab_pin.sym} 720 0 0 0 {name=l44 lab=VDDML}
-T {MPT 0.4/1: half the diode, 5 uA} 790 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 200 0 0 {name=MPML l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {lab_pin.sym} 720 -30 0 0 {name=l201 lab=VDDML}
+C {lab_pin.sym} 720 30 0 0 {name=l202 lab=NPT}
+C {lab_pin.sym} 680 0 0 0 {name=l203 lab=VBS}
+C {lab_pin.sym} 720 0 0 0 {name=l204 lab=VDDML}
+T {MPT 1.2/1: three 0.4/1 tails, 15 uA} 790 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 200 0 0 {name=MPML l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.51p ad=0.51p ps=3.68u pd=3.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 720 170 0 0 {name=l45 lab=NPT}
-C {lab_pin.sym} 720 230 0 0 {name=l46 lab=PM}
-C {lab_pin.sym} 680 200 0 0 {name=l47 lab=ML}
-C {lab_pin.sym} 720 200 0 0 {name=l48 lab=NPT}
-T {MPML 2/0.5: weak inversion, 1 um2 for offset} 790 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 400 0 0 {name=MPREF l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {lab_pin.sym} 720 170 0 0 {name=l205 lab=NPT}
+C {lab_pin.sym} 720 230 0 0 {name=l206 lab=PM}
+C {lab_pin.sym} 680 200 0 0 {name=l207 lab=ML}
+C {lab_pin.sym} 720 200 0 0 {name=l208 lab=NPT}
+T {MPML 1.5/0.3: weak inversion, low drain load on PA} 790 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 400 0 0 {name=MPREF l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.51p ad=0.51p ps=3.68u pd=3.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 720 370 0 0 {name=l49 lab=NPT}
-C {lab_pin.sym} 720 430 0 0 {name=l50 lab=PA}
-C {lab_pin.sym} 680 400 0 0 {name=l51 lab=REF}
-C {lab_pin.sym} 720 400 0 0 {name=l52 lab=NPT}
-T {MPREF 2/0.5: matches MPML} 790 390 0 0 0.2 0.2 {}
+C {lab_pin.sym} 720 370 0 0 {name=l209 lab=NPT}
+C {lab_pin.sym} 720 430 0 0 {name=l210 lab=PA}
+C {lab_pin.sym} 680 400 0 0 {name=l211 lab=REF}
+C {lab_pin.sym} 720 400 0 0 {name=l212 lab=NPT}
+T {MPREF 1.5/0.3: matches MPML} 790 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 600 0 0 {name=MPMD l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 720 570 0 0 {name=l53 lab=PM}
-C {lab_pin.sym} 720 630 0 0 {name=l54 lab=VSS}
-C {lab_pin.sym} 680 600 0 0 {name=l55 lab=PM}
-C {lab_pin.sym} 720 600 0 0 {name=l56 lab=VSS}
+C {lab_pin.sym} 720 570 0 0 {name=l213 lab=PM}
+C {lab_pin.sym} 720 630 0 0 {name=l214 lab=VSS}
+C {lab_pin.sym} 680 600 0 0 {name=l215 lab=PM}
+C {lab_pin.sym} 720 600 0 0 {name=l216 lab=VSS}
 T {MPMD 0.5/0.3: mirror diode, small gate} 790 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 800 0 0 {name=MPMO l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 720 770 0 0 {name=l57 lab=PA}
-C {lab_pin.sym} 720 830 0 0 {name=l58 lab=VSS}
-C {lab_pin.sym} 680 800 0 0 {name=l59 lab=PM}
-C {lab_pin.sym} 720 800 0 0 {name=l60 lab=VSS}
+C {lab_pin.sym} 720 770 0 0 {name=l217 lab=PA}
+C {lab_pin.sym} 720 830 0 0 {name=l218 lab=VSS}
+C {lab_pin.sym} 680 800 0 0 {name=l219 lab=PM}
+C {lab_pin.sym} 720 800 0 0 {name=l220 lab=VSS}
 T {MPMO 0.5/0.3: matches MPMD} 790 790 0 0 0.2 0.2 {}
-T {latch with steered tail} 1400 -240 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MLT l=1u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.136p ad=0.136p ps=1.48u pd=1.48u
-format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1420 -30 0 0 {name=l61 lab=VDDML}
-C {lab_pin.sym} 1420 30 0 0 {name=l62 lab=NLT}
-C {lab_pin.sym} 1380 0 0 0 {name=l63 lab=VBS}
-C {lab_pin.sym} 1420 0 0 0 {name=l64 lab=VDDML}
-T {MLT 0.4/1: half the diode, 5 uA} 1490 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 200 0 0 {name=MTRK l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
-format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1420 170 0 0 {name=l65 lab=NLT}
-C {lab_pin.sym} 1420 230 0 0 {name=l66 lab=NGS}
-C {lab_pin.sym} 1380 200 0 0 {name=l67 lab=SENSE}
-C {lab_pin.sym} 1420 200 0 0 {name=l68 lab=VDDML}
-T {MTRK 0.5/0.13: tail to gain stage, SENSE low} 1490 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 400 0 0 {name=MHLD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
-format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1420 370 0 0 {name=l69 lab=NLT}
-C {lab_pin.sym} 1420 430 0 0 {name=l70 lab=NXS}
-C {lab_pin.sym} 1380 400 0 0 {name=l71 lab=SENSEB}
-C {lab_pin.sym} 1420 400 0 0 {name=l72 lab=VDDML}
-T {MHLD 0.5/0.13: tail to cross pair, SENSE high} 1490 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 600 0 0 {name=MGA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1420 570 0 0 {name=l73 lab=NGS}
-C {lab_pin.sym} 1420 630 0 0 {name=l74 lab=LN}
-C {lab_pin.sym} 1380 600 0 0 {name=l75 lab=PA}
-C {lab_pin.sym} 1420 600 0 0 {name=l76 lab=NGS}
-T {MGA 1/0.13: small load on PA} 1490 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 800 0 0 {name=MGM l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1420 770 0 0 {name=l77 lab=NGS}
-C {lab_pin.sym} 1420 830 0 0 {name=l78 lab=LP}
-C {lab_pin.sym} 1380 800 0 0 {name=l79 lab=PM}
-C {lab_pin.sym} 1420 800 0 0 {name=l80 lab=NGS}
-T {MGM 1/0.13: matches MGA} 1490 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1000 0 0 {name=MXP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1420 970 0 0 {name=l81 lab=NXS}
-C {lab_pin.sym} 1420 1030 0 0 {name=l82 lab=LP}
-C {lab_pin.sym} 1380 1000 0 0 {name=l83 lab=LN}
-C {lab_pin.sym} 1420 1000 0 0 {name=l84 lab=NXS}
-T {MXP 1/0.13: small, fast regeneration} 1490 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1200 0 0 {name=MXN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1420 1170 0 0 {name=l85 lab=NXS}
-C {lab_pin.sym} 1420 1230 0 0 {name=l86 lab=LN}
-C {lab_pin.sym} 1380 1200 0 0 {name=l87 lab=LP}
-C {lab_pin.sym} 1420 1200 0 0 {name=l88 lab=NXS}
-T {MXN 1/0.13: matches MXP} 1490 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1400 0 0 {name=MDP l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.085p ad=0.085p ps=1.18u pd=1.18u
-format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1420 1370 0 0 {name=l89 lab=LP}
-C {lab_pin.sym} 1420 1430 0 0 {name=l90 lab=VSS}
-C {lab_pin.sym} 1380 1400 0 0 {name=l91 lab=LP}
-C {lab_pin.sym} 1420 1400 0 0 {name=l92 lab=VSS}
-T {MDP 0.25/0.13: diode load, short for speed} 1490 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1600 0 0 {name=MDN l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.085p ad=0.085p ps=1.18u pd=1.18u
-format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1420 1570 0 0 {name=l93 lab=LN}
-C {lab_pin.sym} 1420 1630 0 0 {name=l94 lab=VSS}
-C {lab_pin.sym} 1380 1600 0 0 {name=l95 lab=LN}
-C {lab_pin.sym} 1420 1600 0 0 {name=l96 lab=VSS}
-T {MDN 0.25/0.13: matches MDP} 1490 1590 0 0 0.2 0.2 {}
-C {tcam_inv.sym} 1400 1820 0 0 {name=XSNB}
-C {lab_pin.sym} 1320 1800 0 0 {name=l97 lab=SENSE}
-C {lab_pin.sym} 1480 1800 0 0 {name=l98 lab=SENSEB}
-C {lab_pin.sym} 1480 1820 0 0 {name=l99 lab=VDD}
-C {lab_pin.sym} 1480 1840 0 0 {name=l100 lab=VSS}
-T {XSNB: hold steer drive} 1550 1810 0 0 0.2 0.2 {}
-T {conversion to VDD} 2100 -240 0 0 0.3 0.3 {}
-T {The pull-downs mirror the latch diodes six times, so no static current flows once the pair has flipped} 2100 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MCP l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.51p ad=0.51p ps=3.68u pd=3.68u
-format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2120 -30 0 0 {name=l101 lab=YL}
-C {lab_pin.sym} 2120 30 0 0 {name=l102 lab=VSS}
-C {lab_pin.sym} 2080 0 0 0 {name=l103 lab=LP}
-C {lab_pin.sym} 2120 0 0 0 {name=l104 lab=VSS}
-T {MCP 1.5/0.13: 6x mirror of MDP} 2190 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 200 0 0 {name=MCN l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.51p ad=0.51p ps=3.68u pd=3.68u
-format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2120 170 0 0 {name=l105 lab=YH}
-C {lab_pin.sym} 2120 230 0 0 {name=l106 lab=VSS}
-C {lab_pin.sym} 2080 200 0 0 {name=l107 lab=LN}
-C {lab_pin.sym} 2120 200 0 0 {name=l108 lab=VSS}
-T {MCN 1.5/0.13: 6x mirror of MDN} 2190 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 400 0 0 {name=MYL l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {conversion to VDD} 1400 -240 0 0 0.3 0.3 {}
+T {PA swings from ground to about 0.6 V, so the pull-up is weak and the threshold sits near the NMOS threshold} 1400 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MCVP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2120 370 0 0 {name=l109 lab=VDD}
-C {lab_pin.sym} 2120 430 0 0 {name=l110 lab=YL}
-C {lab_pin.sym} 2080 400 0 0 {name=l111 lab=YH}
-C {lab_pin.sym} 2120 400 0 0 {name=l112 lab=VDD}
-T {MYL 0.15/1: weak, loses to 30 uA mirror} 2190 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 600 0 0 {name=MYH l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.051p ad=0.051p ps=0.98u pd=0.98u
-format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2120 570 0 0 {name=l113 lab=VDD}
-C {lab_pin.sym} 2120 630 0 0 {name=l114 lab=YH}
-C {lab_pin.sym} 2080 600 0 0 {name=l115 lab=YL}
-C {lab_pin.sym} 2120 600 0 0 {name=l116 lab=VDD}
-T {MYH 0.15/1: matches MYL} 2190 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 800 0 0 {name=MCMP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.408p ad=0.408p ps=3.08u pd=3.08u
-format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2120 770 0 0 {name=l117 lab=VDD}
-C {lab_pin.sym} 2120 830 0 0 {name=l118 lab=CMP}
-C {lab_pin.sym} 2080 800 0 0 {name=l119 lab=YL}
-C {lab_pin.sym} 2120 800 0 0 {name=l120 lab=VDD}
-T {MCMP 1.2/0.13: drives trip line and latch} 2190 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1000 0 0 {name=MCMN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 1420 -30 0 0 {name=l221 lab=VDD}
+C {lab_pin.sym} 1420 30 0 0 {name=l222 lab=CVN}
+C {lab_pin.sym} 1380 0 0 0 {name=l223 lab=PA}
+C {lab_pin.sym} 1420 0 0 0 {name=l224 lab=VDD}
+T {MCVP 0.15/1: weak pull-up} 1490 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MCVN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2120 970 0 0 {name=l121 lab=CMP}
-C {lab_pin.sym} 2120 1030 0 0 {name=l122 lab=VSS}
-C {lab_pin.sym} 2080 1000 0 0 {name=l123 lab=YL}
-C {lab_pin.sym} 2120 1000 0 0 {name=l124 lab=VSS}
-T {MCMN 0.6/0.13: balanced with MCMP} 2190 990 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 170 0 0 {name=l225 lab=CVN}
+C {lab_pin.sym} 1420 230 0 0 {name=l226 lab=VSS}
+C {lab_pin.sym} 1380 200 0 0 {name=l227 lab=PA}
+C {lab_pin.sym} 1420 200 0 0 {name=l228 lab=VSS}
+T {MCVN 0.6/0.13: sets the threshold} 1490 190 0 0 0.2 0.2 {}
+C {tcam_inv.sym} 1400 420 0 0 {name=XCMP}
+C {lab_pin.sym} 1320 400 0 0 {name=l229 lab=CVN}
+C {lab_pin.sym} 1480 400 0 0 {name=l230 lab=CMP}
+C {lab_pin.sym} 1480 420 0 0 {name=l231 lab=VDD}
+C {lab_pin.sym} 1480 440 0 0 {name=l232 lab=VSS}
+T {XCMP: drives the trip line} 1550 410 0 0 0.2 0.2 {}
 T {output latch} 2800 -240 0 0 0.3 0.3 {}
 C {tcam_inv.sym} 2800 20 0 0 {name=XOLB}
 C {lab_pin.sym} 2720 0 0 0 {name=l125 lab=OLE}
@@ -281,16 +176,10 @@ C {lab_pin.sym} 2880 0 0 0 {name=l126 lab=OLEB}
 C {lab_pin.sym} 2880 20 0 0 {name=l127 lab=VDD}
 C {lab_pin.sym} 2880 40 0 0 {name=l128 lab=VSS}
 T {XOLB: enable complement} 2950 10 0 0 0.2 0.2 {}
-C {tcam_inv.sym} 2800 220 0 0 {name=XCMI}
-C {lab_pin.sym} 2720 200 0 0 {name=l129 lab=CMP}
-C {lab_pin.sym} 2880 200 0 0 {name=l130 lab=CMPN}
-C {lab_pin.sym} 2880 220 0 0 {name=l131 lab=VDD}
-C {lab_pin.sym} 2880 240 0 0 {name=l132 lab=VSS}
-T {XCMI: latch stores the complement} 2950 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 400 0 0 {name=MTIN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2820 370 0 0 {name=l133 lab=CMPN}
+C {lab_pin.sym} 2820 370 0 0 {name=l133 lab=CVN}
 C {lab_pin.sym} 2820 430 0 0 {name=l134 lab=DL}
 C {lab_pin.sym} 2780 400 0 0 {name=l135 lab=OLE}
 C {lab_pin.sym} 2820 400 0 0 {name=l136 lab=VSS}
@@ -298,7 +187,7 @@ T {MTIN 0.3/0.13: input gate} 2890 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 600 0 0 {name=MTIP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2820 570 0 0 {name=l137 lab=CMPN}
+C {lab_pin.sym} 2820 570 0 0 {name=l137 lab=CVN}
 C {lab_pin.sym} 2820 630 0 0 {name=l138 lab=DL}
 C {lab_pin.sym} 2780 600 0 0 {name=l139 lab=OLEB}
 C {lab_pin.sym} 2820 600 0 0 {name=l140 lab=VDD}

@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 * ============================================================
-* ml_sense.sym  Match-line source, sense amplifier and latch
+* ml_sense.sym  Match-line source, comparator and output latch
 * ============================================================
 }
 G {}
@@ -27,9 +27,6 @@ T {EVAL} -75 34 0 0 0.2 0.2 {}
 L 4 -100 60 -80 60 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=MLRST dir=in}
 T {MLRST} -75 54 0 0 0.2 0.2 {}
-L 4 -100 80 -80 80 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=SENSE dir=in}
-T {SENSE} -75 74 0 0 0.2 0.2 {}
 L 4 -100 100 -80 100 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=OLE dir=in}
 T {OLE} -75 94 0 0 0.2 0.2 {}

@@ -111,32 +111,32 @@ C {lab_pin.sym} 1780 200 2 0 {name=lMAY2G lab=WL}
 C {lab_pin.sym} 1820 230 0 0 {name=lMAY2S lab=YB}
 C {lab_pin.sym} 1820 200 0 0 {name=lMAY2B lab=VSS}
 T {access, beats the 0.15u pull-up} 1840 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MDX l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.102p ad=0.102p ps=1.28u pd=1.28u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MDX l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 470 0 0 {name=lMDXD lab=ML}
 C {lab_pin.sym} -20 500 2 0 {name=lMDXG lab=X}
 C {lab_pin.sym} 20 530 0 0 {name=lMDXS lab=NX}
 C {lab_pin.sym} 20 500 0 0 {name=lMDXB lab=VSS}
-T {data device at ML, small junction} 40 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MSX l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.102p ad=0.102p ps=1.28u pd=1.28u
+T {0.5u halves the miss level, keeps VTRIP low} 40 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MSX l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 670 0 0 {name=lMSXD lab=NX}
 C {lab_pin.sym} -20 700 2 0 {name=lMSXG lab=SLB}
 C {lab_pin.sym} 20 730 0 0 {name=lMSXS lab=VSS}
 C {lab_pin.sym} 20 700 0 0 {name=lMSXB lab=VSS}
 T {search device at ground, no SL kick on ML} 40 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 500 0 0 {name=MDY l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.102p ad=0.102p ps=1.28u pd=1.28u
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 500 0 0 {name=MDY l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 320 470 0 0 {name=lMDYD lab=ML}
 C {lab_pin.sym} 280 500 2 0 {name=lMDYG lab=Y}
 C {lab_pin.sym} 320 530 0 0 {name=lMDYS lab=NY}
 C {lab_pin.sym} 320 500 0 0 {name=lMDYB lab=VSS}
-T {data device at ML, small junction} 340 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 700 0 0 {name=MSY l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.102p ad=0.102p ps=1.28u pd=1.28u
+T {0.5u halves the miss level, keeps VTRIP low} 340 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 700 0 0 {name=MSY l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 320 670 0 0 {name=lMSYD lab=NY}
 C {lab_pin.sym} 280 700 2 0 {name=lMSYG lab=SL}
