@@ -17,44 +17,112 @@ standby leakage bench of tcam16x16
 .include bench/reference.inc
 
 * ------------------------------------------------------------------------------
-* Macro and output loads
+* Pin ammeters
+* ------------------------------------------------------------------------------
+* The bench reference draws its 10 uA from the VDD net, so each macro pin gets
+* its own meter to keep the reference out of the standby figure.
+vpin_vdd    VDD      VDD_PIN    0
+vpin_vddml  VDDML    VDDML_PIN  0
+vpin_vdddrv VDDDRV   VDDDRV_PIN 0
+vpin_iref   IREF_PIN IREF       0
+
+* ------------------------------------------------------------------------------
+* Macro
 * ------------------------------------------------------------------------------
 xdut CLK SE WE ADDR0 ADDR1 ADDR2 ADDR3
 + DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
 + DCARE0 DCARE1 DCARE2 DCARE3 DCARE4 DCARE5 DCARE6 DCARE7 DCARE8 DCARE9 DCARE10 DCARE11 DCARE12 DCARE13 DCARE14 DCARE15
 + KEY0 KEY1 KEY2 KEY3 KEY4 KEY5 KEY6 KEY7 KEY8 KEY9 KEY10 KEY11 KEY12 KEY13 KEY14 KEY15
-+ TRIM BIAS_EN IREF
++ TRIM BIAS_EN IREF_PIN
 + MATCH0 MATCH1 MATCH2 MATCH3 MATCH4 MATCH5 MATCH6 MATCH7 MATCH8 MATCH9 MATCH10 MATCH11 MATCH12 MATCH13 MATCH14 MATCH15
-+ READY VDD VDDML VDDDRV VSS tcam16x16
++ READY VDD_PIN VDDML_PIN VDDDRV_PIN VSS tcam16x16
 
 .control
 set num_threads=1
-save i(vvdd) i(vvddml) i(vvdddrv) v(iref)
+save i(vpin_vdd) i(vpin_vddml) i(vpin_vdddrv) i(vpin_iref) v(vdd)
++ v(xdut.xarray.xword0.xbit0.x)   v(xdut.xarray.xword0.xbit0.y)
++ v(xdut.xarray.xword0.xbit15.x)  v(xdut.xarray.xword0.xbit15.y)
++ v(xdut.xarray.xword7.xbit8.x)   v(xdut.xarray.xword7.xbit8.y)
++ v(xdut.xarray.xword15.xbit15.x) v(xdut.xarray.xword15.xbit15.y)
+
+* ------------------------------------------------------------------------------
+* Standby, reference off
+* ------------------------------------------------------------------------------
+* The state comes from .ic and the operating point; the short transient lets
+* any latch that the operating point left balanced fall to a rail.
 alterparam iref_on=0
 reset
-tran 100p 30n
-meas tran i_vdd    avg i(vvdd)    from=20n to=30n
-meas tran i_vddml  avg i(vvddml)  from=20n to=30n
-meas tran i_vdddrv avg i(vvdddrv) from=20n to=30n
-let vdd_ua    = -i_vdd*1e6
-let vddml_ua  = -i_vddml*1e6
-let vdddrv_ua = -i_vdddrv*1e6
-let standby   = vdd_ua + vddml_ua + vdddrv_ua
+tran 1n 6n
+
+meas tran i_vdd    avg i(vpin_vdd)    from=3n to=6n
+meas tran i_vddml  avg i(vpin_vddml)  from=3n to=6n
+meas tran i_vdddrv avg i(vpin_vdddrv) from=3n to=6n
+meas tran i_iref   avg i(vpin_iref)   from=3n to=6n
+let vdd_ua     = i_vdd*1e6
+let vddml_ua   = i_vddml*1e6
+let vdddrv_ua  = i_vdddrv*1e6
+let iref_pin   = i_iref*1e6
+let standby    = vdd_ua + vddml_ua + vdddrv_ua
 echo "vdd_ua = $&vdd_ua"
 echo "vddml_ua = $&vddml_ua"
 echo "vdddrv_ua = $&vdddrv_ua"
+echo "iref_pin_ua = $&iref_pin"
 echo "standby_ua = $&standby"
 
-* once more with the 10 uA reference left on
+* stored data: word 0 bits 0 and 15 (0, don't care), word 7 bit 8 (1),
+* word 15 bit 15 (0)
+let level = v(vdd)[0]
+meas tran w0b0x   find v(xdut.xarray.xword0.xbit0.x)   at=6n
+meas tran w0b0y   find v(xdut.xarray.xword0.xbit0.y)   at=6n
+meas tran w0b15x  find v(xdut.xarray.xword0.xbit15.x)  at=6n
+meas tran w0b15y  find v(xdut.xarray.xword0.xbit15.y)  at=6n
+meas tran w7b8x   find v(xdut.xarray.xword7.xbit8.x)   at=6n
+meas tran w7b8y   find v(xdut.xarray.xword7.xbit8.y)   at=6n
+meas tran w15b15x find v(xdut.xarray.xword15.xbit15.x) at=6n
+meas tran w15b15y find v(xdut.xarray.xword15.xbit15.y) at=6n
+let lost = (w0b0x gt 0.1*level) + (w0b0y lt 0.9*level) + (w0b15x gt 0.1*level) + (w0b15y gt 0.1*level)
+let lost = lost + (w7b8x lt 0.9*level) + (w7b8y gt 0.1*level) + (w15b15x gt 0.1*level) + (w15b15y lt 0.9*level)
+echo "cells_lost = $&lost"
+if lost gt 0
+  echo "Error: stored data lost in standby with the reference off"
+end
+
+* ------------------------------------------------------------------------------
+* Standby, 10 uA reference left on
+* ------------------------------------------------------------------------------
 alterparam iref_on=1
 reset
-tran 100p 30n
-meas tran i_vddml_on avg i(vvddml) from=20n to=30n
-meas tran i_vdd_on   avg i(vvdd)   from=20n to=30n
-meas tran i_drv_on   avg i(vvdddrv) from=20n to=30n
-meas tran v_iref_on  avg v(iref)   from=20n to=30n
-let iref_on_ua = -(i_vddml_on + i_vdd_on + i_drv_on)*1e6 - 10
-echo "standby_iref_on_ua = $&iref_on_ua"
-echo "iref_pin_v = $&v_iref_on"
+tran 1n 6n
+
+meas tran i_vdd_on    avg i(vpin_vdd)    from=3n to=6n
+meas tran i_vddml_on  avg i(vpin_vddml)  from=3n to=6n
+meas tran i_vdddrv_on avg i(vpin_vdddrv) from=3n to=6n
+meas tran i_iref_on   avg i(vpin_iref)   from=3n to=6n
+let vdd_on_ua     = i_vdd_on*1e6
+let vddml_on_ua   = i_vddml_on*1e6
+let vdddrv_on_ua  = i_vdddrv_on*1e6
+let iref_pin_on   = i_iref_on*1e6
+let standby_on    = vdd_on_ua + vddml_on_ua + vdddrv_on_ua
+echo "vdd_iref_on_ua = $&vdd_on_ua"
+echo "vddml_iref_on_ua = $&vddml_on_ua"
+echo "vdddrv_iref_on_ua = $&vdddrv_on_ua"
+echo "iref_pin_iref_on_ua = $&iref_pin_on"
+echo "standby_iref_on_ua = $&standby_on"
+
+let level = v(vdd)[0]
+meas tran w0b0x_on   find v(xdut.xarray.xword0.xbit0.x)   at=6n
+meas tran w0b0y_on   find v(xdut.xarray.xword0.xbit0.y)   at=6n
+meas tran w0b15x_on  find v(xdut.xarray.xword0.xbit15.x)  at=6n
+meas tran w0b15y_on  find v(xdut.xarray.xword0.xbit15.y)  at=6n
+meas tran w7b8x_on   find v(xdut.xarray.xword7.xbit8.x)   at=6n
+meas tran w7b8y_on   find v(xdut.xarray.xword7.xbit8.y)   at=6n
+meas tran w15b15x_on find v(xdut.xarray.xword15.xbit15.x) at=6n
+meas tran w15b15y_on find v(xdut.xarray.xword15.xbit15.y) at=6n
+let lost_on = (w0b0x_on gt 0.1*level) + (w0b0y_on lt 0.9*level) + (w0b15x_on gt 0.1*level) + (w0b15y_on gt 0.1*level)
+let lost_on = lost_on + (w7b8x_on lt 0.9*level) + (w7b8y_on gt 0.1*level) + (w15b15x_on gt 0.1*level) + (w15b15y_on lt 0.9*level)
+echo "cells_lost_iref_on = $&lost_on"
+if lost_on gt 0
+  echo "Error: stored data lost in standby with the reference on"
+end
 .endc
 .end

@@ -38,6 +38,9 @@ xsl15 CLK KEY15 SRCH SL15 SLB15 VDDDRV VSS sl_driver
 * Word under test and replica
 * ------------------------------------------------------------------------------
 * Write paths are idle: word line and bit lines held low.
+* ngspice replaces a net name that equals a .param (vdd) from the 101st node of
+* an instance line on, so the word gets its supply through a net of another name.
+vvddword VDD_WORD 0 {vdd}
 xword ML VSS
 + SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 SL8 SL9 SL10 SL11 SL12 SL13 SL14 SL15
 + SLB0 SLB1 SLB2 SLB3 SLB4 SLB5 SLB6 SLB7 SLB8 SLB9 SLB10 SLB11 SLB12 SLB13 SLB14 SLB15
@@ -45,7 +48,7 @@ xword ML VSS
 + VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
 + VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
 + VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
-+ VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH CMP VDDML VDD VSS word
++ VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH CMP VDDML VDD_WORD VSS word
 xreplica MLR VTRIP EVAL MLRST OLE MCLR VBP VBC VBS TRIP VDDML VDD VSS replica
 
 * ------------------------------------------------------------------------------
@@ -82,84 +85,109 @@ cload13 ML_LOAD13 VSS 80f
 cload14 ML_LOAD14 VSS 80f
 cload15 ML_LOAD15 VSS 80f
 
-* Offset of one more sense amplifier, tracking, its input stepped through VREF
+* ------------------------------------------------------------------------------
+* Offset amplifier
+* ------------------------------------------------------------------------------
+* One more sense amplifier on VREF, idle like a word between searches, with OLE
+* held high so that its CMP follows the preamplifier. Its input ramps through
+* VREF after the searches.
 xoffset ML_OFFSET VREF VSS VSS VDD VSS VBP VBC VBS MATCH_OFFSET CMP_OFFSET VDDML VDD VSS ml_sense
 
 * ------------------------------------------------------------------------------
 * Wire loads as in the array
 * ------------------------------------------------------------------------------
-cml   ML   VSS 15f
-cmlr  MLR  VSS 15f
-csl0  SL0 VSS 12f
-cslb0  SLB0 VSS 12f
-csl1  SL1 VSS 12f
-cslb1  SLB1 VSS 12f
-csl2  SL2 VSS 12f
-cslb2  SLB2 VSS 12f
-csl3  SL3 VSS 12f
-cslb3  SLB3 VSS 12f
-csl4  SL4 VSS 12f
-cslb4  SLB4 VSS 12f
-csl5  SL5 VSS 12f
-cslb5  SLB5 VSS 12f
-csl6  SL6 VSS 12f
-cslb6  SLB6 VSS 12f
-csl7  SL7 VSS 12f
-cslb7  SLB7 VSS 12f
-csl8  SL8 VSS 12f
-cslb8  SLB8 VSS 12f
-csl9  SL9 VSS 12f
-cslb9  SLB9 VSS 12f
-csl10 SL10 VSS 12f
-cslb10 SLB10 VSS 12f
-csl11 SL11 VSS 12f
-cslb11 SLB11 VSS 12f
-csl12 SL12 VSS 12f
-cslb12 SLB12 VSS 12f
-csl13 SL13 VSS 12f
-cslb13 SLB13 VSS 12f
-csl14 SL14 VSS 12f
-cslb14 SLB14 VSS 12f
-csl15 SL15 VSS 12f
-cslb15 SLB15 VSS 12f
-ceval   EVAL   VSS 60f
-cmlrst  MLRST  VSS 30f
-cole    OLE    VSS 30f
-cmclr   MCLR   VSS 30f
-csrch   SRCH   VSS 40f
-ctrip   TRIP   VSS 10f
-csense1 SENSE  VSS 15f
-rsense  SENSE  SFAR 120
-csense2 SFAR   VSS 25f
-cvref   VREF   VSS 30f
-cmatch  MATCH  VSS 15f
+cml     ML      VSS 15f
+cmlr    MLR     VSS 15f
+csl0    SL0     VSS 12f
+cslb0   SLB0    VSS 12f
+csl1    SL1     VSS 12f
+cslb1   SLB1    VSS 12f
+csl2    SL2     VSS 12f
+cslb2   SLB2    VSS 12f
+csl3    SL3     VSS 12f
+cslb3   SLB3    VSS 12f
+csl4    SL4     VSS 12f
+cslb4   SLB4    VSS 12f
+csl5    SL5     VSS 12f
+cslb5   SLB5    VSS 12f
+csl6    SL6     VSS 12f
+cslb6   SLB6    VSS 12f
+csl7    SL7     VSS 12f
+cslb7   SLB7    VSS 12f
+csl8    SL8     VSS 12f
+cslb8   SLB8    VSS 12f
+csl9    SL9     VSS 12f
+cslb9   SLB9    VSS 12f
+csl10   SL10    VSS 12f
+cslb10  SLB10   VSS 12f
+csl11   SL11    VSS 12f
+cslb11  SLB11   VSS 12f
+csl12   SL12    VSS 12f
+cslb12  SLB12   VSS 12f
+csl13   SL13    VSS 12f
+cslb13  SLB13   VSS 12f
+csl14   SL14    VSS 12f
+cslb14  SLB14   VSS 12f
+csl15   SL15    VSS 12f
+cslb15  SLB15   VSS 12f
+ceval   EVAL    VSS 60f
+cmlrst  MLRST   VSS 30f
+cole    OLE     VSS 30f
+cmclr   MCLR    VSS 30f
+csrch   SRCH    VSS 40f
+ctrip   TRIP    VSS 10f
+csense1 SENSE     VSS 15f
+rsense1 SENSE     SENSE_MID 60
+csense2 SENSE_MID VSS 15f
+rsense2 SENSE_MID SFAR 60
+csense3 SFAR      VSS 10f
+cvbp    VBP     VSS 30f
+cvbc    VBC     VSS 30f
+cvbs    VBS     VSS 30f
+cvref   VREF    VSS 30f
+cvtrip  VTRIP   VSS 30f
+cmatch  MATCH   VSS 15f
 
 .control
 set num_threads=1
-save v(vdd) v(ml) v(vref) v(vtrip) v(sense) v(cmp_offset) v(ml_offset) v(match) v(mlr) v(eval)
-tran 20p 154n
+save v(vdd) v(ml) v(vref) v(sense) v(match) v(cmp_offset) v(ml_offset)
++ v(match_edge) v(miss_edge) v(ramp_start) v(ramp_stop)
+tran 0.5n 125n
+let t_match_edge = v(match_edge)[0]
+let t_miss_edge  = v(miss_edge)[0]
+let t_ramp_start = v(ramp_start)[0]
+let t_ramp_stop  = v(ramp_stop)[0]
 meas tran vdd_level find v(vdd) at=1n
 let half = vdd_level/2
 
 * sense instants
-meas tran t_match when v(sense)=$&half rise=1 from=92n
-meas tran t_miss  when v(sense)=$&half rise=1 from=102n
+meas tran t_match when v(sense)=$&half rise=1 from=$&t_match_edge to=$&t_miss_edge
+meas tran t_miss  when v(sense)=$&half rise=1 from=$&t_miss_edge to=$&t_ramp_start
 meas tran ml_match  find v(ml)   at=$&t_match
 meas tran ref_match find v(vref) at=$&t_match
 meas tran ml_miss   find v(ml)   at=$&t_miss
 meas tran ref_miss  find v(vref) at=$&t_miss
-meas tran out_match find v(match) at=101n
-meas tran out_miss  find v(match) at=111n
+
+* outputs
+* MATCH starts low, so a wrong output leaves one of these crossings missing
+meas tran t_match_out when v(match)=$&half rise=1 from=$&t_match_edge to=$&t_miss_edge
+meas tran t_miss_out  when v(match)=$&half fall=1 from=$&t_miss_edge to=$&t_ramp_start
+let t_match_held = t_miss_edge - 0.5n
+let t_miss_held  = t_ramp_start - 0.5n
+meas tran out_match find v(match) at=$&t_match_held
+meas tran out_miss  find v(match) at=$&t_miss_held
 
 * offset of the tracking amplifier
-meas tran t_flip when v(cmp_offset)=$&half rise=1 from=124n
+meas tran t_flip when v(cmp_offset)=$&half rise=1 from=$&t_ramp_start to=$&t_ramp_stop
 meas tran offset find v(ml_offset,vref) at=$&t_flip
 
-let match_mv  = (ml_match - ref_match)*1e3
-let miss_mv   = (ref_miss - ml_miss)*1e3
-let offset_mv = offset*1e3
-let worst     = match_mv
-if miss_mv < match_mv
+let match_mv   = (ml_match - ref_match)*1e3
+let miss_mv    = (ref_miss - ml_miss)*1e3
+let offset_mv  = offset*1e3
+let match_ns   = (t_match_out - t_match_edge)*1e9
+let miss_ns    = (t_miss_out - t_miss_edge)*1e9
+let worst      = match_mv
+if miss_mv lt match_mv
   let worst = miss_mv
 end
 let margin = worst - abs(offset_mv)
@@ -169,6 +197,8 @@ echo "offset_mv = $&offset_mv"
 echo "vref_v = $&ref_match"
 echo "match_out_v = $&out_match"
 echo "miss_out_v = $&out_miss"
+echo "match_out_ns = $&match_ns"
+echo "miss_out_ns = $&miss_ns"
 echo "margin_mv = $&margin"
 .endc
 .end

@@ -1,6 +1,6 @@
-standby, wake-up and bias loss bench of tcam16x16
+standby, wake-up, trim and bias loss bench of tcam16x16
 * ==============================================================================
-* mode.sp           Standby, wake-up and bias loss of the macro
+* mode.sp           Standby, wake-up, trim and bias loss of the macro
 * ==============================================================================
 
 .include build/xschem/sl_driver.spice
@@ -17,7 +17,7 @@ standby, wake-up and bias loss bench of tcam16x16
 .include bench/reference.inc
 
 * ------------------------------------------------------------------------------
-* Macro and output loads
+* Macro
 * ------------------------------------------------------------------------------
 xdut CLK SE WE ADDR0 ADDR1 ADDR2 ADDR3
 + DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
@@ -31,12 +31,30 @@ xdut CLK SE WE ADDR0 ADDR1 ADDR2 ADDR3
 set num_threads=1
 save v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
 + v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(ready)
-tran 20p 367n
 
-linearize v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
-+ v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(ready)
+* ------------------------------------------------------------------------------
+* Whole sequence with the reference
+* ------------------------------------------------------------------------------
+tran 1n 176.5n
+
 set wr_singlescale
 set wr_vecnames
+wrdata mode.txt v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
++ v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(ready)
+
+* ------------------------------------------------------------------------------
+* Reference open up to the first search
+* ------------------------------------------------------------------------------
+* This run is appended to mode.txt 1 us later, without a second header, so
+* that one table holds both runs.
+alterparam iref_on=0
+reset
+tran 1n 16.5n
+
+let shifted = time + 1e-6
+setscale shifted
+unset wr_vecnames
+set appendwrite
 wrdata mode.txt v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
 + v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(ready)
 .endc

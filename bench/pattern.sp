@@ -32,7 +32,7 @@ set num_threads=1
 save v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
 + v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
 + v(ready) v(vdd) v(vddml) v(vdddrv) i(vvdd) i(vvddml) i(vvdddrv)
-tran 100p 342n
+tran 1n 342n
 
 * power over the 16 searches, all supply pins
 let supply = -(v(vdd)*i(vvdd) + v(vddml)*i(vvddml) + v(vdddrv)*i(vvdddrv))
@@ -40,8 +40,6 @@ meas tran power_w avg supply from=182n to=342n
 let power = power_w*1e3
 echo "power_mw = $&power"
 
-linearize v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
-+ v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(ready)
 set wr_singlescale
 set wr_vecnames
 wrdata pattern.txt v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)

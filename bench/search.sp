@@ -32,19 +32,19 @@ set num_threads=1
 save v(clk) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
 + v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
 + i(vvddml) v(xdut.xarray.mlr) v(xdut.xarray.ml0) v(xdut.xarray.ml15) v(xdut.sense) v(xdut.sfar)
-+ v(xdut.mlrst) v(xdut.eval) v(xdut.vref) v(xdut.vtrip)
-tran 10p 122n
++ v(xdut.mlrst) v(xdut.eval) v(xdut.vref) v(xdut.vtrip) v(t_first)
+tran 0.5n 53n
+let t_first = v(t_first)[0]
 
 * replica ramp of the first search gives the match-line capacitance at 25 uA
-meas tran t_low  when v(xdut.xarray.mlr)=0.10 rise=1 from=92n
-meas tran t_high when v(xdut.xarray.mlr)=0.25 rise=1 from=92n
+meas tran t_low  when v(xdut.xarray.mlr)=0.10 rise=1 from=$&t_first
+meas tran t_high when v(xdut.xarray.mlr)=0.25 rise=1 from=$&t_first
 let c_ml = 25e-6*(t_high - t_low)/0.15*1e15
 echo "c_ml_ff = $&c_ml"
-meas tran vref_v  find v(xdut.vref)  at=91n
-meas tran vtrip_v find v(xdut.vtrip) at=91n
+let t_vref = t_first - 1n
+meas tran vref_v  find v(xdut.vref)  at=$&t_vref
+meas tran vtrip_v find v(xdut.vtrip) at=$&t_vref
 
-linearize v(clk) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
-+ v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) i(vvddml)
 set wr_singlescale
 set wr_vecnames
 wrdata search.txt v(clk) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)

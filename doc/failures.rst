@@ -48,8 +48,11 @@ devices (W 0.3 um, L 0.13 um) at 25 uA at 0.30 V at slow and 0.26 V at
 cold, against about 0.12 V at typical. A reference that tracks it then puts
 VTRIP at 0.54 V at slow, above the 0.35 V that the preamplifier headroom
 allows at cold, and a matching line needs about 0.7 V of source compliance.
-The fix is still open. The likely one is wider compare devices in tcam_cell,
-which halves the stack resistance at the cost of match-line capacitance.
+The compare devices of tcam_cell (and the copy stack in bias) are now 0.5 um
+wide. A block run of one matching word, one one-bit miss and the replica
+(bias included, edges through 500 Ohm) then gave VTRIP of 0.298, 0.306,
+0.318, 0.291 and 0.325 V at typ, slow, cold, fast and sf, and a miss level
+75 to 88 mV below VREF.
 
 6. Sense chain with too little gain
 -----------------------------------
@@ -57,9 +60,7 @@ which halves the stack resistance at the cost of match-line capacitance.
 A first ml_sense with 5 uA tails and triode loads gave a preamplifier gain
 of about 2. That did not fully steer the constant-tail latch, whose
 cross-coupled loop gain was close to 1, and MATCH came out wrong for both a
-match and a one-bit miss at typical. That version was not kept. The version
-in the tree was designed after it and has not yet been tested in the joined
-macro.
+match and a one-bit miss at typical. That version was not kept. Its successor is described in the next entry.
 
 7. Bias diode in strong inversion
 ---------------------------------
@@ -125,3 +126,35 @@ the flop OR EVAL, and MLRST its complement, which cuts the lag to about
 The first latch-resolve delay, made of inverters with 1 um channels, was
 667 ps at typical. With 0.5 um channels it is 269 ps at fast, above the
 150 ps it must keep, and 480 ps at slow.
+
+15. Clocked sense latch too slow
+-------------------------------
+
+The second ml_sense steered a 5 uA tail from a gain stage into a PMOS
+cross-coupled pair with diode loads, followed by a ratioed converter to VDD.
+In its block run CMP came 1.17, 1.61 and 0.96 ns after ML crossed REF at
+typ, slow and fast, against 0.35 ns, and it decided wrongly at slow even
+with SENSE 2.1 ns after EVAL. The diode loads held the loop gain of the
+cross-coupled pair near 1, and the converter's 0.15/1 pull-ups were slow.
+
+The comparator is now continuous. A PMOS-input preamplifier with a mirror
+load runs on a constant 15 uA tail from VDDML and drives a ratioed inverter
+on VDD, and the output latch is transparent while OLE is high. A matching
+line crosses VREF well before the replica reaches VTRIP, so its output is
+already settling when SENSE arrives, and no current on VDDML switches. In
+the same block run as entry 5, CMP of the matching word followed the VREF
+crossing by 0.45 to 0.64 ns and the replica's TRIP followed the VTRIP
+crossing by 0.50 to 0.69 ns over the five corners. The latch with a steered
+tail and the SENSE port of ml_sense were removed.
+
+16. Simulation time of the whole macro
+--------------------------------------
+
+The first pattern run of the joined macro took over 50 minutes at typical.
+A profile of 40 ns showed the step argument of tran (20 ps) capping every
+time step, reltol = 1e-4 forcing about five times more time points than
+1e-3, and the sparse solver taking a quarter of the run on 26,800
+equations. KLU, reltol = 1e-3 and a 1 ns step cut the same 40 ns from 171 s
+to 97 s of analysis. The search and margin benches now start from a settled
+bias and a set READY by .ic, so only the pattern and mode benches run the
+ready count.

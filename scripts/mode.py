@@ -1,10 +1,13 @@
 # ==============================================================================
-# mode.py            Standby, wake-up and bias loss sequence
+# mode.py            Standby, wake-up, trim and bias loss sequence
 # ==============================================================================
 """Writes build/stim/mode.inc and build/stim/mode_expect.txt.
 
-The table is the search bench's, preloaded by .ic. Each ready count gives the
-counter two edges of slack after its 16, as the search bench does.
+The table is the search bench's, preloaded by .ic, and the macro starts awake
+with the bias settled from the operating point and TRIM high. The deck runs
+the sequence twice: once with the reference, then again with the IREF
+reference off (iref_on = 0) up to the first search, whose samples are listed
+RUN_OFFSET later because the deck appends that run behind the first.
 """
 import sys
 from collections import namedtuple
@@ -12,29 +15,41 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import search
-from search import BASE, READY_CYCLES, READY_PERIOD, initial_conditions
-from stimulus import PERIOD, Stimulus, clock_edges, macro_pins
+from search import BASE
+from stimulus import PERIOD, Stimulus, clock_edges, macro_pins, ready_ic, word_ic
 
+SHORT_PERIOD = 5e-9
+READY_CYCLES = 18
 EARLY_SEARCH = 14
 SEARCH_DROP = 0.8e-9
 WRITE_DROP = 0.4e-9
 SAMPLE_BEFORE_EDGE = 1e-9
+STOP_AFTER_SAMPLE = 0.5e-9
+RUN_OFFSET = 1e-6
+
 WRITE_ADDRESS = 0
 WRITE_DATA = ~BASE & 0xFFFF
 WRITE_CARE = 0xFFFF
+ONE_BIT_MISS = BASE ^ 0x8000
 
-Case = namedtuple("Case", "label edge key vector sample")
+Case = namedtuple("Case", "label edge key vector sample run")
 
 
-def match_vector(key, written=None):
-    """Stored table of scripts/search.py, with word WRITE_ADDRESS rewritten if asked."""
+def match_vector(key, written=False):
+    """Stored table of scripts/search.py, with the write of WRITE_ADDRESS if asked."""
     vector = search.expected(key)
     if written:
-        din, care = written
         vector &= ~(1 << WRITE_ADDRESS)
-        if (key ^ din) & care == 0:
+        if (key ^ WRITE_DATA) & WRITE_CARE == 0:
             vector |= 1 << WRITE_ADDRESS
     return vector
+
+
+def initial_conditions():
+    lines = ready_ic("xdut.xtiming")
+    for word in range(16):
+        lines += word_ic(f"xdut.xarray.xword{word}", *search.stored(word))
+    return lines
 
 
 class Timeline:
@@ -53,47 +68,43 @@ class Timeline:
         return start
 
     def ready_count(self):
-        """BIAS_EN rises after the returned edge; the search edge follows the count."""
-        rise = self.cycles(READY_CYCLES + 1, READY_PERIOD)
-        return rise, self.next_edge
+        """BIAS_EN rises after the returned edge, and READY_CYCLES edges follow."""
+        return self.cycles(READY_CYCLES + 1, SHORT_PERIOD)
 
 
 def plan():
     timeline = Timeline()
-    timeline.cycles(1, PERIOD)
-    standby_search = timeline.cycles(1, PERIOD)
-    first_rise, first_search = timeline.ready_count()
-    timeline.cycles(1, PERIOD)
-    loss_search = timeline.cycles(1, PERIOD)
-    second_rise, kept_search = timeline.ready_count()
-    timeline.cycles(1, PERIOD)
+    timeline.cycles(1, SHORT_PERIOD)
+    trim_match = timeline.cycles(1, PERIOD)
+    trim_miss = timeline.cycles(1, PERIOD)
+    loss = timeline.cycles(1, PERIOD)
+    standby = timeline.cycles(1, SHORT_PERIOD)
     write = timeline.cycles(1, PERIOD)
-    third_rise, inverse_search = timeline.ready_count()
-    timeline.cycles(2, PERIOD)
+    rise = timeline.ready_count()
+    first = timeline.cycles(1, PERIOD)
+    written = timeline.cycles(1, PERIOD)
+    kept = timeline.cycles(1, PERIOD)
     # The clock does not rise at the last listed edge, so one cycle more
     # gives the last sample its following edge.
-    timeline.cycles(1, PERIOD)
+    timeline.cycles(1, SHORT_PERIOD)
     edges = clock_edges(timeline.periods)
-    return edges, dict(standby_search=standby_search, first_rise=first_rise,
-                       early_search=first_rise + EARLY_SEARCH, first_search=first_search,
-                       loss_search=loss_search, second_rise=second_rise, kept_search=kept_search,
-                       write=write, third_rise=third_rise, inverse_search=inverse_search,
-                       base_search=inverse_search + 1)
+    return edges, dict(trim_match=trim_match, trim_miss=trim_miss, loss=loss, standby=standby,
+                       write=write, rise=rise, early=rise + EARLY_SEARCH, first=first,
+                       written=written, kept=kept)
 
 
 def build():
     edges, at = plan()
-    stim = Stimulus(macro_pins(), edges)
-    key_loss = BASE ^ 0x8000
-    written = (WRITE_DATA, WRITE_CARE)
+    stim = Stimulus(macro_pins(), edges, high=("BIAS_EN", "TRIM"))
     searches = [
-        ("bias off", at["standby_search"], BASE, 0),
-        ("before ready", at["early_search"], BASE, 0),
-        ("first after ready", at["first_search"], BASE, match_vector(BASE)),
-        ("bias lost mid-search", at["loss_search"], key_loss, 0),
-        ("data kept", at["kept_search"], key_loss, match_vector(key_loss)),
-        ("written word", at["inverse_search"], WRITE_DATA, match_vector(WRITE_DATA, written)),
-        ("other words", at["base_search"], BASE, match_vector(BASE, written)),
+        ("trim full match", at["trim_match"], BASE, match_vector(BASE)),
+        ("trim one-bit miss", at["trim_miss"], ONE_BIT_MISS, match_vector(ONE_BIT_MISS)),
+        ("bias lost mid-search", at["loss"], BASE, 0),
+        ("bias off", at["standby"], BASE, 0),
+        ("before ready", at["early"], BASE, 0),
+        ("first after ready", at["first"], BASE, match_vector(BASE, written=True)),
+        ("written word", at["written"], WRITE_DATA, match_vector(WRITE_DATA, written=True)),
+        ("data kept", at["kept"], ONE_BIT_MISS, match_vector(ONE_BIT_MISS, written=True)),
     ]
 
     # searches, SE and KEY launched in the cycle before each edge
@@ -104,12 +115,14 @@ def build():
         if edge + 1 not in search_edges:
             stim.set(edge, "SE", 0)
 
-    # bias on and off
-    stim.set(at["first_rise"], "BIAS_EN", 1)
-    stim.set(at["loss_search"], "BIAS_EN", 0, at=stim.edge(at["loss_search"]) + SEARCH_DROP)
-    stim.set(at["second_rise"], "BIAS_EN", 1)
+    # trim back to default once its searches are done
+    stim.set(at["loss"], "TRIM", 0)
+
+    # bias lost mid-search, raised for the write, cut after the write edge
+    stim.set(at["loss"], "BIAS_EN", 0, at=stim.edge(at["loss"]) + SEARCH_DROP)
+    stim.set(at["standby"], "BIAS_EN", 1)
     stim.set(at["write"], "BIAS_EN", 0, at=stim.edge(at["write"]) + WRITE_DROP)
-    stim.set(at["third_rise"], "BIAS_EN", 1)
+    stim.set(at["rise"], "BIAS_EN", 1)
 
     # write of the inverse word
     stim.set(at["write"] - 1, "WE", 1)
@@ -118,9 +131,22 @@ def build():
     stim.set_bus(at["write"] - 1, "DCARE", 16, WRITE_CARE)
     stim.set(at["write"], "WE", 0)
 
-    cases = [Case(label, edge, key, vector, stim.edge(edge + 1) - SAMPLE_BEFORE_EDGE)
-             for label, edge, key, vector in searches]
+    def sample(edge):
+        return stim.edge(edge + 1) - SAMPLE_BEFORE_EDGE
+
+    cases = [Case(label, edge, key, vector, sample(edge), 1) for label, edge, key, vector in searches]
+    # The reference run replays the sequence up to its first search.
+    cases.append(Case("iref open", at["trim_match"], BASE, 0, sample(at["trim_match"]) + RUN_OFFSET, 2))
     return stim, cases, at
+
+
+def stop_times(cases):
+    """End of each run, half a nanosecond after its last sample."""
+    stops = {}
+    for case in cases:
+        local = case.sample - (RUN_OFFSET if case.run == 2 else 0)
+        stops[case.run] = max(stops.get(case.run, 0), local + STOP_AFTER_SAMPLE)
+    return stops
 
 
 def main(out_dir):

@@ -26,10 +26,13 @@ def clock_edges(periods):
 class Stimulus:
     """Input levels per pin, each change launched LAUNCH after a rising CLK edge."""
 
-    def __init__(self, pins, edges):
+    def __init__(self, pins, edges, high=()):
         self.pins = list(pins)
         self.edges = list(edges)
-        self.events = {pin: [(0.0, 0)] for pin in self.pins}
+        unknown = set(high) - set(self.pins)
+        if unknown:
+            raise KeyError(f"unknown pins {sorted(unknown)}")
+        self.events = {pin: [(0.0, 1 if pin in high else 0)] for pin in self.pins}
 
     def edge(self, cycle):
         return self.edges[cycle]
@@ -49,13 +52,11 @@ class Stimulus:
             self.set(cycle, f"{name}{bit}", (value >> bit) & 1, at)
 
     def pwl(self, pin):
-        points = ["0 0"]
+        points = [f"0 {{{self.events[pin][0][1]}*vdd}}"]
         for time, level in self.events[pin][1:]:
             before = 0 if level else 1
             points.append(f"{time * 1e9:.4f}n {{{before}*vdd}}")
             points.append(f"{(time + EDGE) * 1e9:.4f}n {{{level}*vdd}}")
-        if self.events[pin][0][1]:
-            raise ValueError("pins start low")
         return " ".join(points)
 
     def clock_pwl(self):
@@ -83,6 +84,37 @@ def match_vector(words, key):
         if (key ^ din) & care == 0:
             vector |= 1 << word
     return vector
+
+
+IC_HIGH = 1.0
+
+
+def word_ic(word, din, care):
+    """.ic lines that preload one word instance (its path) with din and care.
+
+    ngspice takes no expression in .ic, so a high node starts at IC_HIGH, a
+    level every corner's latches regenerate from.
+    """
+    high = lambda bit: f"{IC_HIGH if bit else 0}"
+    lines = []
+    for bit in range(16):
+        x = (din >> bit) & (care >> bit) & 1
+        y = (~din >> bit) & (care >> bit) & 1
+        cell = f"{word}.xbit{bit}"
+        lines.append(f".ic v({cell}.x)={high(x)} v({cell}.xb)={high(1 - x)} "
+                     f"v({cell}.y)={high(y)} v({cell}.yb)={high(1 - y)}")
+    return lines
+
+
+def ready_ic(timing):
+    """.ic lines that start the timing instance (its path) with READY set.
+
+    The bias then starts settled from the operating point, and the benches
+    that do not test wake-up skip the 16-cycle ready count.
+    """
+    flop = f"{timing}.xcr"
+    return [f".ic v({flop}.m1)={IC_HIGH} v({flop}.m2)=0 v({flop}.s1)=0 v({flop}.s2)={IC_HIGH} "
+            f"v({timing}.readyi)={IC_HIGH} v({timing}.readyn)=0"]
 
 
 def macro_pins():
