@@ -38,17 +38,14 @@ xsl15 CLK KEY15 SRCH SL15 SLB15 VDDDRV VSS sl_driver
 * Word under test and replica
 * ------------------------------------------------------------------------------
 * Write paths are idle: word line and bit lines held low.
-* ngspice replaces a net name that equals a .param (vdd) from the 101st node of
-* an instance line on, so the word gets its supply through a net of another name.
-vvddword VDD_WORD 0 {vdd}
-xword ML VSS
+xword VDDML VDD VSS ML VSS
 + SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 SL8 SL9 SL10 SL11 SL12 SL13 SL14 SL15
 + SLB0 SLB1 SLB2 SLB3 SLB4 SLB5 SLB6 SLB7 SLB8 SLB9 SLB10 SLB11 SLB12 SLB13 SLB14 SLB15
 + VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
 + VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
 + VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
 + VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
-+ VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH CMP VDDML VDD_WORD VSS word
++ VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH CMP word
 xreplica MLR VTRIP EVAL MLRST OLE MCLR VBP VBC VBS TRIP VDDML VDD VSS replica
 
 * ------------------------------------------------------------------------------
@@ -178,8 +175,9 @@ meas tran out_match find v(match) at=$&t_match_held
 meas tran out_miss  find v(match) at=$&t_miss_held
 
 * offset of the tracking amplifier
+let offset_in = v(ml_offset) - v(vref)
 meas tran t_flip when v(cmp_offset)=$&half rise=1 from=$&t_ramp_start to=$&t_ramp_stop
-meas tran offset find v(ml_offset,vref) at=$&t_flip
+meas tran offset find offset_in at=$&t_flip
 
 let match_mv   = (ml_match - ref_match)*1e3
 let miss_mv    = (ref_miss - ml_miss)*1e3

@@ -158,3 +158,13 @@ equations. KLU, reltol = 1e-3 and a 1 ns step cut the same 40 ns from 171 s
 to 97 s of analysis. The search and margin benches now start from a settled
 bias and a set READY by .ic, so only the pattern and mode benches run the
 ready count.
+
+17. Supply net renamed in long instance lines
+---------------------------------------------
+
+The first pattern run of the joined macro read all zeros. The word and
+replica rows had no VDD: ngspice had replaced the net VDD by a new net
+"{vdd}" in every line where it came after about the 96th node, because the
+run defines a parameter of the same name. A deck with 95 ports before VDD
+kept the net, one with 100 lost it. The word and array now take VDDML, VDD
+and VSS first in their port lists.

@@ -13,7 +13,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from stimulus import PERIOD, SOURCE_OHMS, Stimulus, clock_edges, ready_ic, word_ic
+from stimulus import IC_HIGH, PERIOD, SOURCE_OHMS, Stimulus, clock_edges, ready_ic, word_ic
 
 BASE = 0x6B3C
 IDLE_CYCLES = 2
@@ -29,12 +29,26 @@ def pins():
     return ["SE", "WE", "BIAS_EN"] + [f"KEY{i}" for i in range(16)]
 
 
+def idle_timing(timing):
+    """.ic lines for the timing latches that ready_ic leaves free.
+
+    Left free, the miss latch and the ripple counter come out of the
+    operating point metastable, and the solver then spends most of the run
+    there or fails outright under mismatch.
+    """
+    lines = [f".ic v({timing}.miss)=0 v({timing}.missn)={IC_HIGH}"]
+    for flop in ("xc1", "xc2", "xc3"):
+        path = f"{timing}.{flop}"
+        lines.append(f".ic v({path}.m1)=0 v({path}.m2)={IC_HIGH} v({path}.s1)={IC_HIGH} v({path}.s2)=0")
+    return lines
+
+
 def initial_conditions():
-    lines = ready_ic("xtiming") + word_ic("xword", BASE, 0xFFFF)
+    lines = ready_ic("xtiming") + idle_timing("xtiming") + word_ic("xword", BASE, 0xFFFF)
 
     # The output latch starts cleared (MATCH low), so the match search has to
     # raise MATCH and the miss search has to drop it again.
-    lines.append(".ic v(xword.xsense.dl)={vdd} v(xword.xsense.nq)=0 v(xword.xsense.qb)={vdd}")
+    lines.append(f".ic v(xword.xsense.dl)={IC_HIGH} v(xword.xsense.nq)=0 v(xword.xsense.qb)={IC_HIGH}")
     return lines
 
 

@@ -2,14 +2,16 @@
 * word.spice        One stored word: 16 cells and its sense amplifier
 * ==============================================================================
 
-.subckt word ML WL
+* Supplies lead the port list because ngspice renames a net that shares the
+* name of a .param (vdd) when it comes after about the 96th node of a line.
+.subckt word VDDML VDD VSS ML WL
 + SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 SL8 SL9 SL10 SL11 SL12 SL13 SL14 SL15
 + SLB0 SLB1 SLB2 SLB3 SLB4 SLB5 SLB6 SLB7 SLB8 SLB9 SLB10 SLB11 SLB12 SLB13 SLB14 SLB15
 + BLX0 BLX1 BLX2 BLX3 BLX4 BLX5 BLX6 BLX7 BLX8 BLX9 BLX10 BLX11 BLX12 BLX13 BLX14 BLX15
 + BLXB0 BLXB1 BLXB2 BLXB3 BLXB4 BLXB5 BLXB6 BLXB7 BLXB8 BLXB9 BLXB10 BLXB11 BLXB12 BLXB13 BLXB14 BLXB15
 + BLY0 BLY1 BLY2 BLY3 BLY4 BLY5 BLY6 BLY7 BLY8 BLY9 BLY10 BLY11 BLY12 BLY13 BLY14 BLY15
 + BLYB0 BLYB1 BLYB2 BLYB3 BLYB4 BLYB5 BLYB6 BLYB7 BLYB8 BLYB9 BLYB10 BLYB11 BLYB12 BLYB13 BLYB14 BLYB15
-+ REF EVAL MLRST OLE MCLR VBP VBC VBS MATCH CMP VDDML VDD VSS
++ REF EVAL MLRST OLE MCLR VBP VBC VBS MATCH CMP
 
 * bits
 xbit0  ML SL0 SLB0 WL BLX0 BLXB0 BLY0 BLYB0 VDD VSS tcam_cell
