@@ -16,7 +16,7 @@ SCH     := $(wildcard xschem/*.sch) $(wildcard xschem/*.sym)
 # Netlists
 # ------------------------------------------------------------------------------
 
-.PHONY: all netlist rows stimulus clean test check
+.PHONY: all netlist rows stimulus clean test check demo
 all: netlist rows stimulus
 
 netlist: $(LEAVES:%=build/xschem/%.spice)
@@ -72,6 +72,13 @@ test:
 # The README's test command: the measurement tests, then the whole sign-off.
 check: all test
 	signoff run signoff/tcam.toml
+
+# The README's main job: write and search at typical, then time three searches.
+PATTERN_RUN := build/signoff/tcam.sim.pattern/spec/pattern/typ
+demo: all
+	signoff sim signoff/tcam.toml pattern --corner typ
+	$(PYTHON) scripts/pattern_check.py show $(PATTERN_RUN)/pattern.txt build/stim/pattern_expect.txt 1.2
+	signoff sim signoff/tcam.toml search --corner typ
 
 clean:
 	rm -rf build

@@ -49,38 +49,61 @@ xword VDDML VDD VSS ML VSS
 xreplica MLR VTRIP EVAL MLRST OLE MCLR VBP VBC VBS TRIP VDDML VDD VSS replica
 
 * ------------------------------------------------------------------------------
-* Fifteen more sense amplifiers on VREF, matching lines of 80 fF
+* Fifteen more sense amplifiers on VREF
 * ------------------------------------------------------------------------------
-xload1  ML_LOAD1 VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH_LOAD1 CMP_LOAD1 VDDML VDD VSS ml_sense
-xload2  ML_LOAD2 VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH_LOAD2 CMP_LOAD2 VDDML VDD VSS ml_sense
-xload3  ML_LOAD3 VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH_LOAD3 CMP_LOAD3 VDDML VDD VSS ml_sense
-xload4  ML_LOAD4 VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH_LOAD4 CMP_LOAD4 VDDML VDD VSS ml_sense
-xload5  ML_LOAD5 VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH_LOAD5 CMP_LOAD5 VDDML VDD VSS ml_sense
-xload6  ML_LOAD6 VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH_LOAD6 CMP_LOAD6 VDDML VDD VSS ml_sense
-xload7  ML_LOAD7 VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH_LOAD7 CMP_LOAD7 VDDML VDD VSS ml_sense
-xload8  ML_LOAD8 VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH_LOAD8 CMP_LOAD8 VDDML VDD VSS ml_sense
-xload9  ML_LOAD9 VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH_LOAD9 CMP_LOAD9 VDDML VDD VSS ml_sense
+* Each load line carries one cell of column 0 that stores the word's bit, so
+* the loads match and miss together with the word. Their preamplifiers then
+* move VREF as the worst case of the array does on each side: all lines
+* matching in the match search, all missing in the miss search. The line
+* capacitance steps by 1 fF from line to line, because fifteen identical lines
+* switching in the same time step stall the solver (seen at sf).
+xload1  ML_LOAD1  VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH_LOAD1 CMP_LOAD1 VDDML VDD VSS ml_sense
+xload2  ML_LOAD2  VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH_LOAD2 CMP_LOAD2 VDDML VDD VSS ml_sense
+xload3  ML_LOAD3  VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH_LOAD3 CMP_LOAD3 VDDML VDD VSS ml_sense
+xload4  ML_LOAD4  VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH_LOAD4 CMP_LOAD4 VDDML VDD VSS ml_sense
+xload5  ML_LOAD5  VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH_LOAD5 CMP_LOAD5 VDDML VDD VSS ml_sense
+xload6  ML_LOAD6  VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH_LOAD6 CMP_LOAD6 VDDML VDD VSS ml_sense
+xload7  ML_LOAD7  VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH_LOAD7 CMP_LOAD7 VDDML VDD VSS ml_sense
+xload8  ML_LOAD8  VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH_LOAD8 CMP_LOAD8 VDDML VDD VSS ml_sense
+xload9  ML_LOAD9  VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH_LOAD9 CMP_LOAD9 VDDML VDD VSS ml_sense
 xload10 ML_LOAD10 VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH_LOAD10 CMP_LOAD10 VDDML VDD VSS ml_sense
 xload11 ML_LOAD11 VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH_LOAD11 CMP_LOAD11 VDDML VDD VSS ml_sense
 xload12 ML_LOAD12 VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH_LOAD12 CMP_LOAD12 VDDML VDD VSS ml_sense
 xload13 ML_LOAD13 VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH_LOAD13 CMP_LOAD13 VDDML VDD VSS ml_sense
 xload14 ML_LOAD14 VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH_LOAD14 CMP_LOAD14 VDDML VDD VSS ml_sense
 xload15 ML_LOAD15 VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH_LOAD15 CMP_LOAD15 VDDML VDD VSS ml_sense
-cload1  ML_LOAD1 VSS 80f
-cload2  ML_LOAD2 VSS 80f
-cload3  ML_LOAD3 VSS 80f
-cload4  ML_LOAD4 VSS 80f
-cload5  ML_LOAD5 VSS 80f
-cload6  ML_LOAD6 VSS 80f
-cload7  ML_LOAD7 VSS 80f
-cload8  ML_LOAD8 VSS 80f
-cload9  ML_LOAD9 VSS 80f
-cload10 ML_LOAD10 VSS 80f
-cload11 ML_LOAD11 VSS 80f
-cload12 ML_LOAD12 VSS 80f
-cload13 ML_LOAD13 VSS 80f
-cload14 ML_LOAD14 VSS 80f
-cload15 ML_LOAD15 VSS 80f
+
+xcell1  ML_LOAD1  SL0 SLB0 VSS VSS VSS VSS VSS VDD VSS tcam_cell
+xcell2  ML_LOAD2  SL0 SLB0 VSS VSS VSS VSS VSS VDD VSS tcam_cell
+xcell3  ML_LOAD3  SL0 SLB0 VSS VSS VSS VSS VSS VDD VSS tcam_cell
+xcell4  ML_LOAD4  SL0 SLB0 VSS VSS VSS VSS VSS VDD VSS tcam_cell
+xcell5  ML_LOAD5  SL0 SLB0 VSS VSS VSS VSS VSS VDD VSS tcam_cell
+xcell6  ML_LOAD6  SL0 SLB0 VSS VSS VSS VSS VSS VDD VSS tcam_cell
+xcell7  ML_LOAD7  SL0 SLB0 VSS VSS VSS VSS VSS VDD VSS tcam_cell
+xcell8  ML_LOAD8  SL0 SLB0 VSS VSS VSS VSS VSS VDD VSS tcam_cell
+xcell9  ML_LOAD9  SL0 SLB0 VSS VSS VSS VSS VSS VDD VSS tcam_cell
+xcell10 ML_LOAD10 SL0 SLB0 VSS VSS VSS VSS VSS VDD VSS tcam_cell
+xcell11 ML_LOAD11 SL0 SLB0 VSS VSS VSS VSS VSS VDD VSS tcam_cell
+xcell12 ML_LOAD12 SL0 SLB0 VSS VSS VSS VSS VSS VDD VSS tcam_cell
+xcell13 ML_LOAD13 SL0 SLB0 VSS VSS VSS VSS VSS VDD VSS tcam_cell
+xcell14 ML_LOAD14 SL0 SLB0 VSS VSS VSS VSS VSS VDD VSS tcam_cell
+xcell15 ML_LOAD15 SL0 SLB0 VSS VSS VSS VSS VSS VDD VSS tcam_cell
+
+cload1  ML_LOAD1  VSS 73f
+cload2  ML_LOAD2  VSS 74f
+cload3  ML_LOAD3  VSS 75f
+cload4  ML_LOAD4  VSS 76f
+cload5  ML_LOAD5  VSS 77f
+cload6  ML_LOAD6  VSS 78f
+cload7  ML_LOAD7  VSS 79f
+cload8  ML_LOAD8  VSS 80f
+cload9  ML_LOAD9  VSS 81f
+cload10 ML_LOAD10 VSS 82f
+cload11 ML_LOAD11 VSS 83f
+cload12 ML_LOAD12 VSS 84f
+cload13 ML_LOAD13 VSS 85f
+cload14 ML_LOAD14 VSS 86f
+cload15 ML_LOAD15 VSS 87f
 
 * ------------------------------------------------------------------------------
 * Offset amplifier
@@ -145,11 +168,15 @@ cvref   VREF    VSS 30f
 cvtrip  VTRIP   VSS 30f
 cmatch  MATCH   VSS 15f
 
+* Gmin stepping fails on this netlist and spends about a minute before source
+* stepping, which converges, so the operating point goes to source stepping.
+.option gminsteps=0
+
 .control
 set num_threads=1
 save v(vdd) v(ml) v(vref) v(sense) v(match) v(cmp_offset) v(ml_offset)
 + v(match_edge) v(miss_edge) v(ramp_start) v(ramp_stop)
-tran 0.5n 125n
+tran 0.5n $&t_stop
 let t_match_edge = v(match_edge)[0]
 let t_miss_edge  = v(miss_edge)[0]
 let t_ramp_start = v(ramp_start)[0]

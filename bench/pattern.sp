@@ -39,6 +39,18 @@ let supply = -(v(vdd)*i(vvdd) + v(vddml)*i(vvddml) + v(vdddrv)*i(vvdddrv))
 meas tran power_w avg supply from=182n to=342n
 let power = power_w*1e3
 echo "power_mw = $&power"
+let supply_vdd = -v(vdd)*i(vvdd)
+let supply_ml  = -v(vddml)*i(vvddml)
+let supply_drv = -v(vdddrv)*i(vvdddrv)
+meas tran power_vdd_w avg supply_vdd from=182n to=342n
+meas tran power_ml_w  avg supply_ml  from=182n to=342n
+meas tran power_drv_w avg supply_drv from=182n to=342n
+let power_vdd = power_vdd_w*1e3
+let power_ml  = power_ml_w*1e3
+let power_drv = power_drv_w*1e3
+echo "power_vdd_mw = $&power_vdd"
+echo "power_vddml_mw = $&power_ml"
+echo "power_vdddrv_mw = $&power_drv"
 
 set wr_singlescale
 set wr_vecnames

@@ -18,11 +18,15 @@ from stimulus import IC_HIGH, PERIOD, SOURCE_OHMS, Stimulus, clock_edges, ready_
 BASE = 0x6B3C
 IDLE_CYCLES = 2
 KEYS = [BASE, BASE ^ 0x0001]
+LOADS = 15
 
 # offset ramp
+# The preamplifier lags a slow ramp by about 2.3 ns at typ and 4 ns at sf, so
+# 0.4 mV/ns reads the offset 0.9 to 1.6 mV high.
 RAMP_DELAY = 5e-9
 OFFSET_SPAN = 0.08
-OFFSET_RATE = 1e6
+OFFSET_RATE = 0.4e6
+STOP_AFTER_RAMP = 1e-9
 
 
 def pins():
@@ -43,8 +47,16 @@ def idle_timing(timing):
     return lines
 
 
+def load_cells():
+    """.ic lines for the column-0 cell of each load line, storing BASE's bit 0."""
+    x = BASE & 1
+    level = lambda bit: IC_HIGH if bit else 0
+    return [f".ic v(xcell{k}.x)={level(x)} v(xcell{k}.xb)={level(1 - x)} "
+            f"v(xcell{k}.y)={level(1 - x)} v(xcell{k}.yb)={level(x)}" for k in range(1, LOADS + 1)]
+
+
 def initial_conditions():
-    lines = ready_ic("xtiming") + idle_timing("xtiming") + word_ic("xword", BASE, 0xFFFF)
+    lines = ready_ic("xtiming") + idle_timing("xtiming") + word_ic("xword", BASE, 0xFFFF) + load_cells()
 
     # The output latch starts cleared (MATCH low), so the match search has to
     # raise MATCH and the miss search has to drop it again.
@@ -90,6 +102,7 @@ def main(out_dir):
     lines += offset_source(marks["ramp_start"], marks["ramp_stop"])
     lines.append("* search edges and ramp, read by the deck's control section")
     lines += [f"vt_{name} {name} 0 {value:.4e}" for name, value in marks.items()]
+    lines.append(f".csparam t_stop={marks['ramp_stop'] + STOP_AFTER_RAMP:.4e}")
     (out / "margin.inc").write_text("\n".join(lines) + "\n")
 
 

@@ -16,7 +16,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import search
 from search import BASE
-from stimulus import PERIOD, Stimulus, clock_edges, macro_pins, ready_ic, word_ic
+from leakage import flop_ic, free_flops
+from margin import idle_timing
+from stimulus import IC_HIGH, PERIOD, Stimulus, clock_edges, macro_pins, ready_ic, word_ic
 
 SHORT_PERIOD = 5e-9
 READY_CYCLES = 18
@@ -31,6 +33,7 @@ WRITE_ADDRESS = 0
 WRITE_DATA = ~BASE & 0xFFFF
 WRITE_CARE = 0xFFFF
 ONE_BIT_MISS = BASE ^ 0x8000
+PRESET = 0xAAAA
 
 Case = namedtuple("Case", "label edge key vector sample run")
 
@@ -46,9 +49,19 @@ def match_vector(key, written=False):
 
 
 def initial_conditions():
-    lines = ready_ic("xdut.xtiming")
+    lines = ready_ic("xdut.xtiming") + idle_timing("xdut.xtiming")
+    flops = free_flops() + ["xdut.xtiming.xfs", "xdut.xtiming.xc0"]
+    lines += [flop_ic(flop) for flop in flops]
     for word in range(16):
-        lines += word_ic(f"xdut.xarray.xword{word}", *search.stored(word))
+        path = f"xdut.xarray.xword{word}"
+        lines += word_ic(path, *search.stored(word))
+
+        # MATCH starts at PRESET, so the first search must raise the other
+        # bits and the search without reference must clear these.
+        high = (PRESET >> word) & 1
+        level = lambda bit: IC_HIGH if bit else 0
+        lines.append(f".ic v({path}.xsense.dl)={level(not high)} v({path}.xsense.nq)={level(high)} "
+                     f"v({path}.xsense.qb)={level(not high)}")
     return lines
 
 
@@ -134,8 +147,12 @@ def build():
     def sample(edge):
         return stim.edge(edge + 1) - SAMPLE_BEFORE_EDGE
 
-    cases = [Case(label, edge, key, vector, sample(edge), 1) for label, edge, key, vector in searches]
+    # Each run is sampled once before its first search, to show the preset.
+    held = Case("preset held", at["trim_match"] - 1, 0, PRESET, sample(at["trim_match"] - 1), 1)
+    cases = [held] + [Case(label, edge, key, vector, sample(edge), 1) for label, edge, key, vector in searches]
+
     # The reference run replays the sequence up to its first search.
+    cases.append(held._replace(label="preset held, iref open", sample=held.sample + RUN_OFFSET, run=2))
     cases.append(Case("iref open", at["trim_match"], BASE, 0, sample(at["trim_match"]) + RUN_OFFSET, 2))
     return stim, cases, at
 

@@ -5,7 +5,7 @@
 
 Usage: pattern_check.py [BENCH | TABLE EXPECTED VDD]; with a bench name
 (default pattern) it reads $SIGNOFF_DIR/BENCH.txt, build/stim/BENCH_expect.txt
-and $SIGNOFF_VDD.
+and $SIGNOFF_VDD. With "show TABLE EXPECTED VDD" it lists every vector read.
 """
 import os
 import sys
@@ -38,20 +38,39 @@ def read_expected(path):
     return rows
 
 
-def compare(columns, expected, vdd):
+def seen_vectors(columns, expected, vdd):
+    """MATCH[15:0] read at each sample time, as (time, expected, seen)."""
     time = next(iter(columns.values()))
-    wrong = checked = 0
+    rows = []
     for at, vector in expected:
+        seen = 0
         for bit in range(WIDTH):
-            level = sample(time, column(columns, f"v(match{bit})"), at)
-            seen = 1 if level > vdd / 2 else 0
-            checked += 1
-            if seen != (vector >> bit) & 1:
-                wrong += 1
-    return wrong, checked
+            if sample(time, column(columns, f"v(match{bit})"), at) > vdd / 2:
+                seen |= 1 << bit
+        rows.append((at, vector, seen))
+    return rows
+
+
+def compare(columns, expected, vdd):
+    wrong = 0
+    rows = seen_vectors(columns, expected, vdd)
+    for _, vector, seen in rows:
+        wrong += bin(vector ^ seen).count("1")
+    return wrong, WIDTH * len(rows)
+
+
+def show(argv):
+    table, expected_path, vdd = argv[0], argv[1], float(argv[2])
+    print("  time ns   expected   MATCH[15:0]")
+    for at, vector, seen in seen_vectors(read_table(table), read_expected(expected_path), vdd):
+        flag = "" if seen == vector else "   wrong"
+        print(f"{at * 1e9:9.1f}   {vector:04x}       {seen:04x}{flag}")
 
 
 def main(argv):
+    if len(argv) == 4 and argv[0] == "show":
+        show(argv[1:])
+        return
     if len(argv) == 3:
         table, expected_path, vdd = argv[0], argv[1], float(argv[2])
     elif len(argv) <= 1:

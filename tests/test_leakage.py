@@ -11,10 +11,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import leakage
 from search import BASE, stored
-from stimulus import CLOCK_OHMS, SOURCE_OHMS, macro_pins
+from stimulus import CLOCK_OHMS, IC_HIGH, SOURCE_OHMS, macro_pins
 
 DECK = (ROOT / "bench" / "leakage.sp").read_text()
-CELL = re.compile(r"v\(xdut\.xarray\.xword(\d+)\.xbit(\d+)\.(xb|x|yb|y)\)=\{(\d)\*vdd\}")
+CELL = re.compile(r"v\(xdut\.xarray\.xword(\d+)\.xbit(\d+)\.(xb|x|yb|y)\)=([\d.]+)")
 
 
 @pytest.fixture(scope="module")
@@ -29,7 +29,8 @@ def preloaded(lines):
     for line in lines:
         if line.startswith(".ic"):
             for word, bit, node, level in CELL.findall(line):
-                table[(int(word), int(bit), node)] = int(level)
+                assert float(level) in (0, IC_HIGH), line
+                table[(int(word), int(bit), node)] = int(float(level) == IC_HIGH)
     return table
 
 

@@ -105,14 +105,14 @@ C {lab_pin.sym} 20 2200 0 0 {name=l40 lab=VSS}
 T {MGOFFN 1/0.13: strong, fast fall} 90 2190 0 0 0.2 0.2 {}
 T {preamplifier} 700 -240 0 0 0.3 0.3 {}
 T {Runs continuously on its constant tail, so its output follows ML as it crosses REF and VDDML sees no edge} 700 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=MPT l=1u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.408p ad=0.408p ps=3.08u pd=3.08u
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=MPT l=1u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.272p ad=0.272p ps=2.28u pd=2.28u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 720 -30 0 0 {name=l201 lab=VDDML}
 C {lab_pin.sym} 720 30 0 0 {name=l202 lab=NPT}
 C {lab_pin.sym} 680 0 0 0 {name=l203 lab=VBS}
 C {lab_pin.sym} 720 0 0 0 {name=l204 lab=VDDML}
-T {MPT 1.2/1: three 0.4/1 tails, 15 uA} 790 -10 0 0 0.2 0.2 {}
+T {MPT 0.8/1: two 0.4/1 tails, 10 uA} 790 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 200 0 0 {name=MPML l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
