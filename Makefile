@@ -63,7 +63,7 @@ build/stim/leakage.inc: scripts/leakage.py scripts/search.py scripts/stimulus.py
 build/stim/margin.inc: scripts/margin.py scripts/stimulus.py
 	$(PYTHON) scripts/margin.py build/stim
 
-build/stim/mode.inc: scripts/mode.py scripts/search.py scripts/stimulus.py
+build/stim/mode.inc: scripts/mode.py scripts/search.py scripts/margin.py scripts/stimulus.py
 	$(PYTHON) scripts/mode.py build/stim
 
 test:

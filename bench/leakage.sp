@@ -46,83 +46,72 @@ save i(vpin_vdd) i(vpin_vddml) i(vpin_vdddrv) i(vpin_iref) v(vdd)
 + v(xdut.xarray.xword15.xbit15.x) v(xdut.xarray.xword15.xbit15.y)
 
 * ------------------------------------------------------------------------------
-* Standby, reference off
+* Standby, reference on, then off
 * ------------------------------------------------------------------------------
-* The state comes from .ic and the operating point; the short transient lets
-* any latch that the operating point left balanced fall to a rail.
-alterparam iref_on=0
-reset
-tran 1n 6n
+* The operating point is taken awake and BIAS_EN falls at 0.5 ns. The 10 uA
+* reference stays on until 12 ns and is then turned off, so the figure of the
+* specification comes from the later, better settled window.
+stop when time = 12n
+tran 1n 18n
+alter iref_in dc = 0
+resume
 
-meas tran i_vdd    avg i(vpin_vdd)    from=3n to=6n
-meas tran i_vddml  avg i(vpin_vddml)  from=3n to=6n
-meas tran i_vdddrv avg i(vpin_vdddrv) from=3n to=6n
-meas tran i_iref   avg i(vpin_iref)   from=3n to=6n
-let vdd_ua     = i_vdd*1e6
-let vddml_ua   = i_vddml*1e6
-let vdddrv_ua  = i_vdddrv*1e6
-let iref_pin   = i_iref*1e6
-let standby    = vdd_ua + vddml_ua + vdddrv_ua
-echo "vdd_ua = $&vdd_ua"
-echo "vddml_ua = $&vddml_ua"
-echo "vdddrv_ua = $&vdddrv_ua"
-echo "iref_pin_ua = $&iref_pin"
-echo "standby_ua = $&standby"
+meas tran i_vdd_on    avg i(vpin_vdd)    from=9n to=12n
+meas tran i_vddml_on  avg i(vpin_vddml)  from=9n to=12n
+meas tran i_vdddrv_on avg i(vpin_vdddrv) from=9n to=12n
+meas tran i_iref_on   avg i(vpin_iref)   from=9n to=12n
+meas tran i_vdd       avg i(vpin_vdd)    from=15n to=18n
+meas tran i_vddml     avg i(vpin_vddml)  from=15n to=18n
+meas tran i_vdddrv    avg i(vpin_vdddrv) from=15n to=18n
+meas tran i_iref      avg i(vpin_iref)   from=15n to=18n
 
-* stored data: word 0 bits 0 and 15 (0, don't care), word 7 bit 8 (1),
-* word 15 bit 15 (0)
-let level = v(vdd)[0]
-meas tran w0b0x   find v(xdut.xarray.xword0.xbit0.x)   at=6n
-meas tran w0b0y   find v(xdut.xarray.xword0.xbit0.y)   at=6n
-meas tran w0b15x  find v(xdut.xarray.xword0.xbit15.x)  at=6n
-meas tran w0b15y  find v(xdut.xarray.xword0.xbit15.y)  at=6n
-meas tran w7b8x   find v(xdut.xarray.xword7.xbit8.x)   at=6n
-meas tran w7b8y   find v(xdut.xarray.xword7.xbit8.y)   at=6n
-meas tran w15b15x find v(xdut.xarray.xword15.xbit15.x) at=6n
-meas tran w15b15y find v(xdut.xarray.xword15.xbit15.y) at=6n
-let lost = (w0b0x gt 0.1*level) + (w0b0y lt 0.9*level) + (w0b15x gt 0.1*level) + (w0b15y gt 0.1*level)
-let lost = lost + (w7b8x lt 0.9*level) + (w7b8y gt 0.1*level) + (w15b15x gt 0.1*level) + (w15b15y lt 0.9*level)
-echo "cells_lost = $&lost"
-if lost gt 0
-  echo "Error: stored data lost in standby with the reference off"
-end
-
-* ------------------------------------------------------------------------------
-* Standby, 10 uA reference left on
-* ------------------------------------------------------------------------------
-alterparam iref_on=1
-reset
-tran 1n 6n
-
-meas tran i_vdd_on    avg i(vpin_vdd)    from=3n to=6n
-meas tran i_vddml_on  avg i(vpin_vddml)  from=3n to=6n
-meas tran i_vdddrv_on avg i(vpin_vdddrv) from=3n to=6n
-meas tran i_iref_on   avg i(vpin_iref)   from=3n to=6n
-let vdd_on_ua     = i_vdd_on*1e6
-let vddml_on_ua   = i_vddml_on*1e6
-let vdddrv_on_ua  = i_vdddrv_on*1e6
-let iref_pin_on   = i_iref_on*1e6
-let standby_on    = vdd_on_ua + vddml_on_ua + vdddrv_on_ua
+let vdd_on_ua    = i_vdd_on*1e6
+let vddml_on_ua  = i_vddml_on*1e6
+let vdddrv_on_ua = i_vdddrv_on*1e6
+let iref_pin_on  = i_iref_on*1e6
+let standby_on   = vdd_on_ua + vddml_on_ua + vdddrv_on_ua
 echo "vdd_iref_on_ua = $&vdd_on_ua"
 echo "vddml_iref_on_ua = $&vddml_on_ua"
 echo "vdddrv_iref_on_ua = $&vdddrv_on_ua"
 echo "iref_pin_iref_on_ua = $&iref_pin_on"
 echo "standby_iref_on_ua = $&standby_on"
 
+let vdd_ua    = i_vdd*1e6
+let vddml_ua  = i_vddml*1e6
+let vdddrv_ua = i_vdddrv*1e6
+let iref_pin  = i_iref*1e6
+let standby   = vdd_ua + vddml_ua + vdddrv_ua
+echo "vdd_ua = $&vdd_ua"
+echo "vddml_ua = $&vddml_ua"
+echo "vdddrv_ua = $&vdddrv_ua"
+echo "iref_pin_ua = $&iref_pin"
+echo "standby_ua = $&standby"
+
+* drift over the last window, to show how far the supplies still settle
+let supply = i(vpin_vdd) + i(vpin_vddml) + i(vpin_vdddrv)
+meas tran i_early avg supply from=15n to=16.5n
+meas tran i_late  avg supply from=16.5n to=18n
+let drift = (i_early - i_late)/i_late*100
+echo "standby_drift_pct = $&drift"
+
+* ------------------------------------------------------------------------------
+* Stored data
+* ------------------------------------------------------------------------------
+* word 0 bits 0 and 15 (0, don't care), word 7 bit 8 (1), word 15 bit 15 (0)
 let level = v(vdd)[0]
-meas tran w0b0x_on   find v(xdut.xarray.xword0.xbit0.x)   at=6n
-meas tran w0b0y_on   find v(xdut.xarray.xword0.xbit0.y)   at=6n
-meas tran w0b15x_on  find v(xdut.xarray.xword0.xbit15.x)  at=6n
-meas tran w0b15y_on  find v(xdut.xarray.xword0.xbit15.y)  at=6n
-meas tran w7b8x_on   find v(xdut.xarray.xword7.xbit8.x)   at=6n
-meas tran w7b8y_on   find v(xdut.xarray.xword7.xbit8.y)   at=6n
-meas tran w15b15x_on find v(xdut.xarray.xword15.xbit15.x) at=6n
-meas tran w15b15y_on find v(xdut.xarray.xword15.xbit15.y) at=6n
-let lost_on = (w0b0x_on gt 0.1*level) + (w0b0y_on lt 0.9*level) + (w0b15x_on gt 0.1*level) + (w0b15y_on gt 0.1*level)
-let lost_on = lost_on + (w7b8x_on lt 0.9*level) + (w7b8y_on gt 0.1*level) + (w15b15x_on gt 0.1*level) + (w15b15y_on lt 0.9*level)
-echo "cells_lost_iref_on = $&lost_on"
-if lost_on gt 0
-  echo "Error: stored data lost in standby with the reference on"
+meas tran w0b0x   find v(xdut.xarray.xword0.xbit0.x)   at=18n
+meas tran w0b0y   find v(xdut.xarray.xword0.xbit0.y)   at=18n
+meas tran w0b15x  find v(xdut.xarray.xword0.xbit15.x)  at=18n
+meas tran w0b15y  find v(xdut.xarray.xword0.xbit15.y)  at=18n
+meas tran w7b8x   find v(xdut.xarray.xword7.xbit8.x)   at=18n
+meas tran w7b8y   find v(xdut.xarray.xword7.xbit8.y)   at=18n
+meas tran w15b15x find v(xdut.xarray.xword15.xbit15.x) at=18n
+meas tran w15b15y find v(xdut.xarray.xword15.xbit15.y) at=18n
+let lost = (w0b0x gt 0.1*level) + (w0b0y lt 0.9*level) + (w0b15x gt 0.1*level) + (w0b15y gt 0.1*level)
+let lost = lost + (w7b8x lt 0.9*level) + (w7b8y gt 0.1*level) + (w15b15x gt 0.1*level) + (w15b15y lt 0.9*level)
+echo "cells_lost = $&lost"
+if lost gt 0
+  echo "Error: stored data lost in standby"
 end
 .endc
 .end

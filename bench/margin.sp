@@ -168,15 +168,14 @@ cvref   VREF    VSS 30f
 cvtrip  VTRIP   VSS 30f
 cmatch  MATCH   VSS 15f
 
-* Gmin stepping fails on this netlist and spends about a minute before source
-* stepping, which converges, so the operating point goes to source stepping.
-.option gminsteps=0
-
 .control
 set num_threads=1
 save v(vdd) v(ml) v(vref) v(sense) v(match) v(cmp_offset) v(ml_offset)
 + v(match_edge) v(miss_edge) v(ramp_start) v(ramp_stop)
-tran 0.5n $&t_stop
+* The step cap is 0.25 ns because with 0.5 ns the transient stalled (time step
+* too small, singular matrix at the rppd ladder in bias) at fast and in one sf
+* sample, where all comparators flip together. It costs about 2 % more time.
+tran 0.25n $&t_stop
 let t_match_edge = v(match_edge)[0]
 let t_miss_edge  = v(miss_edge)[0]
 let t_ramp_start = v(ramp_start)[0]

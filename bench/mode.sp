@@ -1,6 +1,6 @@
-standby, wake-up, trim and bias loss bench of tcam16x16
+reference loss, standby, wake-up and trim bench of tcam16x16
 * ==============================================================================
-* mode.sp           Standby, wake-up, trim and bias loss of the macro
+* mode.sp           Reference loss, standby, wake-up and trim of the macro
 * ==============================================================================
 
 .include build/xschem/sl_driver.spice
@@ -30,12 +30,24 @@ xdut CLK SE WE ADDR0 ADDR1 ADDR2 ADDR3
 .control
 set num_threads=1
 save v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
-+ v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(ready)
++ v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(ready) v(vdd)
++ v(xdut.xarray.xword0.xbit0.x)   v(xdut.xarray.xword0.xbit0.y)
++ v(xdut.xarray.xword0.xbit15.x)  v(xdut.xarray.xword0.xbit15.y)
++ v(xdut.xarray.xword1.xbit15.x)  v(xdut.xarray.xword1.xbit15.y)
++ v(xdut.xarray.xword14.xbit15.x) v(xdut.xarray.xword14.xbit15.y)
 
 * ------------------------------------------------------------------------------
-* Whole sequence with the reference
+* Sequence
 * ------------------------------------------------------------------------------
-tran 1n 176.5n
+* The operating point and the first search run with the IREF reference off.
+* The reference is turned on (its 10 uA) during the standby that follows,
+* before BIAS_EN wakes the bias, so one operating point serves the whole run.
+alterparam iref_on=0
+reset
+stop when time = 16.5n
+tran 1n 216.5n
+alter iref_in dc = 10u
+resume
 
 set wr_singlescale
 set wr_vecnames
@@ -43,19 +55,24 @@ wrdata mode.txt v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(ma
 + v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(ready)
 
 * ------------------------------------------------------------------------------
-* Reference open up to the first search
+* Stored data after the last bias loss
 * ------------------------------------------------------------------------------
-* This run is appended to mode.txt 1 us later, without a second header, so
-* that one table holds both runs.
-alterparam iref_on=0
-reset
-tran 1n 16.5n
-
-let shifted = time + 1e-6
-setscale shifted
-unset wr_vecnames
-set appendwrite
-wrdata mode.txt v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
-+ v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(ready)
+* word 0 bits 0 and 15 (written 1), word 1 bit 15 (0), word 14 bit 15
+* (don't care)
+let level = v(vdd)[0]
+meas tran w0b0x   find v(xdut.xarray.xword0.xbit0.x)   at=216.5n
+meas tran w0b0y   find v(xdut.xarray.xword0.xbit0.y)   at=216.5n
+meas tran w0b15x  find v(xdut.xarray.xword0.xbit15.x)  at=216.5n
+meas tran w0b15y  find v(xdut.xarray.xword0.xbit15.y)  at=216.5n
+meas tran w1b15x  find v(xdut.xarray.xword1.xbit15.x)  at=216.5n
+meas tran w1b15y  find v(xdut.xarray.xword1.xbit15.y)  at=216.5n
+meas tran w14b15x find v(xdut.xarray.xword14.xbit15.x) at=216.5n
+meas tran w14b15y find v(xdut.xarray.xword14.xbit15.y) at=216.5n
+let lost = (w0b0x lt 0.9*level) + (w0b0y gt 0.1*level) + (w0b15x lt 0.9*level) + (w0b15y gt 0.1*level)
+let lost = lost + (w1b15x gt 0.1*level) + (w1b15y lt 0.9*level) + (w14b15x gt 0.1*level) + (w14b15y gt 0.1*level)
+echo "cells_lost = $&lost"
+if lost gt 0
+  echo "Error: stored data lost after the bias loss"
+end
 .endc
 .end

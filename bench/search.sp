@@ -36,10 +36,11 @@ save v(clk) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6
 tran 0.5n 213n
 let t_first = v(t_first)[0]
 
-* replica ramp of the first search gives the match-line capacitance at 25 uA
+* replica ramp of the first search gives the match-line capacitance at the
+* nominal 22.5 uA
 meas tran t_low  when v(xdut.xarray.mlr)=0.10 rise=1 from=$&t_first
 meas tran t_high when v(xdut.xarray.mlr)=0.25 rise=1 from=$&t_first
-let c_ml = 25e-6*(t_high - t_low)/0.15*1e15
+let c_ml = 22.5e-6*(t_high - t_low)/0.15*1e15
 echo "c_ml_ff = $&c_ml"
 let t_vref = t_first - 1n
 meas tran vref_v  find v(xdut.vref)  at=$&t_vref

@@ -120,28 +120,37 @@ the run that covers it.
 2. Findings of the block runs
 -----------------------------
 
-The block runs of the first cut, made by hand outside CI on one block at a
-time, showed three faults in the plan that the review did not find. They
-stay open until the macro runs show them fixed.
+The block runs of the first cut, made outside CI on one block at a time,
+showed faults in the plan that the review did not find. Each is described
+with its fix in the design notes on failures.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 48 40
+   :widths: 14 50 36
 
    * - Finding
-     - Case and figure
+     - Case, fix and figure
      - Run
    * - Miss level
-     - Two series compare devices of W 0.3 um at 25 uA drop 0.30 V at slow
-       and 0.26 V at cold. VTRIP then reaches 0.41 to 0.43 V at slow, cold
-       and sf, above the 0.35 V that DR1 allows.
-     - bias block with ml_source_iv at typ, slow, cold, fast and sf
+     - Two series compare devices of W 0.3 um dropped 0.30 V at slow and
+       put VTRIP at 0.41 to 0.43 V. With W 0.5 um, VTRIP was 0.291 to
+       0.325 V over the five corners, inside the 0.35 V that DR1 allows.
+     - ml_sense block run with one matching word, one one-bit miss, the
+       replica and the bias, at typ, slow, cold, fast and sf
+   * - Comparator delay
+     - The clocked latch answered 1.0 to 1.6 ns after ML crossed REF. The
+       continuous comparator answers in 0.45 to 0.64 ns, and the replica
+       trips 0.50 to 0.69 ns after its ML crosses VTRIP.
+     - same block run
    * - Bias density
      - The IREF diode runs in strong inversion (VSG 0.92 V at slow), so no
-       cascode gate fits below VBP and the bench reference gives only
-       8.0 uA at slow.
-     - same bias block runs
-   * - Comparator delay
-     - CMP follows ML 1.17 ns (typ), 1.61 ns (slow) and 0.96 ns (fast)
-       after it crosses REF, against 0.35 ns in the search-time budget.
-     - ml_sense block transient with a stand-in bias at typ, slow and fast
+       cascode gate fits below VBP. VBC stays at ground. Still open.
+     - bias block run at slow
+   * - Long instance lines
+     - ngspice renamed the VDD net of every row, so the first pattern run
+       read all zeros. Supplies now lead the row port lists.
+     - pattern at typ
+   * - Output latch enable
+     - The OLE pulse was too short to flip the output latches after the
+       first search. The SENSE-done delay is longer.
+     - pattern at typ

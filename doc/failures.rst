@@ -155,9 +155,7 @@ A profile of 40 ns showed the step argument of tran (20 ps) capping every
 time step, reltol = 1e-4 forcing about five times more time points than
 1e-3, and the sparse solver taking a quarter of the run on 26,800
 equations. KLU, reltol = 1e-3 and a 1 ns step cut the same 40 ns from 171 s
-to 97 s of analysis. The search and margin benches now start from a settled
-bias and a set READY by .ic, so only the pattern and mode benches run the
-ready count.
+to 97 s of analysis.
 
 17. Supply net renamed in long instance lines
 ---------------------------------------------
@@ -168,3 +166,26 @@ replica rows had no VDD: ngspice had replaced the net VDD by a new net
 run defines a parameter of the same name. A deck with 95 ports before VDD
 kept the net, one with 100 lost it. The word and array now take VDDML, VDD
 and VSS first in their port lists.
+
+18. Operating point with the bias on
+------------------------------------
+
+A search bench that started with BIAS_EN high, the data and READY set by
+.ic, spent over ten minutes in gmin stepping before its first time step,
+and without the .ic lines gmin and source stepping both failed. With
+BIAS_EN low every bias node is pulled to a rail and the timing flops are
+cleared, and the operating point converges in seconds. The search bench
+therefore takes its operating point with the bias off and runs the ready
+count, as the pattern bench does.
+
+19. Output latch enable too short
+---------------------------------
+
+In the first working pattern run at typical, the first search was right
+and every later one read all words as matching. The comparator of the
+missing word held its output correctly, but the output latch kept the
+match of the previous search. OLE is open from the trip to SENSE-done, and
+with 0.5 um channels in the SENSE-done delay the pulse was too short for
+the latch loop to flip before its keeper closed again. The delay inverters
+now have 1 um channels. The reading of MATCH does not wait for SENSE-done,
+so the longer pulse costs no search time.

@@ -21,8 +21,8 @@ KEYS = [BASE, BASE ^ 0x0001]
 LOADS = 15
 
 # offset ramp
-# The preamplifier lags a slow ramp by about 2.3 ns at typ and 4 ns at sf, so
-# 0.4 mV/ns reads the offset 0.9 to 1.6 mV high.
+# The preamplifier lags a slow ramp by up to about 4.4 ns (at sf), so 0.4 mV/ns
+# reads the offset up to 1.8 mV high.
 RAMP_DELAY = 5e-9
 OFFSET_SPAN = 0.08
 OFFSET_RATE = 0.4e6
@@ -33,17 +33,33 @@ def pins():
     return ["SE", "WE", "BIAS_EN"] + [f"KEY{i}" for i in range(16)]
 
 
-def idle_timing(timing):
-    """.ic lines for the timing latches that ready_ic leaves free.
+def flop_low(path):
+    """.ic line for a tcam_dff at rest with Q low and D low."""
+    return f".ic v({path}.m1)=0 v({path}.m2)={IC_HIGH} v({path}.s1)={IC_HIGH} v({path}.s2)=0"
 
-    Left free, the miss latch and the ripple counter come out of the
-    operating point metastable, and the solver then spends most of the run
-    there or fails outright under mismatch.
+
+def latch_cleared(path):
+    """.ic line for the output latch of an ml_sense with MATCH low."""
+    return f".ic v({path}.dl)={IC_HIGH} v({path}.nq)=0 v({path}.qb)={IC_HIGH}"
+
+
+def idle_timing(timing):
+    """.ic lines for the timing latches and flops that ready_ic leaves free.
+
+    Left free, the operating point finds some of them metastable (the miss
+    latch and the ripple counter did), and Newton iterations do not converge,
+    so the solver falls back to stepping, which takes most of the run and
+    fails outright for some mismatch samples.
     """
     lines = [f".ic v({timing}.miss)=0 v({timing}.missn)={IC_HIGH}"]
-    for flop in ("xc1", "xc2", "xc3"):
-        path = f"{timing}.{flop}"
-        lines.append(f".ic v({path}.m1)=0 v({path}.m2)={IC_HIGH} v({path}.s1)={IC_HIGH} v({path}.s2)=0")
+    lines += [flop_low(f"{timing}.{flop}") for flop in ("xfs", "xfb", "xfw", "xc0", "xc1", "xc2", "xc3")]
+    return lines
+
+
+def idle_state():
+    """.ic lines for the other bistable nodes: key flops and output latches."""
+    lines = [flop_low(f"xsl{bit}.xkey") for bit in range(16)]
+    lines += [latch_cleared(path) for path in ["xreplica.xsense"] + [f"xload{k}" for k in range(1, LOADS + 1)]]
     return lines
 
 
@@ -56,11 +72,12 @@ def load_cells():
 
 
 def initial_conditions():
-    lines = ready_ic("xtiming") + idle_timing("xtiming") + word_ic("xword", BASE, 0xFFFF) + load_cells()
+    lines = ready_ic("xtiming") + idle_timing("xtiming") + idle_state()
+    lines += word_ic("xword", BASE, 0xFFFF) + load_cells()
 
-    # The output latch starts cleared (MATCH low), so the match search has to
-    # raise MATCH and the miss search has to drop it again.
-    lines.append(f".ic v(xword.xsense.dl)={IC_HIGH} v(xword.xsense.nq)=0 v(xword.xsense.qb)={IC_HIGH}")
+    # MATCH starts low, so the match search has to raise it and the miss
+    # search has to drop it again.
+    lines.append(latch_cleared("xword.xsense"))
     return lines
 
 

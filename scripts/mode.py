@@ -1,13 +1,13 @@
 # ==============================================================================
-# mode.py            Standby, wake-up, trim and bias loss sequence
+# mode.py            Reference loss, standby, wake-up and trim sequence
 # ==============================================================================
 """Writes build/stim/mode.inc and build/stim/mode_expect.txt.
 
-The table is the search bench's, preloaded by .ic, and the macro starts awake
-with the bias settled from the operating point and TRIM high. The deck runs
-the sequence twice: once with the reference, then again with the IREF
-reference off (iref_on = 0) up to the first search, whose samples are listed
-RUN_OFFSET later because the deck appends that run behind the first.
+The table is the search bench's, preloaded by .ic. The macro starts awake
+with READY set, TRIM low and MATCH at PRESET, while the deck holds the IREF
+reference off, so the first search runs with no bias current at all. The
+deck turns the reference on at REFERENCE_ON, during the standby that
+follows, and the rest of the sequence runs with it.
 """
 import sys
 from collections import namedtuple
@@ -23,11 +23,13 @@ from stimulus import IC_HIGH, PERIOD, Stimulus, clock_edges, macro_pins, ready_i
 SHORT_PERIOD = 5e-9
 READY_CYCLES = 18
 EARLY_SEARCH = 14
+TRIM_SETTLE_CYCLES = 3
 SEARCH_DROP = 0.8e-9
 WRITE_DROP = 0.4e-9
+STANDBY_AFTER_EDGE = 7e-9
+REFERENCE_BEFORE_EDGE = 0.5e-9
 SAMPLE_BEFORE_EDGE = 1e-9
 STOP_AFTER_SAMPLE = 0.5e-9
-RUN_OFFSET = 1e-6
 
 WRITE_ADDRESS = 0
 WRITE_DATA = ~BASE & 0xFFFF
@@ -35,7 +37,7 @@ WRITE_CARE = 0xFFFF
 ONE_BIT_MISS = BASE ^ 0x8000
 PRESET = 0xAAAA
 
-Case = namedtuple("Case", "label edge key vector sample run")
+Case = namedtuple("Case", "label edge key vector sample")
 
 
 def match_vector(key, written=False):
@@ -56,8 +58,8 @@ def initial_conditions():
         path = f"xdut.xarray.xword{word}"
         lines += word_ic(path, *search.stored(word))
 
-        # MATCH starts at PRESET, so the first search must raise the other
-        # bits and the search without reference must clear these.
+        # MATCH starts at PRESET, so the search without reference has bits
+        # to clear and the first real search has bits to raise.
         high = (PRESET >> word) & 1
         level = lambda bit: IC_HIGH if bit else 0
         lines.append(f".ic v({path}.xsense.dl)={level(not high)} v({path}.xsense.nq)={level(high)} "
@@ -88,36 +90,39 @@ class Timeline:
 def plan():
     timeline = Timeline()
     timeline.cycles(1, SHORT_PERIOD)
-    trim_match = timeline.cycles(1, PERIOD)
-    trim_miss = timeline.cycles(1, PERIOD)
-    loss = timeline.cycles(1, PERIOD)
+    iref_open = timeline.cycles(1, PERIOD)
     standby = timeline.cycles(1, SHORT_PERIOD)
     write = timeline.cycles(1, PERIOD)
     rise = timeline.ready_count()
     first = timeline.cycles(1, PERIOD)
     written = timeline.cycles(1, PERIOD)
     kept = timeline.cycles(1, PERIOD)
+    trim_rise = timeline.cycles(TRIM_SETTLE_CYCLES, PERIOD)
+    trim_match = timeline.cycles(1, PERIOD)
+    trim_miss = timeline.cycles(1, PERIOD)
+    loss = timeline.cycles(1, PERIOD)
     # The clock does not rise at the last listed edge, so one cycle more
     # gives the last sample its following edge.
     timeline.cycles(1, SHORT_PERIOD)
     edges = clock_edges(timeline.periods)
-    return edges, dict(trim_match=trim_match, trim_miss=trim_miss, loss=loss, standby=standby,
-                       write=write, rise=rise, early=rise + EARLY_SEARCH, first=first,
-                       written=written, kept=kept)
+    return edges, dict(iref_open=iref_open, standby=standby, write=write, rise=rise,
+                       early=rise + EARLY_SEARCH, first=first, written=written, kept=kept,
+                       trim_rise=trim_rise, trim_match=trim_match, trim_miss=trim_miss, loss=loss)
 
 
 def build():
     edges, at = plan()
-    stim = Stimulus(macro_pins(), edges, high=("BIAS_EN", "TRIM"))
+    stim = Stimulus(macro_pins(), edges, high=("BIAS_EN",))
     searches = [
-        ("trim full match", at["trim_match"], BASE, match_vector(BASE)),
-        ("trim one-bit miss", at["trim_miss"], ONE_BIT_MISS, match_vector(ONE_BIT_MISS)),
-        ("bias lost mid-search", at["loss"], BASE, 0),
+        ("iref open", at["iref_open"], BASE, 0),
         ("bias off", at["standby"], BASE, 0),
         ("before ready", at["early"], BASE, 0),
         ("first after ready", at["first"], BASE, match_vector(BASE, written=True)),
         ("written word", at["written"], WRITE_DATA, match_vector(WRITE_DATA, written=True)),
         ("data kept", at["kept"], ONE_BIT_MISS, match_vector(ONE_BIT_MISS, written=True)),
+        ("trim full match", at["trim_match"], BASE, match_vector(BASE, written=True)),
+        ("trim one-bit miss", at["trim_miss"], ONE_BIT_MISS, match_vector(ONE_BIT_MISS, written=True)),
+        ("bias lost mid-search", at["loss"], BASE, 0),
     ]
 
     # searches, SE and KEY launched in the cycle before each edge
@@ -128,14 +133,13 @@ def build():
         if edge + 1 not in search_edges:
             stim.set(edge, "SE", 0)
 
-    # trim back to default once its searches are done
-    stim.set(at["loss"], "TRIM", 0)
-
-    # bias lost mid-search, raised for the write, cut after the write edge
-    stim.set(at["loss"], "BIAS_EN", 0, at=stim.edge(at["loss"]) + SEARCH_DROP)
+    # standby after the search without reference, raised for the write and
+    # cut after its edge, then the wake-up
+    stim.set(at["iref_open"], "BIAS_EN", 0, at=stim.edge(at["iref_open"]) + STANDBY_AFTER_EDGE)
     stim.set(at["standby"], "BIAS_EN", 1)
     stim.set(at["write"], "BIAS_EN", 0, at=stim.edge(at["write"]) + WRITE_DROP)
     stim.set(at["rise"], "BIAS_EN", 1)
+    stim.set(at["loss"], "BIAS_EN", 0, at=stim.edge(at["loss"]) + SEARCH_DROP)
 
     # write of the inverse word
     stim.set(at["write"] - 1, "WE", 1)
@@ -144,26 +148,23 @@ def build():
     stim.set_bus(at["write"] - 1, "DCARE", 16, WRITE_CARE)
     stim.set(at["write"], "WE", 0)
 
+    # trim, raised after the last default-trim search
+    stim.set(at["trim_rise"], "TRIM", 1)
+
     def sample(edge):
         return stim.edge(edge + 1) - SAMPLE_BEFORE_EDGE
 
-    # Each run is sampled once before its first search, to show the preset.
-    held = Case("preset held", at["trim_match"] - 1, 0, PRESET, sample(at["trim_match"] - 1), 1)
-    cases = [held] + [Case(label, edge, key, vector, sample(edge), 1) for label, edge, key, vector in searches]
-
-    # The reference run replays the sequence up to its first search.
-    cases.append(held._replace(label="preset held, iref open", sample=held.sample + RUN_OFFSET, run=2))
-    cases.append(Case("iref open", at["trim_match"], BASE, 0, sample(at["trim_match"]) + RUN_OFFSET, 2))
+    held = Case("preset held", at["iref_open"] - 1, 0, PRESET, sample(at["iref_open"] - 1))
+    cases = [held] + [Case(label, edge, key, vector, sample(edge)) for label, edge, key, vector in searches]
     return stim, cases, at
 
 
-def stop_times(cases):
-    """End of each run, half a nanosecond after its last sample."""
-    stops = {}
-    for case in cases:
-        local = case.sample - (RUN_OFFSET if case.run == 2 else 0)
-        stops[case.run] = max(stops.get(case.run, 0), local + STOP_AFTER_SAMPLE)
-    return stops
+def reference_on(stim, at):
+    return stim.edge(at["standby"]) - REFERENCE_BEFORE_EDGE
+
+
+def stop_time(cases):
+    return max(case.sample for case in cases) + STOP_AFTER_SAMPLE
 
 
 def main(out_dir):

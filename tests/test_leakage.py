@@ -58,20 +58,41 @@ def test_known_cells():
 
 
 def test_inputs_are_held_low_without_a_clock(lines):
-    held = {}
+    held, sources = {}, {}
     for line in lines:
         fields = line.split()
         if fields and fields[0].startswith("r"):
-            assert fields[2] == "VSS", line
-            held[fields[1]] = float(fields[3])
-    assert held.pop("CLK") == CLOCK_OHMS
-    assert held == {pin: SOURCE_OHMS for pin in macro_pins()}
-    assert "BIAS_EN" in held
-    assert not [line for line in lines if re.match(r"^[vi]\w* ", line, re.I)]
+            pin, other = (fields[2], fields[1]) if fields[1].endswith("_src") else (fields[1], fields[2])
+            held[pin] = (other, float(fields[3]))
+        elif fields and fields[0][0] in "vViI":
+            sources[fields[0]] = line
+    assert held.pop("CLK") == ("VSS", CLOCK_OHMS)
+    assert held.pop("BIAS_EN") == ("bias_en_src", SOURCE_OHMS)
+    assert held == {pin: ("VSS", SOURCE_OHMS) for pin in macro_pins() if pin != "BIAS_EN"}
+    assert list(sources) == ["vbias_en"]
+
+
+def test_bias_enable_falls_once_after_the_operating_point(lines):
+    line = next(line for line in lines if line.startswith("vbias_en "))
+    points = re.fullmatch(r"vbias_en bias_en_src 0 pwl\((.*)\)", line).group(1).split()
+    times = [float(t.rstrip("n")) * (1e-9 if t.endswith("n") else 1) for t in points[0::2]]
+    assert points[1::2] == ["{vdd}", "{vdd}", "0"]
+    assert times == pytest.approx([0, leakage.STANDBY_AT, leakage.STANDBY_AT + 50e-12], abs=1e-15)
+    assert leakage.STANDBY_AT < 1e-9
+
+
+def test_latches_left_free_by_an_awake_operating_point_are_held(lines):
+    held = {re.match(r"\.ic v\((\S+)\.m1\)=0 ", line).group(1) for line in lines if re.match(r"\.ic v\(\S+\.m1\)=0 ", line)}
+    assert len([f for f in held if ".xsl" in f]) == 16
+    assert len([f for f in held if ".xwr" in f]) == 32
+    assert len([f for f in held if ".xdecoder." in f]) == 4
+    # READY starts low, so MCLR holds every output latch
+    assert {f"xdut.xtiming.{f}" for f in ("xfw", "xfs", "xc0", "xc1", "xc2", "xc3", "xcr")} <= held
+    assert any(line.startswith(".ic v(xdut.xtiming.miss)=0 ") for line in lines)
 
 
 def deck_checks():
-    """Expected level (0 or 1) of each cell node that the deck reads back, per run."""
+    """Expected level (0 or 1) of each cell node that the deck reads back."""
     nodes = dict(re.findall(r"^meas tran (\w+)\s+find v\(xdut\.xarray\.(\S+)\)", DECK, re.M))
     checks = {}
     for name, sign in re.findall(r"\((\w+) (gt|lt) 0\.\d\*level\)", DECK):
@@ -82,29 +103,40 @@ def deck_checks():
 
 def test_deck_reads_back_the_stored_levels():
     checks = deck_checks()
-    assert len(checks) == 16
+    assert len(checks) == 8
     for name, (word, bit, node, level) in checks.items():
         assert level == expected_level(word, bit, node), name
-    runs = [{key[:3] for name, key in checks.items() if name.endswith("_on") == on} for on in (False, True)]
-    assert runs[0] == runs[1] and len(runs[0]) == 8
+    assert len({key[:2] for key in checks.values()}) == 4
 
 
 def test_deck_voids_a_run_that_lost_data():
-    assert len(re.findall(r"^if lost(_on)? gt 0\n\s+echo \"Error: ", DECK, re.M)) == 2
+    assert re.search(r"^if lost gt 0\n\s+echo \"Error: ", DECK, re.M)
 
 
-def test_deck_windows_lie_inside_each_run():
-    stops = [float(stop) for stop in re.findall(r"^tran \S+ ([\d.]+)n", DECK, re.M)]
-    windows = re.findall(r"avg i\(vpin_\w+\)\s+from=([\d.]+)n to=([\d.]+)n", DECK)
-    assert len(stops) == 2 and len(windows) == 8
-    for start, end in windows:
-        assert 0 < float(start) < float(end) <= min(stops)
-    assert re.findall(r"alterparam iref_on=(\d)", DECK) == ["0", "1"]
+def seconds(text):
+    return float(text.rstrip("n")) * 1e-9
+
+
+def test_windows_follow_the_reference_and_lie_inside_the_run():
+    stop = seconds(re.search(r"^tran \S+ (\S+)$", DECK, re.M).group(1))
+    switch = seconds(re.search(r"^stop when time = (\S+)$", DECK, re.M).group(1))
+    windows = {name: (seconds(a), seconds(b))
+               for name, a, b in re.findall(r"^meas tran (\w+)\s+avg \S+\s+from=(\S+) to=(\S+)$", DECK, re.M)}
+    assert len(windows) == 10
+    for name, (start, end) in windows.items():
+        assert leakage.STANDBY_AT < start < end <= stop, name
+        if name.endswith("_on"):
+            assert end <= switch, name
+        else:
+            assert start > switch, name
+    assert "alter iref_in dc = 0" in DECK
+    order = [DECK.index(text) for text in ("stop when time", "tran ", "alter iref_in", "resume")]
+    assert order == sorted(order)
 
 
 def test_figures_sum_the_three_supply_pins():
-    assert "let standby    = vdd_ua + vddml_ua + vdddrv_ua" in DECK
-    assert "let standby_on    = vdd_on_ua + vddml_on_ua + vdddrv_on_ua" in DECK
+    assert "let standby   = vdd_ua + vddml_ua + vdddrv_ua" in DECK
+    assert "let standby_on   = vdd_on_ua + vddml_on_ua + vdddrv_on_ua" in DECK
     for name in ("standby", "vdd", "vddml", "vdddrv", "iref_pin"):
         assert f'echo "{name}_ua = ' in DECK
         assert f'echo "{name}_iref_on_ua = ' in DECK

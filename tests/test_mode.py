@@ -13,28 +13,23 @@ import mode
 import pattern_check
 from search import BASE
 from stimulus import IC_HIGH
-from waveforms import WaveformError, read_table
 
 NS = 1e-9
 TOLERANCE = 1e-13
-CASES = ROOT / "tests" / "cases"
 DECK = (ROOT / "bench" / "mode.sp").read_text()
 KNOWN = {
     "preset held":          0xAAAA,
-    "trim full match":      0xFFFF,
-    "trim one-bit miss":    0x5555,
-    "bias lost mid-search": 0x0000,
+    "iref open":            0x0000,
     "bias off":             0x0000,
     "before ready":         0x0000,
     "first after ready":    0xFFFE,
     "written word":         0x0001,
     "data kept":            0x5554,
-    "preset held, iref open": 0xAAAA,
-    "iref open":            0x0000,
+    "trim full match":      0xFFFE,
+    "trim one-bit miss":    0x5554,
+    "bias lost mid-search": 0x0000,
 }
-HELD = {"preset held", "preset held, iref open"}
-LIVE = {"trim full match", "trim one-bit miss", "first after ready", "written word", "data kept"}
-AFTER_WRITE = {"first after ready", "written word", "data kept"}
+LIVE = {"first after ready", "written word", "data kept", "trim full match", "trim one-bit miss"}
 
 
 @pytest.fixture(scope="module")
@@ -84,12 +79,8 @@ def rising(sources):
     return changes(sources["clk"], 0, 1)
 
 
-def first_run(cases):
-    return [case for case in cases if case.run == 1]
-
-
 def searches(cases):
-    return [case for case in cases if case.label not in HELD]
+    return [case for case in cases if case.label != "preset held"]
 
 
 def stored_table(generated):
@@ -132,10 +123,10 @@ def test_expectations_follow_from_the_preloaded_cells(generated, built):
     table = stored_table(generated)
     assert sorted(table) == list(range(16))
     written = [((mode.WRITE_DATA >> b) & 1, (~mode.WRITE_DATA >> b) & 1) for b in range(16)]
-    _, cases, _ = built
+    _, cases, at = built
     for case in searches(cases):
         rows = dict(table)
-        if case.label in AFTER_WRITE:
+        if case.edge > at["write"]:
             rows[mode.WRITE_ADDRESS] = written
         vector = sum(1 << word for word in range(16) if matches(rows[word], case.key))
         assert case.vector == (vector if case.label in LIVE else 0), case.label
@@ -145,27 +136,57 @@ def test_keys_of_each_case(built):
     _, cases, _ = built
     keys = [case.key for case in searches(cases)]
     miss = BASE ^ 0x8000
-    assert keys == [BASE, miss, BASE, BASE, BASE, BASE, ~BASE & 0xFFFF, miss, BASE]
+    assert keys == [BASE, BASE, BASE, BASE, ~BASE & 0xFFFF, miss, BASE, miss, BASE]
 
 
 def test_one_bit_miss_key_differs_from_odd_words_in_one_care_bit(built):
     _, cases, _ = built
     key = next(case.key for case in cases if case.label == "trim one-bit miss")
-    for word in range(16):
+    for word in range(1, 16):
         din, care = mode.search.stored(word)
         assert bin((key ^ din) & care).count("1") == word % 2
+
+
+def test_output_latches_start_at_the_preset(generated):
+    found = {}
+    pattern = re.compile(r"v\(xdut\.xarray\.xword(\d+)\.xsense\.(dl|nq|qb)\)=([\d.]+)")
+    for line in (generated / "mode.inc").read_text().splitlines():
+        for word, node, value in pattern.findall(line):
+            found.setdefault(int(word), {})[node] = float(value) == IC_HIGH
+    assert sorted(found) == list(range(16))
+    for word, nodes in found.items():
+        # MATCH is NQ buffered twice; DL and QB are its complement
+        high = bool(mode.PRESET >> word & 1)
+        assert nodes == {"nq": high, "dl": not high, "qb": not high}, word
 
 
 # ------------------------------------------------------------------------------
 # Stimulus timing
 # ------------------------------------------------------------------------------
 
-def test_bias_falls_after_the_named_edges(sources, rising, built):
+def test_bias_edges(sources, rising, built):
     _, _, at = built
     falls = changes(sources["bias_en"], 1, 0)
-    assert len(falls) == 2
-    assert falls[0] - rising[at["loss"]] == pytest.approx(0.8 * NS, abs=TOLERANCE)
+    rises = changes(sources["bias_en"], 0, 1)
+    assert sources["bias_en"][0] == (0, 1)
+    assert len(falls) == 3 and len(rises) == 2
+    assert falls[0] - rising[at["iref_open"]] == pytest.approx(7 * NS, abs=TOLERANCE)
     assert falls[1] - rising[at["write"]] == pytest.approx(0.4 * NS, abs=TOLERANCE)
+    assert falls[2] - rising[at["loss"]] == pytest.approx(0.8 * NS, abs=TOLERANCE)
+    assert rises[0] - rising[at["standby"]] == pytest.approx(1 * NS, abs=TOLERANCE)
+    assert rises[1] - rising[at["rise"]] == pytest.approx(1 * NS, abs=TOLERANCE)
+
+
+def test_reference_turns_on_in_standby(sources, rising, built):
+    stim, cases, at = built
+    on = mode.reference_on(stim, at)
+    iref_open = next(case for case in cases if case.label == "iref open")
+    assert iref_open.sample < on < rising[at["standby"]]
+    assert level(sources["bias_en"], on) == 0
+    assert float(re.search(r"^stop when time = ([\d.]+)n$", DECK, re.M).group(1)) * NS == pytest.approx(on, abs=1e-12)
+    order = [DECK.index(text) for text in ("alterparam iref_on=0", "reset", "stop when time", "tran ",
+                                           "alter iref_in dc = 10u", "resume", "wrdata mode.txt")]
+    assert order == sorted(order)
 
 
 def test_write_is_sampled_at_its_edge(sources, rising, built):
@@ -178,16 +199,12 @@ def test_write_is_sampled_at_its_edge(sources, rising, built):
     assert sum(level(sources[f"din{b}"], edge) << b for b in range(16)) == ~BASE & 0xFFFF
     assert sum(level(sources[f"dcare{b}"], edge) << b for b in range(16)) == 0xFFFF
     assert [t for t in rising if level(sources["we"], t) == 1] == [rising[at["write"]]]
-
-
-def test_write_cycle_is_ten_ns(rising, built):
-    _, _, at = built
     assert rising[at["write"] + 1] - rising[at["write"]] == pytest.approx(10 * NS, abs=TOLERANCE)
 
 
 def test_search_enable_only_at_case_edges(sources, rising, built):
     _, cases, _ = built
-    edges = [rising[case.edge] for case in searches(first_run(cases))]
+    edges = [rising[case.edge] for case in searches(cases)]
     assert [t for t in rising if level(sources["se"], t) == 1] == edges
     for case in searches(cases):
         key = sum(level(sources[f"key{b}"], rising[case.edge]) << b for b in range(16))
@@ -199,97 +216,75 @@ def test_bias_and_trim_at_each_case(sources, rising, built):
     bias = {case.label: level(sources["bias_en"], rising[case.edge]) for case in cases}
     trim = {case.label: level(sources["trim"], rising[case.edge]) for case in cases}
     assert bias == {label: int(label != "bias off") for label in KNOWN}
-    # TRIM falls in standby, 1 ns into the cycle that loses the bias
-    trimmed = {"trim full match", "trim one-bit miss", "bias lost mid-search", "iref open"} | HELD
-    assert trim == {label: int(label in trimmed) for label in KNOWN}
-    assert sources["bias_en"][0] == (0, 1) and sources["trim"][0] == (0, 1)
-    assert len(changes(sources["trim"], 1, 0)) == 1 and not changes(sources["trim"], 0, 1)
+    assert trim == {label: int(label.startswith("trim") or label == "bias lost mid-search") for label in KNOWN}
+    assert changes(sources["trim"], 0, 1) and not changes(sources["trim"], 1, 0)
+
+
+def test_trim_settles_before_its_searches(sources, rising, built):
+    _, _, at = built
+    rise = changes(sources["trim"], 0, 1)[0]
+    assert rise > rising[at["kept"] + 1]
+    assert rising[at["trim_match"]] - rise > 25 * NS
 
 
 def test_samples_lie_one_ns_before_the_next_edge(rising, built):
     _, cases, _ = built
     for case in cases:
-        local = case.sample - (mode.RUN_OFFSET if case.run == 2 else 0)
         following = min(t for t in rising if t > rising[case.edge])
-        assert following - local == pytest.approx(1 * NS, abs=TOLERANCE), case.label
-        assert local > rising[case.edge]
+        assert following - case.sample == pytest.approx(1 * NS, abs=TOLERANCE), case.label
+        assert case.sample > rising[case.edge]
 
 
 def test_ready_count(sources, rising, built):
-    _, cases, _ = built
-    rises = changes(sources["bias_en"], 0, 1)
+    _, cases, at = built
+    wake = changes(sources["bias_en"], 0, 1)[-1]
     edges = {case.label: rising[case.edge] for case in cases}
-    assert len(rises) == 2
-    counted = [t for t in rising if rises[1] < t < edges["first after ready"]]
+    counted = [t for t in rising if wake < t < edges["first after ready"]]
     assert len(counted) == 18
     gaps = [b - a for a, b in zip(counted, counted[1:] + [edges["first after ready"]])]
     assert gaps == pytest.approx([5 * NS] * 18, abs=TOLERANCE)
-    early = [t for t in rising if rises[1] < t <= edges["before ready"]]
-    assert len(early) == 14
-    _, _, at = built
-    assert [t for t in rising if rises[0] < t < rises[1]] == [rising[at["write"]], rising[at["rise"]]]
+    assert len([t for t in rising if wake < t <= edges["before ready"]]) == 14
+    # the only edges with BIAS_EN high before the wake-up are the write's
+    first = changes(sources["bias_en"], 0, 1)[0]
+    assert [t for t in rising if first < t < wake] == [rising[at["write"]], rising[at["rise"]]]
 
 
 def test_search_cycles_are_ten_ns(rising, built):
     _, cases, _ = built
     for case in cases:
         after = min(t for t in rising if t > rising[case.edge])
-        period = 5 * NS if case.label in {"before ready", "bias off"} | HELD else 10 * NS
+        period = 5 * NS if case.label in ("before ready", "bias off", "preset held") else 10 * NS
         assert after - rising[case.edge] == pytest.approx(period, abs=TOLERANCE), case.label
 
 
-def test_iref_open_replays_the_first_search(built):
+def test_preset_is_sampled_before_the_first_search(built):
     _, cases, at = built
-    replay = [case for case in cases if case.run == 2]
-    assert [case.label for case in replay] == ["preset held, iref open", "iref open"]
-    assert replay[1].edge == at["trim_match"] == min(case.edge for case in searches(cases))
-    assert replay[0].edge == at["trim_match"] - 1
-    assert replay[0].sample > mode.RUN_OFFSET > max(case.sample for case in first_run(cases))
-
-
-def test_output_latches_start_at_the_preset(generated):
-    found = {}
-    pattern = re.compile(r"v\(xdut\.xarray\.xword(\d+)\.xsense\.(dl|nq|qb)\)=([\d.]+)")
-    for line in (generated / "mode.inc").read_text().splitlines():
-        for word, node, value in pattern.findall(line):
-            found.setdefault(int(word), {})[node] = float(value) == IC_HIGH
-    assert sorted(found) == list(range(16))
-    for word, nodes in found.items():
-        # MATCH is NQ buffered twice; DL and QB are its complement
-        assert nodes == {"nq": bool(mode.PRESET >> word & 1), "dl": not mode.PRESET >> word & 1,
-                         "qb": not mode.PRESET >> word & 1}, word
+    assert cases[0].label == "preset held" and cases[0].edge == at["iref_open"] - 1
+    assert cases[1].label == "iref open" and min(case.edge for case in searches(cases)) == at["iref_open"]
 
 
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
 
-def test_deck_runs_cover_their_samples(built):
+def test_deck_covers_the_last_sample(built):
     _, cases, _ = built
     stops = [float(stop) * NS for stop in re.findall(r"^tran \S+ ([\d.]+)n$", DECK, re.M)]
-    wanted = mode.stop_times(cases)
-    assert stops == pytest.approx([wanted[1], wanted[2]], abs=1e-12)
-    assert stops[0] > max(case.sample for case in first_run(cases))
-    assert stops[1] + mode.RUN_OFFSET > max(case.sample for case in cases)
+    assert stops == pytest.approx([mode.stop_time(cases)], abs=1e-12)
+    assert set(re.findall(r"at=([\d.]+)n$", DECK, re.M)) == {f"{stops[0] / NS:g}"}
+    assert "$ROOT/build/stim/mode.inc" in DECK and DECK.count("wrdata mode.txt") == 1
 
 
-def test_deck_appends_the_open_run_at_the_offset():
-    assert float(re.search(r"^let shifted = time \+ (\S+)$", DECK, re.M).group(1)) == mode.RUN_OFFSET
-    order = [DECK.index(text) for text in ("wrdata mode.txt", "alterparam iref_on=0", "reset",
-                                           "setscale shifted", "unset wr_vecnames", "set appendwrite")]
-    assert order == sorted(order)
-    assert DECK.count("wrdata mode.txt") == 2
-    assert "$ROOT/build/stim/mode.inc" in DECK
-
-
-def test_two_run_table_is_read_as_one(tmp_path):
-    table = read_table(CASES / "mode_two_runs.txt")
-    expected = [(16e-9, 0xFFFF), (26e-9, 0x5555), (mode.RUN_OFFSET + 16e-9, 0x0000)]
-    assert pattern_check.compare(table, expected, 1.2) == (0, 48)
-    late = [(16e-9, 0xFFFF), (26e-9, 0x5555), (mode.RUN_OFFSET + 16e-9, 0x0001)]
-    assert pattern_check.compare(table, late, 1.2) == (1, 48)
-
-
-def test_second_header_in_the_table_fails():
-    with pytest.raises(WaveformError, match="not a number"):
-        read_table(CASES / "mode_second_header.txt")
+def test_deck_reads_back_the_stored_data():
+    nodes = dict(re.findall(r"^meas tran (\w+)\s+find v\(xdut\.xarray\.(\S+)\)", DECK, re.M))
+    checks = re.findall(r"\((\w+) (gt|lt) 0\.\d\*level\)", DECK)
+    assert len(checks) == len(nodes) == 8
+    written = {"x": mode.WRITE_DATA, "y": ~mode.WRITE_DATA}
+    for name, sign in checks:
+        word, bit, node = re.fullmatch(r"xword(\d+)\.xbit(\d+)\.(\w+)", nodes[name]).groups()
+        word, bit = int(word), int(bit)
+        din, care = mode.search.stored(word)
+        stored = {"x": din & care, "y": ~din & care}
+        value = (written if word == mode.WRITE_ADDRESS else stored)[node] >> bit & 1
+        assert value == (1 if sign == "lt" else 0), name
+    assert re.search(r"^if lost gt 0\n\s+echo \"Error: ", DECK, re.M)

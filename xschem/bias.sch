@@ -21,14 +21,14 @@ C {iopin.sym} -600 -100 0 0 {name=p10 lab=VSS}
 T {mirror and enable} 0 -200 0 0 0.3 0.3 {}
 T {tail line} 600 -200 0 0 0.3 0.3 {}
 T {reference ladder} 1200 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MDIO l=1u w=0.72u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.2448p ad=0.2448p ps=2.12u pd=2.12u
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MDIO l=1u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.272p ad=0.272p ps=2.28u pd=2.28u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -30 0 0 {name=lMDIOS lab=VDDML}
 C {lab_pin.sym} -20 0 2 0 {name=lMDIOG lab=VBP}
 C {lab_pin.sym} 20 30 0 0 {name=lMDIOD lab=NDIO}
 C {lab_pin.sym} 20 0 0 0 {name=lMDIOB lab=VDDML}
-T {MDIO 0.72/1: 0.72 not 0.8, so 2/1 copies carry 25 uA} 90 -10 0 0 0.2 0.2 {}
+T {MDIO 0.8/1: copies carry 0.9 of the 25 uA plan, which keeps power under 1.2 mW} 90 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MCIR l=0.3u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.544p ad=0.544p ps=3.88u pd=3.88u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}

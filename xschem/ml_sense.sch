@@ -29,7 +29,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDDML}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=NCAS}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=VBP}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDDML}
-T {MSRC 2.4/1: 2.5x bias diode plus narrow-width loss, 25 uA} 90 -10 0 0 0.2 0.2 {}
+T {MSRC 2.4/1: 2.5x bias diode plus narrow-width loss, 22.5 uA} 90 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MCAS l=0.3u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
