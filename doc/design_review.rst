@@ -8,8 +8,9 @@ Design review
 The plan of the macro was reviewed against the specification before the
 design work, and a second review added two cases. Every finding is listed
 below with the bench or run that tests it. A finding is closed only where
-that run was made and met its bound at the corners named; the figures name
-the run that made them.
+that run was made and met its bound at the corners named. The figures come
+from the `signoff sim` runs of 22 December 2026 that the README's results
+table names.
 
 1. Findings
 -----------
@@ -35,7 +36,7 @@ the run that covers it.
        pair, rppd ladder.
      - bench preamp_dc and ml_source_iv at cold, slow and sf; search at
        every corner.
-     - open
+     - open: VTRIP 0.267 to 0.298 V over the five corners in the search runs, the DC sweep of the preamplifier is not built
    * - DR2
      - A search that never ends after bias loss, an open IREF or EVAL high
        at power-up.
@@ -43,7 +44,7 @@ the run that covers it.
      - BIAS_EN clears the operation, ready counter of 16 cycles, CLK-fall
        backstop forcing MATCH low.
      - mode bench at slow and fast.
-     - open
+     - open: the mode bench has no passing run yet
    * - DR3
      - A reference made from IREF and a poly resistor drifts away from the
        miss level.
@@ -51,7 +52,7 @@ the run that covers it.
      - Reference ladder from a copy of the match-line current through R2,
        R1 and a compare stack.
      - margin bench with mismatch at typ and sf; crossings outside CI.
-     - open
+     - open: three samples each at typ and sf met (lowest 52.1 mV), the 20-sample run is pending
    * - DR4
      - The match-line reset races the far sense latches.
      - serious
@@ -59,47 +60,47 @@ the run that covers it.
        line through a latch-resolve delay.
      - search bench probing SENSE, MLRST and words 0 and 15 at fast and
        slow; pattern with 15 matches and one miss.
-     - open
+     - open: the pattern met at every corner, SENSE and MLRST are not yet probed at fast and slow
    * - DR5
      - Kickback of 16 latches moves a high-impedance VREF.
      - moderate
      - Constant-tail preamplifier ahead of each latch, MIM decoupling.
      - margin bench with VREF loaded by 16 sense amplifiers.
-     - open
+     - open: margin met at every corner, but VREF rose 48 mV at the sense instant of an all-match search at typ, against 10 mV
    * - DR6
      - Steering crossover and reset coupling spike the VDDML current.
      - serious
      - Overlapping steering drive, current-limited reset, preamplifier
        n-well on its common source.
      - search bench (all match, all miss, mixed) at fast and typ.
-     - open
+     - closed: 9.0 to 20.9 % over the five corners, no plot committed yet
    * - DR7
      - A word line open while the address changes writes the wrong word.
      - moderate
      - Address and data flops, WLEN after a decoder-replica delay, closed at
        the falling CLK edge.
      - pattern writes 7 then 8 and 15 then 0 with complementary data.
-     - open
+     - open: the pattern met at every corner, the largest unaddressed WL voltage is not printed by it
    * - DR8
      - Match-line capacitance and the search-time chain were under-budgeted.
      - serious
      - I_ML of 25 uA, VTRIP near 0.35 V, budget of 2.3 to 2.5 ns.
      - search bench at slow and cold; C_ML printed from the replica ramp.
-     - open
+     - open: C_ML 45 to 55 fF, search time 4.09 ns at slow, 3.97 ns at cold, 3.38 ns at sf
    * - DR9
      - CI run time over 30 minutes on 8 cores.
      - serious
      - Faults aimed at short benches, pattern run timed and given its
        minutes.
      - whole signoff run on a clean clone, times in the README.
-     - open
+     - open: see the run time section of the README
    * - DR10
      - The bench reference counted as standby current.
      - serious
      - IREF leg opened by BIAS_EN, reference off in standby.
      - leakage bench at fast, each pin printed, once more with the
        reference left on.
-     - open
+     - open: the leakage bench gave no value yet
    * - R2-1
      - BIAS_EN falling just after the edge that accepted a write cuts the
        word-line pulse and leaves a half-written word.
@@ -107,7 +108,7 @@ the run that covers it.
      - BIAS_EN is sampled with WE and blocks only new writes; an accepted
        WLEN pulse ends at the falling CLK edge.
      - mode bench case 6 at slow and fast.
-     - open
+     - open: the mode bench has no passing run yet
    * - R2-2
      - No bench sets TRIM = 1, so a dead or oversized trim step ships
        unseen.
@@ -115,7 +116,7 @@ the run that covers it.
      - TRIM shorts part of R1 with an NMOS switch and lowers VREF by a
        stated step below 70 mV.
      - not built: TRIM = 1 cases of the mode bench.
-     - open
+     - open: no passing TRIM = 1 run yet
 
 2. Findings of the block runs
 -----------------------------
