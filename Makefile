@@ -16,7 +16,7 @@ SCH     := $(wildcard xschem/*.sch) $(wildcard xschem/*.sym)
 # Netlists
 # ------------------------------------------------------------------------------
 
-.PHONY: all netlist rows stimulus clean test check demo
+.PHONY: all netlist rows stimulus clean test check demo plots
 all: netlist rows stimulus
 
 netlist: $(LEAVES:%=build/xschem/%.spice)
@@ -79,6 +79,12 @@ demo: all
 	signoff sim signoff/tcam.toml pattern --corner typ
 	$(PYTHON) scripts/pattern_check.py show $(PATTERN_RUN)/pattern.txt build/stim/pattern_expect.txt 1.2
 	signoff sim signoff/tcam.toml search --corner typ
+
+# Plots for the datasheet, from the search runs of the last whole sign-off
+SEARCH_RUNS := build/signoff/tcam/spec/search
+plots:
+	$(PYTHON) scripts/plot_supply.py $(SEARCH_RUNS)/typ/search.txt build/stim/search_expect.txt doc/vddml_current_typ.png
+	$(PYTHON) scripts/plot_supply.py $(SEARCH_RUNS)/fast/search.txt build/stim/search_expect.txt doc/vddml_current_fast.png
 
 clean:
 	rm -rf build

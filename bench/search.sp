@@ -33,7 +33,7 @@ save v(clk) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6
 + v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
 + i(vvddml) v(xdut.xarray.mlr) v(xdut.xarray.ml0) v(xdut.xarray.ml15) v(xdut.sense) v(xdut.sfar)
 + v(xdut.mlrst) v(xdut.eval) v(xdut.vref) v(xdut.vtrip) v(t_first)
-tran 0.5n 213n
+tran 0.25n 213n
 let t_first = v(t_first)[0]
 
 * replica ramp of the first search gives the match-line capacitance at the
