@@ -32,35 +32,43 @@ trips, and the output latch only has to open.
 
 All figures come from the schematic netlists with estimated wire loads and
 junction areas. None comes from an extracted layout or from the model,
-because neither exists yet. Except where the CI run is named, the figures
-come from `signoff sim` runs of each bench made on 22 December 2026 on the
-committed netlists. The pattern figures at slow and fast come from the run
-just before the match-line current was lowered from 25 to 22.5 uA. The
-table below lists every row of the specification.
+because neither exists yet. The pattern, margin, search (except at typ),
+mode and leakage figures come from the CI run of section 5. The search
+figures at typ come from a `signoff sim` rerun of that bench with the step
+cap that followed it. The table below lists every row of the
+specification.
 
 | row | limit | typ | slow | cold | fast | sf | source | state |
 |---|---|---|---|---|---|---|---|---|
-| search_time | at most 3.0 ns | 2.84 | 4.09 | 3.97 | 2.41 | 3.38 | schematic | pending |
-| search_time_typ (stretch) | at most 2.0 ns | 2.84 | | | | | schematic | printed only |
-| supply_peak | at most 30 % | 11.1 | 20.9 | 20.6 | 9.0 | 14.3 | schematic | met |
+| search_time | at most 3.0 ns | 2.87 | 4.09 | 3.97 | 2.41 | 3.38 | schematic | pending |
+| search_time_typ (stretch) | at most 2.0 ns | 2.87 | | | | | schematic | printed only |
+| supply_peak | at most 30 % | 11.2 | 20.9 | 20.6 | 9.0 | 14.3 | schematic | met |
 | pattern_typ | 0 wrong bits | 0 | | | | | schematic | met |
 | pattern | 0 wrong bits | 0 | 0 | 0 | 0 | 0 | schematic | met |
 | pattern_checked | at least 256 bits | 256 | 256 | 256 | 256 | 256 | schematic | met |
 | sense_margin | at least 50 mV | 68.1 | 55.3 | 62.4 | 64.2 | 67.3 | schematic | met |
-| sense_margin_mismatch | at least 50 mV, 20 samples | 56.6 (3 samples) | | | | 52.1 (3 samples) | schematic | pending |
+| sense_margin_mismatch | at least 50 mV, 20 samples | 35.8 (2 under, 2 no value) | | | | 31.3 (5 under) | schematic | pending |
 | standby_leakage | at most 2.0 uA | | | | no value | | schematic | pending |
 | power | at most 1.2 mW | 1.185 | | | | | schematic | met |
 | model_agreement | at most 15 % | | | | | | model | not built, pending |
 | bist_bench, bist_reset, bist_routed, bist_setup_slack, bist_hold_slack | 0, 0, 0, at least 0, at least 0 | | | | | | logic | not built, pending |
 | mode (own row) | 0 wrong bits | | no value | | no value | | schematic | pending |
 
-The search time at typ was taken before the match-line current was lowered
-by 10 %, and the CI run repeats it. Power at typ splits into 0.752 mW on
+Power at typ splits into 0.752 mW on
 VDDML, 0.238 mW on VDD and 0.195 mW on VDDDRV. The replica ramp gives a
 match-line capacitance of 45 to 55 fF at the nominal current, and VTRIP sits
 at 0.267 to 0.298 V over the corners. The margin is set by the one-bit miss
 in every run, at 55 to 71 mV before offset. Every unmet row and every part not
 yet built is listed in signoff/pending with its reason.
+
+The figure below shows the VDDML current over the three searches at typ
+(all match, all miss, mixed), from the search rerun named above, drawn by
+`make plots` (scripts/plot_supply.py). The short peaks sit at the CLK edge
+and at SENSE-done. After a search in which many words match, the current
+falls by about 100 uA for 2 ns, because those match lines rise to about 1 V
+before the steering switches turn and their sources lose compliance.
+
+![VDDML current at typ](doc/vddml_current_typ.png)
 
 ## 3 Use
 
@@ -95,5 +103,26 @@ every failure is on the pending list, and the macro is not signed off.
 
 ## 5 Run time
 
-No whole CI run has been timed yet. The pattern bench's `minutes` and the
-CPU time of each bench are to be measured on the first whole run (DR9).
+One `.ci/run` was made on a clean clone of the tree as it stood at 22:41
+on 22 December 2026, on this 8-core machine, while two other simulations
+shared it. It took about 75 minutes of wall time. It failed its sign-off:
+the search bench stopped on a time step too small at typ, so supply_peak had
+no value there. The search deck's step was then capped at 0.25 ns, and a
+rerun of that bench at typ met both rows. The table below gives the CPU time
+of one run of each bench from that CI run and from the `signoff sim` runs
+before it.
+
+| bench | runs in CI | CPU minutes per run |
+|---|---|---|
+| pattern | 5 corners | 20 to 25 |
+| search | 5 corners | about 16 |
+| margin | 5 corners, 20 samples at typ and 20 at sf | 1.5 to 2 |
+| mode | slow, fast | up to its 30-minute limit |
+| leakage | fast | up to its 20-minute limit, with no value yet |
+
+That is about 330 CPU minutes for the whole sign-off. On 8 cores the sign-off
+alone needs at least 42 minutes, so CI misses its 30-minute aim by at least
+12 minutes. With two cores it would need close to three hours. Most of the
+time goes into the PSP models of the 5,600 transistors, at about 8 us per
+transistor and Newton iteration. The pattern bench's `minutes` is set to 45,
+about twice its longest run.
