@@ -52,7 +52,7 @@ specification.
 | power | at most 1.2 mW | 1.185 | | | | | schematic | met |
 | model_agreement | at most 15 % | | | | | | model | not built, pending |
 | bist_bench, bist_reset, bist_routed, bist_setup_slack, bist_hold_slack | 0, 0, 0, at least 0, at least 0 | | | | | | logic | not built, pending |
-| mode (own row) | 0 wrong bits | | no value | | no value | | schematic | pending |
+| mode (own row) | 0 wrong bits | | no value | | 0 | | schematic | pending |
 
 Power at typ splits into 0.752 mW on
 VDDML, 0.238 mW on VDD and 0.195 mW on VDDDRV. The replica ramp gives a
@@ -105,7 +105,7 @@ every failure is on the pending list, and the macro is not signed off.
 
 One `.ci/run` was made on a clean clone of the tree as it stood at 22:41
 on 22 December 2026, on this 8-core machine, while two other simulations
-shared it. It took about 75 minutes of wall time. It failed its sign-off:
+shared it. It took 61 minutes of wall time and 317 CPU minutes. It failed its sign-off:
 the search bench stopped on a time step too small at typ, so supply_peak had
 no value there. The search deck's step was then capped at 0.25 ns, and a
 rerun of that bench at typ met both rows. The table below gives the CPU time
@@ -117,12 +117,11 @@ before it.
 | pattern | 5 corners | 20 to 25 |
 | search | 5 corners | about 16 |
 | margin | 5 corners, 20 samples at typ and 20 at sf | 1.5 to 2 |
-| mode | slow, fast | up to its 30-minute limit |
+| mode | slow, fast | about 25 at fast, 15 at slow until it stopped |
 | leakage | fast | up to its 20-minute limit, with no value yet |
 
-That is about 330 CPU minutes for the whole sign-off. On 8 cores the sign-off
-alone needs at least 42 minutes, so CI misses its 30-minute aim by at least
-12 minutes. With two cores it would need close to three hours. Most of the
+On 8 cores the sign-off alone needs at least 40 minutes, so CI misses its
+30-minute aim by at least 10 minutes, and it took 61 on a shared machine. With two cores it would need close to three hours. Most of the
 time goes into the PSP models of the 5,600 transistors, at about 8 us per
 transistor and Newton iteration. The pattern bench's `minutes` is set to 45,
 about twice its longest run.
