@@ -73,7 +73,7 @@ the run that covers it.
      - Overlapping steering drive, current-limited reset, preamplifier
        n-well on its common source.
      - search bench (all match, all miss, mixed) at fast and typ.
-     - closed: 9.0 to 20.9 % over the five corners. The README shows the current at typ; matching lines lose source compliance and lower the current by about 100 uA for 2 ns
+     - open: 8.9 to 20.9 % wherever the search bench finished, but one corner's run stops on a time step too small. The README shows the current at typ; matching lines lose source compliance and lower the current by about 100 uA for 2 ns
    * - DR7
      - A word line open while the address changes writes the wrong word.
      - moderate

@@ -42,7 +42,7 @@ specification.
 |---|---|---|---|---|---|---|---|---|
 | search_time | at most 3.0 ns | 2.87 | 4.09 | 3.97 | 2.41 | 3.38 | schematic | pending |
 | search_time_typ (stretch) | at most 2.0 ns | 2.87 | | | | | schematic | printed only |
-| supply_peak | at most 30 % | 11.2 | 20.9 | 20.6 | 9.0 | 14.3 | schematic | met |
+| supply_peak | at most 30 % | 11.2 | 20.7 | 20.6 (0.5 ns step) | 8.9 | 14.4 | schematic | pending |
 | pattern_typ | 0 wrong bits | 0 | | | | | schematic | met |
 | pattern | 0 wrong bits | 0 | 0 | 0 | 0 | 0 | schematic | met |
 | pattern_checked | at least 256 bits | 256 | 256 | 256 | 256 | 256 | schematic | met |
@@ -108,7 +108,7 @@ on 22 December 2026, on this 8-core machine, while two other simulations
 shared it. It took 61 minutes of wall time and 317 CPU minutes. It failed its sign-off:
 the search bench stopped on a time step too small at typ, so supply_peak had
 no value there. The search deck's step was then capped at 0.25 ns, and a
-rerun of that bench at typ met both rows. The table below gives the CPU time
+rerun of that bench at typ met both rows, but the same deck then stopped on a time step too small at cold, so supply_peak stays pending. The table below gives the CPU time
 of one run of each bench from that CI run and from the `signoff sim` runs
 before it.
 
