@@ -48,22 +48,29 @@ save i(vpin_vdd) i(vpin_vddml) i(vpin_vdddrv) i(vpin_iref) v(vdd)
 * ------------------------------------------------------------------------------
 * Standby, reference on, then off
 * ------------------------------------------------------------------------------
-* The operating point is taken awake and BIAS_EN falls at 0.5 ns. The 10 uA
-* reference stays on until 12 ns and is then turned off, so the figure of the
-* specification comes from the later, better settled window.
-stop when time = 12n
-tran 1n 18n
+* The operating point is taken awake with the reference off, so the bias has
+* already collapsed when BIAS_EN falls at 0.5 ns. The 10 uA reference is on
+* from 1 ns to 8 ns, after BIAS_EN has opened the IREF leg, and the figure of
+* the specification comes from the later window. Nodes with no current path
+* still drift there (standby_drift_pct), so both figures read slightly high.
+alterparam iref_on=0
+reset
+stop when time = 1n
+stop when time = 8n
+tran 1n 12n
+alter iref_in dc = 10u
+resume
 alter iref_in dc = 0
 resume
 
-meas tran i_vdd_on    avg i(vpin_vdd)    from=9n to=12n
-meas tran i_vddml_on  avg i(vpin_vddml)  from=9n to=12n
-meas tran i_vdddrv_on avg i(vpin_vdddrv) from=9n to=12n
-meas tran i_iref_on   avg i(vpin_iref)   from=9n to=12n
-meas tran i_vdd       avg i(vpin_vdd)    from=15n to=18n
-meas tran i_vddml     avg i(vpin_vddml)  from=15n to=18n
-meas tran i_vdddrv    avg i(vpin_vdddrv) from=15n to=18n
-meas tran i_iref      avg i(vpin_iref)   from=15n to=18n
+meas tran i_vdd_on    avg i(vpin_vdd)    from=6n to=8n
+meas tran i_vddml_on  avg i(vpin_vddml)  from=6n to=8n
+meas tran i_vdddrv_on avg i(vpin_vdddrv) from=6n to=8n
+meas tran i_iref_on   avg i(vpin_iref)   from=6n to=8n
+meas tran i_vdd       avg i(vpin_vdd)    from=10n to=12n
+meas tran i_vddml     avg i(vpin_vddml)  from=10n to=12n
+meas tran i_vdddrv    avg i(vpin_vdddrv) from=10n to=12n
+meas tran i_iref      avg i(vpin_iref)   from=10n to=12n
 
 let vdd_on_ua    = i_vdd_on*1e6
 let vddml_on_ua  = i_vddml_on*1e6
@@ -89,8 +96,8 @@ echo "standby_ua = $&standby"
 
 * drift over the last window, to show how far the supplies still settle
 let supply = i(vpin_vdd) + i(vpin_vddml) + i(vpin_vdddrv)
-meas tran i_early avg supply from=15n to=16.5n
-meas tran i_late  avg supply from=16.5n to=18n
+meas tran i_early avg supply from=10n to=11n
+meas tran i_late  avg supply from=11n to=12n
 let drift = (i_early - i_late)/i_late*100
 echo "standby_drift_pct = $&drift"
 
@@ -99,14 +106,14 @@ echo "standby_drift_pct = $&drift"
 * ------------------------------------------------------------------------------
 * word 0 bits 0 and 15 (0, don't care), word 7 bit 8 (1), word 15 bit 15 (0)
 let level = v(vdd)[0]
-meas tran w0b0x   find v(xdut.xarray.xword0.xbit0.x)   at=18n
-meas tran w0b0y   find v(xdut.xarray.xword0.xbit0.y)   at=18n
-meas tran w0b15x  find v(xdut.xarray.xword0.xbit15.x)  at=18n
-meas tran w0b15y  find v(xdut.xarray.xword0.xbit15.y)  at=18n
-meas tran w7b8x   find v(xdut.xarray.xword7.xbit8.x)   at=18n
-meas tran w7b8y   find v(xdut.xarray.xword7.xbit8.y)   at=18n
-meas tran w15b15x find v(xdut.xarray.xword15.xbit15.x) at=18n
-meas tran w15b15y find v(xdut.xarray.xword15.xbit15.y) at=18n
+meas tran w0b0x   find v(xdut.xarray.xword0.xbit0.x)   at=12n
+meas tran w0b0y   find v(xdut.xarray.xword0.xbit0.y)   at=12n
+meas tran w0b15x  find v(xdut.xarray.xword0.xbit15.x)  at=12n
+meas tran w0b15y  find v(xdut.xarray.xword0.xbit15.y)  at=12n
+meas tran w7b8x   find v(xdut.xarray.xword7.xbit8.x)   at=12n
+meas tran w7b8y   find v(xdut.xarray.xword7.xbit8.y)   at=12n
+meas tran w15b15x find v(xdut.xarray.xword15.xbit15.x) at=12n
+meas tran w15b15y find v(xdut.xarray.xword15.xbit15.y) at=12n
 let lost = (w0b0x gt 0.1*level) + (w0b0y lt 0.9*level) + (w0b15x gt 0.1*level) + (w0b15y gt 0.1*level)
 let lost = lost + (w7b8x lt 0.9*level) + (w7b8y gt 0.1*level) + (w15b15x gt 0.1*level) + (w15b15y lt 0.9*level)
 echo "cells_lost = $&lost"

@@ -42,10 +42,12 @@ save v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(mat
 * The operating point and the first search run with the IREF reference off.
 * The reference is turned on (its 10 uA) during the standby that follows,
 * before BIAS_EN wakes the bias, so one operating point serves the whole run.
+* A 1 ns step cap let the slow run take a 0.37 ns step into a sense and stop
+* there with a time step too small, so the cap is 0.2 ns.
 alterparam iref_on=0
 reset
 stop when time = 16.5n
-tran 1n 216.5n
+tran 0.2n 216.5n
 alter iref_in dc = 10u
 resume
 

@@ -6,8 +6,9 @@
 The table is the search bench's, preloaded by .ic. The macro starts awake
 with READY set, TRIM low and MATCH at PRESET, while the deck holds the IREF
 reference off, so the first search runs with no bias current at all. The
-deck turns the reference on at REFERENCE_ON, during the standby that
-follows, and the rest of the sequence runs with it.
+deck turns the reference on during the standby that follows (at
+reference_on), and the rest of the sequence runs with it. Data kept follows
+the first search after READY, so its one-bit misses must clear a MATCH of 1.
 """
 import sys
 from collections import namedtuple
@@ -95,8 +96,8 @@ def plan():
     write = timeline.cycles(1, PERIOD)
     rise = timeline.ready_count()
     first = timeline.cycles(1, PERIOD)
-    written = timeline.cycles(1, PERIOD)
     kept = timeline.cycles(1, PERIOD)
+    written = timeline.cycles(1, PERIOD)
     trim_rise = timeline.cycles(TRIM_SETTLE_CYCLES, PERIOD)
     trim_match = timeline.cycles(1, PERIOD)
     trim_miss = timeline.cycles(1, PERIOD)
@@ -118,8 +119,8 @@ def build():
         ("bias off", at["standby"], BASE, 0),
         ("before ready", at["early"], BASE, 0),
         ("first after ready", at["first"], BASE, match_vector(BASE, written=True)),
-        ("written word", at["written"], WRITE_DATA, match_vector(WRITE_DATA, written=True)),
         ("data kept", at["kept"], ONE_BIT_MISS, match_vector(ONE_BIT_MISS, written=True)),
+        ("written word", at["written"], WRITE_DATA, match_vector(WRITE_DATA, written=True)),
         ("trim full match", at["trim_match"], BASE, match_vector(BASE, written=True)),
         ("trim one-bit miss", at["trim_miss"], ONE_BIT_MISS, match_vector(ONE_BIT_MISS, written=True)),
         ("bias lost mid-search", at["loss"], BASE, 0),
@@ -142,6 +143,8 @@ def build():
     stim.set(at["loss"], "BIAS_EN", 0, at=stim.edge(at["loss"]) + SEARCH_DROP)
 
     # write of the inverse word
+    # The write flop samples BIAS_EN high at the edge and WLEN does not
+    # depend on BIAS_EN, so the write completes and the vectors expect it.
     stim.set(at["write"] - 1, "WE", 1)
     stim.set_bus(at["write"] - 1, "ADDR", 4, WRITE_ADDRESS)
     stim.set_bus(at["write"] - 1, "DIN", 16, WRITE_DATA)

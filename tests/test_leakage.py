@@ -119,19 +119,21 @@ def seconds(text):
 
 def test_windows_follow_the_reference_and_lie_inside_the_run():
     stop = seconds(re.search(r"^tran \S+ (\S+)$", DECK, re.M).group(1))
-    switch = seconds(re.search(r"^stop when time = (\S+)$", DECK, re.M).group(1))
+    on, off = [seconds(t) for t in re.findall(r"^stop when time = (\S+)$", DECK, re.M)]
     windows = {name: (seconds(a), seconds(b))
                for name, a, b in re.findall(r"^meas tran (\w+)\s+avg \S+\s+from=(\S+) to=(\S+)$", DECK, re.M)}
     assert len(windows) == 10
+    assert leakage.STANDBY_AT < on < off < stop
     for name, (start, end) in windows.items():
-        assert leakage.STANDBY_AT < start < end <= stop, name
+        assert start < end <= stop, name
         if name.endswith("_on"):
-            assert end <= switch, name
+            assert on < start and end <= off, name
         else:
-            assert start > switch, name
-    assert "alter iref_in dc = 0" in DECK
-    order = [DECK.index(text) for text in ("stop when time", "tran ", "alter iref_in", "resume")]
-    assert order == sorted(order)
+            assert start > off, name
+    # the reference is switched on at the first stop and off at the second
+    switches = re.findall(r"^alter iref_in dc = (\S+)\nresume$", DECK, re.M)
+    assert switches == ["10u", "0"]
+    assert DECK.index("alterparam iref_on=0") < DECK.index("tran ")
 
 
 def test_figures_sum_the_three_supply_pins():

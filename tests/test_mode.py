@@ -23,8 +23,8 @@ KNOWN = {
     "bias off":             0x0000,
     "before ready":         0x0000,
     "first after ready":    0xFFFE,
-    "written word":         0x0001,
     "data kept":            0x5554,
+    "written word":         0x0001,
     "trim full match":      0xFFFE,
     "trim one-bit miss":    0x5554,
     "bias lost mid-search": 0x0000,
@@ -136,7 +136,7 @@ def test_keys_of_each_case(built):
     _, cases, _ = built
     keys = [case.key for case in searches(cases)]
     miss = BASE ^ 0x8000
-    assert keys == [BASE, BASE, BASE, BASE, ~BASE & 0xFFFF, miss, BASE, miss, BASE]
+    assert keys == [BASE, BASE, BASE, BASE, miss, ~BASE & 0xFFFF, BASE, miss, BASE]
 
 
 def test_one_bit_miss_key_differs_from_odd_words_in_one_care_bit(built):
@@ -223,7 +223,7 @@ def test_bias_and_trim_at_each_case(sources, rising, built):
 def test_trim_settles_before_its_searches(sources, rising, built):
     _, _, at = built
     rise = changes(sources["trim"], 0, 1)[0]
-    assert rise > rising[at["kept"] + 1]
+    assert rise > rising[at["written"] + 1]
     assert rising[at["trim_match"]] - rise > 25 * NS
 
 

@@ -32,8 +32,9 @@ trips, and the output latch only has to open.
 
 All figures come from the schematic netlists with estimated wire loads and
 junction areas. None comes from an extracted layout or from the model,
-because neither exists yet. The pattern, margin, search (except at typ),
-mode and leakage figures come from the CI run of section 5. The search
+because neither exists yet. The pattern, margin and search (except at typ)
+figures come from the CI run of section 5, and the mode and leakage figures
+from `signoff sim` runs of the reworked decks made after it. The search
 figures at typ come from a `signoff sim` rerun of that bench with the step
 cap that followed it. The table below lists every row of the
 specification.
@@ -48,11 +49,11 @@ specification.
 | pattern_checked | at least 256 bits | 256 | 256 | 256 | 256 | 256 | schematic | met |
 | sense_margin | at least 50 mV | 68.1 | 55.3 | 62.4 | 64.2 | 67.3 | schematic | met |
 | sense_margin_mismatch | at least 50 mV, 20 samples | 35.8 (2 under, 2 no value) | | | | 31.3 (5 under) | schematic | pending |
-| standby_leakage | at most 2.0 uA | | | | no value | | schematic | pending |
+| standby_leakage | at most 2.0 uA | | | | 6.04 | | schematic | pending |
 | power | at most 1.2 mW | 1.185 | | | | | schematic | met |
 | model_agreement | at most 15 % | | | | | | model | not built, pending |
 | bist_bench, bist_reset, bist_routed, bist_setup_slack, bist_hold_slack | 0, 0, 0, at least 0, at least 0 | | | | | | logic | not built, pending |
-| mode (own row) | 0 wrong bits | | no value | | 0 | | schematic | pending |
+| mode (own row) | 0 wrong bits | | 8 | | 0 | | schematic | pending |
 
 Power at typ splits into 0.752 mW on
 VDDML, 0.238 mW on VDD and 0.195 mW on VDDDRV. The replica ramp gives a
