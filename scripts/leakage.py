@@ -14,7 +14,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from search import stored
-from stimulus import CLOCK_OHMS, EDGE, IC_HIGH, SOURCE_OHMS, macro_pins, word_ic
+from stimulus import CLOCK_OHMS, EDGE, IC_HIGH, SOURCE_OHMS, flop_low, macro_pins, word_ic
 
 WORDS = 16
 STANDBY_AT = 0.5e-9
@@ -29,15 +29,10 @@ def free_flops(macro="xdut"):
     return flops
 
 
-def flop_ic(flop):
-    """.ic line that holds a tcam_dff at Q = 0, as a clocked-in low input leaves it."""
-    return f".ic v({flop}.m1)=0 v({flop}.m2)={IC_HIGH} v({flop}.s1)={IC_HIGH} v({flop}.s2)=0"
-
-
 def idle_timing(timing="xdut.xtiming"):
     """.ic lines for the timing latches that BIAS_EN high leaves free, READY low."""
     flops = ["xfs", "xc0", "xc1", "xc2", "xc3", "xcr"]
-    lines = [flop_ic(f"{timing}.{flop}") for flop in flops]
+    lines = [flop_low(f"{timing}.{flop}") for flop in flops]
     lines.append(f".ic v({timing}.miss)=0 v({timing}.missn)={IC_HIGH}")
     return lines
 
@@ -49,7 +44,7 @@ def lines():
 
     # With CLK low every slave latch holds, and a free one can leave the
     # operating point metastable.
-    out += [flop_ic(flop) for flop in free_flops()] + idle_timing()
+    out += [flop_low(flop) for flop in free_flops()] + idle_timing()
 
     # inputs held low, BIAS_EN falling once the operating point is left
     out.append(f"rclk CLK VSS {CLOCK_OHMS}")

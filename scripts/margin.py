@@ -13,7 +13,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from stimulus import IC_HIGH, PERIOD, SOURCE_OHMS, Stimulus, clock_edges, ready_ic, word_ic
+from stimulus import IC_HIGH, PERIOD, SOURCE_OHMS, Stimulus, clock_edges, flop_low, ready_ic, word_ic
 
 BASE = 0x6B3C
 IDLE_CYCLES = 2
@@ -31,11 +31,6 @@ STOP_AFTER_RAMP = 1e-9
 
 def pins():
     return ["SE", "WE", "BIAS_EN"] + [f"KEY{i}" for i in range(16)]
-
-
-def flop_low(path):
-    """.ic line for a tcam_dff at rest with Q low and D low."""
-    return f".ic v({path}.m1)=0 v({path}.m2)={IC_HIGH} v({path}.s1)={IC_HIGH} v({path}.s2)=0"
 
 
 def latch_cleared(path):

@@ -17,9 +17,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import search
 from search import BASE
-from leakage import flop_ic, free_flops
+from leakage import free_flops
 from margin import idle_timing
-from stimulus import IC_HIGH, PERIOD, Stimulus, clock_edges, macro_pins, ready_ic, word_ic
+from stimulus import IC_HIGH, PERIOD, Stimulus, clock_edges, flop_low, macro_pins, ready_ic, word_ic
 
 SHORT_PERIOD = 5e-9
 READY_CYCLES = 18
@@ -54,7 +54,7 @@ def match_vector(key, written=False):
 def initial_conditions():
     lines = ready_ic("xdut.xtiming") + idle_timing("xdut.xtiming")
     flops = free_flops() + ["xdut.xtiming.xfs", "xdut.xtiming.xc0"]
-    lines += [flop_ic(flop) for flop in flops]
+    lines += [flop_low(flop) for flop in flops]
     for word in range(16):
         path = f"xdut.xarray.xword{word}"
         lines += word_ic(path, *search.stored(word))

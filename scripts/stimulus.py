@@ -106,6 +106,11 @@ def word_ic(word, din, care):
     return lines
 
 
+def flop_low(flop):
+    """.ic line for a tcam_dff (its path) at rest with Q low and D low."""
+    return f".ic v({flop}.m1)=0 v({flop}.m2)={IC_HIGH} v({flop}.s1)={IC_HIGH} v({flop}.s2)=0"
+
+
 def ready_ic(timing):
     """.ic lines that start the timing instance (its path) with READY set.
 
