@@ -138,7 +138,7 @@ with SENSE 2.1 ns after EVAL. The diode loads held the loop gain of the
 cross-coupled pair near 1, and the converter's 0.15/1 pull-ups were slow.
 
 The comparator is now continuous. A PMOS-input preamplifier with a mirror
-load runs on a constant 15 uA tail from VDDML and drives a ratioed inverter
+load runs on a constant tail from VDDML (15 uA in that block run, now 10 uA) and drives a ratioed inverter
 on VDD, and the output latch is transparent while OLE is high. A matching
 line crosses VREF well before the replica reaches VTRIP, so its output is
 already settling when SENSE arrives, and no current on VDDML switches. In
@@ -189,3 +189,27 @@ with 0.5 um channels in the SENSE-done delay the pulse was too short for
 the latch loop to flip before its keeper closed again. The delay inverters
 now have 1 um channels. The reading of MATCH does not wait for SENSE-done,
 so the longer pulse costs no search time.
+
+20. Power over the limit at typical
+-----------------------------------
+
+The first pattern run in which every search was right drew 1.315 mW at
+typical, against 1.2 mW, with 15 uA comparator tails and 25 uA match-line
+currents. The tails were cut to 10 uA (1.245 mW), and the bias diode was
+widened from 0.72 to 0.8 um, so that every copy on VBP carries 0.9 of its
+planned current and the match lines run at 22.5 uA. The pattern then drew
+1.185 mW, 0.752 mW of it on VDDML. VREF and VTRIP scale with the same
+current, so the ramp to VTRIP takes about as long as before.
+
+21. Transient stops on a time step too small
+--------------------------------------------
+
+Runs of the whole macro stop now and then on "timestep too small", always
+at a sharp edge: the search bench at typ at 183.6 ns with a 0.5 ns step
+cap, the same deck at cold with 0.25 ns, the mode bench at slow at 149 ns
+with 1 ns, and two of the 40 margin mismatch samples. A smaller cap cured
+each run it was tried on but moved the failure to another corner, so no
+cap is a fix. A scratch run with ideal resistors in place of the three rppd
+of the reference ladder did not stop, which points at that model, but the
+cause is not found. supply_peak stays pending until every corner of one run
+finishes.
