@@ -4,61 +4,88 @@ match-line source current against match-line voltage
 * ==============================================================================
 
 .include build/xschem/bias.spice
+.include build/spice/word.spice
+.include bench/reference.inc
 
 * ------------------------------------------------------------------------------
-* Supplies and controls
+* Controls
 * ------------------------------------------------------------------------------
-vvdd    VDD    0 {vdd}
-vvddml  VDDML  0 {vdd}
-vvss    VSS    0 0
-
-.param trim_on=0
+* EVAL high steers the source through its own switch onto ML.
 ven     EN_SRC   0 {vdd}
-vtrim   TRIM_SRC 0 {trim_on*vdd}
 ren     EN_SRC   BIAS_EN 500
+veval   EVAL_SRC 0 {vdd}
+reval   EVAL_SRC EVAL    500
+vtrim   TRIM_SRC 0 0
 rtrim   TRIM_SRC TRIM    500
+rmlrst  MLRST    VSS     500
+role    OLE      VSS     500
+rmclr   MCLR     VSS     500
 
 * ------------------------------------------------------------------------------
-* Reference sink
+* Bias and sense amplifier
 * ------------------------------------------------------------------------------
-iref_in VDD    NREF 10u
-xmref   NREF   NREF VSS VSS sg13_lv_nmos w=4u l=2u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmsink  IREF   NREF VSS VSS sg13_lv_nmos w=4u l=2u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* The meter on the IREF pin reads the current that the reference delivers.
+viref   IREF_PIN IREF 0
+xbias   IREF_PIN BIAS_EN TRIM VBP VBC VBS VREF VTRIP VDDML VDD VSS bias
+xsense  ML VREF EVAL MLRST OLE MCLR VBP VBC VBS MATCH CMP VDDML VDD VSS ml_sense
+
+cml     ML      VSS  15f
+cmatch  MATCH   VSS  15f
+cvref   VREF    VSS  30f
 
 * ------------------------------------------------------------------------------
-* Bias and one match-line source
+* Line load
 * ------------------------------------------------------------------------------
-xbias   IREF BIAS_EN TRIM VBP VBC VBS VREF VTRIP VDDML VDD VSS bias
-xmsrc   NCAS VBP VDDML VDDML sg13_lv_pmos w=2u l=1u   ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmcas   ML   VBC NCAS  NCAS  sg13_lv_pmos w=4u l=0.3u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-vml     ML   0 0
+* The swept source sinks the line current through 100 Ohm. Levels are read on
+* ML itself.
+vload   LOAD    0    0
+rload   ML      LOAD 100
 
 .control
 set num_threads=1
 
-* reference levels, TRIM low
+* reference and bias levels, TRIM low
 op
-let vref_0  = v(vref)
-let vtrip_0 = v(vtrip)
-echo "vref_v = $&vref_0"
-echo "vtrip_v = $&vtrip_0"
-set vref_low = "$&vref_0"
+let vdd_level   = v(vdd)
+let vref_low    = v(vref)
+let vtrip_level = v(vtrip)
+let iref_pin    = v(iref_pin)
+let iref_ua     = i(viref)*1e6
+let vbp_level   = v(vbp)
+let vbc_level   = v(vbc)
+let top         = v(vddml)
+set sweep_top   = "$&top"
+set vdd_str     = "$&vdd_level"
+echo "vref_v = $&vref_low"
+echo "vtrip_v = $&vtrip_level"
+echo "vbp_v = $&vbp_level"
+echo "vbc_v = $&vbc_level"
+echo "iref_v = $&iref_pin"
+echo "iref_ua = $&iref_ua"
 
-* source current against ML
-dc vml 0 0.8 5m
-let iml   = i(vml)
-let iml_low = iml[20]
-let iml_ua  = iml[40]*1e6
-let within  = abs(iml - iml_low) le 0.05*abs(iml_low)
-let reach   = vecmax(within*v(ml))
+* line current against line voltage
+* The compliance is the top of the run of points, starting at 0.1 V, whose
+* current stays within 5 % of the current at 0.1 V.
+dc vload 0 $sweep_top 2m
+let ml_level  = v(ml)
+let iml       = i(vload)
+meas dc iml_low find iml when ml_level=0.1
+let within    = abs(iml/iml_low - 1) le 0.05
+let bad_ml    = ml_level + 10*within + 10*(ml_level lt 0.0999)
+let first_bad = vecmin(bad_ml)
+if first_bad ge 10
+  echo "ml_compliance_v = none, the current never leaves its 5 % band"
+  quit 1
+end
+let reach     = vecmax(ml_level*within*(ml_level lt first_bad))
+let iml_ua    = iml_low*1e6
 echo "ml_current_ua = $&iml_ua"
 echo "ml_compliance_v = $&reach"
 
 * TRIM high
-alterparam trim_on=1
-reset
+alter vtrim dc = $vdd_str
 op
-let step = ($vref_low - v(vref))*1e3
+let step = (op1.vref_low - v(vref))*1e3
 echo "trim_step_mv = $&step"
 .endc
 .end
