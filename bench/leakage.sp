@@ -48,16 +48,17 @@ save i(vpin_vdd) i(vpin_vddml) i(vpin_vdddrv) i(vpin_iref) v(vdd)
 * ------------------------------------------------------------------------------
 * Standby, reference on, then off
 * ------------------------------------------------------------------------------
-* The operating point is taken awake with the reference off, so the bias has
-* already collapsed when BIAS_EN falls at 0.5 ns. The 10 uA reference is on
-* from 1 ns to 8 ns, after BIAS_EN has opened the IREF leg, and the figure of
-* the specification comes from the later window. Nodes with no current path
-* still drift there (standby_drift_pct), so both figures read slightly high.
+* The transient starts in standby from the initial conditions of the stimulus
+* (uic), with no operating point, and every other node starts at ground. The
+* 10 uA reference is on from 1 ns to 8 ns, with the IREF leg open, and the
+* figure of the specification comes from the later window. Nodes with no
+* current path still drift there (standby_drift_pct), so both figures read
+* slightly high.
 alterparam iref_on=0
 reset
 stop when time = 1n
 stop when time = 8n
-tran 1n 12n
+tran 1n 12n uic
 alter iref_in dc = 10u
 resume
 alter iref_in dc = 0

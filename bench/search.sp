@@ -32,9 +32,12 @@ set num_threads=1
 save v(clk) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
 + v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
 + i(vvddml) v(xdut.xarray.mlr) v(xdut.xarray.ml0) v(xdut.xarray.ml15) v(xdut.sense) v(xdut.sfar)
-+ v(xdut.mlrst) v(xdut.eval) v(xdut.vref) v(xdut.vtrip) v(t_first)
++ v(xdut.trip) v(xdut.xtiming.sdn) v(xdut.mlrst) v(xdut.ole) v(xdut.eval)
++ v(xdut.xarray.xword0.xsense.dl) v(xdut.xarray.xword15.xsense.dl)
++ v(xdut.vref) v(xdut.vtrip) v(t_first) v(t_last)
 tran 0.25n 213n
 let t_first = v(t_first)[0]
+let t_last  = v(t_last)[0]
 
 * replica ramp of the first search gives the match-line capacitance at the
 * nominal 22.5 uA
@@ -46,9 +49,29 @@ let t_vref = t_first - 1n
 meas tran vref_v  find v(xdut.vref)  at=$&t_vref
 meas tran vtrip_v find v(xdut.vtrip) at=$&t_vref
 
+* range of the references over the three searches, printed only when the
+* run reached the end of the last search (a measure out of its interval
+* gives 0 in ngspice, not an error)
+let t_end = time[length(time) - 1]
+if t_end >= t_last
+  meas tran vref_max  max v(xdut.vref)  from=$&t_first to=$&t_last
+  meas tran vref_min  min v(xdut.vref)  from=$&t_first to=$&t_last
+  meas tran vtrip_max max v(xdut.vtrip) from=$&t_first to=$&t_last
+  meas tran vtrip_min min v(xdut.vtrip) from=$&t_first to=$&t_last
+  let vref_move  = (vref_max - vref_min)*1e3
+  let vtrip_move = (vtrip_max - vtrip_min)*1e3
+  echo "vref_move_mv = $&vref_move"
+  echo "vtrip_move_mv = $&vtrip_move"
+end
+
+* Match lines 0 and 15, SENSE, TRIP, SENSE-done (SDN), MLRST, OLE and the
+* latch nodes DL of words 0 and 15 go to the table for the latch-closing
+* order of search_measure.py.
 set wr_singlescale
 set wr_vecnames
 wrdata search.txt v(clk) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
 + v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) i(vvddml)
++ v(xdut.xarray.ml0) v(xdut.xarray.ml15) v(xdut.vref) v(xdut.sense) v(xdut.sfar) v(xdut.trip)
++ v(xdut.xtiming.sdn) v(xdut.mlrst) v(xdut.ole) v(xdut.xarray.xword0.xsense.dl) v(xdut.xarray.xword15.xsense.dl)
 .endc
 .end

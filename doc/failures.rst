@@ -213,3 +213,31 @@ cap is a fix. A scratch run with ideal resistors in place of the three rppd
 of the reference ladder did not stop, which points at that model, but the
 cause is not found. supply_peak stays pending until every corner of one run
 finishes.
+
+22. Source bench built from the wrong devices
+---------------------------------------------
+
+The first ml_source_iv bench copied the devices of the reference ladder
+(2/1 source, 4/0.3 cascode) instead of the match-line source of ml_sense
+(2.4/1 source, 8/0.3 cascode) and had no steering switch, so its
+compliance figure described a circuit that is not in the macro. The bench
+now instantiates ml_sense itself with EVAL high and MLRST low and sweeps
+the match line through 100 Ohm, so the current is the one that flows
+through the source, cascode and steering switch of a word. It gives a
+compliance of 0.630 V at slow and 0.670 V at cold.
+
+23. Preamplifier headroom below the planned VTRIP bound
+-------------------------------------------------------
+
+The plan allowed VTRIP up to 0.35 V at cold. The preamp_dc bench sweeps
+the common mode of the replica's preamplifier with 20 mV of differential
+input either way, and finds that the decision stays right down to a few nA
+of tail current, so the right sign alone says nothing about speed. The
+bench therefore also requires the tail within 10 % of its current at 0.1 V.
+With that, the highest usable common mode is 0.245 V at cold, 0.270 V at
+slow and 0.300 V at sf, against VTRIP of 0.290 to 0.298 V, so the replica's
+preamplifier runs with a starved tail at the sense instant at those three
+corners. The fix is either a lower VTRIP, toward what the match side needs after
+offset (tcam16x16 architecture, section 5), or a preamplifier tail source
+with more compliance. preamp_headroom stays pending with these
+figures.

@@ -13,7 +13,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from stimulus import IC_HIGH, PERIOD, SOURCE_OHMS, Stimulus, clock_edges, flop_low, ready_ic, word_ic
+from stimulus import (IC_HIGH, PERIOD, SOURCE_OHMS, Stimulus, clock_edges, flop_low, idle_timing,
+                      latch_cleared, ready_ic, word_ic)
 
 BASE = 0x6B3C
 IDLE_CYCLES = 2
@@ -31,24 +32,6 @@ STOP_AFTER_RAMP = 1e-9
 
 def pins():
     return ["SE", "WE", "BIAS_EN"] + [f"KEY{i}" for i in range(16)]
-
-
-def latch_cleared(path):
-    """.ic line for the output latch of an ml_sense with MATCH low."""
-    return f".ic v({path}.dl)={IC_HIGH} v({path}.nq)=0 v({path}.qb)={IC_HIGH}"
-
-
-def idle_timing(timing):
-    """.ic lines for the timing latches and flops that ready_ic leaves free.
-
-    Left free, the operating point finds some of them metastable (the miss
-    latch and the ripple counter did), and Newton iterations do not converge,
-    so the solver falls back to stepping, which takes most of the run and
-    fails outright for some mismatch samples.
-    """
-    lines = [f".ic v({timing}.miss)=0 v({timing}.missn)={IC_HIGH}"]
-    lines += [flop_low(f"{timing}.{flop}") for flop in ("xfs", "xfb", "xfw", "xc0", "xc1", "xc2", "xc3")]
-    return lines
 
 
 def idle_state():

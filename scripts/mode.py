@@ -17,9 +17,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import search
 from search import BASE
-from leakage import free_flops
-from margin import idle_timing
-from stimulus import IC_HIGH, PERIOD, Stimulus, clock_edges, flop_low, macro_pins, ready_ic, word_ic
+from stimulus import (IC_HIGH, PERIOD, Stimulus, clock_edges, flop_low, free_flops, idle_timing, macro_pins,
+                      ready_ic, word_ic)
 
 SHORT_PERIOD = 5e-9
 READY_CYCLES = 18

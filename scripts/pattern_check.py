@@ -3,10 +3,15 @@
 # ==============================================================================
 """Prints wrong_bits and checked_bits for a pattern or mode run.
 
-Usage: pattern_check.py [BENCH | TABLE EXPECTED VDD]; with a bench name
-(default pattern) it reads $SIGNOFF_DIR/BENCH.txt, build/stim/BENCH_expect.txt
-and $SIGNOFF_VDD. With "show TABLE EXPECTED VDD" it lists every vector read.
+Usage: pattern_check.py [BENCH [--word-lines] | TABLE EXPECTED VDD]; with a
+bench name (default pattern) it reads $SIGNOFF_DIR/BENCH.txt,
+build/stim/BENCH_expect.txt and $SIGNOFF_VDD. With --word-lines it also reads
+the write cycles from build/stim/BENCH_writes.txt and prints
+wl_unaddressed_v, the highest word line other than the addressed one in any
+write cycle. With "show TABLE EXPECTED VDD" it lists every vector read, and
+with "show-word-lines TABLE WRITES" the highest other line of each write.
 """
+import bisect
 import os
 import sys
 from pathlib import Path
@@ -38,6 +43,54 @@ def read_expected(path):
     return rows
 
 
+def read_writes(path):
+    """Write cycles as (start, stop, address)."""
+    rows = []
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise WaveformError(f"cannot read {path}: {error.strerror}") from None
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        try:
+            if len(fields) != 3:
+                raise ValueError
+            start, stop, address = float(fields[0]), float(fields[1]), int(fields[2])
+            if not (start < stop and 0 <= address < WIDTH):
+                raise ValueError
+        except ValueError:
+            raise WaveformError(f"{path}:{number}: expected 'start stop address', got {line!r}") from None
+        rows.append((start, stop, address))
+    if not rows:
+        raise WaveformError(f"{path}: no write cycles")
+    return rows
+
+
+def word_line_peaks(columns, writes):
+    """Highest other word line of each write cycle, as (start, address, line, volts)."""
+    time = next(iter(columns.values()))
+    lines = {line: column(columns, f"v(xdut.wl{line})") for line in range(WIDTH)}
+    rows = []
+    for start, stop, address in writes:
+        first = bisect.bisect_left(time, start)
+        last = bisect.bisect_right(time, stop)
+        worst = None
+        for line, values in lines.items():
+            if line == address:
+                continue
+            peak = max([sample(time, values, start), sample(time, values, stop)] + values[first:last])
+            if worst is None or peak > worst[1]:
+                worst = (line, peak)
+        rows.append((start, address) + worst)
+    return rows
+
+
+def unaddressed_peak(columns, writes):
+    return max(volts for _, _, _, volts in word_line_peaks(columns, writes))
+
+
 def seen_vectors(columns, expected, vdd):
     """MATCH[15:0] read at each sample time, as (time, expected, seen)."""
     time = next(iter(columns.values()))
@@ -67,24 +120,39 @@ def show(argv):
         print(f"{at * 1e9:9.1f}   {vector:04x}       {seen:04x}{flag}")
 
 
+def show_word_lines(table, writes_path):
+    print("  start ns   address   highest other line   volts")
+    for start, address, line, volts in word_line_peaks(read_table(table), read_writes(writes_path)):
+        print(f"{start * 1e9:9.1f}   {address:7d}   {line:18d}   {volts:.4f}")
+
+
 def main(argv):
     if len(argv) == 4 and argv[0] == "show":
         show(argv[1:])
         return
+    if len(argv) == 3 and argv[0] == "show-word-lines":
+        show_word_lines(argv[1], argv[2])
+        return
+    writes_path = None
     if len(argv) == 3:
         table, expected_path, vdd = argv[0], argv[1], float(argv[2])
-    elif len(argv) <= 1:
+    elif len(argv) <= 1 or (len(argv) == 2 and argv[1] == "--word-lines"):
         bench = argv[0] if argv else "pattern"
         run = os.environ.get("SIGNOFF_DIR")
         vdd = os.environ.get("SIGNOFF_VDD")
         if not run or not vdd:
             raise WaveformError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
         table, expected_path, vdd = os.path.join(run, f"{bench}.txt"), f"build/stim/{bench}_expect.txt", float(vdd)
+        if len(argv) == 2:
+            writes_path = f"build/stim/{bench}_writes.txt"
     else:
-        raise WaveformError("usage: pattern_check.py [BENCH | TABLE EXPECTED VDD]")
-    wrong, checked = compare(read_table(table), read_expected(expected_path), vdd)
+        raise WaveformError("usage: pattern_check.py [BENCH [--word-lines] | TABLE EXPECTED VDD]")
+    columns = read_table(table)
+    wrong, checked = compare(columns, read_expected(expected_path), vdd)
     print(f"wrong_bits = {wrong}")
     print(f"checked_bits = {checked}")
+    if writes_path:
+        print(f"wl_unaddressed_v = {unaddressed_peak(columns, read_writes(writes_path)):.4g}")
 
 
 if __name__ == "__main__":

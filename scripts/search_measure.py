@@ -1,7 +1,8 @@
 # ==============================================================================
 # search_measure.py  Search time and VDDML peak of a search run
 # ==============================================================================
-"""Prints search_ns and peak_over_mean_pct for a search run.
+"""Prints search_ns, peak_over_mean_pct, ml_move_mv and the order of the
+latch-closing events for a search run.
 
 Usage: search_measure.py [TABLE EXPECTED VDD]; without arguments it reads
 $SIGNOFF_DIR/search.txt, build/stim/search_expect.txt and $SIGNOFF_VDD.
@@ -16,6 +17,7 @@ from waveforms import WaveformError, column, read_table, sample
 WIDTH = 16
 WINDOW = 100e-12
 SETTLED_BEFORE_EDGE = 0.5e-9
+PROBED_WORDS = (0, 15)
 
 
 def crossing(time, values, level, start, stop, rising):
@@ -53,12 +55,9 @@ def read_expected(path):
 def search_times(columns, searches, vdd):
     """Delay from each CLK rise to every MATCH output that changes in that search."""
     time = next(iter(columns.values()))
-    clk = column(columns, "v(clk)")
     delays = []
     for edge, end, vector in searches:
-        clk_rise = crossing(time, clk, vdd / 2, edge - 0.5e-9, edge + 0.5e-9, True)
-        if clk_rise is None:
-            raise WaveformError(f"no CLK rise near {edge:.4e} s")
+        clk_rise = clock_rise(columns, edge, vdd)
         for bit in range(WIDTH):
             match = column(columns, f"v(match{bit})")
             before = sample(time, match, clk_rise) > vdd / 2
@@ -120,6 +119,60 @@ def peak_over_mean(columns, searches):
     return worst
 
 
+def first_crossing(columns, name, level, start, stop, rising, label):
+    time = next(iter(columns.values()))
+    found = crossing(time, column(columns, name), level, start, stop, rising)
+    if found is None:
+        edge = "rise" if rising else "fall"
+        raise WaveformError(f"no {label} {edge} between {start:.4e} and {stop:.4e} s")
+    return found
+
+
+def clock_rise(columns, edge, vdd):
+    return first_crossing(columns, "v(clk)", vdd / 2, edge - 0.5e-9, edge + 0.5e-9, True, "CLK")
+
+
+def latch_events(columns, searches, vdd):
+    """Per search: CLK rise, TRIP rise, SENSE-done, OLE fall and MLRST rise (s).
+
+    SENSE-done is the fall of SDN in the timing block, which ends OLE and
+    clears the search flop that holds MLRST low.
+    """
+    events = []
+    for edge, end, _ in searches:
+        clk = clock_rise(columns, edge, vdd)
+        trip = first_crossing(columns, "v(xdut.trip)", vdd / 2, clk, end, True, "TRIP")
+        done = first_crossing(columns, "v(xdut.xtiming.sdn)", vdd / 2, trip, end, False, "SENSE-done")
+        ole = first_crossing(columns, "v(xdut.ole)", vdd / 2, clk, end, False, "OLE")
+        mlrst = first_crossing(columns, "v(xdut.mlrst)", vdd / 2, clk, end, True, "MLRST")
+        events.append({"clk": clk, "trip": trip, "done": done, "ole": ole, "mlrst": mlrst})
+    return events
+
+
+def wrong_way_move(time, line, close, matching, window=WINDOW):
+    """How far a match line moves toward the wrong side of its reference in
+    the window before close: down for a matching line, up for a missing one."""
+    start = close - window
+    values = [sample(time, line, start), sample(time, line, close)]
+    values += [v for t, v in zip(time, line) if start < t < close]
+    if matching:
+        return values[0] - min(values)
+    return max(values) - values[0]
+
+
+def ml_moves(columns, searches, events, words=PROBED_WORDS):
+    """Wrong-way move (V) of each probed line before its latch closes, keyed
+    by (search number from 1, word)."""
+    time = next(iter(columns.values()))
+    moves = {}
+    for number, ((_, _, vector), event) in enumerate(zip(searches, events), start=1):
+        for word in words:
+            line = column(columns, f"v(xdut.xarray.ml{word})")
+            matching = bool((vector >> word) & 1)
+            moves[(number, word)] = wrong_way_move(time, line, event["ole"], matching)
+    return moves
+
+
 def main(argv):
     if len(argv) == 3:
         table, expected_path, vdd = argv[0], argv[1], float(argv[2])
@@ -133,6 +186,14 @@ def main(argv):
     searches = read_expected(expected_path)
     print(f"search_ns = {max(search_times(columns, searches, vdd)) * 1e9:.4f}")
     print(f"peak_over_mean_pct = {peak_over_mean(columns, searches):.3f}")
+
+    events = latch_events(columns, searches, vdd)
+    moves = ml_moves(columns, searches, events)
+    print(f"ml_move_mv = {max(moves.values()) * 1e3:.2f}")
+    for number, event in enumerate(events, start=1):
+        print(f"trip_to_done_ns_{number} = {(event['done'] - event['trip']) * 1e9:.4f}")
+        print(f"done_to_ole_ns_{number} = {(event['ole'] - event['done']) * 1e9:.4f}")
+        print(f"done_to_mlrst_ns_{number} = {(event['mlrst'] - event['done']) * 1e9:.4f}")
 
 
 if __name__ == "__main__":

@@ -122,6 +122,33 @@ def ready_ic(timing):
             f"v({timing}.readyi)={IC_HIGH} v({timing}.readyn)=0"]
 
 
+def latch_cleared(path):
+    """.ic line for the output latch of an ml_sense (its path) with MATCH low."""
+    return f".ic v({path}.dl)={IC_HIGH} v({path}.nq)=0 v({path}.qb)={IC_HIGH}"
+
+
+def idle_timing(timing):
+    """.ic lines for the timing latches and flops that ready_ic leaves free.
+
+    Left free, the operating point finds some of them metastable (the miss
+    latch and the ripple counter did), and Newton iterations do not converge,
+    so the solver falls back to stepping, which takes most of the run and
+    fails outright for some mismatch samples.
+    """
+    lines = [f".ic v({timing}.miss)=0 v({timing}.missn)={IC_HIGH}"]
+    lines += [flop_low(f"{timing}.{flop}") for flop in ("xfs", "xfb", "xfw", "xc0", "xc1", "xc2", "xc3")]
+    return lines
+
+
+def free_flops(macro="xdut"):
+    """Flops of the macro outside the timing block, none of which has a reset."""
+    flops = [f"{macro}.xsl{bit}.xkey" for bit in range(16)]
+    flops += [f"{macro}.xwr{bit}.{flop}" for bit in range(16) for flop in ("xdin", "xcare")]
+    flops += [f"{macro}.xdecoder.xa{bit}" for bit in range(4)]
+    flops.append(f"{macro}.xtiming.xfw")
+    return flops
+
+
 def macro_pins():
     pins = ["SE", "WE", "TRIM", "BIAS_EN"]
     pins += [f"ADDR{i}" for i in range(4)]

@@ -58,37 +58,57 @@ def test_known_cells():
 
 
 def test_inputs_are_held_low_without_a_clock(lines):
-    held, sources = {}, {}
+    held, sources = {}, []
     for line in lines:
         fields = line.split()
         if fields and fields[0].startswith("r"):
-            pin, other = (fields[2], fields[1]) if fields[1].endswith("_src") else (fields[1], fields[2])
-            held[pin] = (other, float(fields[3]))
+            held[fields[1]] = (fields[2], float(fields[3]))
         elif fields and fields[0][0] in "vViI":
-            sources[fields[0]] = line
+            sources.append(fields[0])
     assert held.pop("CLK") == ("VSS", CLOCK_OHMS)
-    assert held.pop("BIAS_EN") == ("bias_en_src", SOURCE_OHMS)
-    assert held == {pin: ("VSS", SOURCE_OHMS) for pin in macro_pins() if pin != "BIAS_EN"}
-    assert list(sources) == ["vbias_en"]
+    assert held == {pin: ("VSS", SOURCE_OHMS) for pin in macro_pins()}
+    assert "BIAS_EN" in macro_pins()
+    assert sources == []
 
 
-def test_bias_enable_falls_once_after_the_operating_point(lines):
-    line = next(line for line in lines if line.startswith("vbias_en "))
-    points = re.fullmatch(r"vbias_en bias_en_src 0 pwl\((.*)\)", line).group(1).split()
-    times = [float(t.rstrip("n")) * (1e-9 if t.endswith("n") else 1) for t in points[0::2]]
-    assert points[1::2] == ["{vdd}", "{vdd}", "0"]
-    assert times == pytest.approx([0, leakage.STANDBY_AT, leakage.STANDBY_AT + 50e-12], abs=1e-15)
-    assert leakage.STANDBY_AT < 1e-9
+def loop_nodes(lines):
+    """Node path to .ic level of every .ic line outside the cells."""
+    levels = {}
+    for line in lines:
+        if line.startswith(".ic") and ".xbit" not in line:
+            for node, level in re.findall(r"v\((\S+)\)=([\d.]+)", line):
+                levels[node] = float(level)
+    return levels
 
 
-def test_latches_left_free_by_an_awake_operating_point_are_held(lines):
-    held = {re.match(r"\.ic v\((\S+)\.m1\)=0 ", line).group(1) for line in lines if re.match(r"\.ic v\(\S+\.m1\)=0 ", line)}
-    assert len([f for f in held if ".xsl" in f]) == 16
-    assert len([f for f in held if ".xwr" in f]) == 32
-    assert len([f for f in held if ".xdecoder." in f]) == 4
-    # READY starts low, so MCLR holds every output latch
-    assert {f"xdut.xtiming.{f}" for f in ("xfw", "xfs", "xc0", "xc1", "xc2", "xc3", "xcr")} <= held
-    assert any(line.startswith(".ic v(xdut.xtiming.miss)=0 ") for line in lines)
+def test_every_flop_loop_starts_at_its_standby_level(lines):
+    levels = loop_nodes(lines)
+    flops = {node.rsplit(".", 1)[0] for node in levels if node.endswith(".sfb")}
+    assert len([f for f in flops if ".xsl" in f]) == 16
+    assert len([f for f in flops if ".xwr" in f]) == 32
+    assert len([f for f in flops if ".xdecoder." in f]) == 4
+    timing = {"xfs", "xfb", "xfw", "xfr", "xc0", "xc1", "xc2", "xc3", "xcr"}
+    assert {f.rsplit(".", 1)[1] for f in flops if ".xtiming." in f} == timing
+    for flop in flops:
+        # Q low, with the slave loop closed through SFB
+        assert [levels[f"{flop}.{n}"] for n in ("m2", "mfb", "s1", "s2", "sfb")] == [IC_HIGH, 0, IC_HIGH, 0, IC_HIGH]
+    # masters open to a data input at 1 while CLKD is low
+    data_high = {f for f in flops if levels[f"{f}.m1"] == IC_HIGH}
+    assert data_high == {"xdut.xtiming.xfr", "xdut.xtiming.xc0"}
+
+
+def test_timing_latches_and_output_latches_start_in_standby(lines):
+    levels = loop_nodes(lines)
+    # BIAS_EN low holds MISS high, and GO low holds TL, ENL and TRQ low
+    expected = {"miss": IC_HIGH, "missn": 0, "tl": 0, "tln": IC_HIGH, "enl": 0, "enlb": IC_HIGH, "trq": 0, "trqb": IC_HIGH}
+    assert {node: levels[f"xdut.xtiming.{node}"] for node in expected} == expected
+    senses = [f"xdut.xarray.xword{word}.xsense" for word in range(16)] + ["xdut.xarray.xreplica.xsense"]
+    for sense in senses:
+        assert [levels[f"{sense}.{n}"] for n in ("dl", "nq", "qb")] == [IC_HIGH, 0, IC_HIGH]
+
+
+def test_deck_starts_from_the_initial_conditions():
+    assert re.search(r"^tran \S+ \S+ uic$", DECK, re.M)
 
 
 def deck_checks():
@@ -118,12 +138,12 @@ def seconds(text):
 
 
 def test_windows_follow_the_reference_and_lie_inside_the_run():
-    stop = seconds(re.search(r"^tran \S+ (\S+)$", DECK, re.M).group(1))
+    stop = seconds(re.search(r"^tran \S+ (\S+) uic$", DECK, re.M).group(1))
     on, off = [seconds(t) for t in re.findall(r"^stop when time = (\S+)$", DECK, re.M)]
     windows = {name: (seconds(a), seconds(b))
                for name, a, b in re.findall(r"^meas tran (\w+)\s+avg \S+\s+from=(\S+) to=(\S+)$", DECK, re.M)}
     assert len(windows) == 10
-    assert leakage.STANDBY_AT < on < off < stop
+    assert 0 < on < off < stop
     for name, (start, end) in windows.items():
         assert start < end <= stop, name
         if name.endswith("_on"):

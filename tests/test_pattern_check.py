@@ -10,10 +10,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import pattern
 import pattern_check
+from stimulus import PERIOD
 from waveforms import WaveformError, read_table
 
 CASES = ROOT / "tests" / "cases"
 VDD = 1.2
+NS = 1e-9
 
 
 def write_table(path, rows):
@@ -94,3 +96,132 @@ def test_garbled_expected_file_fails(tmp_path):
     (tmp_path / "e.txt").write_text("1e-9 zz12\n")
     with pytest.raises(WaveformError):
         pattern_check.read_expected(tmp_path / "e.txt")
+
+
+# ------------------------------------------------------------------------------
+# Pattern stimulus
+# ------------------------------------------------------------------------------
+
+def test_writes_keep_their_order_and_complementary_neighbours():
+    _, _, writes = pattern.build()
+    assert [address for _, _, address in writes] == pattern.WRITE_ORDER
+    for first, second in ((7, 8), (15, 0)):
+        assert pattern.WRITE_ORDER.index(second) == pattern.WRITE_ORDER.index(first) + 1
+        assert pattern.stored(first)[0] ^ pattern.stored(second)[0] == 0xFFFF
+
+
+def test_write_cycles_follow_each_other_before_the_searches():
+    stim, samples, writes = pattern.build()
+    for (start, stop, _), (next_start, _, _) in zip(writes, writes[1:]):
+        assert stop - start == pytest.approx(PERIOD, abs=1e-15)
+        assert next_start == stop
+    # the first write is taken at the edge after the one that launches it
+    assert writes[0][0] == pytest.approx(stim.edge(pattern.BIAS_ON_CYCLE + 1), abs=1e-15)
+    assert writes[-1][1] < samples[0][0]
+
+
+# ------------------------------------------------------------------------------
+# Unaddressed word lines
+# ------------------------------------------------------------------------------
+
+def write_lines(path, rows):
+    names = ["time"] + [f"v(xdut.wl{line})" for line in range(16)]
+    lines = [" ".join(names)] + [" ".join(f"{value:.6e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def word_lines(cycles, period=5 * NS):
+    """Word lines over write cycles, each cycle a dict of line to level at mid-cycle."""
+    rows = [[0.0] + [0.0] * 16]
+    for k, levels in enumerate(cycles):
+        mid = [0.0] * 16
+        for line, level in levels.items():
+            mid[line] = level
+        rows.append([k * period + 1 * NS] + [0.0] * 16)
+        rows.append([k * period + 2 * NS] + mid)
+        rows.append([k * period + 4 * NS] + [0.0] * 16)
+    rows.append([len(cycles) * period + 1 * NS] + [0.0] * 16)
+    return rows
+
+
+def cycles_of(addresses, period=5 * NS):
+    return [(k * period + 0.5 * NS, (k + 1) * period + 0.5 * NS, a) for k, a in enumerate(addresses)]
+
+
+def test_addressed_line_is_left_out(tmp_path):
+    write_lines(tmp_path / "t.txt", word_lines([{7: VDD}, {8: VDD}]))
+    table = read_table(tmp_path / "t.txt")
+    assert pattern_check.unaddressed_peak(table, cycles_of([7, 8])) == 0.0
+
+
+def test_known_glitch_on_a_neighbour(tmp_path):
+    write_lines(tmp_path / "t.txt", word_lines([{7: VDD, 8: 0.12}, {8: VDD}]))
+    table = read_table(tmp_path / "t.txt")
+    assert pattern_check.unaddressed_peak(table, cycles_of([7, 8])) == pytest.approx(0.12, abs=1e-6)
+    peaks = pattern_check.word_line_peaks(table, cycles_of([7, 8]))
+    assert [(address, line) for _, address, line, _ in peaks][0] == (7, 8)
+
+
+def test_line_left_open_into_the_next_write_is_caught(tmp_path):
+    rows = word_lines([{7: VDD}, {8: VDD}])
+    # word line 7 stays at VDD until 1 ns into the cycle of address 8
+    for row in rows:
+        if 2 * NS <= row[0] <= 6 * NS:
+            row[8] = VDD
+    write_lines(tmp_path / "t.txt", rows)
+    table = read_table(tmp_path / "t.txt")
+    assert pattern_check.unaddressed_peak(table, cycles_of([7, 8])) == pytest.approx(VDD, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.05, 0.15), (0.15, 0.05)])
+def test_worst_cycle_is_picked_in_either_order(tmp_path, first, second):
+    write_lines(tmp_path / "t.txt", word_lines([{15: VDD, 3: first}, {0: VDD, 9: second}]))
+    table = read_table(tmp_path / "t.txt")
+    assert pattern_check.unaddressed_peak(table, cycles_of([15, 0])) == pytest.approx(0.15, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.04, 0.11), (0.11, 0.04)])
+def test_worst_line_is_picked_in_either_order(tmp_path, first, second):
+    write_lines(tmp_path / "t.txt", word_lines([{15: VDD, 1: first, 14: second}]))
+    table = read_table(tmp_path / "t.txt")
+    assert pattern_check.unaddressed_peak(table, cycles_of([15])) == pytest.approx(0.11, abs=1e-6)
+
+
+def test_missing_word_line_fails(tmp_path):
+    rows = word_lines([{7: VDD}])
+    names = ["time"] + [f"v(xdut.wl{line})" for line in range(16) if line != 5]
+    lines = [" ".join(names)] + [" ".join(f"{v:.6e}" for k, v in enumerate(row) if k != 6) for row in rows]
+    (tmp_path / "t.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(WaveformError, match=r"no column v\(xdut\.wl5\)"):
+        pattern_check.unaddressed_peak(read_table(tmp_path / "t.txt"), cycles_of([7]))
+
+
+@pytest.mark.parametrize("text", ["1e-9 2e-9\n", "2e-9 1e-9 3\n", "1e-9 2e-9 16\n", "1e-9 2e-9 x\n", "# none\n"])
+def test_garbled_write_cycles_fail(tmp_path, text):
+    (tmp_path / "w.txt").write_text(text)
+    with pytest.raises(WaveformError):
+        pattern_check.read_writes(tmp_path / "w.txt")
+
+
+def test_write_cycle_outside_the_record_fails(tmp_path):
+    write_lines(tmp_path / "t.txt", word_lines([{7: VDD}]))
+    with pytest.raises(WaveformError, match="outside"):
+        pattern_check.unaddressed_peak(read_table(tmp_path / "t.txt"), [(1e-6, 2e-6, 7)])
+
+
+def test_bench_run_prints_the_word_line_figure(tmp_path, monkeypatch, capsys):
+    stim = tmp_path / "build" / "stim"
+    stim.mkdir(parents=True)
+    (stim / "pattern_expect.txt").write_text("3e-9 0000\n")
+    (stim / "pattern_writes.txt").write_text("0.5e-9 5.5e-9 7\n")
+    rows = word_lines([{7: VDD, 2: 0.07}])
+    names = ["time"] + [f"v(match{bit})" for bit in range(16)] + [f"v(xdut.wl{line})" for line in range(16)]
+    lines = [" ".join(names)] + [" ".join(f"{v:.6e}" for v in row[:1] + [0.0] * 16 + row[1:]) for row in rows]
+    (tmp_path / "pattern.txt").write_text("\n".join(lines) + "\n")
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    pattern_check.main(["pattern", "--word-lines"])
+    assert capsys.readouterr().out.split("\n")[:3] == ["wrong_bits = 0", "checked_bits = 16", "wl_unaddressed_v = 0.07"]
+    pattern_check.main(["pattern"])
+    assert "wl_unaddressed_v" not in capsys.readouterr().out

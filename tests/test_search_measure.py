@@ -99,3 +99,112 @@ def test_missing_current_column_fails():
     del columns["i(vvddml)"]
     with pytest.raises(WaveformError, match="no column"):
         measure.peak_over_mean(columns, [(1e-9, 11e-9, 0xFFFF)])
+
+
+# ------------------------------------------------------------------------------
+# Latch events and match-line move
+# ------------------------------------------------------------------------------
+TRIP_AT = 2.0e-9
+DONE_AT = 2.5e-9
+OLE_FALL_AT = 2.7e-9
+MLRST_AT = 2.9e-9
+
+
+def latch_table(lines, edge=1e-9, stop=12e-9):
+    """Timing nets of one search at CLK edge, with match lines 0 and 15 given
+    as functions of time after the edge."""
+    columns = table({}, 0xFFFF, stop, edge)
+    time = columns["time"]
+    columns["v(xdut.trip)"] = ramp(time, edge + TRIP_AT, 0, VDD)
+    columns["v(xdut.xtiming.sdn)"] = ramp(time, edge + DONE_AT, VDD, 0)
+    columns["v(xdut.ole)"] = [high - low for high, low in zip(ramp(time, edge + 1.5e-9, 0, VDD),
+                                                          ramp(time, edge + OLE_FALL_AT, 0, VDD))]
+    columns["v(xdut.mlrst)"] = [high - low + rise for high, low, rise in
+                                zip([VDD] * len(time), ramp(time, edge + 0.2e-9, 0, VDD),
+                                    ramp(time, edge + MLRST_AT, 0, VDD))]
+    for word, shape in lines.items():
+        columns[f"v(xdut.xarray.ml{word})"] = [shape(t - edge) for t in time]
+    return columns
+
+
+def falling_before_close(drop):
+    """A line at 0.8 V that falls by drop over the 100 ps before OLE crosses
+    half VDD, 50 ps into its fall."""
+    close = OLE_FALL_AT + 50e-12
+    return lambda t: 0.8 - drop * min(max((t - (close - 100e-12)) / 100e-12, 0.0), 1.0)
+
+
+def test_event_order_known_answer():
+    columns = latch_table({0: lambda t: 0.8, 15: lambda t: 0.8})
+    event = measure.latch_events(columns, [(1e-9, 11e-9, 0xFFFF)], VDD)[0]
+    assert event["trip"] - event["clk"] == pytest.approx(TRIP_AT + 50e-12, abs=5e-12)
+    assert event["done"] - event["trip"] == pytest.approx(DONE_AT - TRIP_AT, abs=5e-12)
+    assert event["ole"] - event["done"] == pytest.approx(OLE_FALL_AT - DONE_AT, abs=5e-12)
+    assert event["mlrst"] - event["done"] == pytest.approx(MLRST_AT - DONE_AT, abs=5e-12)
+
+
+def test_matching_line_falling_gives_its_drop():
+    columns = latch_table({0: falling_before_close(0.030), 15: lambda t: 0.8})
+    searches = [(1e-9, 11e-9, 0xFFFF)]
+    events = measure.latch_events(columns, searches, VDD)
+    moves = measure.ml_moves(columns, searches, events)
+    assert moves[(1, 0)] == pytest.approx(0.030, abs=1e-3)
+    assert moves[(1, 15)] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_worst_word_found_in_either_order():
+    searches = [(1e-9, 11e-9, 0xFFFF)]
+    for big, small in ((0, 15), (15, 0)):
+        columns = latch_table({big: falling_before_close(0.060), small: falling_before_close(0.020)})
+        events = measure.latch_events(columns, searches, VDD)
+        moves = measure.ml_moves(columns, searches, events)
+        assert max(moves.values()) == pytest.approx(0.060, abs=1e-3)
+        assert moves[(1, big)] > moves[(1, small)]
+
+
+def test_missing_line_rising_counts_and_falling_does_not():
+    # word 0 misses and rises by 40 mV, word 15 misses and falls by 40 mV
+    columns = latch_table({0: falling_before_close(-0.040), 15: falling_before_close(0.040)})
+    searches = [(1e-9, 11e-9, 0x0000)]
+    events = measure.latch_events(columns, searches, VDD)
+    moves = measure.ml_moves(columns, searches, events)
+    assert moves[(1, 0)] == pytest.approx(0.040, abs=1e-3)
+    assert moves[(1, 15)] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_matching_line_rising_is_no_move():
+    columns = latch_table({0: falling_before_close(-0.040), 15: lambda t: 0.8})
+    searches = [(1e-9, 11e-9, 0xFFFF)]
+    events = measure.latch_events(columns, searches, VDD)
+    assert measure.ml_moves(columns, searches, events)[(1, 0)] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_dip_that_recovers_still_counts():
+    close = OLE_FALL_AT + 50e-12
+    dip = lambda t: 0.8 - (0.025 if close - 60e-12 <= t <= close - 40e-12 else 0.0)
+    columns = latch_table({0: dip, 15: lambda t: 0.8})
+    searches = [(1e-9, 11e-9, 0xFFFF)]
+    events = measure.latch_events(columns, searches, VDD)
+    assert measure.ml_moves(columns, searches, events)[(1, 0)] == pytest.approx(0.025, abs=1e-3)
+
+
+def test_ole_that_never_falls_fails():
+    columns = latch_table({0: lambda t: 0.8, 15: lambda t: 0.8})
+    columns["v(xdut.ole)"] = [VDD] * len(columns["time"])
+    with pytest.raises(WaveformError, match="no OLE fall"):
+        measure.latch_events(columns, [(1e-9, 11e-9, 0xFFFF)], VDD)
+
+
+def test_missing_match_line_column_fails():
+    columns = latch_table({0: lambda t: 0.8})
+    searches = [(1e-9, 11e-9, 0xFFFF)]
+    events = measure.latch_events(columns, searches, VDD)
+    with pytest.raises(WaveformError, match="no column v\\(xdut.xarray.ml15\\)"):
+        measure.ml_moves(columns, searches, events)
+
+
+def test_garbled_table_fails_the_script(tmp_path):
+    expected = tmp_path / "expect.txt"
+    expected.write_text("1.0e-09 1.1e-08 ffff\n")
+    with pytest.raises(WaveformError, match="not a number"):
+        measure.main([str(ROOT / "tests" / "cases" / "search_garbled.txt"), str(expected), "1.2"])
