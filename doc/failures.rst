@@ -241,3 +241,34 @@ corners. The fix is either a lower VTRIP, toward what the match side needs after
 offset (tcam16x16 architecture, section 5), or a preamplifier tail source
 with more compliance. preamp_headroom stays pending with these
 figures.
+
+24. Leakage operating point too slow
+------------------------------------
+
+The leakage bench took its operating point awake, with every latch held
+by .ic, and let BIAS_EN fall 0.5 ns into the transient, because the whole
+macro in standby did not converge in 15 minutes at fast. That operating
+point then took most of the bench's 20 minutes, and a run at fast on
+23 December 2026 stopped at that limit with no figure. The bench now takes
+no operating point: the transient starts in standby from initial
+conditions (uic) on every latch, flop and cell loop, with every other node
+at ground. At fast it then runs in 12.8 minutes (767 s of CPU) and gives
+6.79 uA, with 4.2 % drift between its two last windows. Starting from
+ground, the supply currents are still settling 6 to 8 ns into the run: a
+scratch copy of the deck with the reference left off in that window gave
+the same pin currents within 0.01 uA as the bench with the reference on,
+so the window with the reference on shows the start, not the reference.
+
+25. Search run stopped in the ready count at cold
+-------------------------------------------------
+
+With its 0.25 ns step cap the search bench stopped at cold on 'timestep
+too small' at 73.9 ns, in the ready count, with the trouble reported at
+node CLK; the same run stopped there when repeated. Two scratch copies of
+the deck cut at 85 ns both went past that point: one with a 0.2 ns cap, the
+other with ngspice's rshunt option (1 TOhm from every node to ground). A
+node without any DC path is the likely cause, but it is not found yet.
+The search deck now sets rshunt = 1e12, which draws at most 1.3 pA per
+node, and the run at cold finishes: supply_peak 20.4 %, search time
+3.99 ns. The same deck at typ gave 2.845 ns and 11.14 % against 2.873 ns
+and 11.21 % without the shunts.
