@@ -32,39 +32,49 @@ trips, and the output latch only has to open.
 
 All figures come from the schematic netlists with estimated wire loads and
 junction areas. None comes from an extracted layout or from the model,
-because neither exists yet. The pattern, margin and search (except at typ)
-figures come from the CI run of section 5, and the mode and leakage figures
-from `signoff sim` runs of the reworked decks made after it. The search
-figures at typ come from a `signoff sim` rerun of that bench with the step
-cap that followed it. The table below lists every row of the
-specification.
+because neither exists yet. Each figure names its run: a `signoff sim` run
+of one bench at one corner on the commit named (sim), or the CI run of
+22 December 2026 on the tree of 22:41 (CI 12-22). The table lists every row
+of the specification, then the project's own rows.
 
-| row | limit | typ | slow | cold | fast | sf | source | state |
+| row | limit | typ | slow | cold | fast | sf | source, run | state |
 |---|---|---|---|---|---|---|---|---|
-| search_time | at most 3.0 ns | 2.87 | 4.09 | 3.97 | 2.41 | 3.38 | schematic | pending |
-| search_time_typ (stretch) | at most 2.0 ns | 2.87 | | | | | schematic | printed only |
-| supply_peak | at most 30 % | 11.2 | 20.7 | 20.6 (0.5 ns step) | 8.9 | 14.4 | schematic | pending |
-| pattern_typ | 0 wrong bits | 0 | | | | | schematic | met |
-| pattern | 0 wrong bits | 0 | 0 | 0 | 0 | 0 | schematic | met |
-| pattern_checked | at least 256 bits | 256 | 256 | 256 | 256 | 256 | schematic | met |
-| sense_margin | at least 50 mV | 68.1 | 55.3 | 62.4 | 64.2 | 67.3 | schematic | met |
-| sense_margin_mismatch | at least 50 mV, 20 samples | 35.8 (2 under, 2 no value) | | | | 31.3 (5 under) | schematic | pending |
-| standby_leakage | at most 2.0 uA | | | | 6.04 | | schematic | pending |
-| power | at most 1.2 mW | 1.185 | | | | | schematic | met |
+| search_time | at most 3.0 ns | 2.85 | 4.06 | 3.99 | 2.41 | 3.37 | schematic, sim 3351575 | pending |
+| search_time_typ (stretch) | at most 2.0 ns | 2.85 | | | | | schematic, sim 3351575 | printed only |
+| supply_peak | at most 30 % | 11.1 | 20.7 | 20.4 | 8.9 | 14.4 | schematic, sim 3351575 | met |
+| pattern_typ | 0 wrong bits | 0 | | | | | schematic, sim f959a35 | met |
+| pattern | 0 wrong bits | 0 | 0 | 0 | 0 | 0 | schematic, sim f959a35 | met |
+| pattern_checked | at least 256 bits | 256 | 256 | 256 | 256 | 256 | schematic, sim f959a35 | met |
+| sense_margin | at least 50 mV | 68.1 | 55.3 | 62.4 | 64.2 | 67.3 | schematic, CI 12-22 | met |
+| sense_margin_mismatch | at least 50 mV, 20 samples | 35.8 (2 under, 2 no value) | | | | 31.3 (5 under) | schematic, CI 12-22 | pending |
+| standby_leakage | at most 2.0 uA | | | | 6.79 | | schematic, sim f959a35 | pending |
+| power | at most 1.2 mW | 1.185 | | | | | schematic, sim f959a35 | met |
 | model_agreement | at most 15 % | | | | | | model | not built, pending |
 | bist_bench, bist_reset, bist_routed, bist_setup_slack, bist_hold_slack | 0, 0, 0, at least 0, at least 0 | | | | | | logic | not built, pending |
-| mode (own row) | 0 wrong bits | | 8 | | 0 | | schematic | pending |
+| mode (own row, DR2) | 0 wrong bits | | 8 | | 0 | | schematic, sim e844fee | pending |
+| powerup (own row, DR2) | 0 stuck outputs | | 0 | | 0 | | schematic, sim 3abf05f | met |
+| preamp_headroom (own row, DR1) | at least 50 mV | 101.4 (printed) | -20.0 | -49.9 | | 2.0 | schematic, sim 3351a20 | pending |
+| ml_compliance (own row, DR1) | at least 0.6 V | | | 0.670 | | | schematic, sim 3351a20 | met |
+| iref_compliance (own row, FC6) | at least 0.3 V | 0.304 | 0.146 | 0.164 | 0.444 | 0.232 | schematic, sim 3351a20 | pending |
+| write_disturb (own row, DR7) | at most 0.2 V | 0.0009 | 0.0007 | 0.0007 | 0.0013 | 0.0008 | schematic, sim f959a35 | met |
+| ml_settled (own row, DR4) | at most 20 mV | | 0 | | 0 | | schematic, sim 3351575 | met |
 
 Power at typ splits into 0.752 mW on
 VDDML, 0.238 mW on VDD and 0.195 mW on VDDDRV. The replica ramp gives a
-match-line capacitance of 45 to 55 fF at the nominal current, and VTRIP sits
-at 0.267 to 0.298 V over the corners. The margin is set by the one-bit miss
-in every run, at 55 to 71 mV before offset. Every unmet row and every part not
-yet built is listed in signoff/pending with its reason.
+match-line capacitance of 45.1 to 54.9 fF at the nominal current, and VTRIP
+sits at 0.267 to 0.298 V over the corners before the first search. VREF
+moves 59 to 82 mV over an all-match, an all-miss and a mixed search, against
+the 10 mV that the review allows (DR5). The margin is set by the one-bit miss
+in every run, at 55 to 71 mV before offset. In standby at fast the pins draw
+VDD 3.49, VDDML 0.54 and VDDDRV 2.75 uA. Every unmet row and every part not
+yet built is listed in signoff/pending with its reason; doc/design_review.rst
+gives each finding of the design review with its run and state, and
+doc/failures.rst each design failure met with its cause and fix.
 
 The figure below shows the VDDML current over the three searches at typ
-(all match, all miss, mixed), from the search rerun named above, drawn by
-`make plots` (scripts/plot_supply.py). The short peaks sit at the CLK edge
+(all match, all miss, mixed), drawn by `make plots`
+(scripts/plot_supply.py) from the search run at typ of the CI run named in
+section 5. The short peaks sit at the CLK edge
 and at SENSE-done. After a search in which many words match, the current
 falls by about 100 uA for 2 ns, because those match lines rise to about 1 V
 before the steering switches turn and their sources lose compliance.
@@ -83,7 +93,7 @@ runs the measurement tests and then the whole sign-off.
 | main job | `make demo` |
 | tests | `make check` |
 
-The main job takes about 40 CPU minutes, two benches of the whole macro. The
+The main job takes about 35 CPU minutes, two benches of the whole macro. The
 project needs `signoff`, the sign-off command installed on the machine,
 besides ngspice, xschem and Python 3 with pytest (`.ci/run` installs pytest
 and the rest of what it uses). Only a last line
