@@ -17,55 +17,32 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from waveforms import WaveformError, column, read_table, sample
+from waveforms import WaveformError, column, read_rows, read_table, sample
 
 WIDTH = 16
 
 
+def expected_row(fields):
+    time, vector = fields
+    return float(time), int(vector, 16)
+
+
 def read_expected(path):
-    rows = []
-    try:
-        text = open(path).read()
-    except OSError as error:
-        raise WaveformError(f"cannot read {path}: {error.strerror}") from None
-    for number, line in enumerate(text.splitlines(), start=1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        fields = line.split()
-        try:
-            if len(fields) != 2:
-                raise ValueError
-            rows.append((float(fields[0]), int(fields[1], 16)))
-        except ValueError:
-            raise WaveformError(f"{path}:{number}: expected 'time hex', got {line!r}") from None
-    if not rows:
-        raise WaveformError(f"{path}: no expected vectors")
-    return rows
+    """Sample times and expected MATCH[15:0]."""
+    return read_rows(path, expected_row, "time hex", "expected vectors")
+
+
+def write_row(fields):
+    start, stop, address = fields
+    start, stop, address = float(start), float(stop), int(address)
+    if not (start < stop and 0 <= address < WIDTH):
+        raise ValueError
+    return start, stop, address
 
 
 def read_writes(path):
     """Write cycles as (start, stop, address)."""
-    rows = []
-    try:
-        text = open(path).read()
-    except OSError as error:
-        raise WaveformError(f"cannot read {path}: {error.strerror}") from None
-    for number, line in enumerate(text.splitlines(), start=1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        fields = line.split()
-        try:
-            if len(fields) != 3:
-                raise ValueError
-            start, stop, address = float(fields[0]), float(fields[1]), int(fields[2])
-            if not (start < stop and 0 <= address < WIDTH):
-                raise ValueError
-        except ValueError:
-            raise WaveformError(f"{path}:{number}: expected 'start stop address', got {line!r}") from None
-        rows.append((start, stop, address))
-    if not rows:
-        raise WaveformError(f"{path}: no write cycles")
-    return rows
+    return read_rows(path, write_row, "start stop address", "write cycles")
 
 
 def word_line_peaks(columns, writes):

@@ -12,7 +12,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from waveforms import WaveformError, column, read_table, sample
+from waveforms import WaveformError, column, read_rows, read_table, sample
 
 WIDTH = 16
 WINDOW = 100e-12
@@ -33,23 +33,14 @@ def crossing(time, values, level, start, stop, rising):
     return None
 
 
+def search_row(fields):
+    edge, end, vector = fields
+    return float(edge), float(end), int(vector, 16)
+
+
 def read_expected(path):
-    rows = []
-    try:
-        text = open(path).read()
-    except OSError as error:
-        raise WaveformError(f"cannot read {path}: {error.strerror}") from None
-    for number, line in enumerate(text.splitlines(), start=1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        try:
-            edge, end, vector = line.split()
-            rows.append((float(edge), float(end), int(vector, 16)))
-        except ValueError:
-            raise WaveformError(f"{path}:{number}: expected 'edge end hex', got {line!r}") from None
-    if not rows:
-        raise WaveformError(f"{path}: no searches")
-    return rows
+    """Searches as (CLK edge, next edge, expected MATCH[15:0])."""
+    return read_rows(path, search_row, "edge end hex", "searches")
 
 
 def search_times(columns, searches, vdd):

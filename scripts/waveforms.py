@@ -56,3 +56,28 @@ def column(columns, name):
     if name not in columns:
         raise WaveformError(f"no column {name}")
     return columns[name]
+
+
+def read_rows(path, parse, shape, what):
+    """Rows of a small table written by a stimulus script.
+
+    Blank lines and lines starting with # are skipped; parse turns the fields
+    of every other line into a row and raises ValueError for a garbled one.
+    shape names the expected fields in the error, what the rows when there
+    are none.
+    """
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise WaveformError(f"cannot read {path}: {error.strerror}") from None
+    rows = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        try:
+            rows.append(parse(line.split()))
+        except ValueError:
+            raise WaveformError(f"{path}:{number}: expected '{shape}', got {line!r}") from None
+    if not rows:
+        raise WaveformError(f"{path}: no {what}")
+    return rows

@@ -134,6 +134,13 @@ def falling_before_close(drop):
     return lambda t: 0.8 - drop * min(max((t - (close - 100e-12)) / 100e-12, 0.0), 1.0)
 
 
+def moves_of(lines, vector):
+    """ml_moves of one search with the given lines and expected vector."""
+    columns = latch_table(lines)
+    searches = [(1e-9, 11e-9, vector)]
+    return measure.ml_moves(columns, searches, measure.latch_events(columns, searches, VDD))
+
+
 def test_event_order_known_answer():
     columns = latch_table({0: lambda t: 0.8, 15: lambda t: 0.8})
     event = measure.latch_events(columns, [(1e-9, 11e-9, 0xFFFF)], VDD)[0]
@@ -144,48 +151,34 @@ def test_event_order_known_answer():
 
 
 def test_matching_line_falling_gives_its_drop():
-    columns = latch_table({0: falling_before_close(0.030), 15: lambda t: 0.8})
-    searches = [(1e-9, 11e-9, 0xFFFF)]
-    events = measure.latch_events(columns, searches, VDD)
-    moves = measure.ml_moves(columns, searches, events)
+    moves = moves_of({0: falling_before_close(0.030), 15: lambda t: 0.8}, 0xFFFF)
     assert moves[(1, 0)] == pytest.approx(0.030, abs=1e-3)
     assert moves[(1, 15)] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_worst_word_found_in_either_order():
-    searches = [(1e-9, 11e-9, 0xFFFF)]
     for big, small in ((0, 15), (15, 0)):
-        columns = latch_table({big: falling_before_close(0.060), small: falling_before_close(0.020)})
-        events = measure.latch_events(columns, searches, VDD)
-        moves = measure.ml_moves(columns, searches, events)
+        moves = moves_of({big: falling_before_close(0.060), small: falling_before_close(0.020)}, 0xFFFF)
         assert max(moves.values()) == pytest.approx(0.060, abs=1e-3)
         assert moves[(1, big)] > moves[(1, small)]
 
 
 def test_missing_line_rising_counts_and_falling_does_not():
     # word 0 misses and rises by 40 mV, word 15 misses and falls by 40 mV
-    columns = latch_table({0: falling_before_close(-0.040), 15: falling_before_close(0.040)})
-    searches = [(1e-9, 11e-9, 0x0000)]
-    events = measure.latch_events(columns, searches, VDD)
-    moves = measure.ml_moves(columns, searches, events)
+    moves = moves_of({0: falling_before_close(-0.040), 15: falling_before_close(0.040)}, 0x0000)
     assert moves[(1, 0)] == pytest.approx(0.040, abs=1e-3)
     assert moves[(1, 15)] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_matching_line_rising_is_no_move():
-    columns = latch_table({0: falling_before_close(-0.040), 15: lambda t: 0.8})
-    searches = [(1e-9, 11e-9, 0xFFFF)]
-    events = measure.latch_events(columns, searches, VDD)
-    assert measure.ml_moves(columns, searches, events)[(1, 0)] == pytest.approx(0.0, abs=1e-9)
+    moves = moves_of({0: falling_before_close(-0.040), 15: lambda t: 0.8}, 0xFFFF)
+    assert moves[(1, 0)] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_dip_that_recovers_still_counts():
     close = OLE_FALL_AT + 50e-12
     dip = lambda t: 0.8 - (0.025 if close - 60e-12 <= t <= close - 40e-12 else 0.0)
-    columns = latch_table({0: dip, 15: lambda t: 0.8})
-    searches = [(1e-9, 11e-9, 0xFFFF)]
-    events = measure.latch_events(columns, searches, VDD)
-    assert measure.ml_moves(columns, searches, events)[(1, 0)] == pytest.approx(0.025, abs=1e-3)
+    assert moves_of({0: dip, 15: lambda t: 0.8}, 0xFFFF)[(1, 0)] == pytest.approx(0.025, abs=1e-3)
 
 
 def test_ole_that_never_falls_fails():
