@@ -11,9 +11,11 @@ below with the bench or run that tests it. A finding is closed only where
 that run was made and met its bound at the corners named; otherwise it is
 open with the corner that fails. Each state names the run its figures come
 from: `signoff sim` runs of one bench at one corner, on the commit named,
-or the CI run made on the tree of 22:41 on 22 December 2026. The review of the first cut (FC1 to FC8 of the Design review of
-the plan, section "Review of the first cut") is the work of the next step
-and is not tracked here.
+or a whole CI run: the one made on the tree of 22:41 on 22 December 2026,
+or the one of commit 1c06263 that the README's run-time section describes.
+The review of the first cut (FC1 to FC8 of the Design review of the plan,
+section "Review of the first cut") is the work of the next step and is not
+tracked here.
 
 1. Findings
 -----------
@@ -71,8 +73,9 @@ the run that tests it and its state.
        at typ and sf; crossings outside CI.
      - open at typ and sf: without mismatch 55.3 mV at slow and 67.3 mV at
        sf (met); with mismatch lowest 35.8 mV at typ and 31.3 mV at sf,
-       2 and 5 samples under 50 mV (CI run of 22 December). The crossings
-       are not run.
+       2 and 5 samples under 50 mV, 2 typ samples stopped on a time step
+       too small (CI runs of 22 December and of commit 1c06263, the same
+       figures). The crossings are not run.
    * - DR4
      - The match-line reset races the far sense latches.
      - serious
@@ -137,7 +140,9 @@ the run that tests it and its state.
        minutes.
      - whole `.ci/run` on a clean clone, wall time and CPU time of each
        bench in the README.
-     - open: see the run-time section of the README
+     - open: the CI run of commit 1c06263 took 41.6 minutes and 262 CPU
+       minutes on 8 cores, against 30 minutes and 200 core-minutes; the
+       README's run-time section gives each bench's time.
    * - DR10
      - The bench reference counted as standby current.
      - serious

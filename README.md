@@ -34,7 +34,7 @@ All figures come from the schematic netlists with estimated wire loads and
 junction areas. None comes from an extracted layout or from the model,
 because neither exists yet. Each figure names its run: a `signoff sim` run
 of one bench at one corner on the commit named (sim), or the CI run of
-22 December 2026 on the tree of 22:41 (CI 12-22). The table lists every row
+section 5 (CI 1c06263). The table lists every row
 of the specification, then the project's own rows.
 
 | row | limit | typ | slow | cold | fast | sf | source, run | state |
@@ -45,8 +45,8 @@ of the specification, then the project's own rows.
 | pattern_typ | 0 wrong bits | 0 | | | | | schematic, sim f959a35 | met |
 | pattern | 0 wrong bits | 0 | 0 | 0 | 0 | 0 | schematic, sim f959a35 | met |
 | pattern_checked | at least 256 bits | 256 | 256 | 256 | 256 | 256 | schematic, sim f959a35 | met |
-| sense_margin | at least 50 mV | 68.1 | 55.3 | 62.4 | 64.2 | 67.3 | schematic, CI 12-22 | met |
-| sense_margin_mismatch | at least 50 mV, 20 samples | 35.8 (2 under, 2 no value) | | | | 31.3 (5 under) | schematic, CI 12-22 | pending |
+| sense_margin | at least 50 mV | 68.1 | 55.3 | 62.4 | 64.2 | 67.3 | schematic, CI 1c06263 | met |
+| sense_margin_mismatch | at least 50 mV, 20 samples | 35.8 (2 under, 2 no value) | | | | 31.3 (5 under) | schematic, CI 1c06263 | pending |
 | standby_leakage | at most 2.0 uA | | | | 6.79 | | schematic, sim f959a35 | pending |
 | power | at most 1.2 mW | 1.185 | | | | | schematic, sim f959a35 | met |
 | model_agreement | at most 15 % | | | | | | model | not built, pending |
@@ -96,7 +96,7 @@ runs the measurement tests and then the whole sign-off.
 The main job takes about 35 CPU minutes, two benches of the whole macro. The
 project needs `signoff`, the sign-off command installed on the machine,
 besides ngspice, xschem and Python 3 with pytest (`.ci/run` installs pytest
-and the rest of what it uses). Only a last line
+and the rest of what it uses); `make plots` also needs matplotlib. Only a last line
 `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that
 every failure is on the pending list, and the macro is not signed off.
 
@@ -114,25 +114,35 @@ every failure is on the pending list, and the macro is not signed off.
 
 ## 5 Run time
 
-One `.ci/run` was made on a clean clone of the tree as it stood at 22:41
-on 22 December 2026, on this 8-core machine, while two other simulations
-shared it. It took 61 minutes of wall time and 317 CPU minutes. It failed its sign-off:
-the search bench stopped on a time step too small at typ, so supply_peak had
-no value there. The search deck's step was then capped at 0.25 ns, and a
-rerun of that bench at typ met both rows, but the same deck then stopped on a time step too small at cold, so supply_peak stays pending. The table below gives the CPU time
-of one run of each bench from that CI run and from the `signoff sim` runs
-before it.
+One `.ci/run` was made on a clean clone of commit 1c06263 on 23 December
+2026, with an empty HOME, on this 8-core machine with nothing else running.
+It ended SIGNOFF OPEN (every failure on the pending list) and exit status 0.
+It took 41.6 minutes of wall time and 262 CPU minutes, so it misses the aim
+of 30 minutes on 8 cores by 11.6 minutes and the 200 core-minute budget by
+62 core-minutes (31 %). On a 2-core machine the same work would take at
+least 131 minutes, past the 120 minutes in which CI must end. The table
+gives the time of each bench's runs in that CI run, from the time stamps of
+each run's deck and log; each run is one ngspice thread, so wall time and
+CPU time are nearly the same.
 
-| bench | runs in CI | CPU minutes per run |
-|---|---|---|
-| pattern | 5 corners | 20 to 25 |
-| search | 5 corners | about 16 |
-| margin | 5 corners, 20 samples at typ and 20 at sf | 1.5 to 2 |
-| mode | slow, fast | about 25 at fast, 15 at slow until it stopped |
-| leakage | fast | up to its 20-minute limit, with no value yet |
+| bench | runs in CI | minutes per run | minutes in all |
+|---|---|---|---|
+| pattern | 5 corners | 17.9 to 20.9 | 98.4 |
+| search | 5 corners | 11.6 to 13.2 | 62.3 |
+| margin | 5 corners, 20 samples at typ and 20 at sf | 0.9 to 1.7 | 62.4 |
+| mode | slow, fast | 13.5 to 14.7 | 28.2 |
+| leakage | fast | 11.2 | 11.2 |
+| powerup | slow, fast | 0.1 | 0.2 |
+| preamp_dc | cold, slow, sf | under 0.1 | 0.1 |
+| ml_source_iv | 5 corners | under 0.1 | 0.1 |
 
-On 8 cores the sign-off alone needs at least 40 minutes, so CI misses its
-30-minute aim by at least 10 minutes, and it took 61 on a shared machine. With two cores it would need close to three hours. Most of the
-time goes into the PSP models of the 5,600 transistors, at about 8 us per
-transistor and Newton iteration. The pattern bench's `minutes` is set to 45,
-about twice its longest run.
+Most of the time goes into the PSP models of the 5,600 transistors, at
+about 8 us per transistor and Newton iteration, and into simulated time that
+tests nothing: the search and pattern benches run the 16-cycle ready count
+(160 ns of the search bench's 213 ns) because the operating point with the
+bias on does not converge in reasonable time (doc/failures.rst, entry 18).
+The sign-off also started the mode and leakage runs only after the margin
+samples, 27 minutes in, so the last 15 minutes ran on three cores or
+fewer. The
+pattern bench's `minutes` is 45, about twice its longest run, and the
+leakage bench's is 30.
