@@ -51,9 +51,11 @@ save i(vpin_vdd) i(vpin_vddml) i(vpin_vdddrv) i(vpin_iref) v(vdd)
 * The transient starts in standby from the initial conditions of the stimulus
 * (uic), with no operating point, and every other node starts at ground. The
 * 10 uA reference is on from 1 ns to 8 ns, with the IREF leg open, and the
-* figure of the specification comes from the later window. Nodes with no
-* current path still drift there (standby_drift_pct), so both figures read
-* slightly high.
+* figure of the specification comes from the later window. The supplies are
+* still settling from the start in both windows: at fast the earlier one
+* reads about 3 uA higher with or without the reference, so only its IREF
+* pin current shows what the reference does, and the later one still drifts
+* by standby_drift_pct, so the figure reads high.
 alterparam iref_on=0
 reset
 stop when time = 1n
