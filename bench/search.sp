@@ -37,10 +37,10 @@ xdut CLK SE WE ADDR0 ADDR1 ADDR2 ADDR3
 .control
 set num_threads=1
 save v(clk) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
-+ v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
-+ i(vvddml) v(xdut.xarray.mlr) v(xdut.xarray.ml0) v(xdut.xarray.ml15) v(xdut.sense) v(xdut.sfar)
-+ v(xdut.trip) v(xdut.xtiming.sdn) v(xdut.mlrst) v(xdut.ole) v(xdut.eval)
-+ v(xdut.xarray.xword0.xsense.dl) v(xdut.xarray.xword15.xsense.dl)
++ v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) i(vvddml)
++ v(xdut.xarray.ml0) v(xdut.xarray.ml1) v(xdut.xarray.ml2) v(xdut.xarray.ml3) v(xdut.xarray.ml4) v(xdut.xarray.ml5) v(xdut.xarray.ml6) v(xdut.xarray.ml7) v(xdut.xarray.ml8) v(xdut.xarray.ml9) v(xdut.xarray.ml10) v(xdut.xarray.ml11) v(xdut.xarray.ml12) v(xdut.xarray.ml13) v(xdut.xarray.ml14) v(xdut.xarray.ml15)
++ v(xdut.xarray.mlr) v(xdut.xarray.cmp0) v(xdut.sense) v(xdut.sfar) v(xdut.trip) v(xdut.xtiming.sdn)
++ v(xdut.mlrst) v(xdut.ole) v(xdut.eval) v(xdut.xarray.xword0.xsense.dl) v(xdut.xarray.xword15.xsense.dl)
 + v(xdut.vref) v(xdut.vtrip) v(t_first) v(t_last)
 tran 0.25n 213n
 let t_first = v(t_first)[0]
@@ -71,14 +71,16 @@ if t_end >= t_last
   echo "vtrip_move_mv = $&vtrip_move"
 end
 
-* Match lines 0 and 15, SENSE, TRIP, SENSE-done (SDN), MLRST, OLE and the
-* latch nodes DL of words 0 and 15 go to the table for the latch-closing
-* order of search_measure.py.
+* Every match line, the replica line, the references and the timing nets go
+* to the table for the latch-closing order, the chain and the line levels of
+* search_measure.py.
 set wr_singlescale
 set wr_vecnames
 wrdata search.txt v(clk) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
 + v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) i(vvddml)
-+ v(xdut.xarray.ml0) v(xdut.xarray.ml15) v(xdut.vref) v(xdut.sense) v(xdut.sfar) v(xdut.trip)
-+ v(xdut.xtiming.sdn) v(xdut.mlrst) v(xdut.ole) v(xdut.xarray.xword0.xsense.dl) v(xdut.xarray.xword15.xsense.dl)
++ v(xdut.xarray.ml0) v(xdut.xarray.ml1) v(xdut.xarray.ml2) v(xdut.xarray.ml3) v(xdut.xarray.ml4) v(xdut.xarray.ml5) v(xdut.xarray.ml6) v(xdut.xarray.ml7) v(xdut.xarray.ml8) v(xdut.xarray.ml9) v(xdut.xarray.ml10) v(xdut.xarray.ml11) v(xdut.xarray.ml12) v(xdut.xarray.ml13) v(xdut.xarray.ml14) v(xdut.xarray.ml15)
++ v(xdut.xarray.mlr) v(xdut.xarray.cmp0) v(xdut.vref) v(xdut.vtrip) v(xdut.sense) v(xdut.sfar) v(xdut.trip)
++ v(xdut.xtiming.sdn) v(xdut.mlrst) v(xdut.ole) v(xdut.eval)
++ v(xdut.xarray.xword0.xsense.dl) v(xdut.xarray.xword15.xsense.dl)
 .endc
 .end

@@ -1,8 +1,9 @@
 # ==============================================================================
 # search_measure.py  Search time and VDDML peak of a search run
 # ==============================================================================
-"""Prints search_ns, peak_over_mean_pct, ml_move_mv and the order of the
-latch-closing events for a search run.
+"""Prints search_ns, peak_over_mean_pct, ml_move_mv, the order of the
+latch-closing events, the search-time chain and the match-line levels of a
+search run.
 
 Usage: search_measure.py [TABLE EXPECTED VDD]; without arguments it reads
 $SIGNOFF_DIR/search.txt, build/stim/search_expect.txt and $SIGNOFF_VDD.
@@ -18,6 +19,8 @@ WIDTH = 16
 WINDOW = 100e-12
 SETTLED_BEFORE_EDGE = 0.5e-9
 PROBED_WORDS = (0, 15)
+LINES = [f"v(xdut.xarray.ml{word})" for word in range(WIDTH)] + ["v(xdut.xarray.mlr)"]
+CHAIN_WORD = 0
 
 
 def crossing(time, values, level, start, stop, rising):
@@ -164,6 +167,88 @@ def ml_moves(columns, searches, events, words=PROBED_WORDS):
     return moves
 
 
+def difference(columns, name, reference):
+    return [a - b for a, b in zip(column(columns, name), column(columns, reference))]
+
+
+def crossing_of(columns, values, start, stop, label):
+    """First upward zero crossing of a difference between start and stop."""
+    time = next(iter(columns.values()))
+    found = crossing(time, values, 0.0, start, stop, True)
+    if found is None:
+        raise WaveformError(f"no {label} between {start:.4e} and {stop:.4e} s")
+    return found
+
+
+def chain(columns, searches, vdd, word=CHAIN_WORD):
+    """Steps of the search-time chain (s) for a full-match search followed by
+    a search in which every word misses, taken on one word and the replica."""
+    if len(searches) < 2:
+        raise WaveformError("the chain needs a full-match search and a miss after it")
+    (edge, end, vector), (miss_edge, miss_end, miss_vector) = searches[0], searches[1]
+    if not (vector >> word) & 1 or (miss_vector >> word) & 1:
+        raise WaveformError(f"word {word} must match in the first search and miss in the second")
+    half = vdd / 2
+    clk = clock_rise(columns, edge, vdd)
+    evaluate = first_crossing(columns, "v(xdut.eval)", half, clk, end, True, "EVAL")
+    reset_off = first_crossing(columns, "v(xdut.mlrst)", half, clk - 1e-9, end, False, "MLRST")
+    line = f"v(xdut.xarray.ml{word})"
+    above_ref = crossing_of(columns, difference(columns, line, "v(xdut.vref)"), evaluate, end,
+                            f"ML{word} crossing VREF")
+    compared = first_crossing(columns, f"v(xdut.xarray.cmp{word})", half, above_ref, end, True, f"CMP{word}")
+    above_trip = crossing_of(columns, difference(columns, "v(xdut.xarray.mlr)", "v(xdut.vtrip)"), evaluate, end,
+                             "replica line crossing VTRIP")
+    trip = first_crossing(columns, "v(xdut.trip)", half, above_trip, end, True, "TRIP")
+    ole = first_crossing(columns, "v(xdut.ole)", half, trip, end, True, "OLE")
+    rise = first_crossing(columns, f"v(match{word})", half, ole, end, True, f"MATCH{word}")
+
+    miss_clk = clock_rise(columns, miss_edge, vdd)
+    miss_ole = first_crossing(columns, "v(xdut.ole)", half, miss_clk, miss_end, True, "OLE")
+    fall = first_crossing(columns, f"v(match{word})", half, miss_ole, miss_end, False, f"MATCH{word}")
+    return {"clk_to_eval": evaluate - clk,
+            "mlrst_after_eval": reset_off - evaluate,
+            "eval_to_vref": above_ref - evaluate,
+            "comparator": compared - above_ref,
+            "eval_to_vtrip": above_trip - evaluate,
+            "replica_comparator": trip - above_trip,
+            "trip_to_ole": ole - trip,
+            "ole_to_match_rise": rise - ole,
+            "ole_to_match_fall": fall - miss_ole}
+
+
+def lines_at_eval(columns, searches, vdd):
+    """Highest level (V) of any match line or the replica line at each EVAL rise."""
+    time = next(iter(columns.values()))
+    worst = None
+    for edge, end, _ in searches:
+        evaluate = first_crossing(columns, "v(xdut.eval)", vdd / 2, clock_rise(columns, edge, vdd), end, True, "EVAL")
+        for name in LINES:
+            level = abs(sample(time, column(columns, name), evaluate))
+            worst = level if worst is None else max(worst, level)
+    return worst
+
+
+def miss_over_reference(columns, searches, events, vdd):
+    """Highest excursion (V) of a missing line above VREF from EVAL to the
+    closing of the output latch, over every search; negative while every
+    missing line stays below VREF."""
+    time = next(iter(columns.values()))
+    reference = column(columns, "v(xdut.vref)")
+    worst = None
+    for (edge, end, vector), event in zip(searches, events):
+        evaluate = first_crossing(columns, "v(xdut.eval)", vdd / 2, event["clk"], end, True, "EVAL")
+        for word in range(WIDTH):
+            if (vector >> word) & 1:
+                continue
+            line = column(columns, f"v(xdut.xarray.ml{word})")
+            above = [sample(time, line, t) - sample(time, reference, t) for t in (evaluate, event["ole"])]
+            above += [v - r for t, v, r in zip(time, line, reference) if evaluate < t < event["ole"]]
+            worst = max(above) if worst is None else max(worst, max(above))
+    if worst is None:
+        raise WaveformError("no search has a missing word")
+    return worst
+
+
 def main(argv):
     if len(argv) == 3:
         table, expected_path, vdd = argv[0], argv[1], float(argv[2])
@@ -185,6 +270,11 @@ def main(argv):
         print(f"trip_to_done_ns_{number} = {(event['done'] - event['trip']) * 1e9:.4f}")
         print(f"done_to_ole_ns_{number} = {(event['ole'] - event['done']) * 1e9:.4f}")
         print(f"done_to_mlrst_ns_{number} = {(event['mlrst'] - event['done']) * 1e9:.4f}")
+
+    for step, seconds in chain(columns, searches, vdd).items():
+        print(f"chain_{step}_ns = {seconds * 1e9:.4f}")
+    print(f"lines_at_eval_mv = {lines_at_eval(columns, searches, vdd) * 1e3:.2f}")
+    print(f"miss_over_vref_mv = {miss_over_reference(columns, searches, events, vdd) * 1e3:.2f}")
 
 
 if __name__ == "__main__":

@@ -201,3 +201,116 @@ def test_garbled_table_fails_the_script(tmp_path):
     expected.write_text("1.0e-09 1.1e-08 ffff\n")
     with pytest.raises(WaveformError, match="not a number"):
         measure.main([str(ROOT / "tests" / "cases" / "search_garbled.txt"), str(expected), "1.2"])
+
+
+# ------------------------------------------------------------------------------
+# Search-time chain and line levels
+# ------------------------------------------------------------------------------
+# One full-match search at 1 ns and one all-miss search at 11 ns. Each digital
+# net crosses half VDD 50 ps after its ramp starts.
+CHAIN = {"eval": 0.40e-9, "mlrst": 0.30e-9, "cmp": 1.50e-9, "trip": 1.90e-9, "ole": 2.10e-9, "match": 2.30e-9}
+VREF = 0.25
+VTRIP = 0.35
+SLOPE = 0.5e9
+
+
+def chain_table(miss_peak=0.10, line_start=0.0):
+    columns = {"time": grid(22e-9)}
+    time = columns["time"]
+    first, second = 1e-9, 11e-9
+    clock = [a - b + c for a, b, c in zip(ramp(time, first - 25e-12, 0, VDD, 50e-12),
+                                          ramp(time, first + 5e-9, 0, VDD, 50e-12),
+                                          ramp(time, second - 25e-12, 0, VDD, 50e-12))]
+    columns["v(clk)"] = clock
+
+    def pulse(rise, fall):
+        return [a - b for a, b in zip(ramp(time, rise - 50e-12, 0, VDD), ramp(time, fall - 50e-12, 0, VDD))]
+
+    def both(offset, width):
+        return [a + b for a, b in zip(pulse(first + offset, first + offset + width),
+                                      pulse(second + offset, second + offset + width))]
+
+    columns["v(xdut.eval)"] = both(CHAIN["eval"], 2.5e-9)
+    columns["v(xdut.mlrst)"] = [VDD - v for v in both(CHAIN["mlrst"], 2.8e-9)]
+    columns["v(xdut.trip)"] = both(CHAIN["trip"], 1.0e-9)
+    columns["v(xdut.ole)"] = both(CHAIN["ole"], 0.6e-9)
+    columns["v(xdut.xarray.cmp0)"] = pulse(first + CHAIN["cmp"], first + 4e-9)
+    columns["v(match0)"] = pulse(first + CHAIN["match"], second + CHAIN["ole"] + 0.25e-9)
+    columns["v(xdut.vref)"] = [VREF] * len(time)
+    columns["v(xdut.vtrip)"] = [VTRIP] * len(time)
+
+    evaluate = first + CHAIN["eval"]
+
+    def matching(t):
+        if first < t < first + 4e-9:
+            return line_start + max(t - evaluate, 0.0) * SLOPE
+        return line_start
+
+    def missing(t):
+        # matches in the first search, rises to miss_peak and settles in the second
+        if second + CHAIN["eval"] < t < second + 4e-9:
+            return miss_peak * min((t - second - CHAIN["eval"]) / 0.3e-9, 1.0)
+        return matching(t)
+
+    for word in range(16):
+        columns[f"v(xdut.xarray.ml{word})"] = [missing(t) for t in time]
+    columns["v(xdut.xarray.mlr)"] = [matching(t) * 0.5 for t in time]
+    return columns, [(first, 9e-9, 0xFFFF), (second, 19e-9, 0x0000)]
+
+
+def test_chain_known_answer():
+    columns, searches = chain_table()
+    steps = measure.chain(columns, searches, VDD)
+    assert steps["clk_to_eval"] == pytest.approx(CHAIN["eval"], abs=5e-12)
+    assert steps["mlrst_after_eval"] == pytest.approx(CHAIN["mlrst"] - CHAIN["eval"], abs=5e-12)
+    assert steps["eval_to_vref"] == pytest.approx(VREF / SLOPE, abs=5e-12)
+    assert steps["comparator"] == pytest.approx(CHAIN["cmp"] - CHAIN["eval"] - VREF / SLOPE, abs=5e-12)
+    assert steps["eval_to_vtrip"] == pytest.approx(VTRIP / (SLOPE * 0.5), abs=5e-12)
+    assert steps["replica_comparator"] == pytest.approx(CHAIN["trip"] - CHAIN["eval"] - VTRIP / (SLOPE * 0.5),
+                                                        abs=5e-12)
+    assert steps["trip_to_ole"] == pytest.approx(CHAIN["ole"] - CHAIN["trip"], abs=5e-12)
+    assert steps["ole_to_match_rise"] == pytest.approx(CHAIN["match"] - CHAIN["ole"], abs=5e-12)
+    assert steps["ole_to_match_fall"] == pytest.approx(0.25e-9, abs=5e-12)
+
+
+def test_chain_refuses_a_first_search_that_misses():
+    columns, searches = chain_table()
+    with pytest.raises(WaveformError, match="must match"):
+        measure.chain(columns, [searches[1], searches[0]], VDD)
+
+
+def test_chain_without_trip_fails():
+    columns, searches = chain_table()
+    columns["v(xdut.trip)"] = [0.0] * len(columns["time"])
+    with pytest.raises(WaveformError, match="no TRIP"):
+        measure.chain(columns, searches, VDD)
+
+
+def test_lines_at_eval_known_answer():
+    columns, searches = chain_table(line_start=0.012)
+    assert measure.lines_at_eval(columns, searches, VDD) == pytest.approx(0.012, abs=1e-4)
+
+
+def test_highest_line_at_eval_found_in_either_order():
+    for high, low in ((3, 12), (12, 3)):
+        columns, searches = chain_table()
+        time = columns["time"]
+        columns[f"v(xdut.xarray.ml{high})"] = [v + 0.030 for v in columns[f"v(xdut.xarray.ml{high})"]]
+        columns[f"v(xdut.xarray.ml{low})"] = [v + 0.010 for v in columns[f"v(xdut.xarray.ml{low})"]]
+        assert measure.lines_at_eval(columns, searches, VDD) == pytest.approx(0.030, abs=1e-4)
+
+
+def test_miss_over_reference_sign():
+    # a miss that settles at 100 mV stays 150 mV below VREF; one at 300 mV
+    # stands 50 mV above it
+    for peak, answer in ((0.10, -0.15), (0.30, 0.05)):
+        columns, searches = chain_table(miss_peak=peak)
+        events = [{"clk": edge, "ole": edge + CHAIN["ole"] + 0.6e-9} for edge, _, _ in searches]
+        assert measure.miss_over_reference(columns, searches, events, VDD) == pytest.approx(answer, abs=1e-3)
+
+
+def test_missing_replica_line_fails():
+    columns, searches = chain_table()
+    del columns["v(xdut.xarray.mlr)"]
+    with pytest.raises(WaveformError, match="no column v\\(xdut.xarray.mlr\\)"):
+        measure.lines_at_eval(columns, searches, VDD)
