@@ -46,34 +46,28 @@ save i(vpin_vdd) i(vpin_vddml) i(vpin_vdddrv) i(vpin_iref) v(vdd)
 + v(xdut.xarray.xword15.xbit15.x) v(xdut.xarray.xword15.xbit15.y)
 
 * ------------------------------------------------------------------------------
-* Standby, reference on, then off
+* Standby, reference off, then on
 * ------------------------------------------------------------------------------
-* The transient starts in standby from the initial conditions of the stimulus
-* (uic), with no operating point, and every other node starts at ground. The
-* 10 uA reference is on from 1 ns to 8 ns, with the IREF leg open, and the
-* figure of the specification comes from the later window. The supplies are
-* still settling from the start in both windows: at fast the earlier one
-* reads about 3 uA higher with or without the reference, so only its IREF
-* pin current shows what the reference does, and the later one still drifts
-* by standby_drift_pct, so the figure reads high.
+* The operating point is taken in standby with every latch, flop and cell
+* loop held by .ic at the corner's supply, so the transient starts settled.
+* The figure of the specification comes from the window with the reference
+* off. The 10 uA reference then comes on, with the IREF leg open, and the
+* later window shows what it adds.
 alterparam iref_on=0
 reset
-stop when time = 1n
-stop when time = 8n
-tran 1n 12n uic
+stop when time = 2n
+tran 0.2n 4n
 alter iref_in dc = 10u
 resume
-alter iref_in dc = 0
-resume
 
-meas tran i_vdd_on    avg i(vpin_vdd)    from=6n to=8n
-meas tran i_vddml_on  avg i(vpin_vddml)  from=6n to=8n
-meas tran i_vdddrv_on avg i(vpin_vdddrv) from=6n to=8n
-meas tran i_iref_on   avg i(vpin_iref)   from=6n to=8n
-meas tran i_vdd       avg i(vpin_vdd)    from=10n to=12n
-meas tran i_vddml     avg i(vpin_vddml)  from=10n to=12n
-meas tran i_vdddrv    avg i(vpin_vdddrv) from=10n to=12n
-meas tran i_iref      avg i(vpin_iref)   from=10n to=12n
+meas tran i_vdd       avg i(vpin_vdd)    from=1n to=2n
+meas tran i_vddml     avg i(vpin_vddml)  from=1n to=2n
+meas tran i_vdddrv    avg i(vpin_vdddrv) from=1n to=2n
+meas tran i_iref      avg i(vpin_iref)   from=1n to=2n
+meas tran i_vdd_on    avg i(vpin_vdd)    from=3n to=4n
+meas tran i_vddml_on  avg i(vpin_vddml)  from=3n to=4n
+meas tran i_vdddrv_on avg i(vpin_vdddrv) from=3n to=4n
+meas tran i_iref_on   avg i(vpin_iref)   from=3n to=4n
 
 let vdd_on_ua    = i_vdd_on*1e6
 let vddml_on_ua  = i_vddml_on*1e6
@@ -97,10 +91,10 @@ echo "vdddrv_ua = $&vdddrv_ua"
 echo "iref_pin_ua = $&iref_pin"
 echo "standby_ua = $&standby"
 
-* drift over the last window, to show how far the supplies still settle
+* drift over the figure's window, to show that the supplies have settled
 let supply = i(vpin_vdd) + i(vpin_vddml) + i(vpin_vdddrv)
-meas tran i_early avg supply from=10n to=11n
-meas tran i_late  avg supply from=11n to=12n
+meas tran i_early avg supply from=1n to=1.5n
+meas tran i_late  avg supply from=1.5n to=2n
 let drift = (i_early - i_late)/i_late*100
 echo "standby_drift_pct = $&drift"
 
@@ -109,14 +103,14 @@ echo "standby_drift_pct = $&drift"
 * ------------------------------------------------------------------------------
 * word 0 bits 0 and 15 (0, don't care), word 7 bit 8 (1), word 15 bit 15 (0)
 let level = v(vdd)[0]
-meas tran w0b0x   find v(xdut.xarray.xword0.xbit0.x)   at=12n
-meas tran w0b0y   find v(xdut.xarray.xword0.xbit0.y)   at=12n
-meas tran w0b15x  find v(xdut.xarray.xword0.xbit15.x)  at=12n
-meas tran w0b15y  find v(xdut.xarray.xword0.xbit15.y)  at=12n
-meas tran w7b8x   find v(xdut.xarray.xword7.xbit8.x)   at=12n
-meas tran w7b8y   find v(xdut.xarray.xword7.xbit8.y)   at=12n
-meas tran w15b15x find v(xdut.xarray.xword15.xbit15.x) at=12n
-meas tran w15b15y find v(xdut.xarray.xword15.xbit15.y) at=12n
+meas tran w0b0x   find v(xdut.xarray.xword0.xbit0.x)   at=4n
+meas tran w0b0y   find v(xdut.xarray.xword0.xbit0.y)   at=4n
+meas tran w0b15x  find v(xdut.xarray.xword0.xbit15.x)  at=4n
+meas tran w0b15y  find v(xdut.xarray.xword0.xbit15.y)  at=4n
+meas tran w7b8x   find v(xdut.xarray.xword7.xbit8.x)   at=4n
+meas tran w7b8y   find v(xdut.xarray.xword7.xbit8.y)   at=4n
+meas tran w15b15x find v(xdut.xarray.xword15.xbit15.x) at=4n
+meas tran w15b15y find v(xdut.xarray.xword15.xbit15.y) at=4n
 let lost = (w0b0x gt 0.1*level) + (w0b0y lt 0.9*level) + (w0b15x gt 0.1*level) + (w0b15y gt 0.1*level)
 let lost = lost + (w7b8x lt 0.9*level) + (w7b8y gt 0.1*level) + (w15b15x gt 0.1*level) + (w15b15y lt 0.9*level)
 echo "cells_lost = $&lost"

@@ -4,11 +4,10 @@
 """Writes build/stim/leakage.inc: the search bench's table by .ic, and every
 input, CLK and BIAS_EN held low behind its source resistance.
 
-The deck starts the transient from these initial conditions (uic) and takes
-no operating point, so every node of a latch, flop or cell loop gets its
-standby level here and every other node starts at ground. The whole macro in
-standby with its data held by .ic did not converge in 15 minutes at fast,
-and the awake operating point took most of a 20-minute run.
+Every node of a latch, flop or cell loop gets its standby level here, high
+nodes at the corner's supply, and the deck's operating point holds them
+there. With consistent levels no current flows into an initial condition,
+so the transient that follows starts settled.
 """
 import sys
 from pathlib import Path

@@ -86,14 +86,14 @@ def match_vector(words, key):
     return vector
 
 
-IC_HIGH = 1.0
+IC_HIGH = "{vdd}"
 
 
 def word_ic(word, din, care):
     """.ic lines that preload one word instance (its path) with din and care.
 
-    ngspice takes no expression in .ic, so a high node starts at IC_HIGH, a
-    level every corner's latches regenerate from.
+    A high node starts at the corner's supply (IC_HIGH), so the latches hold
+    their state without drawing current through the initial condition.
     """
     high = lambda bit: f"{IC_HIGH if bit else 0}"
     lines = []

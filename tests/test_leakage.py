@@ -14,7 +14,7 @@ from search import BASE, stored
 from stimulus import CLOCK_OHMS, IC_HIGH, SOURCE_OHMS, macro_pins
 
 DECK = (ROOT / "bench" / "leakage.sp").read_text()
-CELL = re.compile(r"v\(xdut\.xarray\.xword(\d+)\.xbit(\d+)\.(xb|x|yb|y)\)=([\d.]+)")
+CELL = re.compile(r"v\(xdut\.xarray\.xword(\d+)\.xbit(\d+)\.(xb|x|yb|y)\)=([\d.]+|\{vdd\})")
 
 
 @pytest.fixture(scope="module")
@@ -29,8 +29,8 @@ def preloaded(lines):
     for line in lines:
         if line.startswith(".ic"):
             for word, bit, node, level in CELL.findall(line):
-                assert float(level) in (0, IC_HIGH), line
-                table[(int(word), int(bit), node)] = int(float(level) == IC_HIGH)
+                assert level in ("0", IC_HIGH), line
+                table[(int(word), int(bit), node)] = int(level == IC_HIGH)
     return table
 
 
@@ -76,8 +76,8 @@ def loop_nodes(lines):
     levels = {}
     for line in lines:
         if line.startswith(".ic") and ".xbit" not in line:
-            for node, level in re.findall(r"v\((\S+)\)=([\d.]+)", line):
-                levels[node] = float(level)
+            for node, level in re.findall(r"v\((\S+)\)=([\d.]+|\{vdd\})", line):
+                levels[node] = level if level == IC_HIGH else float(level)
     return levels
 
 
@@ -107,8 +107,9 @@ def test_timing_latches_and_output_latches_start_in_standby(lines):
         assert [levels[f"{sense}.{n}"] for n in ("dl", "nq", "qb")] == [IC_HIGH, 0, IC_HIGH]
 
 
-def test_deck_starts_from_the_initial_conditions():
-    assert re.search(r"^tran \S+ \S+ uic$", DECK, re.M)
+def test_deck_starts_from_an_operating_point_held_by_the_initial_conditions():
+    assert re.search(r"^tran \S+ \S+$", DECK, re.M)
+    assert not re.search(r"^tran .* uic$", DECK, re.M)
 
 
 def deck_checks():
@@ -138,21 +139,22 @@ def seconds(text):
 
 
 def test_windows_follow_the_reference_and_lie_inside_the_run():
-    stop = seconds(re.search(r"^tran \S+ (\S+) uic$", DECK, re.M).group(1))
-    on, off = [seconds(t) for t in re.findall(r"^stop when time = (\S+)$", DECK, re.M)]
+    stop = seconds(re.search(r"^tran \S+ (\S+)$", DECK, re.M).group(1))
+    (on,) = [seconds(t) for t in re.findall(r"^stop when time = (\S+)$", DECK, re.M)]
     windows = {name: (seconds(a), seconds(b))
                for name, a, b in re.findall(r"^meas tran (\w+)\s+avg \S+\s+from=(\S+) to=(\S+)$", DECK, re.M)}
     assert len(windows) == 10
-    assert 0 < on < off < stop
+    assert 0 < on < stop
     for name, (start, end) in windows.items():
-        assert start < end <= stop, name
+        assert 0 < start < end <= stop, name
         if name.endswith("_on"):
-            assert on < start and end <= off, name
+            assert on < start, name
         else:
-            assert start > off, name
-    # the reference is switched on at the first stop and off at the second
+            assert end <= on, name
+    # the reference is switched on at the stop, after the operating point
+    # and the figure's window ran without it
     switches = re.findall(r"^alter iref_in dc = (\S+)\nresume$", DECK, re.M)
-    assert switches == ["10u", "0"]
+    assert switches == ["10u"]
     assert DECK.index("alterparam iref_on=0") < DECK.index("tran ")
 
 

@@ -86,12 +86,12 @@ def searches(cases):
 def stored_table(generated):
     """Stored bits per word, read back from the .ic lines as (X, Y) pairs."""
     table = {}
-    pattern = re.compile(r"v\(xdut\.xarray\.xword(\d+)\.xbit(\d+)\.(x|y)\)=([\d.]+)")
+    pattern = re.compile(r"v\(xdut\.xarray\.xword(\d+)\.xbit(\d+)\.(x|y)\)=([\d.]+|\{vdd\})")
     for line in (generated / "mode.inc").read_text().splitlines():
         if line.startswith(".ic"):
             for word, bit, node, value in pattern.findall(line):
-                assert float(value) in (0, IC_HIGH), line
-                table.setdefault(int(word), {}).setdefault(int(bit), {})[node] = int(float(value) == IC_HIGH)
+                assert value in ("0", IC_HIGH), line
+                table.setdefault(int(word), {}).setdefault(int(bit), {})[node] = int(value == IC_HIGH)
     return {word: [(bits[b]["x"], bits[b]["y"]) for b in range(16)] for word, bits in table.items()}
 
 
@@ -149,10 +149,10 @@ def test_one_bit_miss_key_differs_from_odd_words_in_one_care_bit(built):
 
 def test_output_latches_start_at_the_preset(generated):
     found = {}
-    pattern = re.compile(r"v\(xdut\.xarray\.xword(\d+)\.xsense\.(dl|nq|qb)\)=([\d.]+)")
+    pattern = re.compile(r"v\(xdut\.xarray\.xword(\d+)\.xsense\.(dl|nq|qb)\)=([\d.]+|\{vdd\})")
     for line in (generated / "mode.inc").read_text().splitlines():
         for word, node, value in pattern.findall(line):
-            found.setdefault(int(word), {})[node] = float(value) == IC_HIGH
+            found.setdefault(int(word), {})[node] = value == IC_HIGH
     assert sorted(found) == list(range(16))
     for word, nodes in found.items():
         # MATCH is NQ buffered twice; DL and QB are its complement
