@@ -88,3 +88,25 @@ plots:
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Layout: leaf cells and their rows, drawn by Magic from layout/*.tcl
+# ------------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC    := MAGTYPE=mag magic -dnull -noconsole -rcfile $(MAGICRC)
+
+.PHONY: layout
+layout: build/layout/tcam_row.gds build/layout/replica_row.gds
+
+build/layout/tcam_cell.gds build/layout/replica_cell.gds: build/layout/%.gds: layout/%.tcl layout/common.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/$*.mag
+	cd build/layout && $(MAGIC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1
+	@grep -q '^$*: .* drc 0$$' build/layout/$*.log || { grep -A20 '^$*: ' build/layout/$*.log; exit 1; }
+
+build/layout/tcam_row.gds build/layout/replica_row.gds: build/layout/%_row.gds: layout/rows.tcl layout/common.tcl build/layout/%_cell.gds
+	rm -f build/layout/$*_row.mag
+	cd build/layout && ROW=$* $(MAGIC) ../../layout/rows.tcl < /dev/null > $*_row.log 2>&1
+	@grep -q '^$*_row: .* drc 0$$' build/layout/$*_row.log || { grep -A20 '^$*_row: ' build/layout/$*_row.log; exit 1; }
