@@ -37,6 +37,93 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
+# ------------------------------------------------------------------------------
+# Parts shared by tcam_cell and replica_cell
+# ------------------------------------------------------------------------------
+# The replica draws the same gates, pads and wires as the bit, so that its
+# match line sees the same wire load, and ties them where the bit has a latch.
+
+proc substrate_rail {} {
+    global cell_width
+    rect psd 0 0 $cell_width 0.30
+    foreach x {0.30 0.92 1.60 2.30 3.00 3.68 4.30} {
+        rect psc [expr {$x - 0.08}] 0.07 [expr {$x + 0.08}] 0.23
+    }
+    rect m1 0 0    $cell_width 0.30
+    rect m1 0 4.11 $cell_width 4.90
+}
+
+# compare strip of one half with its match-line and search-line landings
+proc compare_half {} {
+    rect ndiff 0.80 1.73 2.30 2.23
+    rect ndc   0.87 1.80 1.03 1.96
+    rect ndc   2.22 1.80 2.38 1.96
+
+    rect poly 1.71 1.55 1.84 2.30
+    rect poly 1.71 2.30 2.01 2.60
+    rect pc   1.78 2.37 1.94 2.53
+
+    rect m1   0.80  1.775 1.10  2.085
+    rect m1   2.22  0.30  2.38  2.01
+    rect m1   1.755 2.305 2.075 2.595
+    rect via1 0.85  1.78  1.05  1.98
+    rect via1 1.76  2.35  1.96  2.55
+    rect m2   1.67  2.26  2.05  2.64
+    rect via2 1.715 2.35  1.915 2.55
+}
+
+# gate lines, pads and wires of one half around its latch
+proc wiring_half {} {
+
+    # word line with its landing
+    rect poly 0    0.88  2.30 1.01
+    rect poly 1.74 0.795 2.04 1.095
+    rect pc   1.81 0.865 1.97 1.025
+    rect m1   1.785 0.815 1.995 1.255
+    rect via1 1.79  1.01  1.99  1.21
+
+    # XB gate line with its pad on the upper track
+    rect poly 0.57 1.19 0.70 3.52
+    rect poly 0.54 2.78 0.84 3.08
+    rect pc   0.61 2.85 0.77 3.01
+
+    # X gate line, through the compare strip, pad on the lower track
+    rect poly 1.14  1.19 1.27  3.52
+    rect poly 0.975 2.30 1.275 2.60
+    rect pc   1.045 2.37 1.205 2.53
+
+    # X and XB columns, pull-down VSS, cross-coupling tracks
+    rect m1 0.27  1.24 0.43  3.43
+    rect m1 1.41  1.24 1.57  3.43
+    rect m1 0.84  0.30 1.00  1.50
+    rect m1 0.27  2.37 1.205 2.53
+    rect m1 1.045 2.32 1.205 2.58
+    rect m1 0.61  2.85 1.57  3.01
+    rect m1 0.61  2.80 0.77  3.06
+
+    # bit-line landings
+    rect m1   0.185 0.515 0.515 0.805
+    rect m1   1.265 0.515 1.595 0.805
+    rect via1 0.25  0.56  0.45  0.76
+    rect via1 1.39  0.56  1.59  0.76
+    rect m2   0.16  0.41  0.54  0.79
+    rect m2   1.30  0.41  1.68  0.79
+    rect via2 0.25  0.50  0.45  0.70
+    rect via2 1.305 0.50  1.505 0.70
+}
+
+# row lines on metal 2 and columns on metal 3
+set columns {BLX 0.35 BLXB 1.405 SLB 1.815 SL 2.785 BLYB 3.195 BLY 4.25}
+
+proc row_lines {} {
+    global cell_width cell_height columns
+    rect m2 0 1.005 $cell_width 1.215
+    rect m2 0 1.775 $cell_width 1.985
+    foreach {name x} $columns {
+        rect m3 [expr {$x - 0.10}] 0 [expr {$x + 0.10}] $cell_height
+    }
+}
+
 proc finish {cell} {
     select top cell
     drc check
