@@ -43,11 +43,14 @@ proc pin {name layer x1 y1 x2 y2} {
 # The replica draws the same gates, pads and wires as the bit, so that its
 # match line sees the same wire load, and ties them where the bit has a latch.
 
+# The tap contacts keep 0.09 from the cell edge, so that rows flipped onto
+# each other keep their contact spacing; the tap widens around each contact.
 proc substrate_rail {} {
     global cell_width
     rect psd 0 0 $cell_width 0.30
-    foreach x {0.30 0.92 1.60 2.30 3.00 3.68 4.30} {
-        rect psc [expr {$x - 0.08}] 0.07 [expr {$x + 0.08}] 0.23
+    foreach x {0.92 2.30 3.68} {
+        rect psd [expr {$x - 0.15}] 0.30 [expr {$x + 0.15}] 0.32
+        rect psc [expr {$x - 0.08}] 0.09 [expr {$x + 0.08}] 0.25
     }
     rect m1 0 0    $cell_width 0.30
     rect m1 0 4.11 $cell_width 4.90
