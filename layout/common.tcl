@@ -72,7 +72,7 @@ proc compare_half {} {
     rect via1 0.85  1.78  1.05  1.98
     rect via1 1.76  2.35  1.96  2.55
     rect m2   1.67  2.26  2.05  2.64
-    rect via2 1.715 2.35  1.915 2.55
+    rect via2 1.845 2.35  2.045 2.55
 }
 
 # gate lines, pads and wires of one half around its latch
@@ -110,13 +110,14 @@ proc wiring_half {} {
     rect via1 0.25  0.56  0.45  0.76
     rect via1 1.39  0.56  1.59  0.76
     rect m2   0.16  0.41  0.54  0.79
-    rect m2   1.30  0.41  1.68  0.79
+    rect m2   0.945 0.41  1.68  0.79
     rect via2 0.25  0.50  0.45  0.70
-    rect via2 1.305 0.50  1.505 0.70
+    rect via2 0.95  0.50  1.15  0.70
 }
 
 # row lines on metal 2 and columns on metal 3
-set columns {BLX 0.35 BLXB 1.405 SLB 1.815 SL 2.785 BLYB 3.195 BLY 4.25}
+# Columns are spread so that a search line sees little of its neighbours.
+set columns {BLX 0.35 BLXB 1.05 SLB 1.945 SL 2.655 BLYB 3.55 BLY 4.25}
 
 proc row_lines {} {
     global cell_width cell_height columns

@@ -35,7 +35,7 @@ if {$kind eq "tcam"} {
     pin WL m2 0 1.005 $length 1.215
     for {set bit 0} {$bit < $bits} {incr bit} {
         set x0 [expr {$bit * $W}]
-        foreach {name x} {BLX 0.35 BLXB 1.405 SLB 1.815 SL 2.785 BLYB 3.195 BLY 4.25} {
+        foreach {name x} $columns {
             pin $name$bit m3 [expr {$x0 + $x - 0.10}] 0 [expr {$x0 + $x + 0.10}] $H
         }
     }
