@@ -6,7 +6,7 @@
 # Cell pitch of tcam_cell and replica_cell (um)
 # ------------------------------------------------------------------------------
 set cell_width  4.60
-set cell_height 5.14
+set cell_height 4.70
 
 # ------------------------------------------------------------------------------
 # Painting
@@ -46,14 +46,14 @@ proc pin {name layer x1 y1 x2 y2} {
 # The tap contacts keep 0.09 from the cell edge, so that rows flipped onto
 # each other keep their contact spacing; the tap widens around each contact.
 proc substrate_rail {} {
-    global cell_width
+    global cell_width cell_height
     rect psd 0 0 $cell_width 0.30
     foreach x {0.92 2.30 3.68} {
         rect psd [expr {$x - 0.15}] 0.30 [expr {$x + 0.15}] 0.32
         rect psc [expr {$x - 0.08}] 0.09 [expr {$x + 0.08}] 0.25
     }
     rect m1 0 0    $cell_width 0.30
-    rect m1 0 4.11 $cell_width 4.90
+    rect m1 0 4.11 $cell_width $cell_height
 }
 
 # compare strip of one half with its match-line and search-line landings

@@ -40,7 +40,7 @@ foreach {name x} $columns {
 # Ports
 # ------------------------------------------------------------------------------
 pin VSS m1 0 0     $W 0.30
-pin VDD m1 0 4.11  $W 4.90
+pin VDD m1 0 4.11  $W $H
 pin ML  m2 0 1.775 $W 1.985
 
 finish replica_cell

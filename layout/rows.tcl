@@ -28,7 +28,7 @@ for {set bit 0} {$bit < $bits} {incr bit} {
 # ------------------------------------------------------------------------------
 set length [expr {$bits * $W}]
 pin VSS m1 0 0     $length 0.30
-pin VDD m1 0 4.11  $length 4.90
+pin VDD m1 0 4.11  $length $H
 pin ML  m2 0 1.775 $length 1.985
 
 if {$kind eq "tcam"} {

@@ -15,10 +15,12 @@ set H $cell_height
 # well on a lone cell; in a row the wells of neighbours overlap.
 rect nwell -0.11 2.70 [expr {$W + 0.11}] $H
 substrate_rail
-rect nsd 0.30 4.60 [expr {$W - 0.30}] 4.90
-foreach x {0.50 1.20 1.90 2.70 3.40 4.10} {
-    rect nsc [expr {$x - 0.08}] 4.67 [expr {$x + 0.08}] 4.83
-}
+
+# well tap between the two pairs of pull-ups, where it costs no height
+rect nsd 1.90 3.45 2.70 4.25
+rect nsc 2.22 3.60 2.38 3.76
+rect nsc 2.22 3.96 2.38 4.12
+rect m1  2.22 3.55 2.38 4.11
 
 # ------------------------------------------------------------------------------
 # One latch with its compare stack, drawn for X and mirrored for Y
@@ -68,7 +70,7 @@ set mirror ""
 # ------------------------------------------------------------------------------
 row_lines
 pin VSS m1 0 0     $W 0.30
-pin VDD m1 0 4.11  $W 4.90
+pin VDD m1 0 4.11  $W $H
 pin WL  m2 0 1.005 $W 1.215
 pin ML  m2 0 1.775 $W 1.985
 foreach {name x} $columns {
