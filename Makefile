@@ -16,8 +16,8 @@ SCH     := $(wildcard xschem/*.sch) $(wildcard xschem/*.sym)
 # Netlists
 # ------------------------------------------------------------------------------
 
-.PHONY: all netlist rows stimulus clean test check demo plots
-all: netlist rows stimulus
+.PHONY: all netlist rows stimulus layout clean test check demo plots
+all: netlist rows stimulus layout
 
 netlist: $(LEAVES:%=build/xschem/%.spice)
 
@@ -97,7 +97,6 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC    := MAGTYPE=mag magic -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: layout
 layout: build/layout/tcam_row.gds build/layout/replica_row.gds
 
 build/layout/tcam_cell.gds build/layout/replica_cell.gds: build/layout/%.gds: layout/%.tcl layout/common.tcl
