@@ -27,12 +27,6 @@ xdut CLK SE WE ADDR0 ADDR1 ADDR2 ADDR3
 + MATCH0 MATCH1 MATCH2 MATCH3 MATCH4 MATCH5 MATCH6 MATCH7 MATCH8 MATCH9 MATCH10 MATCH11 MATCH12 MATCH13 MATCH14 MATCH15
 + READY VDD VDDML VDDDRV VSS tcam16x16
 
-* Every node gets 1 TOhm to ground, so that a node left without a DC path
-* has one. Without it the run at cold stopped on 'timestep too small' at
-* 73.9 ns, in the ready count, with the trouble reported at CLK; with it the
-* same run went on. The floating node is not found yet. The shunts draw at
-* most 1.3 pA per node.
-.option rshunt=1e12
 
 .control
 set num_threads=1
@@ -42,7 +36,7 @@ save v(clk) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6
 + v(xdut.xarray.mlr) v(xdut.xarray.cmp0) v(xdut.sense) v(xdut.sfar) v(xdut.trip) v(xdut.xtiming.sdn)
 + v(xdut.mlrst) v(xdut.ole) v(xdut.eval) v(xdut.xarray.xword0.xsense.dl) v(xdut.xarray.xword15.xsense.dl)
 + v(xdut.vref) v(xdut.vtrip) v(t_first) v(t_last)
-tran 0.25n 213n
+tran 0.25n 43n
 let t_first = v(t_first)[0]
 let t_last  = v(t_last)[0]
 

@@ -272,3 +272,31 @@ The search deck now sets rshunt = 1e12, which draws at most 1.3 pA per
 node, and the run at cold finishes: supply_peak 20.4 %, search time
 3.99 ns. The same deck at typ gave 2.845 ns and 11.14 % against 2.873 ns
 and 11.21 % without the shunts.
+
+26. Initial conditions below the supply
+---------------------------------------
+
+Every bench wrote its initial conditions at a fixed 1.0 V, because .ic was
+taken to accept no expression. At fast (1.32 V) each high latch node was
+then held 0.32 V below its own pull-up during the operating point, and the
+standby operating point drew 11.5 mA from VDD and 10.6 mA from VDDDRV
+through the initial conditions. The transient that followed spent most of
+its time letting those nodes go, which is why the leakage bench had moved
+to a start from initial conditions alone (uic) and still read 6.79 uA,
+unsettled (entry 24). ngspice 45 takes {vdd} in .ic, so every high node
+now starts at the corner's supply. The standby operating point then holds
+the intended state without current into the initial conditions, and the
+leakage bench reads a settled figure (0.03 % drift) after 4 ns of
+transient in about 4 minutes at fast, where it took 12.8 minutes before.
+
+27. Cell latch leakage and channel length
+-----------------------------------------
+
+Longer NMOS channels were expected to cut the cell leakage. At ff, 1.32 V,
+85 C the cell with 0.3 um latch and access NMOS leaked 16.4 nA against
+3.8 nA with 0.13 um, since on this kit an NMOS leaks more as its channel
+grows from the minimum (reverse short-channel effect), while a longer PMOS
+leaks less. The cell now has 0.15/0.5 pull-ups and minimum 0.15/0.13
+pull-downs and access devices, and leaks 2.5 nA (0.65 uA for 256 cells).
+A write at sf, 0 C, 1.08 V still flips both latches within 60 ps of the
+word line.

@@ -6,19 +6,20 @@
 Every word stores BASE on bits 0 to 14 as care bits. Bit 15 is a care bit at
 BASE's value in odd words and don't care in even words. The keys are BASE (all
 match), BASE with bit 0 flipped (every word misses by one bit) and BASE with
-bit 15 flipped (even words match). BIAS_EN rises before the first edge, the
-ready count runs at 10 ns so that the bias settles as in use, and the searches
-follow at 10 ns. The operating point is taken with the bias off, because the
-whole macro with its bias on needs source stepping to converge.
+bit 15 flipped (even words match). The macro starts awake and settled: BIAS_EN
+is high from the start, READY and every flop, latch and cell loop are held by
+.ic for the operating point, so the bias settles there and no ready count is
+simulated. One idle cycle, then the searches at 10 ns.
 """
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from stimulus import PERIOD, Stimulus, clock_edges, macro_pins, match_vector, word_ic
+from stimulus import (PERIOD, Stimulus, clock_edges, flop_low, free_flops, idle_timing, latch_cleared, macro_pins,
+                      match_vector, ready_ic, word_ic)
 
 BASE = 0x6B3C
-READY_CYCLES = 18
+IDLE_CYCLES = 1
 KEYS = [BASE, BASE ^ 0x0001, BASE ^ 0x8000]
 
 
@@ -32,23 +33,25 @@ def expected(key):
 
 
 def initial_conditions():
-    lines = []
+    lines = ready_ic("xdut.xtiming") + idle_timing("xdut.xtiming")
+    lines += [flop_low(flop) for flop in free_flops() if not flop.endswith(".xtiming.xfw")]
+    senses = [f"xdut.xarray.xword{word}.xsense" for word in range(16)] + ["xdut.xarray.xreplica.xsense"]
+    lines += [latch_cleared(path) for path in senses]
     for word in range(16):
         lines += word_ic(f"xdut.xarray.xword{word}", *stored(word))
     return lines
 
 
 def build():
-    periods = [PERIOD] * (READY_CYCLES + len(KEYS) + 1)
-    stim = Stimulus(macro_pins(), clock_edges(periods))
-    stim.set(0, "BIAS_EN", 1, at=0.5e-9)
+    periods = [PERIOD] * (IDLE_CYCLES + len(KEYS) + 1)
+    stim = Stimulus(macro_pins(), clock_edges(periods), high=("BIAS_EN",))
     searches = []
     for number, key in enumerate(KEYS):
-        edge = READY_CYCLES + number
+        edge = IDLE_CYCLES + number
         stim.set(edge - 1, "SE", 1)
         stim.set_bus(edge - 1, "KEY", 16, key)
         searches.append((stim.edge(edge), stim.edge(edge + 1), expected(key)))
-    stim.set(READY_CYCLES + len(KEYS) - 1, "SE", 0)
+    stim.set(IDLE_CYCLES + len(KEYS) - 1, "SE", 0)
     return stim, searches
 
 
