@@ -109,3 +109,27 @@ build/layout/tcam_row.gds build/layout/replica_row.gds: build/layout/%_row.gds: 
 	rm -f build/layout/$*_row.mag
 	cd build/layout && ROW=$* $(MAGIC) ../../layout/rows.tcl < /dev/null > $*_row.log 2>&1
 	@grep -q '^$*_row: .* drc 0$$' build/layout/$*_row.log || { grep -A20 '^$*_row: ' build/layout/$*_row.log; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Corner crossings, outside CI
+# ------------------------------------------------------------------------------
+# Each block's shortest bench at the four corners of crossings/crossings.toml.
+# The corners of one bench run in turn, because signoff empties the bench's
+# run folder at each start.
+
+CROSSINGS        := sf_hot_bcs ff_cold_wcs ml_low ml_high
+CROSSING_BENCHES := margin preamp_dc ml_source_iv
+
+.PHONY: crossings
+crossings: $(CROSSING_BENCHES:%=build/crossings/%.txt)
+	@cat $^
+
+build/crossings/%.txt: all
+	@mkdir -p build/crossings
+	@rm -f $@.part
+	@for corner in $(CROSSINGS); do \
+	  signoff sim crossings/crossings.toml $* --corner $$corner > build/crossings/$*.$$corner.log 2>&1; \
+	  grep '^row ' build/crossings/$*.$$corner.log >> $@.part \
+	    || echo "$* $$corner: no figure, see build/crossings/$*.$$corner.log" >> $@.part; \
+	done
+	@mv $@.part $@
