@@ -106,12 +106,14 @@ cload14 ML_LOAD14 VSS 86f
 cload15 ML_LOAD15 VSS 87f
 
 * ------------------------------------------------------------------------------
-* Offset amplifier
+* Offset probe on the word's own line
 * ------------------------------------------------------------------------------
-* One more sense amplifier on VREF, idle like a word between searches, with OLE
-* held high so that its CMP follows the preamplifier. Its input ramps through
-* VREF after the searches.
-xoffset ML_OFFSET VREF VSS VSS VDD VSS VBP VBC VBS MATCH_OFFSET CMP_OFFSET VDDML VDD VSS ml_sense
+* After the searches a bench NMOS connects a slow ramp to the word's match
+* line, which MRST holds low between searches. The ramp follows VREF through a
+* sensing copy, so the word's own comparator is swept through its offset up
+* and down, in the same sample as the searches.
+eref    REF_COPY   0   VREF 0 1
+xprobe  PROBE_NODE PROBE_EN ML VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ------------------------------------------------------------------------------
 * Wire loads as in the array
@@ -170,59 +172,23 @@ cmatch  MATCH   VSS 15f
 
 .control
 set num_threads=1
-save v(vdd) v(ml) v(vref) v(sense) v(match) v(cmp_offset) v(ml_offset)
-+ v(match_edge) v(miss_edge) v(ramp_start) v(ramp_stop)
-* The step cap is 0.25 ns because with 0.5 ns the transient stalled (time step
-* too small, singular matrix at the rppd ladder in bias) at fast and in one sf
-* sample, where all comparators flip together. It costs about 2 % more time.
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(clk) v(eval) v(sense) v(ole) v(match) v(cmp) v(ml) v(mlr) v(vref) v(vtrip)
++ @n.xload1.xmsrc.nsg13_lv_pmos[ids] @n.xbias.xmst2.nsg13_lv_nmos[ids]
 tran 0.25n $&t_stop
-let t_match_edge = v(match_edge)[0]
-let t_miss_edge  = v(miss_edge)[0]
-let t_ramp_start = v(ramp_start)[0]
-let t_ramp_stop  = v(ramp_stop)[0]
-meas tran vdd_level find v(vdd) at=1n
-let half = vdd_level/2
 
-* sense instants
-meas tran t_match when v(sense)=$&half rise=1 from=$&t_match_edge to=$&t_miss_edge
-meas tran t_miss  when v(sense)=$&half rise=1 from=$&t_miss_edge to=$&t_ramp_start
-meas tran ml_match  find v(ml)   at=$&t_match
-meas tran ref_match find v(vref) at=$&t_match
-meas tran ml_miss   find v(ml)   at=$&t_miss
-meas tran ref_miss  find v(vref) at=$&t_miss
+* source currents, read before the first search
+let iml_a    = @n.xload1.xmsrc.nsg13_lv_pmos[ids]
+let ladder_a = @n.xbias.xmst2.nsg13_lv_nmos[ids]
+meas tran iml_at    find iml_a    at=1n
+meas tran ladder_at find ladder_a at=1n
+let ml_current_ua = abs(iml_at)*1e6
+let ladder_ua     = abs(ladder_at)*1e6
+echo "ml_current_ua = $&ml_current_ua"
+echo "ladder_ua = $&ladder_ua"
 
-* outputs
-* MATCH starts low, so a wrong output leaves one of these crossings missing
-meas tran t_match_out when v(match)=$&half rise=1 from=$&t_match_edge to=$&t_miss_edge
-meas tran t_miss_out  when v(match)=$&half fall=1 from=$&t_miss_edge to=$&t_ramp_start
-let t_match_held = t_miss_edge - 0.5n
-let t_miss_held  = t_ramp_start - 0.5n
-meas tran out_match find v(match) at=$&t_match_held
-meas tran out_miss  find v(match) at=$&t_miss_held
-
-* offset of the tracking amplifier
-let offset_in = v(ml_offset) - v(vref)
-meas tran t_flip when v(cmp_offset)=$&half rise=1 from=$&t_ramp_start to=$&t_ramp_stop
-meas tran offset find offset_in at=$&t_flip
-
-let match_mv   = (ml_match - ref_match)*1e3
-let miss_mv    = (ref_miss - ml_miss)*1e3
-let offset_mv  = offset*1e3
-let match_ns   = (t_match_out - t_match_edge)*1e9
-let miss_ns    = (t_miss_out - t_miss_edge)*1e9
-let worst      = match_mv
-if miss_mv lt match_mv
-  let worst = miss_mv
-end
-let margin = worst - abs(offset_mv)
-echo "match_mv = $&match_mv"
-echo "miss_mv = $&miss_mv"
-echo "offset_mv = $&offset_mv"
-echo "vref_v = $&ref_match"
-echo "match_out_v = $&out_match"
-echo "miss_out_v = $&out_miss"
-echo "match_out_ns = $&match_ns"
-echo "miss_out_ns = $&miss_ns"
-echo "margin_mv = $&margin"
+* waveforms for scripts/margin.py
+wrdata margin.txt v(vdd) v(clk) v(eval) v(sense) v(ole) v(match) v(cmp) v(ml) v(mlr) v(vref) v(vtrip)
 .endc
 .end

@@ -1,14 +1,19 @@
 # ==============================================================================
-# test_margin_stimulus.py   Search edges, loads and ramp of the margin bench
+# test_margin_stimulus.py   Stimulus and figures of the margin bench
 # ==============================================================================
 import re
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import margin
 from stimulus import PERIOD, word_ic
+from waveforms import WaveformError
+
+VDD = 1.08
 
 
 def rising_edges(stim):
@@ -16,6 +21,10 @@ def rising_edges(stim):
     return [float(time) * 1e-9 for (time, level), (_, after) in zip(points, points[1:])
             if level == "0" and after == "1"]
 
+
+# ------------------------------------------------------------------------------
+# Stimulus
+# ------------------------------------------------------------------------------
 
 def test_searches_sit_on_clock_edges_after_idle_cycles():
     stim = margin.build()
@@ -39,20 +48,148 @@ def test_load_cells_store_the_word_bit_zero():
     assert len(margin.load_cells()) == 15
 
 
-def test_ramp_crosses_vref_slowly_after_the_miss_search():
+def test_sweep_goes_up_and_back_down_after_the_miss_search():
     marks = margin.times(margin.build())
     assert marks["ramp_start"] > marks["miss_edge"] + PERIOD / 2
-    rate = margin.OFFSET_SPAN / (marks["ramp_stop"] - marks["ramp_start"])
-    assert abs(rate - 0.4e6) < 1e3
-    source = margin.offset_source(marks["ramp_start"], marks["ramp_stop"])[0]
-    levels = [float(v) for v in re.findall(r"n (-?[\d.]+)", source)]
-    assert levels == [-0.04, 0.04]
+    up = margin.OFFSET_SPAN / (marks["ramp_turn"] - marks["ramp_start"])
+    down = margin.OFFSET_SPAN / (marks["ramp_stop"] - marks["ramp_turn"])
+    assert abs(up - 2e6) < 1e3 and abs(down - 2e6) < 1e3
+    ramp = margin.probe_sources(marks)[0]
+    levels = [float(v) for v in re.findall(r"n (-?[\d.]+)", ramp)]
+    assert levels == [-0.06, 0.06, -0.06]
 
 
-def test_written_times_cover_the_ramp(tmp_path):
+def test_probe_opens_only_after_the_searches():
+    marks = margin.times(margin.build())
+    enable = margin.probe_sources(marks)[2]
+    opening = float(re.findall(r"(\S+)n 0 ", enable)[0]) * 1e-9
+    assert marks["miss_edge"] + PERIOD / 2 < opening < marks["ramp_start"]
+
+
+def test_written_times_cover_the_sweep(tmp_path):
     margin.main(tmp_path)
     text = (tmp_path / "margin.inc").read_text()
-    stop = float(re.search(r"vt_ramp_stop ramp_stop 0 (\S+)", text).group(1))
     end = float(re.search(r"\.csparam t_stop=(\S+)", text).group(1))
-    assert 0 < end - stop <= 2e-9
-    assert "vt_match_edge match_edge 0 2.2000e-08" in text
+    marks = margin.times(margin.build())
+    assert 0 < end - marks["ramp_stop"] <= 2e-9
+    assert "vprobe probe_src REF_COPY" in text
+
+
+# ------------------------------------------------------------------------------
+# Figures, on a synthetic record with known answers
+# ------------------------------------------------------------------------------
+
+VREF = 0.240
+MATCH_AT_SENSE = 0.400
+MISS_AT_SENSE = 0.120
+SENSE_DELAY = 1.8e-9
+
+
+def ramp(t, t0, t1, v0, v1):
+    if t <= t0:
+        return v0
+    if t >= t1:
+        return v1
+    return v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+
+
+def pulse(t, rise, fall, level=VDD):
+    return level if rise <= t < fall else 0.0
+
+
+def record(offset=0.010, miss_level=MISS_AT_SENSE, vref_miss=VREF):
+    """One match and one miss search, then the sweep, with the comparator offset given."""
+    marks = margin.times(margin.build())
+    edges = (marks["match_edge"], marks["miss_edge"])
+    names = ["time", "v(vdd)", "v(clk)", "v(eval)", "v(sense)", "v(ole)", "v(match)", "v(cmp)",
+             "v(ml)", "v(mlr)", "v(vref)", "v(vtrip)"]
+    columns = {name: [] for name in names}
+    step = 10e-12
+    t = 0.0
+    while t <= marks["ramp_stop"] + 1e-9:
+        clk = VDD if any(e <= t < e + PERIOD / 2 for e in edges) else 0.0
+        ml = 0.0
+        vref = VREF
+        match = 0.0
+        for number, e in enumerate(edges):
+            sense = e + SENSE_DELAY
+            if e + 0.4e-9 <= t < e + 3e-9:
+                if number == 0:
+                    ml = ramp(t, e + 0.4e-9, sense, 0.0, MATCH_AT_SENSE)
+                else:
+                    ml = ramp(t, e + 0.4e-9, sense, 0.0, miss_level)
+                    vref = vref_miss
+        if edges[0] + 2.0e-9 <= t < edges[1] + 2.0e-9:
+            match = VDD
+        sweep = 0.0
+        threshold = VREF + offset
+        if t >= marks["ramp_start"]:
+            sweep = ramp(t, marks["ramp_start"], marks["ramp_turn"], -0.06, 0.06) if t < marks["ramp_turn"] else \
+                ramp(t, marks["ramp_turn"], marks["ramp_stop"], 0.06, -0.06)
+            ml = VREF + sweep
+        comparator = VDD if ml > threshold else 0.0
+        eval_ = max(pulse(t, e + 0.4e-9, e + 3e-9) for e in edges)
+        sense_ = max(pulse(t, e + SENSE_DELAY, e + 4e-9) for e in edges)
+        ole = max(pulse(t, e + SENSE_DELAY, e + 2.5e-9) for e in edges)
+        row = [t, VDD, clk, eval_, sense_, ole, match, comparator, ml, 0.0, vref, vref + 0.02]
+        for name, value in zip(names, row):
+            columns[name].append(value)
+        t += step
+    return columns, marks
+
+
+def test_known_margin_and_levels():
+    columns, marks = record()
+    values = margin.figures(columns, marks)
+    assert values["match_mv"] == pytest.approx(160, abs=2)
+    assert values["miss_mv"] == pytest.approx(120, abs=1)
+    assert values["offset_mv"] == pytest.approx(10, abs=1)
+    assert values["margin_mv"] == pytest.approx(110, abs=1.5)
+    assert values["vref_move_mv"] == pytest.approx(0, abs=0.1)
+    assert values["match_out_ns"] == pytest.approx(2.0, abs=0.05)
+    assert values["miss_out_ns"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_negative_offset_has_its_sign_and_costs_the_same():
+    columns, marks = record(offset=-0.010)
+    values = margin.figures(columns, marks)
+    assert values["offset_mv"] == pytest.approx(-10, abs=1)
+    assert values["margin_mv"] == pytest.approx(110, abs=1.5)
+
+
+def test_worst_side_is_taken_in_both_orders():
+    columns, marks = record(miss_level=0.240 - 0.200)
+    values = margin.figures(columns, marks)
+    assert values["margin_mv"] == pytest.approx(150, abs=1.5)
+    columns, marks = record(miss_level=0.240 - 0.050)
+    assert margin.figures(columns, marks)["margin_mv"] == pytest.approx(40, abs=1.5)
+
+
+def test_reference_move_between_searches():
+    columns, marks = record(vref_miss=VREF - 0.020)
+    values = margin.figures(columns, marks)
+    assert values["vref_move_mv"] == pytest.approx(20, abs=0.5)
+    assert values["miss_mv"] == pytest.approx(100, abs=1)
+
+
+def test_missing_comparator_flip_fails():
+    columns, marks = record()
+    columns["v(cmp)"] = [0.0] * len(columns["v(cmp)"])
+    with pytest.raises(WaveformError):
+        margin.figures(columns, marks)
+
+
+def test_missing_column_fails():
+    columns, marks = record()
+    del columns["v(sense)"]
+    with pytest.raises(WaveformError):
+        margin.figures(columns, marks)
+
+
+def test_missing_or_garbled_table_fails(tmp_path):
+    with pytest.raises(WaveformError):
+        margin.measure(tmp_path / "absent.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(vdd)\n0 1.08\n1e-12 nan\n2e-12 1.08\n")
+    with pytest.raises(WaveformError):
+        margin.measure(garbled)

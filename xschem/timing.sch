@@ -118,12 +118,37 @@ C {lab_pin.sym} 4880 220 0 0 {name=l70 lab=VSS}
 T {Holds EVAL off for the rest of the high phase
 once the trip has come and the search has ended.} 4700 340 0 0 0.2 0.2 {}
 T {trip latch} 1100 -120 0 0 0.3 0.3 {}
-C {tcam_nand2.sym} 1200 0 0 0 {name=xtsn}
-C {lab_pin.sym} 1120 -20 0 0 {name=l71 lab=TRIP}
-C {lab_pin.sym} 1120 0 0 0 {name=l72 lab=GO}
-C {lab_pin.sym} 1280 -20 0 0 {name=l73 lab=TSN}
-C {lab_pin.sym} 1280 0 0 0 {name=l74 lab=VDD}
-C {lab_pin.sym} 1280 20 0 0 {name=l75 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -400 0 0 {name=MTSPA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.204p ad=0.204p ps=1.88u pd=1.88u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1220 -430 0 0 {name=l1001 lab=VDD}
+C {lab_pin.sym} 1180 -400 2 0 {name=l1002 lab=TRIP}
+C {lab_pin.sym} 1220 -370 0 0 {name=l1003 lab=TSN}
+C {lab_pin.sym} 1220 -400 0 0 {name=l1004 lab=VDD}
+T {MTSPA 0.6/0.13: trip NAND, light load on TRIP} 1290 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -400 0 0 {name=MTSPB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.204p ad=0.204p ps=1.88u pd=1.88u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1520 -430 0 0 {name=l1005 lab=VDD}
+C {lab_pin.sym} 1480 -400 2 0 {name=l1006 lab=GO}
+C {lab_pin.sym} 1520 -370 0 0 {name=l1007 lab=TSN}
+C {lab_pin.sym} 1520 -400 0 0 {name=l1008 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=MTSNA l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.408p ad=0.408p ps=3.08u pd=3.08u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1220 -230 0 0 {name=l1009 lab=TSN}
+C {lab_pin.sym} 1180 -200 2 0 {name=l1010 lab=TRIP}
+C {lab_pin.sym} 1220 -170 0 0 {name=l1011 lab=NTS}
+C {lab_pin.sym} 1220 -200 0 0 {name=l1012 lab=VSS}
+T {MTSNA 1.2/0.13: sets the trip latch} 1290 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MTSNB l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.408p ad=0.408p ps=3.08u pd=3.08u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1220 -30 0 0 {name=l1013 lab=NTS}
+C {lab_pin.sym} 1180 0 2 0 {name=l1014 lab=GO}
+C {lab_pin.sym} 1220 30 0 0 {name=l1015 lab=VSS}
+C {lab_pin.sym} 1220 0 0 0 {name=l1016 lab=VSS}
+T {MTSNB 1.2/0.13: stack partner} 1290 -10 0 0 0.2 0.2 {}
 C {tcam_nand2.sym} 1200 200 0 0 {name=xtl}
 C {lab_pin.sym} 1120 180 0 0 {name=l76 lab=TSN}
 C {lab_pin.sym} 1120 200 0 0 {name=l77 lab=TLN}
@@ -418,33 +443,38 @@ C {lab_pin.sym} 2220 2030 0 0 {name=l278 lab=VSS}
 C {lab_pin.sym} 2220 2000 0 0 {name=l279 lab=VSS}
 T {half of p, balanced edges} 2260 1990 0 0 0.2 0.2 {}
 T {MLRST} -100 2280 0 0 0.3 0.3 {}
-C {tcam_nor2.sym} 0 2400 0 0 {name=xmlx}
-C {lab_pin.sym} -80 2380 0 0 {name=l280 lab=GO}
-C {lab_pin.sym} -80 2400 0 0 {name=l281 lab=EVALP}
-C {lab_pin.sym} 80 2380 0 0 {name=l282 lab=MLRSTX}
-C {lab_pin.sym} 80 2400 0 0 {name=l283 lab=VDD}
-C {lab_pin.sym} 80 2420 0 0 {name=l284 lab=VSS}
-C {tcam_inv4.sym} 600 2400 0 0 {name=xml1}
-C {lab_pin.sym} 520 2380 0 0 {name=l285 lab=MLRSTX}
-C {lab_pin.sym} 680 2380 0 0 {name=l286 lab=GOM}
-C {lab_pin.sym} 680 2400 0 0 {name=l287 lab=VDD}
-C {lab_pin.sym} 680 2420 0 0 {name=l288 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2400 0 0 {name=MMLP l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=2.040p ad=2.040p ps=12.68u pd=12.68u
+T {One NOR from EVALP, so MLRST falls a stage before EVAL rises.} -100 2310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2400 0 0 {name=MMLPG l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1820 2370 0 0 {name=l289 lab=VDD}
-C {lab_pin.sym} 1780 2400 0 0 {name=l290 lab=GOM}
-C {lab_pin.sym} 1820 2430 0 0 {name=l291 lab=MLRST}
-C {lab_pin.sym} 1820 2400 0 0 {name=l292 lab=VDD}
-T {60 fF, edge under 150 ps at slow} 1860 2390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 2400 0 0 {name=MMLN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=1.020p ad=1.020p ps=6.68u pd=6.68u
+C {lab_pin.sym} 1820 2370 0 0 {name=l1017 lab=VDD}
+C {lab_pin.sym} 1780 2400 2 0 {name=l1018 lab=GO}
+C {lab_pin.sym} 1820 2430 0 0 {name=l1019 lab=NMLP}
+C {lab_pin.sym} 1820 2400 0 0 {name=l1020 lab=VDD}
+T {MMLPG 4/0.13: 60 fF, rise is not timed} 1890 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2600 0 0 {name=MMLPE l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2220 2370 0 0 {name=l293 lab=MLRST}
-C {lab_pin.sym} 2180 2400 0 0 {name=l294 lab=GOM}
-C {lab_pin.sym} 2220 2430 0 0 {name=l295 lab=VSS}
-C {lab_pin.sym} 2220 2400 0 0 {name=l296 lab=VSS}
-T {half of p, balanced edges} 2260 2390 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1820 2570 0 0 {name=l1021 lab=NMLP}
+C {lab_pin.sym} 1780 2600 2 0 {name=l1022 lab=EVALP}
+C {lab_pin.sym} 1820 2630 0 0 {name=l1023 lab=MLRST}
+C {lab_pin.sym} 1820 2600 0 0 {name=l1024 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 2400 0 0 {name=MMLNE l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.02p ad=1.02p ps=6.68u pd=6.68u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2220 2370 0 0 {name=l1025 lab=MLRST}
+C {lab_pin.sym} 2180 2400 2 0 {name=l1026 lab=EVALP}
+C {lab_pin.sym} 2220 2430 0 0 {name=l1027 lab=VSS}
+C {lab_pin.sym} 2220 2400 0 0 {name=l1028 lab=VSS}
+T {MMLNE 3/0.13: fall under 100 ps at slow} 2290 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 2600 0 0 {name=MMLNG l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.51p ad=0.51p ps=3.68u pd=3.68u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2220 2570 0 0 {name=l1029 lab=MLRST}
+C {lab_pin.sym} 2180 2600 2 0 {name=l1030 lab=GO}
+C {lab_pin.sym} 2220 2630 0 0 {name=l1031 lab=VSS}
+C {lab_pin.sym} 2220 2600 0 0 {name=l1032 lab=VSS}
+T {MMLNG 1.5/0.13: holds MLRST low in the search} 2290 2590 0 0 0.2 0.2 {}
 T {SENSE} -100 2680 0 0 0.3 0.3 {}
 C {tcam_inv4.sym} 0 2800 0 0 {name=xse1}
 C {lab_pin.sym} -80 2780 0 0 {name=l297 lab=TL}
@@ -468,37 +498,79 @@ C {lab_pin.sym} 2220 2830 0 0 {name=l307 lab=VSS}
 C {lab_pin.sym} 2220 2800 0 0 {name=l308 lab=VSS}
 T {half of p, balanced edges} 2260 2790 0 0 0.2 0.2 {}
 T {OLE} -100 3080 0 0 0.3 0.3 {}
-C {tcam_nand2.sym} 0 3200 0 0 {name=xole}
-C {lab_pin.sym} -80 3180 0 0 {name=l309 lab=TL}
-C {lab_pin.sym} -80 3200 0 0 {name=l310 lab=SDN}
-C {lab_pin.sym} 80 3180 0 0 {name=l311 lab=OLEN}
-C {lab_pin.sym} 80 3200 0 0 {name=l312 lab=VDD}
-C {lab_pin.sym} 80 3220 0 0 {name=l313 lab=VSS}
-C {tcam_inv.sym} 600 3200 0 0 {name=xol1}
-C {lab_pin.sym} 520 3180 0 0 {name=l314 lab=OLEN}
-C {lab_pin.sym} 680 3180 0 0 {name=l315 lab=OLEP}
-C {lab_pin.sym} 680 3200 0 0 {name=l316 lab=VDD}
-C {lab_pin.sym} 680 3220 0 0 {name=l317 lab=VSS}
-C {tcam_inv4.sym} 1200 3200 0 0 {name=xol2}
-C {lab_pin.sym} 1120 3180 0 0 {name=l318 lab=OLEP}
-C {lab_pin.sym} 1280 3180 0 0 {name=l319 lab=OLEM}
-C {lab_pin.sym} 1280 3200 0 0 {name=l320 lab=VDD}
-C {lab_pin.sym} 1280 3220 0 0 {name=l321 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 3200 0 0 {name=MOLP l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=1.700p ad=1.700p ps=10.68u pd=10.68u
+T {OLEN = not((TRIP or TL) and GO and SDN): TRIP opens OLE through one gate and a driver, TL holds it after TRIP falls.} -100 3110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3300 0 0 {name=MOLNT l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1820 3170 0 0 {name=l322 lab=VDD}
-C {lab_pin.sym} 1780 3200 0 0 {name=l323 lab=OLEM}
-C {lab_pin.sym} 1820 3230 0 0 {name=l324 lab=OLE}
-C {lab_pin.sym} 1820 3200 0 0 {name=l325 lab=VDD}
-T {40 fF, edge under 150 ps at slow} 1860 3190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 3200 0 0 {name=MOLN l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.850p ad=0.850p ps=5.68u pd=5.68u
+C {lab_pin.sym} 20 3270 0 0 {name=l1033 lab=OLEN}
+C {lab_pin.sym} -20 3300 2 0 {name=l1034 lab=TRIP}
+C {lab_pin.sym} 20 3330 0 0 {name=l1035 lab=NOL1}
+C {lab_pin.sym} 20 3300 0 0 {name=l1036 lab=VSS}
+T {MOLNT 3/0.13: three-high stack, OLEN falls in 60 ps} 90 3290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3300 0 0 {name=MOLNL l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2220 3170 0 0 {name=l326 lab=OLE}
-C {lab_pin.sym} 2180 3200 0 0 {name=l327 lab=OLEM}
-C {lab_pin.sym} 2220 3230 0 0 {name=l328 lab=VSS}
-C {lab_pin.sym} 2220 3200 0 0 {name=l329 lab=VSS}
-T {half of p, balanced edges} 2260 3190 0 0 0.2 0.2 {}
-T {Opens with SENSE and closes at SENSE-done,
-several stages before SENSE can fall.} -100 3260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 3270 0 0 {name=l1037 lab=OLEN}
+C {lab_pin.sym} 280 3300 2 0 {name=l1038 lab=TL}
+C {lab_pin.sym} 320 3330 0 0 {name=l1039 lab=NOL1}
+C {lab_pin.sym} 320 3300 0 0 {name=l1040 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3500 0 0 {name=MOLNG l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.02p ad=1.02p ps=6.68u pd=6.68u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 3470 0 0 {name=l1041 lab=NOL1}
+C {lab_pin.sym} -20 3500 2 0 {name=l1042 lab=GO}
+C {lab_pin.sym} 20 3530 0 0 {name=l1043 lab=NOL2}
+C {lab_pin.sym} 20 3500 0 0 {name=l1044 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3700 0 0 {name=MOLND l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.02p ad=1.02p ps=6.68u pd=6.68u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 3670 0 0 {name=l1045 lab=NOL2}
+C {lab_pin.sym} -20 3700 2 0 {name=l1046 lab=SDN}
+C {lab_pin.sym} 20 3730 0 0 {name=l1047 lab=VSS}
+C {lab_pin.sym} 20 3700 0 0 {name=l1048 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3300 0 0 {name=MOLPT l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.408p ad=0.408p ps=3.08u pd=3.08u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 620 3270 0 0 {name=l1049 lab=VDD}
+C {lab_pin.sym} 580 3300 2 0 {name=l1050 lab=TRIP}
+C {lab_pin.sym} 620 3330 0 0 {name=l1051 lab=NOLP}
+C {lab_pin.sym} 620 3300 0 0 {name=l1052 lab=VDD}
+T {MOLPT 1.2/0.13: release edge is not timed} 690 3290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3500 0 0 {name=MOLPL l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.408p ad=0.408p ps=3.08u pd=3.08u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 620 3470 0 0 {name=l1053 lab=NOLP}
+C {lab_pin.sym} 580 3500 2 0 {name=l1054 lab=TL}
+C {lab_pin.sym} 620 3530 0 0 {name=l1055 lab=OLEN}
+C {lab_pin.sym} 620 3500 0 0 {name=l1056 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 3300 0 0 {name=MOLPG l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.204p ad=0.204p ps=1.88u pd=1.88u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 920 3270 0 0 {name=l1057 lab=VDD}
+C {lab_pin.sym} 880 3300 2 0 {name=l1058 lab=GO}
+C {lab_pin.sym} 920 3330 0 0 {name=l1059 lab=OLEN}
+C {lab_pin.sym} 920 3300 0 0 {name=l1060 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 3500 0 0 {name=MOLPD l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.204p ad=0.204p ps=1.88u pd=1.88u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 920 3470 0 0 {name=l1061 lab=VDD}
+C {lab_pin.sym} 880 3500 2 0 {name=l1062 lab=SDN}
+C {lab_pin.sym} 920 3530 0 0 {name=l1063 lab=OLEN}
+C {lab_pin.sym} 920 3500 0 0 {name=l1064 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 3200 0 0 {name=MOLP l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=3.4p ad=3.4p ps=20.68u pd=20.68u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1820 3170 0 0 {name=l1065 lab=VDD}
+C {lab_pin.sym} 1780 3200 2 0 {name=l1066 lab=OLEN}
+C {lab_pin.sym} 1820 3230 0 0 {name=l1067 lab=OLE}
+C {lab_pin.sym} 1820 3200 0 0 {name=l1068 lab=VDD}
+T {MOLP 10/0.13: 90 fF, rise under 100 ps at slow} 1890 3190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 3200 0 0 {name=MOLN l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.7p ad=1.7p ps=10.68u pd=10.68u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2220 3170 0 0 {name=l1069 lab=OLE}
+C {lab_pin.sym} 2180 3200 2 0 {name=l1070 lab=OLEN}
+C {lab_pin.sym} 2220 3230 0 0 {name=l1071 lab=VSS}
+C {lab_pin.sym} 2220 3200 0 0 {name=l1072 lab=VSS}
+T {MOLN 5/0.13: half of p} 2290 3190 0 0 0.2 0.2 {}
+T {Opens at the trip and closes at SENSE-done, several stages before SENSE can fall.} -100 3860 0 0 0.2 0.2 {}
