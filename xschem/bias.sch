@@ -137,7 +137,7 @@ C {lab_pin.sym} 1220 200 0 0 {name=l56 lab=LCAS}
 T {MCSL 7.2/0.3: exact copy of MCAS} 1290 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=R2
 w=0.5u
-l=1.5u
+l=0.8u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -145,7 +145,7 @@ b=0
 m=1}
 C {lab_pin.sym} 1200 370 0 0 {name=l57 lab=VTRIP}
 C {lab_pin.sym} 1200 430 0 0 {name=l58 lab=VREF}
-T {R2 0.5/1.5: 0.90 kOhm, VTRIP step} 1290 390 0 0 0.2 0.2 {}
+T {R2 0.5/0.8: 0.55 kOhm, VTRIP step} 1290 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 600 0 0 {name=R1A
 w=0.5u
 l=5.2u
@@ -195,19 +195,19 @@ C {lab_pin.sym} 1220 1200 0 0 {name=l74 lab=VSS}
 T {MST2 0.5/0.13: cell search device} 1290 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 400 0 0 {name=CREF
 model=cap_cmim
-w=30u
-l=30u
+w=44u
+l=44u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1800 370 0 0 {name=l75 lab=VREF}
 C {lab_pin.sym} 1800 430 0 0 {name=l76 lab=VSS}
-T {CREF 30x30: holds VREF against the kick of 16 preamplifiers} 1890 390 0 0 0.2 0.2 {}
+T {CREF 44x44: holds VREF against the kick of 16 preamplifiers} 1890 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 0 0 0 {name=CTRP
 model=cap_cmim
-w=18u
-l=18u
+w=24u
+l=24u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1800 -30 0 0 {name=l77 lab=VTRIP}
 C {lab_pin.sym} 1800 30 0 0 {name=l78 lab=VSS}
-T {CTRP 18x18: holds VTRIP at SENSE} 1890 -10 0 0 0.2 0.2 {}
+T {CTRP 24x24: holds VTRIP at SENSE} 1890 -10 0 0 0.2 0.2 {}

@@ -38,16 +38,16 @@ C {lab_pin.sym} -20 200 2 0 {name=l6 lab=VBC}
 C {lab_pin.sym} 20 230 0 0 {name=l7 lab=NSTEER}
 C {lab_pin.sym} 20 200 0 0 {name=l8 lab=NCAS}
 T {MCAS 7.2/0.3: same density as the diode cascode, well on source} 90 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MON l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MON l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.408p ad=0.408p ps=3.08u pd=3.08u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 370 0 0 {name=l9 lab=NSTEER}
 C {lab_pin.sym} -20 400 2 0 {name=l10 lab=GON}
 C {lab_pin.sym} 20 430 0 0 {name=l11 lab=ML}
 C {lab_pin.sym} 20 400 0 0 {name=l12 lab=NSTEER}
-T {MON 2/0.13: 30 mV drop, small junction on NSTEER} 90 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MOFF l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+T {MON 1.2/0.13: 60 mV drop, little channel charge into ML as it turns on} 90 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MOFF l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.408p ad=0.408p ps=3.08u pd=3.08u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 570 0 0 {name=l13 lab=NSTEER}
 C {lab_pin.sym} -20 600 2 0 {name=l14 lab=GOFF}
@@ -155,32 +155,32 @@ C {lab_pin.sym} 1380 0 2 0 {name=l62 lab=PA}
 C {lab_pin.sym} 1420 30 0 0 {name=l63 lab=CVN}
 C {lab_pin.sym} 1420 0 0 0 {name=l64 lab=VDD}
 T {MCVP 0.15/0.3: weak pull-up, small gate on PA} 1490 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MCVN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.102p ad=0.102p ps=1.28u pd=1.28u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MCVN l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.136p ad=0.136p ps=1.48u pd=1.48u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1420 170 0 0 {name=l65 lab=CVN}
 C {lab_pin.sym} 1380 200 2 0 {name=l66 lab=PA}
 C {lab_pin.sym} 1420 230 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 1420 200 0 0 {name=l68 lab=VSS}
-T {MCVN 0.3/0.13: sets the threshold, small gate on PA} 1490 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 400 0 0 {name=MCMPP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.408p ad=0.408p ps=3.08u pd=3.08u
+T {MCVN 0.4/0.13: sets the threshold, small gate on PA} 1490 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 400 0 0 {name=MCMPP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1420 370 0 0 {name=l69 lab=VDD}
 C {lab_pin.sym} 1380 400 2 0 {name=l70 lab=CVN}
 C {lab_pin.sym} 1420 430 0 0 {name=l71 lab=CMP}
 C {lab_pin.sym} 1420 400 0 0 {name=l72 lab=VDD}
-T {MCMPP 1.2/0.13: drives the trip line} 1490 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 600 0 0 {name=MCMPN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.204p ad=0.204p ps=1.88u pd=1.88u
+T {MCMPP 2/0.13: drives the 20 fF trip line} 1490 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 600 0 0 {name=MCMPN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1420 570 0 0 {name=l73 lab=CMP}
 C {lab_pin.sym} 1380 600 2 0 {name=l74 lab=CVN}
 C {lab_pin.sym} 1420 630 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 1420 600 0 0 {name=l76 lab=VSS}
-T {MCMPN 0.6/0.13: half of p} 1490 590 0 0 0.2 0.2 {}
+T {MCMPN 1/0.13: half of p} 1490 590 0 0 0.2 0.2 {}
 T {output latch} 2800 -240 0 0 0.3 0.3 {}
-T {A clocked inverter drives DL hard both ways while OLE is high. MATCH comes from a NOR of its own beside the latch NOR} 2800 -210 0 0 0.2 0.2 {}
+T {A clocked inverter drives DL hard both ways while OLE is high, and MATCH is an inverter of DL. MCLR clears through the latch NOR and the keeper, which is closed whenever MCLR can rise} 2800 -210 0 0 0.2 0.2 {}
 C {tcam_inv.sym} 2800 20 0 0 {name=XOLB}
 C {lab_pin.sym} 2720 0 0 0 {name=l77 lab=OLE}
 C {lab_pin.sym} 2880 0 0 0 {name=l78 lab=OLEB}
@@ -203,80 +203,64 @@ C {lab_pin.sym} 2780 400 2 0 {name=l86 lab=OLEB}
 C {lab_pin.sym} 2820 430 0 0 {name=l87 lab=DL}
 C {lab_pin.sym} 2820 400 0 0 {name=l88 lab=VDD}
 T {MDP2 2/0.13: enable, next to DL} 2890 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 600 0 0 {name=MDN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 600 0 0 {name=MDN2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.51p ad=0.51p ps=3.68u pd=3.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2820 570 0 0 {name=l89 lab=DL}
 C {lab_pin.sym} 2780 600 2 0 {name=l90 lab=OLE}
 C {lab_pin.sym} 2820 630 0 0 {name=l91 lab=NDN}
 C {lab_pin.sym} 2820 600 0 0 {name=l92 lab=VSS}
-T {MDN2 1/0.13: enable, next to DL} 2890 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 800 0 0 {name=MDN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+T {MDN2 1.5/0.13: enable, next to DL} 2890 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 800 0 0 {name=MDN1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.51p ad=0.51p ps=3.68u pd=3.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2820 770 0 0 {name=l93 lab=NDN}
 C {lab_pin.sym} 2780 800 2 0 {name=l94 lab=CMP}
 C {lab_pin.sym} 2820 830 0 0 {name=l95 lab=VSS}
 C {lab_pin.sym} 2820 800 0 0 {name=l96 lab=VSS}
-T {MDN1 1/0.13: data pull-down} 2890 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1000 0 0 {name=MNRC l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.544p ad=0.544p ps=3.88u pd=3.88u
+T {MDN1 1.5/0.13: data pull-down, a match is the fast edge} 2890 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1000 0 0 {name=MOUTP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2820 970 0 0 {name=l97 lab=VDD}
-C {lab_pin.sym} 2780 1000 2 0 {name=l98 lab=MCLR}
-C {lab_pin.sym} 2820 1030 0 0 {name=l99 lab=NRP}
+C {lab_pin.sym} 2780 1000 2 0 {name=l98 lab=DL}
+C {lab_pin.sym} 2820 1030 0 0 {name=l99 lab=MATCH}
 C {lab_pin.sym} 2820 1000 0 0 {name=l100 lab=VDD}
-T {MNRC 1.6/0.13: clear side of the NOR stack} 2890 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1200 0 0 {name=MNRD l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.544p ad=0.544p ps=3.88u pd=3.88u
+T {MOUTP 2/0.13: raises MATCH, 15 fF} 2890 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1200 0 0 {name=MOUTN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2820 1170 0 0 {name=l101 lab=NRP}
+C {lab_pin.sym} 2820 1170 0 0 {name=l101 lab=MATCH}
 C {lab_pin.sym} 2780 1200 2 0 {name=l102 lab=DL}
-C {lab_pin.sym} 2820 1230 0 0 {name=l103 lab=MATCH}
-C {lab_pin.sym} 2820 1200 0 0 {name=l104 lab=VDD}
-T {MNRD 1.6/0.13: raises MATCH, 15 fF} 2890 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1400 0 0 {name=MNFD l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.204p ad=0.204p ps=1.88u pd=1.88u
-format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2820 1370 0 0 {name=l105 lab=MATCH}
-C {lab_pin.sym} 2780 1400 2 0 {name=l106 lab=DL}
-C {lab_pin.sym} 2820 1430 0 0 {name=l107 lab=VSS}
-C {lab_pin.sym} 2820 1400 0 0 {name=l108 lab=VSS}
-T {MNFD 0.6/0.13: drops MATCH} 2890 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1600 0 0 {name=MNFC l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.204p ad=0.204p ps=1.88u pd=1.88u
-format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2820 1570 0 0 {name=l109 lab=MATCH}
-C {lab_pin.sym} 2780 1600 2 0 {name=l110 lab=MCLR}
-C {lab_pin.sym} 2820 1630 0 0 {name=l111 lab=VSS}
-C {lab_pin.sym} 2820 1600 0 0 {name=l112 lab=VSS}
-T {MNFC 0.6/0.13: MCLR clears asynchronously} 2890 1590 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2820 1230 0 0 {name=l103 lab=VSS}
+C {lab_pin.sym} 2820 1200 0 0 {name=l104 lab=VSS}
+T {MOUTN 1/0.13: half of p} 2890 1190 0 0 0.2 0.2 {}
 C {tcam_nor2.sym} 2800 1820 0 0 {name=XCLR}
-C {lab_pin.sym} 2720 1800 0 0 {name=l113 lab=DL}
-C {lab_pin.sym} 2720 1820 0 0 {name=l114 lab=MCLR}
-C {lab_pin.sym} 2880 1800 0 0 {name=l115 lab=NQ}
-C {lab_pin.sym} 2880 1820 0 0 {name=l116 lab=VDD}
-C {lab_pin.sym} 2880 1840 0 0 {name=l117 lab=VSS}
-T {XCLR: the latch's own NOR, so the MATCH load stays out of the loop} 2950 1810 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2720 1800 0 0 {name=l105 lab=DL}
+C {lab_pin.sym} 2720 1820 0 0 {name=l106 lab=MCLR}
+C {lab_pin.sym} 2880 1800 0 0 {name=l107 lab=NQ}
+C {lab_pin.sym} 2880 1820 0 0 {name=l108 lab=VDD}
+C {lab_pin.sym} 2880 1840 0 0 {name=l109 lab=VSS}
+T {XCLR: MCLR clears asynchronously} 2950 1810 0 0 0.2 0.2 {}
 C {tcam_inv.sym} 2800 2020 0 0 {name=XQB}
-C {lab_pin.sym} 2720 2000 0 0 {name=l118 lab=NQ}
-C {lab_pin.sym} 2880 2000 0 0 {name=l119 lab=QB}
-C {lab_pin.sym} 2880 2020 0 0 {name=l120 lab=VDD}
-C {lab_pin.sym} 2880 2040 0 0 {name=l121 lab=VSS}
+C {lab_pin.sym} 2720 2000 0 0 {name=l110 lab=NQ}
+C {lab_pin.sym} 2880 2000 0 0 {name=l111 lab=QB}
+C {lab_pin.sym} 2880 2020 0 0 {name=l112 lab=VDD}
+C {lab_pin.sym} 2880 2040 0 0 {name=l113 lab=VSS}
 T {XQB: loop inverter} 2950 2010 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 2200 0 0 {name=MFBN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2820 2170 0 0 {name=l122 lab=QB}
-C {lab_pin.sym} 2780 2200 2 0 {name=l123 lab=OLEB}
-C {lab_pin.sym} 2820 2230 0 0 {name=l124 lab=DL}
-C {lab_pin.sym} 2820 2200 0 0 {name=l125 lab=VSS}
+C {lab_pin.sym} 2820 2170 0 0 {name=l114 lab=QB}
+C {lab_pin.sym} 2780 2200 2 0 {name=l115 lab=OLEB}
+C {lab_pin.sym} 2820 2230 0 0 {name=l116 lab=DL}
+C {lab_pin.sym} 2820 2200 0 0 {name=l117 lab=VSS}
 T {MFBN 0.15/0.13: keeper gate} 2890 2190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 2400 0 0 {name=MFBP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2820 2370 0 0 {name=l126 lab=QB}
-C {lab_pin.sym} 2780 2400 2 0 {name=l127 lab=OLE}
-C {lab_pin.sym} 2820 2430 0 0 {name=l128 lab=DL}
-C {lab_pin.sym} 2820 2400 0 0 {name=l129 lab=VDD}
+C {lab_pin.sym} 2820 2370 0 0 {name=l118 lab=QB}
+C {lab_pin.sym} 2780 2400 2 0 {name=l119 lab=OLE}
+C {lab_pin.sym} 2820 2430 0 0 {name=l120 lab=DL}
+C {lab_pin.sym} 2820 2400 0 0 {name=l121 lab=VDD}
 T {MFBP 0.15/0.13: keeper gate} 2890 2390 0 0 0.2 0.2 {}
