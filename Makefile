@@ -97,9 +97,9 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC    := MAGTYPE=mag magic -dnull -noconsole -rcfile $(MAGICRC)
 
-layout: build/layout/tcam_row.gds build/layout/replica_row.gds
+layout: build/layout/tcam_row.gds build/layout/replica_row.gds build/layout/ml_sense.gds
 
-build/layout/tcam_cell.gds build/layout/replica_cell.gds: build/layout/%.gds: layout/%.tcl layout/common.tcl
+build/layout/tcam_cell.gds build/layout/replica_cell.gds build/layout/ml_sense.gds: build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/layout
 	rm -f build/layout/$*.mag
 	cd build/layout && $(MAGIC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1
