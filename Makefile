@@ -97,7 +97,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC    := MAGTYPE=mag magic -dnull -noconsole -rcfile $(MAGICRC)
 
-layout: build/layout/tcam_row.gds build/layout/replica_row.gds build/layout/ml_sense.gds
+layout: build/layout/word.gds build/layout/replica.gds
 
 build/layout/tcam_cell.gds build/layout/replica_cell.gds build/layout/ml_sense.gds: build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/layout
@@ -109,3 +109,13 @@ build/layout/tcam_row.gds build/layout/replica_row.gds: build/layout/%_row.gds: 
 	rm -f build/layout/$*_row.mag
 	cd build/layout && ROW=$* $(MAGIC) ../../layout/rows.tcl < /dev/null > $*_row.log 2>&1
 	@grep -q '^$*_row: .* drc 0$$' build/layout/$*_row.log || { grep -A20 '^$*_row: ' build/layout/$*_row.log; exit 1; }
+
+build/layout/word.gds: layout/word.tcl layout/common.tcl build/layout/tcam_row.gds build/layout/ml_sense.gds
+	rm -f build/layout/word.mag
+	cd build/layout && ROW=tcam $(MAGIC) ../../layout/word.tcl < /dev/null > word.log 2>&1
+	@grep -q '^word: .* drc 0$$' build/layout/word.log || { grep -A20 '^word: ' build/layout/word.log; exit 1; }
+
+build/layout/replica.gds: layout/word.tcl layout/common.tcl build/layout/replica_row.gds build/layout/ml_sense.gds
+	rm -f build/layout/replica.mag
+	cd build/layout && ROW=replica $(MAGIC) ../../layout/word.tcl < /dev/null > replica.log 2>&1
+	@grep -q '^replica: .* drc 0$$' build/layout/replica.log || { grep -A20 '^replica: ' build/layout/replica.log; exit 1; }
