@@ -119,3 +119,8 @@ build/layout/replica.gds: layout/word.tcl layout/common.tcl build/layout/replica
 	rm -f build/layout/replica.mag
 	cd build/layout && ROW=replica $(MAGIC) ../../layout/word.tcl < /dev/null > replica.log 2>&1
 	@grep -q '^replica: .* drc 0$$' build/layout/replica.log || { grep -A20 '^replica: ' build/layout/replica.log; exit 1; }
+
+# Picture of the drawn word for the datasheet
+PYTHON_EXE ?= python3
+doc/word_layout.png: layout/picture.py build/layout/word.gds
+	$(PYTHON_EXE) layout/picture.py build/layout/word.gds $@
