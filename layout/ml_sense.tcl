@@ -11,30 +11,36 @@ source [file join [file dirname [info script]] common.tcl]
 # their schematic names. A device wider than the finger limit is folded.
 #  name        type  w      l      drain    gate     source   body
 set devices {
-   MSRC        p     2.4    1      NCAS     VBP      VDDML    VDDML
-   MCAS        p     8      0.3    NSTEER   VBC      NCAS     NCAS
-   MON         p     4      0.13   ML       GON      NSTEER   NSTEER
-   MOFF        p     4      0.13   VSS      GOFF     NSTEER   NSTEER
-   MRST        n     0.15   1      ML       MLRST    VSS      VSS
+   MSRC        p     7.2    1      NCAS     VBP      VDDML    VDDML
+   MCAS        p     7.2    0.3    NSTEER   VBC      NCAS     NCAS
+   MON         p     2      0.13   ML       GON      NSTEER   NSTEER
+   MOFF        p     2      0.13   VSS      GOFF     NSTEER   NSTEER
+   MRST        n     0.15   0.6    ML       MLRST    VSS      VSS
    MGONP       p     0.22   0.5    GON      EVAL     VDD      VDD
    MGONN       n     1      0.13   GON      EVAL     VSS      VSS
    XEVB.MP     p     0.6    0.13   EVALB    EVAL     VDD      VDD
    XEVB.MN     n     0.3    0.13   EVALB    EVAL     VSS      VSS
-   MGOFFP      p     0.22   0.5    GOFF     EVALB    VDD      VDD
+   MGOFFP      p     0.3    0.13   GOFF     EVALB    VDD      VDD
    MGOFFN      n     1      0.13   GOFF     EVALB    VSS      VSS
-   MPT         p     0.8    1      NPT      VBS      VDDML    VDDML
+   MPT         p     3.2    1      NPT      VBS      VDDML    VDDML
    MPML        p     1.5    0.3    PM       ML       NPT      NPT
    MPREF       p     1.5    0.3    PA       REF      NPT      NPT
-   MPMD        n     0.5    0.3    PM       PM       VSS      VSS
-   MPMO        n     0.5    0.3    PA       PM       VSS      VSS
-   MCVP        p     0.15   1      CVN      PA       VDD      VDD
-   MCVN        n     0.6    0.13   CVN      PA       VSS      VSS
-   XCMP.MP     p     0.6    0.13   CMP      CVN      VDD      VDD
-   XCMP.MN     n     0.3    0.13   CMP      CVN      VSS      VSS
+   MPMD        n     0.6    0.3    PM       PM       VSS      VSS
+   MPMO        n     0.6    0.3    PA       PM       VSS      VSS
+   MCVP        p     0.15   0.3    CVN      PA       VDD      VDD
+   MCVN        n     0.3    0.13   CVN      PA       VSS      VSS
+   MCMPP       p     1.2    0.13   CMP      CVN      VDD      VDD
+   MCMPN       n     0.6    0.13   CMP      CVN      VSS      VSS
    XOLB.MP     p     0.6    0.13   OLEB     OLE      VDD      VDD
    XOLB.MN     n     0.3    0.13   OLEB     OLE      VSS      VSS
-   MTIN        n     0.3    0.13   CVN      OLE      DL       VSS
-   MTIP        p     0.3    0.13   DL       OLEB     CVN      VDD
+   MDP1        p     2      0.13   NDP      CMP      VDD      VDD
+   MDP2        p     2      0.13   DL       OLEB     NDP      VDD
+   MDN2        n     1      0.13   DL       OLE      NDN      VSS
+   MDN1        n     1      0.13   NDN      CMP      VSS      VSS
+   MNRC        p     1.6    0.13   NRP      MCLR     VDD      VDD
+   MNRD        p     1.6    0.13   MATCH    DL       NRP      VDD
+   MNFD        n     0.6    0.13   MATCH    DL       VSS      VSS
+   MNFC        n     0.6    0.13   MATCH    MCLR     VSS      VSS
    XCLR.MPB    p     1.2    0.13   XCLR.PS  MCLR     VDD      VDD
    XCLR.MPA    p     1.2    0.13   NQ       DL       XCLR.PS  VDD
    XCLR.MNA    n     0.3    0.13   NQ       DL       VSS      VSS
@@ -43,8 +49,6 @@ set devices {
    XQB.MN      n     0.3    0.13   QB       NQ       VSS      VSS
    MFBN        n     0.15   0.13   QB       OLEB     DL       VSS
    MFBP        p     0.15   0.13   DL       OLE      QB       VDD
-   XOUT.MP     p     2.4    0.13   MATCH    QB       VDD      VDD
-   XOUT.MN     n     1.2    0.13   MATCH    QB       VSS      VSS
 }
 
 # Preamplifier input pair, drawn common-centroid as dummy A B B A dummy
@@ -60,12 +64,10 @@ set order {
    MCAS
    MSRC MPT
    pair
-   MPMD MPMO MCVN
-   MCVP XCMP.MP XOLB.MP
-   XCMP.MN XOLB.MN MTIN MFBN
-   MTIP MFBP XCLR.MPB XCLR.MPA
-   XCLR.MNB XCLR.MNA XQB.MN XOUT.MN
-   XQB.MP XOUT.MP
+   MPMD MPMO MCVN MCMPN
+   MCVP MCMPP XOLB.MP MDP1 MDP2
+   XOLB.MN MDN2 MDN1 MFBN XCLR.MNB XCLR.MNA XQB.MN MNFD MNFC
+   MFBP XCLR.MPB XCLR.MPA XQB.MP MNRC MNRD
 }
 
 # Lines that run through the column on metal 3, and outputs on metal 3 stubs
