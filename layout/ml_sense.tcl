@@ -51,7 +51,7 @@ set devices {
    MFBP        p     0.15   0.13   DL       OLE      QB       VDD
 }
 
-# Preamplifier input pair, drawn common-centroid as dummy A B B A dummy
+# Preamplifier input pair, drawn common-centroid between dummies
 set pair {MPML MPREF}
 
 # Order of placement from the row edge. The match-line source keeps this
