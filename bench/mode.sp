@@ -46,6 +46,14 @@ save v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(mat
 * there with a time step too small, so the cap is 0.2 ns.
 alterparam iref_on=0
 reset
+
+* Word 1 holds a care bit 0 at bit 15, so the one-bit-miss key pulls its line
+* down through MDY and MSY of that bit. Both are narrowed from 0.5 to 0.28 um,
+* about 1.8 times the stack resistance: with TRIM low the word still misses,
+* with TRIM high it must read as a match.
+alter @n.xdut.xarray.xword1.xbit15.xmdy.nsg13_lv_nmos[w] = 0.28e-6
+alter @n.xdut.xarray.xword1.xbit15.xmsy.nsg13_lv_nmos[w] = 0.28e-6
+
 stop when time = 16.5n
 tran 0.2n 216.5n
 alter iref_in dc = 10u

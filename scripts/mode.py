@@ -32,6 +32,7 @@ SAMPLE_BEFORE_EDGE = 1e-9
 STOP_AFTER_SAMPLE = 0.5e-9
 
 WRITE_ADDRESS = 0
+WEAK_WORD = 1
 WRITE_DATA = ~BASE & 0xFFFF
 WRITE_CARE = 0xFFFF
 ONE_BIT_MISS = BASE ^ 0x8000
@@ -121,7 +122,8 @@ def build():
         ("data kept", at["kept"], ONE_BIT_MISS, match_vector(ONE_BIT_MISS, written=True)),
         ("written word", at["written"], WRITE_DATA, match_vector(WRITE_DATA, written=True)),
         ("trim full match", at["trim_match"], BASE, match_vector(BASE, written=True)),
-        ("trim one-bit miss", at["trim_miss"], ONE_BIT_MISS, match_vector(ONE_BIT_MISS, written=True)),
+        ("trim one-bit miss", at["trim_miss"], ONE_BIT_MISS,
+         match_vector(ONE_BIT_MISS, written=True) | 1 << WEAK_WORD),
         ("bias lost mid-search", at["loss"], BASE, 0),
     ]
 

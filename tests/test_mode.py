@@ -26,7 +26,7 @@ KNOWN = {
     "data kept":            0x5554,
     "written word":         0x0001,
     "trim full match":      0xFFFE,
-    "trim one-bit miss":    0x5554,
+    "trim one-bit miss":    0x5556,
     "bias lost mid-search": 0x0000,
 }
 LIVE = {"first after ready", "written word", "data kept", "trim full match", "trim one-bit miss"}
@@ -129,6 +129,9 @@ def test_expectations_follow_from_the_preloaded_cells(generated, built):
         if case.edge > at["write"]:
             rows[mode.WRITE_ADDRESS] = written
         vector = sum(1 << word for word in range(16) if matches(rows[word], case.key))
+        if case.label == "trim one-bit miss":
+            # the weakened stack of word 1 reads as a match with TRIM high
+            vector |= 1 << 1
         assert case.vector == (vector if case.label in LIVE else 0), case.label
 
 
@@ -288,3 +291,16 @@ def test_deck_reads_back_the_stored_data():
         value = (written if word == mode.WRITE_ADDRESS else stored)[node] >> bit & 1
         assert value == (1 if sign == "lt" else 0), name
     assert re.search(r"^if lost gt 0\n\s+echo \"Error: ", DECK, re.M)
+
+
+def test_weak_stack_is_the_one_that_the_trim_case_expects_to_match(built):
+    # the deck narrows the compare stack of word 1, bit 15, after the reset
+    narrowed = re.findall(r"^alter @n\.xdut\.xarray\.xword(\d+)\.xbit(\d+)\.(xmdy|xmsy)\.nsg13_lv_nmos\[w\] = (\S+)$",
+                          DECK, re.M)
+    assert sorted(narrowed) == [("1", "15", "xmdy", "0.28e-6"), ("1", "15", "xmsy", "0.28e-6")]
+    assert DECK.index("reset") < DECK.index("alter @n.") < DECK.index("tran ")
+    _, cases, _ = built
+    key = next(case.key for case in cases if case.label == "trim one-bit miss")
+    din, care = mode.search.stored(1)
+    # the key misses word 1 at bit 15 alone, through the Y side (stored 0, key 1)
+    assert (key ^ din) & care == 1 << 15 and not (din >> 15) & 1 and (key >> 15) & 1
