@@ -55,7 +55,7 @@ alter @n.xdut.xarray.xword1.xbit15.xmdy.nsg13_lv_nmos[w] = 0.28e-6
 alter @n.xdut.xarray.xword1.xbit15.xmsy.nsg13_lv_nmos[w] = 0.28e-6
 
 stop when time = 16.5n
-tran 0.2n 216.5n
+tran 0.2n 311.5n
 alter iref_in dc = 10u
 resume
 
@@ -70,14 +70,14 @@ wrdata mode.txt v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(ma
 * word 0 bits 0 and 15 (written 1), word 1 bit 15 (0), word 14 bit 15
 * (don't care)
 let level = v(vdd)[0]
-meas tran w0b0x   find v(xdut.xarray.xword0.xbit0.x)   at=216.5n
-meas tran w0b0y   find v(xdut.xarray.xword0.xbit0.y)   at=216.5n
-meas tran w0b15x  find v(xdut.xarray.xword0.xbit15.x)  at=216.5n
-meas tran w0b15y  find v(xdut.xarray.xword0.xbit15.y)  at=216.5n
-meas tran w1b15x  find v(xdut.xarray.xword1.xbit15.x)  at=216.5n
-meas tran w1b15y  find v(xdut.xarray.xword1.xbit15.y)  at=216.5n
-meas tran w14b15x find v(xdut.xarray.xword14.xbit15.x) at=216.5n
-meas tran w14b15y find v(xdut.xarray.xword14.xbit15.y) at=216.5n
+meas tran w0b0x   find v(xdut.xarray.xword0.xbit0.x)   at=311.5n
+meas tran w0b0y   find v(xdut.xarray.xword0.xbit0.y)   at=311.5n
+meas tran w0b15x  find v(xdut.xarray.xword0.xbit15.x)  at=311.5n
+meas tran w0b15y  find v(xdut.xarray.xword0.xbit15.y)  at=311.5n
+meas tran w1b15x  find v(xdut.xarray.xword1.xbit15.x)  at=311.5n
+meas tran w1b15y  find v(xdut.xarray.xword1.xbit15.y)  at=311.5n
+meas tran w14b15x find v(xdut.xarray.xword14.xbit15.x) at=311.5n
+meas tran w14b15y find v(xdut.xarray.xword14.xbit15.y) at=311.5n
 let lost = (w0b0x lt 0.9*level) + (w0b0y gt 0.1*level) + (w0b15x lt 0.9*level) + (w0b15y gt 0.1*level)
 let lost = lost + (w1b15x gt 0.1*level) + (w1b15y lt 0.9*level) + (w14b15x gt 0.1*level) + (w14b15y gt 0.1*level)
 echo "cells_lost = $&lost"

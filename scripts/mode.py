@@ -84,8 +84,12 @@ class Timeline:
         return start
 
     def ready_count(self):
-        """BIAS_EN rises after the returned edge, and READY_CYCLES edges follow."""
-        return self.cycles(READY_CYCLES + 1, SHORT_PERIOD)
+        """BIAS_EN rises after the returned edge, and READY_CYCLES edges follow.
+
+        The count runs at the full rate of 100 MHz, since the bias has to
+        settle within the 16 cycles at that rate and no faster.
+        """
+        return self.cycles(READY_CYCLES + 1, PERIOD)
 
 
 def plan():

@@ -245,7 +245,7 @@ def test_ready_count(sources, rising, built):
     counted = [t for t in rising if wake < t < edges["first after ready"]]
     assert len(counted) == 18
     gaps = [b - a for a, b in zip(counted, counted[1:] + [edges["first after ready"]])]
-    assert gaps == pytest.approx([5 * NS] * 18, abs=TOLERANCE)
+    assert gaps == pytest.approx([10 * NS] * 18, abs=TOLERANCE)
     assert len([t for t in rising if wake < t <= edges["before ready"]]) == 14
     # the only edges with BIAS_EN high before the wake-up are the write's
     first = changes(sources["bias_en"], 0, 1)[0]
@@ -256,7 +256,7 @@ def test_search_cycles_are_ten_ns(rising, built):
     _, cases, _ = built
     for case in cases:
         after = min(t for t in rising if t > rising[case.edge])
-        period = 5 * NS if case.label in ("before ready", "bias off", "preset held") else 10 * NS
+        period = 5 * NS if case.label in ("bias off", "preset held") else 10 * NS
         assert after - rising[case.edge] == pytest.approx(period, abs=TOLERANCE), case.label
 
 
