@@ -13,8 +13,8 @@ source [file join [file dirname [info script]] common.tcl]
 set devices {
    MSRC        p     7.2    1      NCAS     VBP      VDDML    VDDML
    MCAS        p     7.2    0.3    NSTEER   VBC      NCAS     NCAS
-   MON         p     2      0.13   ML       GON      NSTEER   NSTEER
-   MOFF        p     2      0.13   VSS      GOFF     NSTEER   NSTEER
+   MON         p     1.2    0.13   ML       GON      NSTEER   NSTEER
+   MOFF        p     1.2    0.13   VSS      GOFF     NSTEER   NSTEER
    MRST        n     0.15   0.6    ML       MLRST    VSS      VSS
    MGONP       p     0.22   0.5    GON      EVAL     VDD      VDD
    MGONN       n     1      0.13   GON      EVAL     VSS      VSS
@@ -28,19 +28,17 @@ set devices {
    MPMD        n     0.6    0.3    PM       PM       VSS      VSS
    MPMO        n     0.6    0.3    PA       PM       VSS      VSS
    MCVP        p     0.15   0.3    CVN      PA       VDD      VDD
-   MCVN        n     0.3    0.13   CVN      PA       VSS      VSS
-   MCMPP       p     1.2    0.13   CMP      CVN      VDD      VDD
-   MCMPN       n     0.6    0.13   CMP      CVN      VSS      VSS
+   MCVN        n     0.4    0.13   CVN      PA       VSS      VSS
+   MCMPP       p     2      0.13   CMP      CVN      VDD      VDD
+   MCMPN       n     1      0.13   CMP      CVN      VSS      VSS
    XOLB.MP     p     0.6    0.13   OLEB     OLE      VDD      VDD
    XOLB.MN     n     0.3    0.13   OLEB     OLE      VSS      VSS
    MDP1        p     2      0.13   NDP      CMP      VDD      VDD
    MDP2        p     2      0.13   DL       OLEB     NDP      VDD
-   MDN2        n     1      0.13   DL       OLE      NDN      VSS
-   MDN1        n     1      0.13   NDN      CMP      VSS      VSS
-   MNRC        p     1.6    0.13   NRP      MCLR     VDD      VDD
-   MNRD        p     1.6    0.13   MATCH    DL       NRP      VDD
-   MNFD        n     0.6    0.13   MATCH    DL       VSS      VSS
-   MNFC        n     0.6    0.13   MATCH    MCLR     VSS      VSS
+   MDN2        n     1.5    0.13   DL       OLE      NDN      VSS
+   MDN1        n     1.5    0.13   NDN      CMP      VSS      VSS
+   MOUTP       p     2      0.13   MATCH    DL       VDD      VDD
+   MOUTN       n     1      0.13   MATCH    DL       VSS      VSS
    XCLR.MPB    p     1.2    0.13   XCLR.PS  MCLR     VDD      VDD
    XCLR.MPA    p     1.2    0.13   NQ       DL       XCLR.PS  VDD
    XCLR.MNA    n     0.3    0.13   NQ       DL       VSS      VSS
@@ -66,8 +64,8 @@ set order {
    pair
    MPMD MPMO MCVN MCMPN
    MCVP MCMPP XOLB.MP MDP1 MDP2
-   XOLB.MN MDN2 MDN1 MFBN XCLR.MNB XCLR.MNA XQB.MN MNFD MNFC
-   MFBP XCLR.MPB XCLR.MPA XQB.MP MNRC MNRD
+   XOLB.MN MDN2 MDN1 MFBN XCLR.MNB XCLR.MNA XQB.MN MOUTN
+   MFBP XCLR.MPB XCLR.MPA XQB.MP MOUTP
 }
 
 # Lines that run through the column on metal 3, and outputs on metal 3 stubs
