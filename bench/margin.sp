@@ -118,8 +118,6 @@ xprobe  PROBE_NODE PROBE_EN ML VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p a
 * ------------------------------------------------------------------------------
 * Wire loads as in the array
 * ------------------------------------------------------------------------------
-cml     ML      VSS 15f
-cmlr    MLR     VSS 15f
 csl0    SL0     VSS 12f
 cslb0   SLB0    VSS 12f
 csl1    SL1     VSS 12f

@@ -300,3 +300,77 @@ leaks less. The cell now has 0.15/0.5 pull-ups and minimum 0.15/0.13
 pull-downs and access devices, and leaks 2.5 nA (0.65 uA for 256 cells).
 A write at sf, 0 C, 1.08 V still flips both latches within 60 ps of the
 word line.
+
+28. Replica lighter than a word
+-------------------------------
+
+The first drawn replica cell had only the compare devices and read 36.7 fF
+for its 16-cell line against 47.6 fF for a word with every bit a care bit
+(23 % less), because in a word the match line also couples to the word
+line, the columns and the latch wires. The replica cell now carries the
+bit's gate lines, pads and wires, tied as a stored care bit, and the two
+lines agree within 0.3 %.
+
+29. Tap contacts in flipped rows
+--------------------------------
+
+Substrate contacts 0.07 um from the cell edge came 0.14 um apart when rows
+were flipped onto each other, against 0.18 um (Cnt.b), and Magic found 112
+errors in a stack of rows. The contacts now keep 0.09 um from the edge, with
+the tap widened around each one.
+
+30. Search lines coupled to bit lines
+-------------------------------------
+
+With the columns at the minimum metal 3 pitch of 0.41 um, SLB coupled
+1.15 fF per cell to BLXB, about 20 fF per column over 17 rows. The columns
+are spread to 0.7 to 0.9 um, which leaves 0.31 fF.
+
+31. Sense amplifier drawing
+---------------------------
+
+Integer division in the Tcl scripts collapsed channel widths, so that gate
+bars landed on the diffusion; every divisor is now a float. Vias placed on
+diffusion contacts left contact slivers (Cnt.a, Cnt.c), so contacts are
+drawn after the routing and split around the vias. The first dummies of
+the input pair had their drains shorted but their gates on ML and REF, so
+LVS kept them as devices; the dummies are now tied to NPT on every
+terminal, which LVS drops.
+
+32. Word-line enable inverted and late
+--------------------------------------
+
+The first leakage-sized decoder delayed WLEN through an even chain of
+inverters ahead of the enable inverter, so the enable was the inverse of
+WLEN and the addressed word line would have stayed high in standby. A write
+deck at sf caught it. The next version delayed both edges and the word
+line fell 9.6 ns after CLK at slow, close to the next edge. The enable is
+now WLEN AND its delayed copy, so only the rising edge waits (for the bit
+lines, whose lean data flops settle them 2.3 ns after CLK at slow) and the
+word line falls 7.2 ns after CLK.
+
+33. Preamplifier at low common mode
+-----------------------------------
+
+With a 3/0.3 input pair on a 0.5/0.3 NMOS mirror, the match-line side of
+the preamplifier went into triode at a common mode of 0.1 V at slow and the
+comparator read the wrong sign with 20 mV of input. The mirror now runs at
+a lower gate voltage and the pair is 1.5/0.3.
+
+34. Comparator near 1 ns
+------------------------
+
+The preamplifier output carried the converter gates and a 0.3 um pull-up,
+and only a few uA switched the converter near its threshold, so the word
+comparator took about 1 ns. The gates on that node are now small and the
+converter drives one inverter; the remaining delay is the slewing of that
+node on the 10 uA tail.
+
+35. Reference kick and match-line reset
+---------------------------------------
+
+The 16 preamplifier inputs kicked VREF by 27 mV through a source of about
+10 kOhm. The input pair was halved and the VREF capacitor grew to 44 by
+44 um, which leaves 7 mV. With the 0.15/1 reset, a line that had matched
+still held 17.5 mV at the next EVAL at slow; the reset is 0.15/0.6, about
+38 uA at fast, inside the 40 uA limit of the supply-peak budget.

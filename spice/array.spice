@@ -152,26 +152,8 @@ xreplica MLR VTRIP EVAL MLRST OLE MCLR VBP VBC VBS TRIP VDDML VDD VSS replica
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
-* Estimates from the row and column pitch until the word is drawn.
-* ML: 64 to 74 um of Metal1 per word, owned by the word
-cml0  ML0 VSS 15f
-cml1  ML1 VSS 15f
-cml2  ML2 VSS 15f
-cml3  ML3 VSS 15f
-cml4  ML4 VSS 15f
-cml5  ML5 VSS 15f
-cml6  ML6 VSS 15f
-cml7  ML7 VSS 15f
-cml8  ML8 VSS 15f
-cml9  ML9 VSS 15f
-cml10 ML10 VSS 15f
-cml11 ML11 VSS 15f
-cml12 ML12 VSS 15f
-cml13 ML13 VSS 15f
-cml14 ML14 VSS 15f
-cml15 ML15 VSS 15f
-cmlr  MLR VSS 15f
-
+* Estimates for the wires outside the drawn word and replica. The match
+* lines are part of the drawn rows and come with their extraction.
 * word lines: 16 cells of 4.5 um, owned by the row decoder
 cwl0  WL0 VSS 15f
 cwl1  WL1 VSS 15f
