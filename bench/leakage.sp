@@ -40,10 +40,10 @@ xdut CLK SE WE ADDR0 ADDR1 ADDR2 ADDR3
 .control
 set num_threads=1
 save i(vpin_vdd) i(vpin_vddml) i(vpin_vdddrv) i(vpin_iref) v(vdd)
-+ v(xdut.xarray.xword0.xbit0.x)   v(xdut.xarray.xword0.xbit0.y)
-+ v(xdut.xarray.xword0.xbit15.x)  v(xdut.xarray.xword0.xbit15.y)
-+ v(xdut.xarray.xword7.xbit8.x)   v(xdut.xarray.xword7.xbit8.y)
-+ v(xdut.xarray.xword15.xbit15.x) v(xdut.xarray.xword15.xbit15.y)
++ v(xdut.xarray.xword0.xbit0_x)   v(xdut.xarray.xword0.xbit0_y)
++ v(xdut.xarray.xword0.xbit15_x)  v(xdut.xarray.xword0.xbit15_y)
++ v(xdut.xarray.xword7.xbit8_x)   v(xdut.xarray.xword7.xbit8_y)
++ v(xdut.xarray.xword15.xbit15_x) v(xdut.xarray.xword15.xbit15_y)
 
 * ------------------------------------------------------------------------------
 * Standby, reference off, then on
@@ -103,14 +103,14 @@ echo "standby_drift_pct = $&drift"
 * ------------------------------------------------------------------------------
 * word 0 bits 0 and 15 (0, don't care), word 7 bit 8 (1), word 15 bit 15 (0)
 let level = v(vdd)[0]
-meas tran w0b0x   find v(xdut.xarray.xword0.xbit0.x)   at=4n
-meas tran w0b0y   find v(xdut.xarray.xword0.xbit0.y)   at=4n
-meas tran w0b15x  find v(xdut.xarray.xword0.xbit15.x)  at=4n
-meas tran w0b15y  find v(xdut.xarray.xword0.xbit15.y)  at=4n
-meas tran w7b8x   find v(xdut.xarray.xword7.xbit8.x)   at=4n
-meas tran w7b8y   find v(xdut.xarray.xword7.xbit8.y)   at=4n
-meas tran w15b15x find v(xdut.xarray.xword15.xbit15.x) at=4n
-meas tran w15b15y find v(xdut.xarray.xword15.xbit15.y) at=4n
+meas tran w0b0x   find v(xdut.xarray.xword0.xbit0_x)   at=4n
+meas tran w0b0y   find v(xdut.xarray.xword0.xbit0_y)   at=4n
+meas tran w0b15x  find v(xdut.xarray.xword0.xbit15_x)  at=4n
+meas tran w0b15y  find v(xdut.xarray.xword0.xbit15_y)  at=4n
+meas tran w7b8x   find v(xdut.xarray.xword7.xbit8_x)   at=4n
+meas tran w7b8y   find v(xdut.xarray.xword7.xbit8_y)   at=4n
+meas tran w15b15x find v(xdut.xarray.xword15.xbit15_x) at=4n
+meas tran w15b15y find v(xdut.xarray.xword15.xbit15_y) at=4n
 let lost = (w0b0x gt 0.1*level) + (w0b0y lt 0.9*level) + (w0b15x gt 0.1*level) + (w0b15y gt 0.1*level)
 let lost = lost + (w7b8x lt 0.9*level) + (w7b8y gt 0.1*level) + (w15b15x gt 0.1*level) + (w15b15y lt 0.9*level)
 echo "cells_lost = $&lost"

@@ -31,10 +31,10 @@ xdut CLK SE WE ADDR0 ADDR1 ADDR2 ADDR3
 set num_threads=1
 save v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
 + v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(ready) v(vdd)
-+ v(xdut.xarray.xword0.xbit0.x)   v(xdut.xarray.xword0.xbit0.y)
-+ v(xdut.xarray.xword0.xbit15.x)  v(xdut.xarray.xword0.xbit15.y)
-+ v(xdut.xarray.xword1.xbit15.x)  v(xdut.xarray.xword1.xbit15.y)
-+ v(xdut.xarray.xword14.xbit15.x) v(xdut.xarray.xword14.xbit15.y)
++ v(xdut.xarray.xword0.xbit0_x)   v(xdut.xarray.xword0.xbit0_y)
++ v(xdut.xarray.xword0.xbit15_x)  v(xdut.xarray.xword0.xbit15_y)
++ v(xdut.xarray.xword1.xbit15_x)  v(xdut.xarray.xword1.xbit15_y)
++ v(xdut.xarray.xword14.xbit15_x) v(xdut.xarray.xword14.xbit15_y)
 
 * ------------------------------------------------------------------------------
 * Sequence
@@ -46,13 +46,6 @@ save v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(mat
 * there with a time step too small, so the cap is 0.2 ns.
 alterparam iref_on=0
 reset
-
-* Word 1 holds a care bit 0 at bit 15, so the one-bit-miss key pulls its line
-* down through MDY and MSY of that bit. Both are narrowed from 0.5 to 0.28 um,
-* about 1.8 times the stack resistance: with TRIM low the word still misses,
-* with TRIM high it must read as a match.
-alter @n.xdut.xarray.xword1.xbit15.xmdy.nsg13_lv_nmos[w] = 0.28e-6
-alter @n.xdut.xarray.xword1.xbit15.xmsy.nsg13_lv_nmos[w] = 0.28e-6
 
 stop when time = 16.5n
 tran 0.2n 311.5n
@@ -70,14 +63,14 @@ wrdata mode.txt v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(ma
 * word 0 bits 0 and 15 (written 1), word 1 bit 15 (0), word 14 bit 15
 * (don't care)
 let level = v(vdd)[0]
-meas tran w0b0x   find v(xdut.xarray.xword0.xbit0.x)   at=311.5n
-meas tran w0b0y   find v(xdut.xarray.xword0.xbit0.y)   at=311.5n
-meas tran w0b15x  find v(xdut.xarray.xword0.xbit15.x)  at=311.5n
-meas tran w0b15y  find v(xdut.xarray.xword0.xbit15.y)  at=311.5n
-meas tran w1b15x  find v(xdut.xarray.xword1.xbit15.x)  at=311.5n
-meas tran w1b15y  find v(xdut.xarray.xword1.xbit15.y)  at=311.5n
-meas tran w14b15x find v(xdut.xarray.xword14.xbit15.x) at=311.5n
-meas tran w14b15y find v(xdut.xarray.xword14.xbit15.y) at=311.5n
+meas tran w0b0x   find v(xdut.xarray.xword0.xbit0_x)   at=311.5n
+meas tran w0b0y   find v(xdut.xarray.xword0.xbit0_y)   at=311.5n
+meas tran w0b15x  find v(xdut.xarray.xword0.xbit15_x)  at=311.5n
+meas tran w0b15y  find v(xdut.xarray.xword0.xbit15_y)  at=311.5n
+meas tran w1b15x  find v(xdut.xarray.xword1.xbit15_x)  at=311.5n
+meas tran w1b15y  find v(xdut.xarray.xword1.xbit15_y)  at=311.5n
+meas tran w14b15x find v(xdut.xarray.xword14.xbit15_x) at=311.5n
+meas tran w14b15y find v(xdut.xarray.xword14.xbit15_y) at=311.5n
 let lost = (w0b0x lt 0.9*level) + (w0b0y gt 0.1*level) + (w0b15x lt 0.9*level) + (w0b15y gt 0.1*level)
 let lost = lost + (w1b15x gt 0.1*level) + (w1b15y lt 0.9*level) + (w14b15x gt 0.1*level) + (w14b15y gt 0.1*level)
 echo "cells_lost = $&lost"

@@ -34,7 +34,7 @@ save v(clk) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6
 + v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) i(vvddml)
 + v(xdut.xarray.ml0) v(xdut.xarray.ml1) v(xdut.xarray.ml2) v(xdut.xarray.ml3) v(xdut.xarray.ml4) v(xdut.xarray.ml5) v(xdut.xarray.ml6) v(xdut.xarray.ml7) v(xdut.xarray.ml8) v(xdut.xarray.ml9) v(xdut.xarray.ml10) v(xdut.xarray.ml11) v(xdut.xarray.ml12) v(xdut.xarray.ml13) v(xdut.xarray.ml14) v(xdut.xarray.ml15)
 + v(xdut.xarray.mlr) v(xdut.xarray.cmp0) v(xdut.sense) v(xdut.sfar) v(xdut.trip) v(xdut.xtiming.sdn)
-+ v(xdut.mlrst) v(xdut.ole) v(xdut.eval) v(xdut.xarray.xword0.xsense.dl) v(xdut.xarray.xword15.xsense.dl)
++ v(xdut.mlrst) v(xdut.ole) v(xdut.eval) v(xdut.xarray.xword0.xsense_dl) v(xdut.xarray.xword15.xsense_dl)
 + v(xdut.vref) v(xdut.vtrip) v(t_first) v(t_last)
 tran 0.25n 43n
 let t_first = v(t_first)[0]
@@ -75,6 +75,6 @@ wrdata search.txt v(clk) v(match0) v(match1) v(match2) v(match3) v(match4) v(mat
 + v(xdut.xarray.ml0) v(xdut.xarray.ml1) v(xdut.xarray.ml2) v(xdut.xarray.ml3) v(xdut.xarray.ml4) v(xdut.xarray.ml5) v(xdut.xarray.ml6) v(xdut.xarray.ml7) v(xdut.xarray.ml8) v(xdut.xarray.ml9) v(xdut.xarray.ml10) v(xdut.xarray.ml11) v(xdut.xarray.ml12) v(xdut.xarray.ml13) v(xdut.xarray.ml14) v(xdut.xarray.ml15)
 + v(xdut.xarray.mlr) v(xdut.xarray.cmp0) v(xdut.vref) v(xdut.vtrip) v(xdut.sense) v(xdut.sfar) v(xdut.trip)
 + v(xdut.xtiming.sdn) v(xdut.mlrst) v(xdut.ole) v(xdut.eval)
-+ v(xdut.xarray.xword0.xsense.dl) v(xdut.xarray.xword15.xsense.dl)
++ v(xdut.xarray.xword0.xsense_dl) v(xdut.xarray.xword15.xsense_dl)
 .endc
 .end

@@ -14,7 +14,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from search import stored
-from stimulus import CLOCK_OHMS, IC_HIGH, SOURCE_OHMS, free_flops, latch_cleared, macro_pins, word_ic
+from stimulus import CLOCK_OHMS, IC_HIGH, SOURCE_OHMS, drawn, free_flops, latch_cleared, macro_pins, word_ic
 
 WORDS = 16
 
@@ -47,7 +47,8 @@ def lines():
     for word in range(WORDS):
         out += word_ic(f"xdut.xarray.xword{word}", *stored(word))
     out += [flop_standby(flop) for flop in free_flops()] + standby_timing()
-    senses = [f"xdut.xarray.xword{word}.xsense" for word in range(WORDS)] + ["xdut.xarray.xreplica.xsense"]
+    senses = [drawn(f"xdut.xarray.xword{word}", "xsense") for word in range(WORDS)]
+    senses.append(drawn("xdut.xarray.xreplica", "xsense"))
     out += [latch_cleared(path) for path in senses]
 
     # inputs held low

@@ -18,7 +18,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from stimulus import (IC_HIGH, PERIOD, SOURCE_OHMS, Stimulus, clock_edges, flop_low, idle_timing,
-                      latch_cleared, ready_ic, word_ic)
+                      drawn, latch_cleared, ready_ic, word_ic)
 from waveforms import WaveformError, column, read_table, sample
 
 BASE = 0x6B3C
@@ -42,7 +42,8 @@ def pins():
 def idle_state():
     """.ic lines for the other bistable nodes: key flops and output latches."""
     lines = [flop_low(f"xsl{bit}.xkey") for bit in range(16)]
-    lines += [latch_cleared(path) for path in ["xreplica.xsense"] + [f"xload{k}" for k in range(1, LOADS + 1)]]
+    prefixes = [drawn("xreplica", "xsense")] + [f"xload{k}." for k in range(1, LOADS + 1)]
+    lines += [latch_cleared(prefix) for prefix in prefixes]
     return lines
 
 
@@ -60,7 +61,7 @@ def initial_conditions():
 
     # MATCH starts low, so the match search has to raise it and the miss
     # search has to drop it again.
-    lines.append(latch_cleared("xword.xsense"))
+    lines.append(latch_cleared(drawn("xword", "xsense")))
     return lines
 
 

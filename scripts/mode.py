@@ -18,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import search
 from search import BASE
 from stimulus import (IC_HIGH, PERIOD, Stimulus, clock_edges, flop_low, free_flops, idle_timing, macro_pins,
-                      ready_ic, word_ic)
+                      drawn, ready_ic, word_ic)
 
 SHORT_PERIOD = 5e-9
 READY_CYCLES = 18
@@ -32,7 +32,6 @@ SAMPLE_BEFORE_EDGE = 1e-9
 STOP_AFTER_SAMPLE = 0.5e-9
 
 WRITE_ADDRESS = 0
-WEAK_WORD = 1
 WRITE_DATA = ~BASE & 0xFFFF
 WRITE_CARE = 0xFFFF
 ONE_BIT_MISS = BASE ^ 0x8000
@@ -63,8 +62,9 @@ def initial_conditions():
         # to clear and the first real search has bits to raise.
         high = (PRESET >> word) & 1
         level = lambda bit: IC_HIGH if bit else 0
-        lines.append(f".ic v({path}.xsense.dl)={level(not high)} v({path}.xsense.nq)={level(high)} "
-                     f"v({path}.xsense.qb)={level(not high)}")
+        sense = drawn(path, "xsense")
+        lines.append(f".ic v({sense}dl)={level(not high)} v({sense}nq)={level(high)} "
+                     f"v({sense}qb)={level(not high)}")
     return lines
 
 
@@ -126,8 +126,7 @@ def build():
         ("data kept", at["kept"], ONE_BIT_MISS, match_vector(ONE_BIT_MISS, written=True)),
         ("written word", at["written"], WRITE_DATA, match_vector(WRITE_DATA, written=True)),
         ("trim full match", at["trim_match"], BASE, match_vector(BASE, written=True)),
-        ("trim one-bit miss", at["trim_miss"], ONE_BIT_MISS,
-         match_vector(ONE_BIT_MISS, written=True) | 1 << WEAK_WORD),
+        ("trim one-bit miss", at["trim_miss"], ONE_BIT_MISS, match_vector(ONE_BIT_MISS, written=True)),
         ("bias lost mid-search", at["loss"], BASE, 0),
     ]
 

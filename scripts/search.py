@@ -15,8 +15,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from stimulus import (PERIOD, Stimulus, clock_edges, flop_low, free_flops, idle_timing, latch_cleared, macro_pins,
-                      match_vector, ready_ic, word_ic)
+from stimulus import (PERIOD, Stimulus, clock_edges, drawn, flop_low, free_flops, idle_timing, latch_cleared,
+                      macro_pins, match_vector, ready_ic, word_ic)
 
 BASE = 0x6B3C
 IDLE_CYCLES = 1
@@ -35,7 +35,8 @@ def expected(key):
 def initial_conditions():
     lines = ready_ic("xdut.xtiming") + idle_timing("xdut.xtiming")
     lines += [flop_low(flop) for flop in free_flops() if not flop.endswith(".xtiming.xfw")]
-    senses = [f"xdut.xarray.xword{word}.xsense" for word in range(16)] + ["xdut.xarray.xreplica.xsense"]
+    senses = [drawn(f"xdut.xarray.xword{word}", "xsense") for word in range(16)]
+    senses.append(drawn("xdut.xarray.xreplica", "xsense"))
     lines += [latch_cleared(path) for path in senses]
     for word in range(16):
         lines += word_ic(f"xdut.xarray.xword{word}", *stored(word))

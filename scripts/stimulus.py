@@ -89,8 +89,17 @@ def match_vector(words, key):
 IC_HIGH = "{vdd}"
 
 
+def drawn(row, instance):
+    """Prefix of the nets of one instance inside a drawn row (word or replica).
+
+    The rows are simulated from their extracted netlists, which are flat, so a
+    net n of instance x inside row r is r.x_n rather than r.x.n.
+    """
+    return f"{row}.{instance}_"
+
+
 def word_ic(word, din, care):
-    """.ic lines that preload one word instance (its path) with din and care.
+    """.ic lines that preload one drawn word (its path) with din and care.
 
     A high node starts at the corner's supply (IC_HIGH), so the latches hold
     their state without drawing current through the initial condition.
@@ -100,9 +109,9 @@ def word_ic(word, din, care):
     for bit in range(16):
         x = (din >> bit) & (care >> bit) & 1
         y = (~din >> bit) & (care >> bit) & 1
-        cell = f"{word}.xbit{bit}"
-        lines.append(f".ic v({cell}.x)={high(x)} v({cell}.xb)={high(1 - x)} "
-                     f"v({cell}.y)={high(y)} v({cell}.yb)={high(1 - y)}")
+        cell = drawn(word, f"xbit{bit}")
+        lines.append(f".ic v({cell}x)={high(x)} v({cell}xb)={high(1 - x)} "
+                     f"v({cell}y)={high(y)} v({cell}yb)={high(1 - y)}")
     return lines
 
 
@@ -122,9 +131,11 @@ def ready_ic(timing):
             f"v({timing}.readyi)={IC_HIGH} v({timing}.readyn)=0"]
 
 
-def latch_cleared(path):
-    """.ic line for the output latch of an ml_sense (its path) with MATCH low."""
-    return f".ic v({path}.dl)={IC_HIGH} v({path}.nq)=0 v({path}.qb)={IC_HIGH}"
+def latch_cleared(prefix):
+    """.ic line for the output latch of an ml_sense with MATCH low, given the
+    prefix of its nets: "x." for an instance of the schematic, drawn(row,
+    "xsense") inside a drawn row."""
+    return f".ic v({prefix}dl)={IC_HIGH} v({prefix}nq)=0 v({prefix}qb)={IC_HIGH}"
 
 
 def idle_timing(timing):

@@ -14,7 +14,7 @@ from search import BASE, stored
 from stimulus import CLOCK_OHMS, IC_HIGH, SOURCE_OHMS, macro_pins
 
 DECK = (ROOT / "bench" / "leakage.sp").read_text()
-CELL = re.compile(r"v\(xdut\.xarray\.xword(\d+)\.xbit(\d+)\.(xb|x|yb|y)\)=([\d.]+|\{vdd\})")
+CELL = re.compile(r"v\(xdut\.xarray\.xword(\d+)\.xbit(\d+)_(xb|x|yb|y)\)=([\d.]+|\{vdd\})")
 
 
 @pytest.fixture(scope="module")
@@ -102,9 +102,9 @@ def test_timing_latches_and_output_latches_start_in_standby(lines):
     # BIAS_EN low holds MISS high, and GO low holds TL, ENL and TRQ low
     expected = {"miss": IC_HIGH, "missn": 0, "tl": 0, "tln": IC_HIGH, "enl": 0, "enlb": IC_HIGH, "trq": 0, "trqb": IC_HIGH}
     assert {node: levels[f"xdut.xtiming.{node}"] for node in expected} == expected
-    senses = [f"xdut.xarray.xword{word}.xsense" for word in range(16)] + ["xdut.xarray.xreplica.xsense"]
+    senses = [f"xdut.xarray.xword{word}.xsense_" for word in range(16)] + ["xdut.xarray.xreplica.xsense_"]
     for sense in senses:
-        assert [levels[f"{sense}.{n}"] for n in ("dl", "nq", "qb")] == [IC_HIGH, 0, IC_HIGH]
+        assert [levels[f"{sense}{n}"] for n in ("dl", "nq", "qb")] == [IC_HIGH, 0, IC_HIGH]
 
 
 def test_deck_starts_from_an_operating_point_held_by_the_initial_conditions():
@@ -117,7 +117,7 @@ def deck_checks():
     nodes = dict(re.findall(r"^meas tran (\w+)\s+find v\(xdut\.xarray\.(\S+)\)", DECK, re.M))
     checks = {}
     for name, sign in re.findall(r"\((\w+) (gt|lt) 0\.\d\*level\)", DECK):
-        word, bit, node = re.fullmatch(r"xword(\d+)\.xbit(\d+)\.(\w+)", nodes[name]).groups()
+        word, bit, node = re.fullmatch(r"xword(\d+)\.xbit(\d+)_(\w+)", nodes[name]).groups()
         checks[name] = (int(word), int(bit), node, 1 if sign == "lt" else 0)
     return checks
 

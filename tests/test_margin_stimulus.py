@@ -43,7 +43,7 @@ def test_only_bit_zero_changes_for_the_miss():
 
 
 def test_load_cells_store_the_word_bit_zero():
-    word = word_ic("xword", margin.BASE, 0xFFFF)[0].replace("xword.xbit0", "xcell7")
+    word = word_ic("xword", margin.BASE, 0xFFFF)[0].replace("xword.xbit0_", "xcell7.")
     assert margin.load_cells()[6] == word
     assert len(margin.load_cells()) == 15
 

@@ -26,7 +26,7 @@ KNOWN = {
     "data kept":            0x5554,
     "written word":         0x0001,
     "trim full match":      0xFFFE,
-    "trim one-bit miss":    0x5556,
+    "trim one-bit miss":    0x5554,
     "bias lost mid-search": 0x0000,
 }
 LIVE = {"first after ready", "written word", "data kept", "trim full match", "trim one-bit miss"}
@@ -86,7 +86,7 @@ def searches(cases):
 def stored_table(generated):
     """Stored bits per word, read back from the .ic lines as (X, Y) pairs."""
     table = {}
-    pattern = re.compile(r"v\(xdut\.xarray\.xword(\d+)\.xbit(\d+)\.(x|y)\)=([\d.]+|\{vdd\})")
+    pattern = re.compile(r"v\(xdut\.xarray\.xword(\d+)\.xbit(\d+)_(x|y)\)=([\d.]+|\{vdd\})")
     for line in (generated / "mode.inc").read_text().splitlines():
         if line.startswith(".ic"):
             for word, bit, node, value in pattern.findall(line):
@@ -129,9 +129,6 @@ def test_expectations_follow_from_the_preloaded_cells(generated, built):
         if case.edge > at["write"]:
             rows[mode.WRITE_ADDRESS] = written
         vector = sum(1 << word for word in range(16) if matches(rows[word], case.key))
-        if case.label == "trim one-bit miss":
-            # the weakened stack of word 1 reads as a match with TRIM high
-            vector |= 1 << 1
         assert case.vector == (vector if case.label in LIVE else 0), case.label
 
 
@@ -152,7 +149,7 @@ def test_one_bit_miss_key_differs_from_odd_words_in_one_care_bit(built):
 
 def test_output_latches_start_at_the_preset(generated):
     found = {}
-    pattern = re.compile(r"v\(xdut\.xarray\.xword(\d+)\.xsense\.(dl|nq|qb)\)=([\d.]+|\{vdd\})")
+    pattern = re.compile(r"v\(xdut\.xarray\.xword(\d+)\.xsense_(dl|nq|qb)\)=([\d.]+|\{vdd\})")
     for line in (generated / "mode.inc").read_text().splitlines():
         for word, node, value in pattern.findall(line):
             found.setdefault(int(word), {})[node] = value == IC_HIGH
@@ -284,7 +281,7 @@ def test_deck_reads_back_the_stored_data():
     assert len(checks) == len(nodes) == 8
     written = {"x": mode.WRITE_DATA, "y": ~mode.WRITE_DATA}
     for name, sign in checks:
-        word, bit, node = re.fullmatch(r"xword(\d+)\.xbit(\d+)\.(\w+)", nodes[name]).groups()
+        word, bit, node = re.fullmatch(r"xword(\d+)\.xbit(\d+)_(\w+)", nodes[name]).groups()
         word, bit = int(word), int(bit)
         din, care = mode.search.stored(word)
         stored = {"x": din & care, "y": ~din & care}
@@ -292,15 +289,3 @@ def test_deck_reads_back_the_stored_data():
         assert value == (1 if sign == "lt" else 0), name
     assert re.search(r"^if lost gt 0\n\s+echo \"Error: ", DECK, re.M)
 
-
-def test_weak_stack_is_the_one_that_the_trim_case_expects_to_match(built):
-    # the deck narrows the compare stack of word 1, bit 15, after the reset
-    narrowed = re.findall(r"^alter @n\.xdut\.xarray\.xword(\d+)\.xbit(\d+)\.(xmdy|xmsy)\.nsg13_lv_nmos\[w\] = (\S+)$",
-                          DECK, re.M)
-    assert sorted(narrowed) == [("1", "15", "xmdy", "0.28e-6"), ("1", "15", "xmsy", "0.28e-6")]
-    assert DECK.index("reset") < DECK.index("alter @n.") < DECK.index("tran ")
-    _, cases, _ = built
-    key = next(case.key for case in cases if case.label == "trim one-bit miss")
-    din, care = mode.search.stored(1)
-    # the key misses word 1 at bit 15 alone, through the Y side (stored 0, key 1)
-    assert (key ^ din) & care == 1 << 15 and not (din >> 15) & 1 and (key >> 15) & 1
