@@ -143,7 +143,7 @@ build/crossings/%.txt: all
 	@mkdir -p build/crossings
 	@rm -f $@.part
 	@for corner in $(CROSSINGS); do \
-	  signoff sim crossings/crossings.toml $* --corner $$corner > build/crossings/$*.$$corner.log 2>&1; \
+	  signoff sim crossings/crossings.toml $* --corner $$corner --samples 0 > build/crossings/$*.$$corner.log 2>&1; \
 	  grep '^row ' build/crossings/$*.$$corner.log >> $@.part \
 	    || echo "$* $$corner: no figure, see build/crossings/$*.$$corner.log" >> $@.part; \
 	done
