@@ -152,142 +152,20 @@ xreplica MLR VTRIP EVAL MLRST OLE MCLR VBP VBC VBS TRIP VDDML VDD VSS replica
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
-* Estimates for the wires outside the drawn word and replica. The match
-* lines are part of the drawn rows and come with their extraction.
-* word lines: 16 cells of 4.5 um, owned by the row decoder
-cwl0  WL0 VSS 15f
-cwl1  WL1 VSS 15f
-cwl2  WL2 VSS 15f
-cwl3  WL3 VSS 15f
-cwl4  WL4 VSS 15f
-cwl5  WL5 VSS 15f
-cwl6  WL6 VSS 15f
-cwl7  WL7 VSS 15f
-cwl8  WL8 VSS 15f
-cwl9  WL9 VSS 15f
-cwl10 WL10 VSS 15f
-cwl11 WL11 VSS 15f
-cwl12 WL12 VSS 15f
-cwl13 WL13 VSS 15f
-cwl14 WL14 VSS 15f
-cwl15 WL15 VSS 15f
+* The drawn word and replica rows hold every wire that runs along a row or
+* down a column through them: match lines, word lines, the search and bit
+* line columns, and the control and bias lines in the sense-amplifier column.
+* Their extraction carries those loads, so only the wires outside the rows
+* are estimated here.
 
-* search and bit lines: 17 rows of 3.6 um, owned by the column drivers
-csl0  SL0 VSS 12f
-csl1  SL1 VSS 12f
-csl2  SL2 VSS 12f
-csl3  SL3 VSS 12f
-csl4  SL4 VSS 12f
-csl5  SL5 VSS 12f
-csl6  SL6 VSS 12f
-csl7  SL7 VSS 12f
-csl8  SL8 VSS 12f
-csl9  SL9 VSS 12f
-csl10 SL10 VSS 12f
-csl11 SL11 VSS 12f
-csl12 SL12 VSS 12f
-csl13 SL13 VSS 12f
-csl14 SL14 VSS 12f
-csl15 SL15 VSS 12f
-cslb0  SLB0 VSS 12f
-cslb1  SLB1 VSS 12f
-cslb2  SLB2 VSS 12f
-cslb3  SLB3 VSS 12f
-cslb4  SLB4 VSS 12f
-cslb5  SLB5 VSS 12f
-cslb6  SLB6 VSS 12f
-cslb7  SLB7 VSS 12f
-cslb8  SLB8 VSS 12f
-cslb9  SLB9 VSS 12f
-cslb10 SLB10 VSS 12f
-cslb11 SLB11 VSS 12f
-cslb12 SLB12 VSS 12f
-cslb13 SLB13 VSS 12f
-cslb14 SLB14 VSS 12f
-cslb15 SLB15 VSS 12f
-cblx0  BLX0 VSS 12f
-cblx1  BLX1 VSS 12f
-cblx2  BLX2 VSS 12f
-cblx3  BLX3 VSS 12f
-cblx4  BLX4 VSS 12f
-cblx5  BLX5 VSS 12f
-cblx6  BLX6 VSS 12f
-cblx7  BLX7 VSS 12f
-cblx8  BLX8 VSS 12f
-cblx9  BLX9 VSS 12f
-cblx10 BLX10 VSS 12f
-cblx11 BLX11 VSS 12f
-cblx12 BLX12 VSS 12f
-cblx13 BLX13 VSS 12f
-cblx14 BLX14 VSS 12f
-cblx15 BLX15 VSS 12f
-cblxb0  BLXB0 VSS 12f
-cblxb1  BLXB1 VSS 12f
-cblxb2  BLXB2 VSS 12f
-cblxb3  BLXB3 VSS 12f
-cblxb4  BLXB4 VSS 12f
-cblxb5  BLXB5 VSS 12f
-cblxb6  BLXB6 VSS 12f
-cblxb7  BLXB7 VSS 12f
-cblxb8  BLXB8 VSS 12f
-cblxb9  BLXB9 VSS 12f
-cblxb10 BLXB10 VSS 12f
-cblxb11 BLXB11 VSS 12f
-cblxb12 BLXB12 VSS 12f
-cblxb13 BLXB13 VSS 12f
-cblxb14 BLXB14 VSS 12f
-cblxb15 BLXB15 VSS 12f
-cbly0  BLY0 VSS 12f
-cbly1  BLY1 VSS 12f
-cbly2  BLY2 VSS 12f
-cbly3  BLY3 VSS 12f
-cbly4  BLY4 VSS 12f
-cbly5  BLY5 VSS 12f
-cbly6  BLY6 VSS 12f
-cbly7  BLY7 VSS 12f
-cbly8  BLY8 VSS 12f
-cbly9  BLY9 VSS 12f
-cbly10 BLY10 VSS 12f
-cbly11 BLY11 VSS 12f
-cbly12 BLY12 VSS 12f
-cbly13 BLY13 VSS 12f
-cbly14 BLY14 VSS 12f
-cbly15 BLY15 VSS 12f
-cblyb0  BLYB0 VSS 12f
-cblyb1  BLYB1 VSS 12f
-cblyb2  BLYB2 VSS 12f
-cblyb3  BLYB3 VSS 12f
-cblyb4  BLYB4 VSS 12f
-cblyb5  BLYB5 VSS 12f
-cblyb6  BLYB6 VSS 12f
-cblyb7  BLYB7 VSS 12f
-cblyb8  BLYB8 VSS 12f
-cblyb9  BLYB9 VSS 12f
-cblyb10 BLYB10 VSS 12f
-cblyb11 BLYB11 VSS 12f
-cblyb12 BLYB12 VSS 12f
-cblyb13 BLYB13 VSS 12f
-cblyb14 BLYB14 VSS 12f
-cblyb15 BLYB15 VSS 12f
-
-* control lines along 17 rows, owned by the timing block
-ceval   EVAL   VSS 60f
-cmlrst  MLRST  VSS 30f
-cole    OLE    VSS 30f
-cmclr   MCLR   VSS 30f
+* trip line to the timing block, and SENSE out to the far end and back as
+* the SENSE-done replica, owned by the timing block
 ctrip   TRIP   VSS 10f
 csense1 SENSE     VSS 15f
 rsense1 SENSE     SENSE_MID 60
 csense2 SENSE_MID VSS 15f
 rsense2 SENSE_MID SFAR 60
 csense3 SFAR      VSS 10f
-
-* bias and reference lines, owned by the bias block
-cvbp  VBP   VSS 30f
-cvbc  VBC   VSS 30f
-cvbs  VBS   VSS 30f
-cvref  VREF  VSS 30f
-cvtrip VTRIP VSS 30f
 
 * match outputs to the classifier
 cmatch0  MATCH0 VSS 15f
