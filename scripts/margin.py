@@ -27,11 +27,14 @@ KEYS = [BASE, BASE ^ 0x0001]
 LOADS = 15
 
 # offset sweep
-# The comparator lags a slow ramp, so the sweep goes up and back down at the
-# same rate and the two crossings are averaged.
+# The comparator lags the ramp, so the sweep goes up and back down at the
+# same rate and the two crossings are averaged. MRST pulls the probed line
+# down by up to a sixth of its level (35 mV at the top of a 120 mV span at
+# sf), so the span is wide enough that an offset of 90 mV either way is still
+# crossed, at a rate that keeps the run length.
 RAMP_DELAY = 5e-9
-OFFSET_SPAN = 0.12
-OFFSET_RATE = 2e6
+OFFSET_SPAN = 0.30
+OFFSET_RATE = 5e6
 STOP_AFTER_RAMP = 1e-9
 
 

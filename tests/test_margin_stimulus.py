@@ -53,10 +53,11 @@ def test_sweep_goes_up_and_back_down_after_the_miss_search():
     assert marks["ramp_start"] > marks["miss_edge"] + PERIOD / 2
     up = margin.OFFSET_SPAN / (marks["ramp_turn"] - marks["ramp_start"])
     down = margin.OFFSET_SPAN / (marks["ramp_stop"] - marks["ramp_turn"])
-    assert abs(up - 2e6) < 1e3 and abs(down - 2e6) < 1e3
+    assert abs(up - 5e6) < 1e3 and abs(down - 5e6) < 1e3
+    assert marks["ramp_stop"] - marks["ramp_start"] < 120.1e-9
     ramp = margin.probe_sources(marks)[0]
     levels = [float(v) for v in re.findall(r"n (-?[\d.]+)", ramp)]
-    assert levels == [-0.06, 0.06, -0.06]
+    assert levels == [-0.15, 0.15, -0.15]
 
 
 def test_probe_opens_only_after_the_searches():
@@ -97,8 +98,12 @@ def pulse(t, rise, fall, level=VDD):
     return level if rise <= t < fall else 0.0
 
 
-def record(offset=0.010, miss_level=MISS_AT_SENSE, vref_miss=VREF):
-    """One match and one miss search, then the sweep, with the comparator offset given."""
+def record(offset=0.010, miss_level=MISS_AT_SENSE, vref_miss=VREF, pull_down=0.0, lag=0.0):
+    """One match and one miss search, then the sweep, with the comparator offset given.
+
+    pull_down takes that share of the probed line's level off it, as the
+    reset device does, and the comparator answers lag seconds late.
+    """
     marks = margin.times(margin.build())
     edges = (marks["match_edge"], marks["miss_edge"])
     names = ["time", "v(vdd)", "v(clk)", "v(eval)", "v(sense)", "v(ole)", "v(match)", "v(cmp)",
@@ -121,13 +126,11 @@ def record(offset=0.010, miss_level=MISS_AT_SENSE, vref_miss=VREF):
                     vref = vref_miss
         if edges[0] + 2.0e-9 <= t < edges[1] + 2.0e-9:
             match = VDD
-        sweep = 0.0
         threshold = VREF + offset
         if t >= marks["ramp_start"]:
-            sweep = ramp(t, marks["ramp_start"], marks["ramp_turn"], -0.06, 0.06) if t < marks["ramp_turn"] else \
-                ramp(t, marks["ramp_turn"], marks["ramp_stop"], 0.06, -0.06)
-            ml = VREF + sweep
-        comparator = VDD if ml > threshold else 0.0
+            ml = probed(t, marks, pull_down)
+        late = probed(t - lag, marks, pull_down) if t - lag >= marks["ramp_start"] else ml
+        comparator = VDD if late > threshold else 0.0
         eval_ = max(pulse(t, e + 0.4e-9, e + 3e-9) for e in edges)
         sense_ = max(pulse(t, e + SENSE_DELAY, e + 4e-9) for e in edges)
         ole = max(pulse(t, e + SENSE_DELAY, e + 2.5e-9) for e in edges)
@@ -136,6 +139,15 @@ def record(offset=0.010, miss_level=MISS_AT_SENSE, vref_miss=VREF):
             columns[name].append(value)
         t += step
     return columns, marks
+
+
+def probed(t, marks, pull_down):
+    half = margin.OFFSET_SPAN / 2
+    if t < marks["ramp_turn"]:
+        sweep = ramp(t, marks["ramp_start"], marks["ramp_turn"], -half, half)
+    else:
+        sweep = ramp(t, marks["ramp_turn"], marks["ramp_stop"], half, -half)
+    return (VREF + sweep) * (1 - pull_down)
 
 
 def test_known_margin_and_levels():
@@ -155,6 +167,20 @@ def test_negative_offset_has_its_sign_and_costs_the_same():
     values = margin.figures(columns, marks)
     assert values["offset_mv"] == pytest.approx(-10, abs=1)
     assert values["margin_mv"] == pytest.approx(110, abs=1.5)
+
+
+def test_large_offset_on_a_pulled_down_line_is_crossed_both_ways():
+    columns, marks = record(offset=0.060, pull_down=1 / 6)
+    assert margin.figures(columns, marks)["offset_mv"] == pytest.approx(60, abs=1)
+    columns, marks = record(offset=-0.060, pull_down=1 / 6)
+    assert margin.figures(columns, marks)["offset_mv"] == pytest.approx(-60, abs=1)
+
+
+def test_comparator_lag_cancels_between_the_two_crossings():
+    columns, marks = record(offset=0.020, lag=3e-9)
+    values = margin.figures(columns, marks)
+    assert values["offset_mv"] == pytest.approx(20, abs=1)
+    assert values["sweep_lag_mv"] == pytest.approx(2 * 3e-9 * margin.OFFSET_RATE * 1e3, rel=0.1)
 
 
 def test_worst_side_is_taken_in_both_orders():
