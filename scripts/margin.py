@@ -29,9 +29,8 @@ LOADS = 15
 # offset sweep
 # The comparator lags the ramp, so the sweep goes up and back down at the
 # same rate and the two crossings are averaged. MRST pulls the probed line
-# down by up to a sixth of its level (35 mV at the top of a 120 mV span at
-# sf), so the span is wide enough that an offset of 90 mV either way is still
-# crossed, at a rate that keeps the run length.
+# down by up to a sixth of its level, so the top of the span reaches only
+# 86 mV above VREF at cold and 89 mV at sf. The rate keeps the run length.
 RAMP_DELAY = 5e-9
 OFFSET_SPAN = 0.30
 OFFSET_RATE = 5e6
