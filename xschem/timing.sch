@@ -164,7 +164,7 @@ C {lab_pin.sym} 1280 420 0 0 {name=l85 lab=VSS}
 T {Reset wins: TL stays low while GO is low,
 so a late or stale TRIP is ignored.} 1100 740 0 0 0.2 0.2 {}
 T {backstop and match clear} 1700 -120 0 0 0.3 0.3 {}
-C {tcam_dff.sym} 1800 0 0 0 {name=xfb}
+C {tcam_lean_reset_dff.sym} 1800 0 0 0 {name=xfb}
 C {lab_pin.sym} 1720 -30 0 0 {name=l86 lab=TLD}
 C {lab_pin.sym} 1720 -10 0 0 {name=l87 lab=CLKN}
 C {lab_pin.sym} 1720 10 0 0 {name=l88 lab=GOS1}
@@ -179,7 +179,7 @@ C {lab_pin.sym} 1720 220 0 0 {name=l95 lab=MISSN}
 C {lab_pin.sym} 1880 180 0 0 {name=l96 lab=MISS}
 C {lab_pin.sym} 1880 200 0 0 {name=l97 lab=VDD}
 C {lab_pin.sym} 1880 220 0 0 {name=l98 lab=VSS}
-C {tcam_nand2.sym} 1800 400 0 0 {name=xmissn}
+C {tcam_lean_nand2.sym} 1800 400 0 0 {name=xmissn}
 C {lab_pin.sym} 1720 380 0 0 {name=l99 lab=GON}
 C {lab_pin.sym} 1720 400 0 0 {name=l100 lab=MISS}
 C {lab_pin.sym} 1880 380 0 0 {name=l101 lab=MISSN}
@@ -191,11 +191,22 @@ C {lab_pin.sym} 1720 600 0 0 {name=l105 lab=MISSN}
 C {lab_pin.sym} 1880 580 0 0 {name=l106 lab=MCLRX}
 C {lab_pin.sym} 1880 600 0 0 {name=l107 lab=VDD}
 C {lab_pin.sym} 1880 620 0 0 {name=l108 lab=VSS}
-C {tcam_inv4.sym} 1800 800 0 0 {name=xmclr1}
-C {lab_pin.sym} 1720 780 0 0 {name=l109 lab=MCLRX}
-C {lab_pin.sym} 1880 780 0 0 {name=l110 lab=MCLRN}
-C {lab_pin.sym} 1880 800 0 0 {name=l111 lab=VDD}
-C {lab_pin.sym} 1880 820 0 0 {name=l112 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 800 0 0 {name=MMCXP l=0.2u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.408p ad=0.408p ps=3.08u pd=3.08u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1820 770 0 0 {name=l2011 lab=VDD}
+C {lab_pin.sym} 1820 830 0 0 {name=l2012 lab=MCLRN}
+C {lab_pin.sym} 1780 800 0 0 {name=l2013 lab=MCLRX}
+C {lab_pin.sym} 1820 800 0 0 {name=l2014 lab=VDD}
+T {MMCXP 1.2/0.2: MCLR release is not timed} 1890 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 800 0 0 {name=MMCXN l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.408p ad=0.408p ps=3.08u pd=3.08u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2220 770 0 0 {name=l2015 lab=MCLRN}
+C {lab_pin.sym} 2220 830 0 0 {name=l2016 lab=VSS}
+C {lab_pin.sym} 2180 800 0 0 {name=l2017 lab=MCLRX}
+C {lab_pin.sym} 2220 800 0 0 {name=l2018 lab=VSS}
+T {MMCXN 1.2/0.13: sets MCLR at once} 2290 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1000 0 0 {name=MMCP l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=1.700p ad=1.700p ps=10.68u pd=10.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -253,7 +264,7 @@ C {lab_pin.sym} 2480 380 0 0 {name=l138 lab=SDN}
 C {lab_pin.sym} 2480 400 0 0 {name=l139 lab=VDD}
 C {lab_pin.sym} 2480 420 0 0 {name=l140 lab=VSS}
 T {write flop and decoder replica} 2900 -120 0 0 0.3 0.3 {}
-C {tcam_inv.sym} 3000 0 0 0 {name=xsen}
+C {tcam_lean_inv.sym} 3000 0 0 0 {name=xsen}
 C {lab_pin.sym} 2920 -20 0 0 {name=l141 lab=SE}
 C {lab_pin.sym} 3080 -20 0 0 {name=l142 lab=SEN}
 C {lab_pin.sym} 3080 0 0 0 {name=l143 lab=VDD}
@@ -265,12 +276,12 @@ C {lab_pin.sym} 2920 220 0 0 {name=l147 lab=BIAS_EN}
 C {lab_pin.sym} 3080 180 0 0 {name=l148 lab=WREQN}
 C {lab_pin.sym} 3080 200 0 0 {name=l149 lab=VDD}
 C {lab_pin.sym} 3080 220 0 0 {name=l150 lab=VSS}
-C {tcam_inv.sym} 3000 400 0 0 {name=xwr}
+C {tcam_lean_inv.sym} 3000 400 0 0 {name=xwr}
 C {lab_pin.sym} 2920 380 0 0 {name=l151 lab=WREQN}
 C {lab_pin.sym} 3080 380 0 0 {name=l152 lab=WREQ}
 C {lab_pin.sym} 3080 400 0 0 {name=l153 lab=VDD}
 C {lab_pin.sym} 3080 420 0 0 {name=l154 lab=VSS}
-C {tcam_dff.sym} 3000 600 0 0 {name=xfw}
+C {tcam_lean_reset_dff.sym} 3000 600 0 0 {name=xfw}
 C {lab_pin.sym} 2920 570 0 0 {name=l155 lab=WREQ}
 C {lab_pin.sym} 2920 590 0 0 {name=l156 lab=CLK}
 C {lab_pin.sym} 2920 610 0 0 {name=l157 lab=VDD}
@@ -280,7 +291,7 @@ C {lab_pin.sym} 3080 610 0 0 {name=l160 lab=VDD}
 C {lab_pin.sym} 3080 630 0 0 {name=l161 lab=VSS}
 T {No reset: BIAS_EN falling after the edge must not cut
 an accepted write; WLEN ends at the falling CLK edge.} 2900 740 0 0 0.2 0.2 {}
-C {tcam_dff.sym} 3000 1000 0 0 {name=xfr}
+C {tcam_lean_reset_dff.sym} 3000 1000 0 0 {name=xfr}
 C {lab_pin.sym} 2920 970 0 0 {name=l162 lab=VDD}
 C {lab_pin.sym} 2920 990 0 0 {name=l163 lab=CLKD}
 C {lab_pin.sym} 2920 1010 0 0 {name=l164 lab=CLK}
@@ -309,11 +320,22 @@ C {lab_pin.sym} 2920 1820 0 0 {name=l181 lab=DEC2}
 C {lab_pin.sym} 3080 1780 0 0 {name=l182 lab=WLENN}
 C {lab_pin.sym} 3080 1800 0 0 {name=l183 lab=VDD}
 C {lab_pin.sym} 3080 1820 0 0 {name=l184 lab=VSS}
-C {tcam_inv4.sym} 3000 2000 0 0 {name=xwl}
-C {lab_pin.sym} 2920 1980 0 0 {name=l185 lab=WLENN}
-C {lab_pin.sym} 3080 1980 0 0 {name=l186 lab=WLEN}
-C {lab_pin.sym} 3080 2000 0 0 {name=l187 lab=VDD}
-C {lab_pin.sym} 3080 2020 0 0 {name=l188 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 2000 0 0 {name=MWLP l=0.2u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.408p ad=0.408p ps=3.08u pd=3.08u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 3020 1970 0 0 {name=l2001 lab=VDD}
+C {lab_pin.sym} 3020 2030 0 0 {name=l2002 lab=WLEN}
+C {lab_pin.sym} 2980 2000 0 0 {name=l2003 lab=WLENN}
+C {lab_pin.sym} 3020 2000 0 0 {name=l2004 lab=VDD}
+T {MWLP 1.2/0.2: rise lags the decoder, a quarter of the leakage} 3090 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 2000 0 0 {name=MWLN l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.408p ad=0.408p ps=3.08u pd=3.08u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 3420 1970 0 0 {name=l2005 lab=WLEN}
+C {lab_pin.sym} 3420 2030 0 0 {name=l2006 lab=VSS}
+C {lab_pin.sym} 3380 2000 0 0 {name=l2007 lab=WLENN}
+C {lab_pin.sym} 3420 2000 0 0 {name=l2008 lab=VSS}
+T {MWLN 1.2/0.13: closes the word line at the CLK fall} 3490 1990 0 0 0.2 0.2 {}
 T {ready counter} 3500 -120 0 0 0.3 0.3 {}
 C {tcam_nor2.sym} 3600 0 0 0 {name=xc0d}
 C {lab_pin.sym} 3520 -20 0 0 {name=l189 lab=Q0}
@@ -321,7 +343,7 @@ C {lab_pin.sym} 3520 0 0 0 {name=l190 lab=READYI}
 C {lab_pin.sym} 3680 -20 0 0 {name=l191 lab=C0D}
 C {lab_pin.sym} 3680 0 0 0 {name=l192 lab=VDD}
 C {lab_pin.sym} 3680 20 0 0 {name=l193 lab=VSS}
-C {tcam_dff.sym} 3600 200 0 0 {name=xc0}
+C {tcam_lean_reset_dff.sym} 3600 200 0 0 {name=xc0}
 C {lab_pin.sym} 3520 170 0 0 {name=l194 lab=C0D}
 C {lab_pin.sym} 3520 190 0 0 {name=l195 lab=CLKD}
 C {lab_pin.sym} 3520 210 0 0 {name=l196 lab=BIAS_EN}
@@ -329,7 +351,7 @@ C {lab_pin.sym} 3680 170 0 0 {name=l197 lab=Q0}
 C {lab_pin.sym} 3680 190 0 0 {name=l198 lab=QN0}
 C {lab_pin.sym} 3680 210 0 0 {name=l199 lab=VDD}
 C {lab_pin.sym} 3680 230 0 0 {name=l200 lab=VSS}
-C {tcam_dff.sym} 3600 400 0 0 {name=xc1}
+C {tcam_lean_reset_dff.sym} 3600 400 0 0 {name=xc1}
 C {lab_pin.sym} 3520 370 0 0 {name=l201 lab=QN1}
 C {lab_pin.sym} 3520 390 0 0 {name=l202 lab=QN0}
 C {lab_pin.sym} 3520 410 0 0 {name=l203 lab=BIAS_EN}
@@ -337,7 +359,7 @@ C {lab_pin.sym} 3680 370 0 0 {name=l204 lab=Q1}
 C {lab_pin.sym} 3680 390 0 0 {name=l205 lab=QN1}
 C {lab_pin.sym} 3680 410 0 0 {name=l206 lab=VDD}
 C {lab_pin.sym} 3680 430 0 0 {name=l207 lab=VSS}
-C {tcam_dff.sym} 3600 600 0 0 {name=xc2}
+C {tcam_lean_reset_dff.sym} 3600 600 0 0 {name=xc2}
 C {lab_pin.sym} 3520 570 0 0 {name=l208 lab=QN2}
 C {lab_pin.sym} 3520 590 0 0 {name=l209 lab=QN1}
 C {lab_pin.sym} 3520 610 0 0 {name=l210 lab=BIAS_EN}
@@ -345,7 +367,7 @@ C {lab_pin.sym} 3680 570 0 0 {name=l211 lab=Q2}
 C {lab_pin.sym} 3680 590 0 0 {name=l212 lab=QN2}
 C {lab_pin.sym} 3680 610 0 0 {name=l213 lab=VDD}
 C {lab_pin.sym} 3680 630 0 0 {name=l214 lab=VSS}
-C {tcam_dff.sym} 3600 800 0 0 {name=xc3}
+C {tcam_lean_reset_dff.sym} 3600 800 0 0 {name=xc3}
 C {lab_pin.sym} 3520 770 0 0 {name=l215 lab=QN3}
 C {lab_pin.sym} 3520 790 0 0 {name=l216 lab=QN2}
 C {lab_pin.sym} 3520 810 0 0 {name=l217 lab=BIAS_EN}
@@ -353,7 +375,7 @@ C {lab_pin.sym} 3680 770 0 0 {name=l218 lab=Q3}
 C {lab_pin.sym} 3680 790 0 0 {name=l219 lab=QN3}
 C {lab_pin.sym} 3680 810 0 0 {name=l220 lab=VDD}
 C {lab_pin.sym} 3680 830 0 0 {name=l221 lab=VSS}
-C {tcam_dff.sym} 3600 1000 0 0 {name=xcr}
+C {tcam_lean_reset_dff.sym} 3600 1000 0 0 {name=xcr}
 C {lab_pin.sym} 3520 970 0 0 {name=l222 lab=VDD}
 C {lab_pin.sym} 3520 990 0 0 {name=l223 lab=QN3}
 C {lab_pin.sym} 3520 1010 0 0 {name=l224 lab=BIAS_EN}
@@ -361,7 +383,7 @@ C {lab_pin.sym} 3680 970 0 0 {name=l225 lab=READYI}
 C {lab_pin.sym} 3680 990 0 0 {name=l226 lab=READYN}
 C {lab_pin.sym} 3680 1010 0 0 {name=l227 lab=VDD}
 C {lab_pin.sym} 3680 1030 0 0 {name=l228 lab=VSS}
-C {tcam_inv.sym} 3600 1200 0 0 {name=xrdy}
+C {tcam_lean_inv.sym} 3600 1200 0 0 {name=xrdy}
 C {lab_pin.sym} 3520 1180 0 0 {name=l229 lab=READYN}
 C {lab_pin.sym} 3680 1180 0 0 {name=l230 lab=READY}
 C {lab_pin.sym} 3680 1200 0 0 {name=l231 lab=VDD}
@@ -480,14 +502,14 @@ C {lab_pin.sym} 2180 2400 2 0 {name=l1026 lab=EVALP}
 C {lab_pin.sym} 2220 2430 0 0 {name=l1027 lab=VSS}
 C {lab_pin.sym} 2220 2400 0 0 {name=l1028 lab=VSS}
 T {MMLNE 3/0.13: fall under 100 ps at slow} 2290 2390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 2600 0 0 {name=MMLNG l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.51p ad=0.51p ps=3.68u pd=3.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 2600 0 0 {name=MMLNG l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2220 2570 0 0 {name=l1029 lab=MLRST}
 C {lab_pin.sym} 2180 2600 2 0 {name=l1030 lab=GO}
 C {lab_pin.sym} 2220 2630 0 0 {name=l1031 lab=VSS}
 C {lab_pin.sym} 2220 2600 0 0 {name=l1032 lab=VSS}
-T {MMLNG 1.5/0.13: holds MLRST low in the search} 2290 2590 0 0 0.2 0.2 {}
+T {MMLNG 0.3/0.13: holds MLRST low against leakage only} 2290 2590 0 0 0.2 0.2 {}
 T {SENSE} -100 2680 0 0 0.3 0.3 {}
 C {tcam_inv4.sym} 0 2800 0 0 {name=xse1}
 C {lab_pin.sym} -80 2780 0 0 {name=l297 lab=TL}
