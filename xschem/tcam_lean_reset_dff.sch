@@ -15,7 +15,7 @@ C {opin.sym} -400 80 0 0 {name=p5 lab=QN}
 C {iopin.sym} -400 100 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -400 120 0 0 {name=p7 lab=VSS}
 T {local clock phases} -100 -110 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPCKB l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPCKB l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
@@ -38,7 +38,7 @@ C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=CKBS}
 C {lab_pin.sym} 820 30 0 0 {name=l10 lab=VSS}
 C {lab_pin.sym} 780 0 0 0 {name=l11 lab=CLK}
 C {lab_pin.sym} 820 0 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPCKI l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPCKI l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=VDD}
@@ -70,15 +70,15 @@ C {lab_pin.sym} 20 430 0 0 {name=l26 lab=D}
 C {lab_pin.sym} -20 400 0 0 {name=l27 lab=CKB}
 C {lab_pin.sym} 20 400 0 0 {name=l28 lab=VSS}
 T {minimum pass device} 90 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=MP1 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=MP1 l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 370 0 0 {name=l29 lab=D}
 C {lab_pin.sym} 420 430 0 0 {name=l30 lab=M1}
 C {lab_pin.sym} 380 400 0 0 {name=l31 lab=CKI}
 C {lab_pin.sym} 420 400 0 0 {name=l32 lab=VDD}
-T {long p leaks little when open} 490 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MPM2A l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {0.2 um p, quicker ripple count} 490 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MPM2A l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 370 0 0 {name=l33 lab=VDD}
@@ -86,7 +86,7 @@ C {lab_pin.sym} 820 430 0 0 {name=l34 lab=M2}
 C {lab_pin.sym} 780 400 0 0 {name=l35 lab=M1}
 C {lab_pin.sym} 820 400 0 0 {name=l36 lab=VDD}
 T {long pull-up} 890 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=MPM2B l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=MPM2B l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1220 370 0 0 {name=l37 lab=VDD}
@@ -108,7 +108,7 @@ C {lab_pin.sym} 2020 370 0 0 {name=l45 lab=M2S}
 C {lab_pin.sym} 2020 430 0 0 {name=l46 lab=VSS}
 C {lab_pin.sym} 1980 400 0 0 {name=l47 lab=RN}
 C {lab_pin.sym} 2020 400 0 0 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=MPMF l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=MPMF l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 670 0 0 {name=l49 lab=VDD}
@@ -139,7 +139,7 @@ C {lab_pin.sym} 1220 730 0 0 {name=l62 lab=MFB}
 C {lab_pin.sym} 1180 700 0 0 {name=l63 lab=CKI}
 C {lab_pin.sym} 1220 700 0 0 {name=l64 lab=VSS}
 T {minimum keeper pass} 1290 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 700 0 0 {name=MP2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 700 0 0 {name=MP2 l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1620 670 0 0 {name=l65 lab=MFB}
@@ -156,15 +156,15 @@ C {lab_pin.sym} 20 1130 0 0 {name=l70 lab=M2}
 C {lab_pin.sym} -20 1100 0 0 {name=l71 lab=CKI}
 C {lab_pin.sym} 20 1100 0 0 {name=l72 lab=VSS}
 T {minimum pass device} 90 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1100 0 0 {name=MP3 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1100 0 0 {name=MP3 l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 1070 0 0 {name=l73 lab=M2}
 C {lab_pin.sym} 420 1130 0 0 {name=l74 lab=S1}
 C {lab_pin.sym} 380 1100 0 0 {name=l75 lab=CKB}
 C {lab_pin.sym} 420 1100 0 0 {name=l76 lab=VDD}
-T {long p leaks little when open} 490 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1100 0 0 {name=MPS2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {0.2 um p, quicker ripple count} 490 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1100 0 0 {name=MPS2 l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 1070 0 0 {name=l77 lab=VDD}
@@ -187,7 +187,7 @@ C {lab_pin.sym} 1620 1070 0 0 {name=l85 lab=S2S}
 C {lab_pin.sym} 1620 1130 0 0 {name=l86 lab=VSS}
 C {lab_pin.sym} 1580 1100 0 0 {name=l87 lab=S1}
 C {lab_pin.sym} 1620 1100 0 0 {name=l88 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1100 0 0 {name=MPSFA l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1100 0 0 {name=MPSFA l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2020 1070 0 0 {name=l89 lab=VDD}
@@ -195,7 +195,7 @@ C {lab_pin.sym} 2020 1130 0 0 {name=l90 lab=SFB}
 C {lab_pin.sym} 1980 1100 0 0 {name=l91 lab=S2}
 C {lab_pin.sym} 2020 1100 0 0 {name=l92 lab=VDD}
 T {long pull-up} 2090 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MPSFB l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MPSFB l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 1370 0 0 {name=l93 lab=VDD}
@@ -225,7 +225,7 @@ C {lab_pin.sym} 1220 1430 0 0 {name=l106 lab=SFB}
 C {lab_pin.sym} 1180 1400 0 0 {name=l107 lab=CKB}
 C {lab_pin.sym} 1220 1400 0 0 {name=l108 lab=VSS}
 T {minimum keeper pass} 1290 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1400 0 0 {name=MP4 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1400 0 0 {name=MP4 l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1620 1370 0 0 {name=l109 lab=SFB}
@@ -234,7 +234,7 @@ C {lab_pin.sym} 1580 1400 0 0 {name=l111 lab=CKI}
 C {lab_pin.sym} 1620 1400 0 0 {name=l112 lab=VDD}
 T {long keeper pass} 1690 1390 0 0 0.2 0.2 {}
 T {outputs} -100 1690 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MPQ l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MPQ l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 1770 0 0 {name=l113 lab=VDD}
@@ -257,7 +257,7 @@ C {lab_pin.sym} 820 1770 0 0 {name=l121 lab=QS}
 C {lab_pin.sym} 820 1830 0 0 {name=l122 lab=VSS}
 C {lab_pin.sym} 780 1800 0 0 {name=l123 lab=S1}
 C {lab_pin.sym} 820 1800 0 0 {name=l124 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1800 0 0 {name=MPQN l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1800 0 0 {name=MPQN l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1220 1770 0 0 {name=l125 lab=VDD}

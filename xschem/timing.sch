@@ -179,7 +179,7 @@ C {lab_pin.sym} 1720 220 0 0 {name=l95 lab=MISSN}
 C {lab_pin.sym} 1880 180 0 0 {name=l96 lab=MISS}
 C {lab_pin.sym} 1880 200 0 0 {name=l97 lab=VDD}
 C {lab_pin.sym} 1880 220 0 0 {name=l98 lab=VSS}
-C {tcam_lean_nand2.sym} 1800 400 0 0 {name=xmissn}
+C {tcam_nand2.sym} 1800 400 0 0 {name=xmissn}
 C {lab_pin.sym} 1720 380 0 0 {name=l99 lab=GON}
 C {lab_pin.sym} 1720 400 0 0 {name=l100 lab=MISS}
 C {lab_pin.sym} 1880 380 0 0 {name=l101 lab=MISSN}
@@ -191,22 +191,11 @@ C {lab_pin.sym} 1720 600 0 0 {name=l105 lab=MISSN}
 C {lab_pin.sym} 1880 580 0 0 {name=l106 lab=MCLRX}
 C {lab_pin.sym} 1880 600 0 0 {name=l107 lab=VDD}
 C {lab_pin.sym} 1880 620 0 0 {name=l108 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 800 0 0 {name=MMCXP l=0.2u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.408p ad=0.408p ps=3.08u pd=3.08u
-format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1820 770 0 0 {name=l2011 lab=VDD}
-C {lab_pin.sym} 1820 830 0 0 {name=l2012 lab=MCLRN}
-C {lab_pin.sym} 1780 800 0 0 {name=l2013 lab=MCLRX}
-C {lab_pin.sym} 1820 800 0 0 {name=l2014 lab=VDD}
-T {MMCXP 1.2/0.2: MCLR release is not timed} 1890 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 800 0 0 {name=MMCXN l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.408p ad=0.408p ps=3.08u pd=3.08u
-format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2220 770 0 0 {name=l2015 lab=MCLRN}
-C {lab_pin.sym} 2220 830 0 0 {name=l2016 lab=VSS}
-C {lab_pin.sym} 2180 800 0 0 {name=l2017 lab=MCLRX}
-C {lab_pin.sym} 2220 800 0 0 {name=l2018 lab=VSS}
-T {MMCXN 1.2/0.13: sets MCLR at once} 2290 790 0 0 0.2 0.2 {}
+C {tcam_inv4.sym} 1800 800 0 0 {name=xmclr1}
+C {lab_pin.sym} 1720 780 0 0 {name=l109 lab=MCLRX}
+C {lab_pin.sym} 1880 780 0 0 {name=l110 lab=MCLRN}
+C {lab_pin.sym} 1880 800 0 0 {name=l111 lab=VDD}
+C {lab_pin.sym} 1880 820 0 0 {name=l112 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1000 0 0 {name=MMCP l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=1.700p ad=1.700p ps=10.68u pd=10.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -502,14 +491,14 @@ C {lab_pin.sym} 2180 2400 2 0 {name=l1026 lab=EVALP}
 C {lab_pin.sym} 2220 2430 0 0 {name=l1027 lab=VSS}
 C {lab_pin.sym} 2220 2400 0 0 {name=l1028 lab=VSS}
 T {MMLNE 3/0.13: fall under 100 ps at slow} 2290 2390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 2600 0 0 {name=MMLNG l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.102p ad=0.102p ps=1.28u pd=1.28u
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 2600 0 0 {name=MMLNG l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.51p ad=0.51p ps=3.68u pd=3.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2220 2570 0 0 {name=l1029 lab=MLRST}
 C {lab_pin.sym} 2180 2600 2 0 {name=l1030 lab=GO}
 C {lab_pin.sym} 2220 2630 0 0 {name=l1031 lab=VSS}
 C {lab_pin.sym} 2220 2600 0 0 {name=l1032 lab=VSS}
-T {MMLNG 0.3/0.13: holds MLRST low against leakage only} 2290 2590 0 0 0.2 0.2 {}
+T {MMLNG 1.5/0.13: holds MLRST low in the search} 2290 2590 0 0 0.2 0.2 {}
 T {SENSE} -100 2680 0 0 0.3 0.3 {}
 C {tcam_inv4.sym} 0 2800 0 0 {name=xse1}
 C {lab_pin.sym} -80 2780 0 0 {name=l297 lab=TL}

@@ -1,34 +1,0 @@
-v {xschem version=3.4.7 file_version=1.2
-* ============================================================
-* tcam_lean_nand2.sym  Leakage-sized two-input NAND
-* ============================================================
-}
-G {}
-K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
-}
-V {}
-S {}
-E {}
-L 4 -60 -40 60 -40 {}
-L 4 -60 40 60 40 {}
-L 4 -60 -40 -60 40 {}
-L 4 60 -40 60 40 {}
-L 4 -80 -20 -60 -20 {}
-L 4 -80 0 -60 0 {}
-L 4 60 -20 80 -20 {}
-L 4 60 0 80 0 {}
-L 4 60 20 80 20 {}
-B 5 -82.5 -22.5 -77.5 -17.5 {name=A dir=in}
-B 5 -82.5 -2.5 -77.5 2.5 {name=B dir=in}
-B 5 77.5 -22.5 82.5 -17.5 {name=Y dir=out}
-B 5 77.5 -2.5 82.5 2.5 {name=VDD dir=inout}
-B 5 77.5 17.5 82.5 22.5 {name=VSS dir=inout}
-T {A} -55 -26 0 0 0.2 0.2 {}
-T {B} -55 -6 0 0 0.2 0.2 {}
-T {Y} 55 -26 0 1 0.2 0.2 {}
-T {VDD} 55 -6 0 1 0.2 0.2 {}
-T {VSS} 55 14 0 1 0.2 0.2 {}
-T {@symname} 0 45 0 0 0.25 0.25 {hcenter=true}
-T {@name} 0 -60 0 0 0.25 0.25 {hcenter=true}
