@@ -25,21 +25,20 @@ set devices {
    MPT         p     3.2    1      NPT      VBS      VDDML    VDDML
    MPML        p     1.5    0.3    PM       ML       NPT      NPT
    MPREF       p     1.5    0.3    PA       REF      NPT      NPT
-   MPMD        n     0.45   0.3    PM       PM       VSS      VSS
-   MPMO        n     0.45   0.3    PA       PM       VSS      VSS
-   MCVS        p     0.15   1      NCVS     VSS      VDD      VDD
-   MCVP        p     0.15   0.13   CVN      PA       NCVS     VDD
+   MPMD        n     0.6    0.3    PM       PM       VSS      VSS
+   MPMO        n     0.6    0.3    PA       PM       VSS      VSS
+   MCVP        p     0.15   0.3    CVN      PA       VDD      VDD
    MCVN        n     0.4    0.13   CVN      PA       VSS      VSS
    MCMPP       p     2      0.13   CMP      CVN      VDD      VDD
    MCMPN       n     1      0.13   CMP      CVN      VSS      VSS
-   MOLBP       p     0.6    0.13   OLEB     OLE      VDD      VDD
-   MOLBN       n     1.2    0.13   OLEB     OLE      VSS      VSS
-   MDP1        p     3      0.13   NDP      CMP      VDD      VDD
-   MDP2        p     3      0.13   DL       OLEB     NDP      VDD
+   XOLB.MP     p     0.6    0.13   OLEB     OLE      VDD      VDD
+   XOLB.MN     n     0.3    0.13   OLEB     OLE      VSS      VSS
+   MDP1        p     2      0.13   NDP      CMP      VDD      VDD
+   MDP2        p     2      0.13   DL       OLEB     NDP      VDD
    MDN2        n     1.5    0.13   DL       OLE      NDN      VSS
    MDN1        n     1.5    0.13   NDN      CMP      VSS      VSS
    MOUTP       p     2      0.13   MATCH    DL       VDD      VDD
-   MOUTN       n     2      0.13   MATCH    DL       VSS      VSS
+   MOUTN       n     1      0.13   MATCH    DL       VSS      VSS
    XCLR.MPB    p     1.2    0.13   XCLR.PS  MCLR     VDD      VDD
    XCLR.MPA    p     1.2    0.13   NQ       DL       XCLR.PS  VDD
    XCLR.MNA    n     0.3    0.13   NQ       DL       VSS      VSS
@@ -64,8 +63,8 @@ set order {
    MSRC MPT
    pair
    MPMD MPMO MCVN MCMPN
-   MCVS MCVP MCMPP MOLBP MDP1 MDP2
-   MOLBN MDN2 MDN1 MFBN XCLR.MNB XCLR.MNA XQB.MN MOUTN
+   MCVP MCMPP XOLB.MP MDP1 MDP2
+   XOLB.MN MDN2 MDN1 MFBN XCLR.MNB XCLR.MNA XQB.MN MOUTN
    MFBP XCLR.MPB XCLR.MPA XQB.MP MOUTP
 }
 

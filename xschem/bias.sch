@@ -148,7 +148,7 @@ C {lab_pin.sym} 1200 430 0 0 {name=l58 lab=VREF}
 T {R2 0.5/0.8: 0.55 kOhm, VTRIP step} 1290 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 600 0 0 {name=R1A
 w=0.5u
-l=4.6u
+l=5.2u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -156,7 +156,7 @@ b=0
 m=1}
 C {lab_pin.sym} 1200 570 0 0 {name=l59 lab=VREF}
 C {lab_pin.sym} 1200 630 0 0 {name=l60 lab=R1M}
-T {R1A 0.5/4.6: 2.46 kOhm, fixed part of R1, miss gap over 105 mV at fast} 1290 590 0 0 0.2 0.2 {}
+T {R1A 0.5/5.2: 2.78 kOhm, fixed part of R1} 1290 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 800 0 0 {name=R1B
 w=0.5u
 l=4.85u

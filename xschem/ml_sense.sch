@@ -129,16 +129,16 @@ C {lab_pin.sym} 680 400 2 0 {name=l50 lab=REF}
 C {lab_pin.sym} 720 430 0 0 {name=l51 lab=PA}
 C {lab_pin.sym} 720 400 0 0 {name=l52 lab=NPT}
 T {MPREF: matches MPML} 790 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 600 0 0 {name=MPMD l=0.3u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.153p ad=0.153p ps=1.58u pd=1.58u
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 600 0 0 {name=MPMD l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.204p ad=0.204p ps=1.88u pd=1.88u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 720 570 0 0 {name=l53 lab=PM}
 C {lab_pin.sym} 680 600 2 0 {name=l54 lab=PM}
 C {lab_pin.sym} 720 630 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 720 600 0 0 {name=l56 lab=VSS}
-T {MPMD 0.45/0.3: mirror diode, small drain and gate on PA, keeps the ML-side input saturated} 790 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 800 0 0 {name=MPMO l=0.3u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.153p ad=0.153p ps=1.58u pd=1.58u
+T {MPMD 0.6/0.3: mirror diode, keeps the ML-side input saturated at 0.1 V at slow} 790 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 800 0 0 {name=MPMO l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.204p ad=0.204p ps=1.88u pd=1.88u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 720 770 0 0 {name=l57 lab=PA}
 C {lab_pin.sym} 680 800 2 0 {name=l58 lab=PM}
@@ -146,23 +146,15 @@ C {lab_pin.sym} 720 830 0 0 {name=l59 lab=VSS}
 C {lab_pin.sym} 720 800 0 0 {name=l60 lab=VSS}
 T {MPMO: matches MPMD} 790 790 0 0 0.2 0.2 {}
 T {conversion to VDD} 1400 -240 0 0 0.3 0.3 {}
-T {PA swings from ground to about 0.6 V at fast, so the pull-up is weak and the threshold sits near the NMOS threshold} 1400 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -200 0 0 {name=MCVS l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {PA swings from ground to about 0.6 V, so the pull-up is weak and the threshold sits near the NMOS threshold} 1400 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MCVP l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1420 -230 0 0 {name=l140 lab=VDD}
-C {lab_pin.sym} 1380 -200 2 0 {name=l141 lab=VSS}
-C {lab_pin.sym} 1420 -170 0 0 {name=l142 lab=NCVS}
-C {lab_pin.sym} 1420 -200 0 0 {name=l143 lab=VDD}
-T {MCVS 0.15/1: starves the pull-up, so the converter switches low in the range of PA, which tops out near 0.55 V at fast} 1490 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MCVP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.051p ad=0.051p ps=0.98u pd=0.98u
-format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1420 -30 0 0 {name=l61 lab=NCVS}
+C {lab_pin.sym} 1420 -30 0 0 {name=l61 lab=VDD}
 C {lab_pin.sym} 1380 0 2 0 {name=l62 lab=PA}
 C {lab_pin.sym} 1420 30 0 0 {name=l63 lab=CVN}
 C {lab_pin.sym} 1420 0 0 0 {name=l64 lab=VDD}
-T {MCVP 0.15/0.13: converter pull-up, small gate on PA} 1490 -10 0 0 0.2 0.2 {}
+T {MCVP 0.15/0.3: weak pull-up, small gate on PA} 1490 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MCVN l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -189,38 +181,28 @@ C {lab_pin.sym} 1420 600 0 0 {name=l76 lab=VSS}
 T {MCMPN 1/0.13: half of p} 1490 590 0 0 0.2 0.2 {}
 T {output latch} 2800 -240 0 0 0.3 0.3 {}
 T {A clocked inverter drives DL hard both ways while OLE is high, and MATCH is an inverter of DL. MCLR clears through the latch NOR and the keeper, which is closed whenever MCLR can rise} 2800 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MOLBP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.204p ad=0.204p ps=1.88u pd=1.88u
-format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2420 -30 0 0 {name=l130 lab=VDD}
-C {lab_pin.sym} 2380 0 2 0 {name=l131 lab=OLE}
-C {lab_pin.sym} 2420 30 0 0 {name=l132 lab=OLEB}
-C {lab_pin.sym} 2420 0 0 0 {name=l133 lab=VDD}
-T {MOLBP 0.6/0.13: OLEB rise is not timed} 2490 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 200 0 0 {name=MOLBN l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.408p ad=0.408p ps=3.08u pd=3.08u
-format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2420 170 0 0 {name=l134 lab=OLEB}
-C {lab_pin.sym} 2380 200 2 0 {name=l135 lab=OLE}
-C {lab_pin.sym} 2420 230 0 0 {name=l136 lab=VSS}
-C {lab_pin.sym} 2420 200 0 0 {name=l137 lab=VSS}
-T {MOLBN 1.2/0.13: OLEB falls fast, so DL rises right after OLE} 2490 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 200 0 0 {name=MDP1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=1.02p ad=1.02p ps=6.68u pd=6.68u
+C {tcam_inv.sym} 2800 20 0 0 {name=XOLB}
+C {lab_pin.sym} 2720 0 0 0 {name=l77 lab=OLE}
+C {lab_pin.sym} 2880 0 0 0 {name=l78 lab=OLEB}
+C {lab_pin.sym} 2880 20 0 0 {name=l79 lab=VDD}
+C {lab_pin.sym} 2880 40 0 0 {name=l80 lab=VSS}
+T {XOLB: enable complement} 2950 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 200 0 0 {name=MDP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2820 170 0 0 {name=l81 lab=VDD}
 C {lab_pin.sym} 2780 200 2 0 {name=l82 lab=CMP}
 C {lab_pin.sym} 2820 230 0 0 {name=l83 lab=NDP}
 C {lab_pin.sym} 2820 200 0 0 {name=l84 lab=VDD}
-T {MDP1 3/0.13: data pull-up, a miss after a match} 2890 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 400 0 0 {name=MDP2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=1.02p ad=1.02p ps=6.68u pd=6.68u
+T {MDP1 2/0.13: data pull-up} 2890 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 400 0 0 {name=MDP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2820 370 0 0 {name=l85 lab=NDP}
 C {lab_pin.sym} 2780 400 2 0 {name=l86 lab=OLEB}
 C {lab_pin.sym} 2820 430 0 0 {name=l87 lab=DL}
 C {lab_pin.sym} 2820 400 0 0 {name=l88 lab=VDD}
-T {MDP2 3/0.13: enable, next to DL} 2890 390 0 0 0.2 0.2 {}
+T {MDP2 2/0.13: enable, next to DL} 2890 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 600 0 0 {name=MDN2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -245,14 +227,14 @@ C {lab_pin.sym} 2780 1000 2 0 {name=l98 lab=DL}
 C {lab_pin.sym} 2820 1030 0 0 {name=l99 lab=MATCH}
 C {lab_pin.sym} 2820 1000 0 0 {name=l100 lab=VDD}
 T {MOUTP 2/0.13: raises MATCH, 15 fF} 2890 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1200 0 0 {name=MOUTN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1200 0 0 {name=MOUTN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2820 1170 0 0 {name=l101 lab=MATCH}
 C {lab_pin.sym} 2780 1200 2 0 {name=l102 lab=DL}
 C {lab_pin.sym} 2820 1230 0 0 {name=l103 lab=VSS}
 C {lab_pin.sym} 2820 1200 0 0 {name=l104 lab=VSS}
-T {MOUTN 2/0.13: drops MATCH, 15 fF} 2890 1190 0 0 0.2 0.2 {}
+T {MOUTN 1/0.13: half of p} 2890 1190 0 0 0.2 0.2 {}
 C {tcam_nor2.sym} 2800 1820 0 0 {name=XCLR}
 C {lab_pin.sym} 2720 1800 0 0 {name=l105 lab=DL}
 C {lab_pin.sym} 2720 1820 0 0 {name=l106 lab=MCLR}

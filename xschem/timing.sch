@@ -215,38 +215,38 @@ T {half of p, balanced edges} 2260 990 0 0 0.2 0.2 {}
 T {BS clears GO, then GO resets the backstop flop through two
 extra stages so that MISS has latched before BSN returns high.} 1700 1140 0 0 0.2 0.2 {}
 T {SENSE-done delay} 2300 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MD1P l=0.6u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MD1P l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2420 -30 0 0 {name=l121 lab=VDD}
 C {lab_pin.sym} 2380 0 0 0 {name=l122 lab=SFAR}
 C {lab_pin.sym} 2420 30 0 0 {name=l123 lab=SD1}
 C {lab_pin.sym} 2420 0 0 0 {name=l124 lab=VDD}
-T {0.6 um channel, holds OLE open for the output latches} 2460 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=MD1N l=0.6u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {1 um channel, holds OLE open for the output latches} 2460 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=MD1N l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2820 -30 0 0 {name=l125 lab=SD1}
 C {lab_pin.sym} 2780 0 0 0 {name=l126 lab=SFAR}
 C {lab_pin.sym} 2820 30 0 0 {name=l127 lab=VSS}
 C {lab_pin.sym} 2820 0 0 0 {name=l128 lab=VSS}
-T {0.6 um channel, holds OLE open for the output latches} 2860 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 200 0 0 {name=MD2P l=0.6u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {1 um channel, holds OLE open for the output latches} 2860 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 200 0 0 {name=MD2P l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2420 170 0 0 {name=l129 lab=VDD}
 C {lab_pin.sym} 2380 200 0 0 {name=l130 lab=SD1}
 C {lab_pin.sym} 2420 230 0 0 {name=l131 lab=SD2}
 C {lab_pin.sym} 2420 200 0 0 {name=l132 lab=VDD}
-T {0.6 um channel, holds OLE open for the output latches} 2460 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 200 0 0 {name=MD2N l=0.6u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {1 um channel, holds OLE open for the output latches} 2460 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 200 0 0 {name=MD2N l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2820 170 0 0 {name=l133 lab=SD2}
 C {lab_pin.sym} 2780 200 0 0 {name=l134 lab=SD1}
 C {lab_pin.sym} 2820 230 0 0 {name=l135 lab=VSS}
 C {lab_pin.sym} 2820 200 0 0 {name=l136 lab=VSS}
-T {0.6 um channel, holds OLE open for the output latches} 2860 190 0 0 0.2 0.2 {}
+T {1 um channel, holds OLE open for the output latches} 2860 190 0 0 0.2 0.2 {}
 C {tcam_inv.sym} 2400 400 0 0 {name=xsdn}
 C {lab_pin.sym} 2320 380 0 0 {name=l137 lab=SD2}
 C {lab_pin.sym} 2480 380 0 0 {name=l138 lab=SDN}
@@ -380,31 +380,18 @@ C {lab_pin.sym} 3680 1220 0 0 {name=l232 lab=VSS}
 T {Bit 3 falls on the 16th edge and sets READY;
 then bit 0 holds and the count stops.} 3500 1340 0 0 0.2 0.2 {}
 T {EVAL} -100 1480 0 0 0.3 0.3 {}
-C {tcam_nand3.sym} 0 1500 0 0 {name=xevna}
-C {lab_pin.sym} -80 1480 0 0 {name=l233 lab=CLK}
-C {lab_pin.sym} -80 1500 0 0 {name=l234 lab=ENL}
-C {lab_pin.sym} -80 1520 0 0 {name=l235 lab=TRQB}
-C {lab_pin.sym} 80 1480 0 0 {name=l236 lab=EVALN}
-C {lab_pin.sym} 80 1500 0 0 {name=l237 lab=VDD}
-C {lab_pin.sym} 80 1520 0 0 {name=l238 lab=VSS}
-C {tcam_nand3.sym} 0 1700 0 0 {name=xevnb}
-C {lab_pin.sym} -80 1680 0 0 {name=l600 lab=CLK}
-C {lab_pin.sym} -80 1700 0 0 {name=l601 lab=ENL}
-C {lab_pin.sym} -80 1720 0 0 {name=l602 lab=TRQB}
-C {lab_pin.sym} 80 1680 0 0 {name=l603 lab=EVALN}
-C {lab_pin.sym} 80 1700 0 0 {name=l604 lab=VDD}
-C {lab_pin.sym} 80 1720 0 0 {name=l605 lab=VSS}
-T {Two gates side by side at each of the first stages, so EVAL is four fan-out-3 stages from CLK} -100 1780 0 0 0.2 0.2 {}
-C {tcam_inv4.sym} 600 1500 0 0 {name=xev1a}
-C {lab_pin.sym} 520 1480 0 0 {name=l239 lab=EVALN}
-C {lab_pin.sym} 680 1480 0 0 {name=l240 lab=EVALP}
-C {lab_pin.sym} 680 1500 0 0 {name=l241 lab=VDD}
-C {lab_pin.sym} 680 1520 0 0 {name=l242 lab=VSS}
-C {tcam_inv4.sym} 600 1700 0 0 {name=xev1b}
-C {lab_pin.sym} 520 1680 0 0 {name=l610 lab=EVALN}
-C {lab_pin.sym} 680 1680 0 0 {name=l611 lab=EVALP}
-C {lab_pin.sym} 680 1700 0 0 {name=l612 lab=VDD}
-C {lab_pin.sym} 680 1720 0 0 {name=l613 lab=VSS}
+C {tcam_nand3.sym} 0 1600 0 0 {name=xevn}
+C {lab_pin.sym} -80 1580 0 0 {name=l233 lab=CLK}
+C {lab_pin.sym} -80 1600 0 0 {name=l234 lab=ENL}
+C {lab_pin.sym} -80 1620 0 0 {name=l235 lab=TRQB}
+C {lab_pin.sym} 80 1580 0 0 {name=l236 lab=EVALN}
+C {lab_pin.sym} 80 1600 0 0 {name=l237 lab=VDD}
+C {lab_pin.sym} 80 1620 0 0 {name=l238 lab=VSS}
+C {tcam_inv4.sym} 600 1600 0 0 {name=xev1}
+C {lab_pin.sym} 520 1580 0 0 {name=l239 lab=EVALN}
+C {lab_pin.sym} 680 1580 0 0 {name=l240 lab=EVALP}
+C {lab_pin.sym} 680 1600 0 0 {name=l241 lab=VDD}
+C {lab_pin.sym} 680 1620 0 0 {name=l242 lab=VSS}
 C {tcam_inv4.sym} 1200 1500 0 0 {name=xev2a}
 C {lab_pin.sym} 1120 1480 0 0 {name=l243 lab=EVALP}
 C {lab_pin.sym} 1280 1480 0 0 {name=l244 lab=EVALD}
@@ -523,30 +510,30 @@ C {lab_pin.sym} 2220 2800 0 0 {name=l308 lab=VSS}
 T {half of p, balanced edges} 2260 2790 0 0 0.2 0.2 {}
 T {OLE} -100 3080 0 0 0.3 0.3 {}
 T {OLEN = not((TRIP or TL) and GO and SDN): TRIP opens OLE through one gate and a driver, TL holds it after TRIP falls.} -100 3110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3300 0 0 {name=MOLNT l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=1.7p ad=1.7p ps=10.68u pd=10.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3300 0 0 {name=MOLNT l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 3270 0 0 {name=l1033 lab=OLEN}
 C {lab_pin.sym} -20 3300 2 0 {name=l1034 lab=TRIP}
 C {lab_pin.sym} 20 3330 0 0 {name=l1035 lab=NOL1}
 C {lab_pin.sym} 20 3300 0 0 {name=l1036 lab=VSS}
-T {MOLNT 5/0.13: three-high stack, OLEN falls in 50 ps} 90 3290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 3300 0 0 {name=MOLNL l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=1.7p ad=1.7p ps=10.68u pd=10.68u
+T {MOLNT 3/0.13: three-high stack, OLEN falls in 60 ps} 90 3290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3300 0 0 {name=MOLNL l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 320 3270 0 0 {name=l1037 lab=OLEN}
 C {lab_pin.sym} 280 3300 2 0 {name=l1038 lab=TL}
 C {lab_pin.sym} 320 3330 0 0 {name=l1039 lab=NOL1}
 C {lab_pin.sym} 320 3300 0 0 {name=l1040 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3500 0 0 {name=MOLNG l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=1.7p ad=1.7p ps=10.68u pd=10.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3500 0 0 {name=MOLNG l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 3470 0 0 {name=l1041 lab=NOL1}
 C {lab_pin.sym} -20 3500 2 0 {name=l1042 lab=GO}
 C {lab_pin.sym} 20 3530 0 0 {name=l1043 lab=NOL2}
 C {lab_pin.sym} 20 3500 0 0 {name=l1044 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3700 0 0 {name=MOLND l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=1.7p ad=1.7p ps=10.68u pd=10.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3700 0 0 {name=MOLND l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 3670 0 0 {name=l1045 lab=NOL2}
 C {lab_pin.sym} -20 3700 2 0 {name=l1046 lab=SDN}
@@ -567,29 +554,28 @@ C {lab_pin.sym} 620 3470 0 0 {name=l1053 lab=NOLP}
 C {lab_pin.sym} 580 3500 2 0 {name=l1054 lab=TL}
 C {lab_pin.sym} 620 3530 0 0 {name=l1055 lab=OLEN}
 C {lab_pin.sym} 620 3500 0 0 {name=l1056 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 3300 0 0 {name=MOLPG l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.408p ad=0.408p ps=3.08u pd=3.08u
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 3300 0 0 {name=MOLPG l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.204p ad=0.204p ps=1.88u pd=1.88u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 920 3270 0 0 {name=l1057 lab=VDD}
 C {lab_pin.sym} 880 3300 2 0 {name=l1058 lab=GO}
 C {lab_pin.sym} 920 3330 0 0 {name=l1059 lab=OLEN}
 C {lab_pin.sym} 920 3300 0 0 {name=l1060 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 3500 0 0 {name=MOLPD l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.408p ad=0.408p ps=3.08u pd=3.08u
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 3500 0 0 {name=MOLPD l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.204p ad=0.204p ps=1.88u pd=1.88u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 920 3470 0 0 {name=l1061 lab=VDD}
 C {lab_pin.sym} 880 3500 2 0 {name=l1062 lab=SDN}
 C {lab_pin.sym} 920 3530 0 0 {name=l1063 lab=OLEN}
 C {lab_pin.sym} 920 3500 0 0 {name=l1064 lab=VDD}
-T {MOLPD 1.2/0.13: closes OLE soon after SENSE-done} 990 3490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 3200 0 0 {name=MOLP l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=5.44p ad=5.44p ps=32.68u pd=32.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 3200 0 0 {name=MOLP l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=3.4p ad=3.4p ps=20.68u pd=20.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1820 3170 0 0 {name=l1065 lab=VDD}
 C {lab_pin.sym} 1780 3200 2 0 {name=l1066 lab=OLEN}
 C {lab_pin.sym} 1820 3230 0 0 {name=l1067 lab=OLE}
 C {lab_pin.sym} 1820 3200 0 0 {name=l1068 lab=VDD}
-T {MOLP 16/0.13: 120 fF, rise under 80 ps at slow} 1890 3190 0 0 0.2 0.2 {}
+T {MOLP 10/0.13: 90 fF, rise under 100 ps at slow} 1890 3190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 3200 0 0 {name=MOLN l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
