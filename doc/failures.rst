@@ -374,3 +374,66 @@ The 16 preamplifier inputs kicked VREF by 27 mV through a source of about
 44 um, which leaves 7 mV. With the 0.15/1 reset, a line that had matched
 still held 17.5 mV at the next EVAL at slow; the reset is 0.15/0.6, about
 38 uA at fast, inside the 40 uA limit of the supply-peak budget.
+
+36. Systematic offset at fast
+-----------------------------
+
+Strengthening the converter pull-up to speed the comparator raised the
+systematic offset at fast to 24 mV, because the preamplifier output rises
+only to about 0.55 V there and the converter threshold sat near that
+ceiling. A starved pull-up (0.15/1 in series) brought the offset to 4.8 mV
+and keeps the load on the preamplifier output small.
+
+37. Match line not empty at the next search
+-------------------------------------------
+
+With a 2.2 ns SENSE-done delay at slow the reset started late and a line
+that had matched still held 11.8 mV at the next EVAL; 0.6 um channels in
+that delay brought it to 6.5 mV on the schematic. On the extracted word at
+slow the line still holds 23 to 28 mV at the next CLK edge, because MLRST
+rises about 4.5 ns after CLK and the reset, already near its 40 uA limit at
+fast, has only 5.8 ns. This is open.
+
+38. Charge cancellation sized on the schematic
+----------------------------------------------
+
+Two charge-cancelling devices on the match line (a half-size copy of the
+reset driven by the inverted MLRST, and a device on EVAL) moved the line
+start at fast from -13.3 to +4.0 mV on the schematic, but on the extracted
+word the start got worse (19.6 mV at fast, 44.7 mV at slow), because there
+the coupling of the EVAL and GOFF wires onto the line outweighs the device
+charge. They were taken out again; a fix has to be sized on the extracted
+word.
+
+39. Offset sweep too short
+--------------------------
+
+The margin bench's offset sweep of plus or minus 60 mV brought a line held
+down by its reset only 25 mV above VREF at sf, so one mismatch sample with
+a larger positive offset gave no figure. The sweep now spans plus or minus
+150 mV at 5 mV/ns in the same run length. Averaging the up and down
+crossings leaves a bias of 1.3 to 2.4 mV from the comparator's unequal
+rising and falling delays.
+
+40. Timing block leakage and the MCLR release
+---------------------------------------------
+
+The first leakage-sized timing block also put the MCLRN driver on a
+1.2/0.2 pull-up and the miss latch on a lean gate, and MCLR then fell
+1.57 ns after CLK in the first search after wake-up at slow (0.80 ns
+before), close to the trip. The MCLR release path is back on full-speed
+gates. With 0.5 um pull-ups the lean reset flops of the ready counter
+raised READY only 2.8 ns before the next edge at slow; 0.2 um pull-ups
+give 3.1 ns after the 16th edge at 3.5 nA per flop.
+
+41. Wire estimates counted twice
+--------------------------------
+
+Once the word and replica were simulated extracted, the power at typ rose
+from 1.187 to 1.380 mW. The drawn rows hold the word lines, the search and
+bit line columns and the control and bias lines of the sense column, whose
+capacitance the extraction already carries, while the array still added its
+estimates for the same wires. The array now estimates only the wires
+outside the rows, which brought the power to 1.340 mW. The bench reference
+also drew its 10 uA from the macro's VDD net in the pattern bench; it now
+has a supply of its own.

@@ -111,14 +111,14 @@ C {lab_pin.sym} 880 200 2 0 {name=l42 lab=NB}
 C {lab_pin.sym} 920 230 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 920 200 0 0 {name=l44 lab=VSS}
 T {MNS 3.2/1: 10 uA into the tail diode, MCPY runs 10 % over at its VSD} 990 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MDS l=1u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=1.088p ad=1.088p ps=7.08u pd=7.08u
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MDS l=1u w=5.33u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.812p ad=1.812p ps=11.34u pd=11.34u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 920 -30 0 0 {name=l45 lab=VDDML}
 C {lab_pin.sym} 880 0 2 0 {name=l46 lab=VBS}
 C {lab_pin.sym} 920 30 0 0 {name=l47 lab=VBS}
 C {lab_pin.sym} 920 0 0 0 {name=l48 lab=VDDML}
-T {MDS 3.2/1: same as each 10 uA tail} 990 -10 0 0 0.2 0.2 {}
+T {MDS 5.33/1: each 3.2/1 tail copies 0.6 of its 10 uA, for power} 990 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MSRL l=1u w=7.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=2.448p ad=2.448p ps=15.08u pd=15.08u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}

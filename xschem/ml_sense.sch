@@ -112,7 +112,7 @@ C {lab_pin.sym} 720 -30 0 0 {name=l41 lab=VDDML}
 C {lab_pin.sym} 680 0 2 0 {name=l42 lab=VBS}
 C {lab_pin.sym} 720 30 0 0 {name=l43 lab=NPT}
 C {lab_pin.sym} 720 0 0 0 {name=l44 lab=VDDML}
-T {MPT 3.2/1: copy of the 3.2/1 tail diode, 10 uA} 790 -10 0 0 0.2 0.2 {}
+T {MPT 3.2/1: 0.6 of the 5.33/1 tail diode, 6 uA} 790 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 200 0 0 {name=MPML l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
