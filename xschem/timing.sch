@@ -215,38 +215,38 @@ T {half of p, balanced edges} 2260 990 0 0 0.2 0.2 {}
 T {BS clears GO, then GO resets the backstop flop through two
 extra stages so that MISS has latched before BSN returns high.} 1700 1140 0 0 0.2 0.2 {}
 T {SENSE-done delay} 2300 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MD1P l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MD1P l=0.6u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2420 -30 0 0 {name=l121 lab=VDD}
 C {lab_pin.sym} 2380 0 0 0 {name=l122 lab=SFAR}
 C {lab_pin.sym} 2420 30 0 0 {name=l123 lab=SD1}
 C {lab_pin.sym} 2420 0 0 0 {name=l124 lab=VDD}
-T {1 um channel, holds OLE open for the output latches} 2460 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=MD1N l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {0.6 um channel, holds OLE open for the output latches} 2460 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=MD1N l=0.6u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2820 -30 0 0 {name=l125 lab=SD1}
 C {lab_pin.sym} 2780 0 0 0 {name=l126 lab=SFAR}
 C {lab_pin.sym} 2820 30 0 0 {name=l127 lab=VSS}
 C {lab_pin.sym} 2820 0 0 0 {name=l128 lab=VSS}
-T {1 um channel, holds OLE open for the output latches} 2860 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 200 0 0 {name=MD2P l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {0.6 um channel, holds OLE open for the output latches} 2860 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 200 0 0 {name=MD2P l=0.6u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2420 170 0 0 {name=l129 lab=VDD}
 C {lab_pin.sym} 2380 200 0 0 {name=l130 lab=SD1}
 C {lab_pin.sym} 2420 230 0 0 {name=l131 lab=SD2}
 C {lab_pin.sym} 2420 200 0 0 {name=l132 lab=VDD}
-T {1 um channel, holds OLE open for the output latches} 2460 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 200 0 0 {name=MD2N l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {0.6 um channel, holds OLE open for the output latches} 2460 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 200 0 0 {name=MD2N l=0.6u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2820 170 0 0 {name=l133 lab=SD2}
 C {lab_pin.sym} 2780 200 0 0 {name=l134 lab=SD1}
 C {lab_pin.sym} 2820 230 0 0 {name=l135 lab=VSS}
 C {lab_pin.sym} 2820 200 0 0 {name=l136 lab=VSS}
-T {1 um channel, holds OLE open for the output latches} 2860 190 0 0 0.2 0.2 {}
+T {0.6 um channel, holds OLE open for the output latches} 2860 190 0 0 0.2 0.2 {}
 C {tcam_inv.sym} 2400 400 0 0 {name=xsdn}
 C {lab_pin.sym} 2320 380 0 0 {name=l137 lab=SD2}
 C {lab_pin.sym} 2480 380 0 0 {name=l138 lab=SDN}
