@@ -34,6 +34,9 @@ xsl13 CLK KEY13 SRCH SL13 SLB13 VDDDRV VSS sl_driver
 xsl14 CLK KEY14 SRCH SL14 SLB14 VDDDRV VSS sl_driver
 xsl15 CLK KEY15 SRCH SL15 SLB15 VDDDRV VSS sl_driver
 
+* clock wire along the driver row, about 155 um
+cclk  CLK VSS 15f
+
 * ------------------------------------------------------------------------------
 * Word under test and replica
 * ------------------------------------------------------------------------------

@@ -437,3 +437,37 @@ estimates for the same wires. The array now estimates only the wires
 outside the rows, which brought the power to 1.340 mW. The bench reference
 also drew its 10 uA from the macro's VDD net in the pattern bench; it now
 has a supply of its own.
+
+42. Power over its limit after extraction
+-----------------------------------------
+
+With the extracted word and replica the macro drew 1.340 mW at typ against
+1.2 mW (VDD 0.362, VDDML 0.770, VDDDRV 0.207 mW). The faster sense path of
+entry 36 (doubled EVAL front stages, a stronger OLE driver and output latch)
+cost about 0.08 mW on VDD and was taken out again, and the preamplifier
+tails now run at 0.6 of the 10 uA diode current (tail diode 5.33/1), which
+saves about 0.08 mW on VDDML. The pattern run at typ then read 1.190 mW
+(VDD 0.289, VDDML 0.693, VDDDRV 0.208 mW). The slower comparators put the
+search time at slow at 2.95 ns, close to its 3 ns limit.
+
+43. Supply peak at cold after the tail cut
+------------------------------------------
+
+Lower tails lower the mean VDDML current, while the 100 ps peak at EVAL
+rise stays, so the peak rose to 30.06 % of the mean at cold in the search
+where every word matches; matching lines also lose source compliance near
+1 V, which lowers that search's mean further. A SENSE-done delay on 0.6 um
+channels ends EVAL about 0.44 ns sooner at slow, and the peak is 28.9 % at
+cold. The lines then start the next search lower, so the replica trips
+later in a miss after a match and the search time at slow is 2.98 ns.
+
+44. Time step at the clock node
+-------------------------------
+
+One mismatch sample of the margin bench at typ stopped at 33.7 ns with
+"timestep too small" at node clk, just as the replica tripped. The clock
+node had only the gate loads of the drivers and timing block behind the
+bench's 100 Ohm source, while its wire along the driver rows was in no
+netlist. The macro now carries 30 fF for the 310 um clock wire along the
+search-line and write driver rows, and the margin bench 15 fF for the
+search-line driver row; the sample then runs to its end.
