@@ -466,8 +466,11 @@ later in a miss after a match and the search time at slow is 2.98 ns.
 
 One mismatch sample of the margin bench at typ stopped at 33.7 ns with
 "timestep too small" at node clk, just as the replica tripped. The clock
-node had only the gate loads of the drivers and timing block behind the
-bench's 100 Ohm source, while its wire along the driver rows was in no
-netlist. The macro now carries 30 fF for the 310 um clock wire along the
-search-line and write driver rows, and the margin bench 15 fF for the
-search-line driver row; the sample then runs to its end.
+wire along the driver rows was in no netlist, so the macro now carries
+30 fF for the 310 um along the search-line and write driver rows, and the
+margin bench 15 fF for the search-line driver row. That sample then ran to
+its end, but another (sample 19) stopped the same way at 23.7 ns, while the
+comparator of a matching word switched and the clock was static. The cause
+inside the solver was not found. The margin deck sets a 1 TOhm shunt from
+every node to ground (rshunt), under 1 pA a node, and both samples then
+run to their end.
