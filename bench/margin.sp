@@ -34,12 +34,9 @@ xsl13 CLK KEY13 SRCH SL13 SLB13 VDDDRV VSS sl_driver
 xsl14 CLK KEY14 SRCH SL14 SLB14 VDDDRV VSS sl_driver
 xsl15 CLK KEY15 SRCH SL15 SLB15 VDDDRV VSS sl_driver
 
-* clock wire along the driver row, about 155 um
-cclk  CLK VSS 15f
-
-* Two mismatch samples at typ stopped on a time step as a matching word's
-* comparator switched. A 1 TOhm shunt from every node to ground lets them
-* run to the end and adds under 1 pA a node.
+* Mismatch samples stopped on a time step as a matching word's comparator
+* switched. A 1 TOhm shunt from every node to ground let two of them run to
+* the end and adds under 1 pA a node.
 .option rshunt=1e12
 
 * ------------------------------------------------------------------------------

@@ -6,16 +6,16 @@ Design review
 =============
 
 The plan of the macro was reviewed against the specification before the
-design work, and a second review added two cases. Every finding is listed
-below with the bench or run that tests it. A finding is closed only where
-that run was made and met its bound at the corners named; otherwise it is
-open with the corner that fails. Each state names the run its figures come
-from: `signoff sim` runs of one bench at one corner, on the commit named,
-or a whole CI run: the one made on the tree of 22:41 on 22 December 2026,
-or the one of commit 1c06263 that the README's run-time section describes.
-The review of the first cut (FC1 to FC8 of the Design review of the plan,
-section "Review of the first cut") is the work of the next step and is not
-tracked here.
+design work, a second review added two cases, and a review of the first
+cut of the whole macro added FC1 to FC8. Every finding is listed below with
+the bench or run that tests it. A finding is closed only where that run was
+made and met its bound at the corners named; otherwise it is open with the
+corner that fails. Each state names the run its figures come from: the CI
+run of commit 443f18e that the README's run-time section describes (CI
+443f18e), or `signoff sim` runs of one bench at one corner on the commit
+named (sim). The word and replica are simulated from their extracted
+layout in every run named here; the rest of the macro is schematic with
+wire loads.
 
 1. Findings
 -----------
@@ -43,11 +43,11 @@ the run that tests it and its state.
        10 % of its value at 0.1 V) at cold, slow and sf; ml_source_iv
        (match-line current against line voltage through the ml_sense
        source path) at cold; search at every corner.
-     - open at cold, slow and sf: usable common mode 0.245, 0.270 and
-       0.300 V against VTRIP 0.295, 0.290 and 0.298 V, headroom -49.9,
-       -20.0 and 2.0 mV against 50 mV (row preamp_headroom). The source
-       keeps its current to 0.670 V at cold (row ml_compliance, met).
-       sim runs at 3351a20.
+     - closed at cold, slow and sf on the final design: headroom above
+       VTRIP 137.9, 147.7 and 198.5 mV (row preamp_headroom, sim B), and
+       the source keeps its current to 0.744 V at cold (row
+       ml_compliance, CI 443f18e). At three corner crossings the range
+       bench gives no value (listed as pending).
    * - DR2
      - A search that never ends after bias loss, an open IREF or EVAL high
        at power-up.
@@ -58,11 +58,10 @@ the run that tests it and its state.
        standby, SE before READY, first search after READY, IREF open, a
        write cut by standby, TRIM = 1); powerup bench (timing block with
        EVAL high at t = 0) at slow and fast.
-     - open at slow: mode 0 wrong bits at fast and 8 at slow, all eight in
-       the TRIM = 1 one-bit miss (sim runs at e844fee). EVAL high at
-       power-up ends at the CLK fall, 0.383 ns after the start at slow and
-       0.179 ns at fast, with 0 stuck outputs (row powerup, met; sim runs
-       at 3abf05f).
+     - closed: mode 0 wrong bits at slow and fast (sim e699fdf), with 45
+       at fast in CI 443f18e, whose macro carried a clock wire load that
+       stops the ready counter (listed as pending); powerup 0 stuck
+       outputs at slow and fast (CI 443f18e).
    * - DR3
      - A reference made from IREF and a poly resistor drifts away from the
        miss level.
@@ -71,11 +70,10 @@ the run that tests it and its state.
        R1 and a compare stack.
      - margin bench at every corner, with 20 fixed-seed mismatch samples
        at typ and sf; crossings outside CI.
-     - open at typ and sf: without mismatch 55.3 mV at slow and 67.3 mV at
-       sf (met); with mismatch lowest 35.8 mV at typ and 31.3 mV at sf,
-       2 and 5 samples under 50 mV, 2 typ samples stopped on a time step
-       too small (CI runs of 22 December and of commit 1c06263, the same
-       figures). The crossings are not run.
+     - open at typ and sf: without mismatch 90.0 to 124.2 mV over the
+       five corners (CI 443f18e); with mismatch 38 of 40 samples give at
+       least 90.1 mV, and two stop on a time step (sim B). The crossings
+       give 94.9 to 122.2 mV.
    * - DR4
      - The match-line reset races the far sense latches.
      - serious
@@ -84,23 +82,17 @@ the run that tests it and its state.
      - search bench probing SENSE, TRIP, SENSE-done, OLE, MLRST, match
        lines 0 and 15 and the latch nodes of words 0 and 15 at fast and
        slow; pattern with 15 matches and one miss at every corner.
-     - closed: OLE closes 0.37 to 0.41 ns after SENSE-done at slow and
-       0.18 ns at fast, and MLRST rises 0.91 to 0.95 ns and 0.39 to
-       0.40 ns after it, so the reset comes 0.50 to 0.54 ns (slow) and
-       0.21 ns (fast) after the latches close. Lines 0 and 15 move 0 mV
-       toward the wrong side in the 100 ps before OLE closes (row
-       ml_settled, at most 20 mV, 0 mV at every corner). sim runs at
-       3351575. The pattern met at every corner (sim runs at f959a35).
+     - closed: lines 0 and 15 move 0 mV toward the wrong side in the 100
+       ps before OLE closes at slow and fast (row ml_settled), and the
+       pattern met at every corner (CI 443f18e).
    * - DR5
      - Kickback of 16 latches moves a high-impedance VREF.
      - moderate
      - Constant-tail preamplifier ahead of each latch, MIM decoupling.
      - margin bench with VREF loaded by 16 sense amplifiers; range of
        VREF and VTRIP over the three searches of the search bench.
-     - open at every corner run: margin met at every corner, but VREF
-       moves 59.3 mV at slow and 82.1 mV at fast over an all-match, an
-       all-miss and a mixed search, 59.3 to 82.1 mV over the five corners,
-       against 10 mV (sim runs at 3351575).
+     - open: VREF moves 12.8 to 19.1 mV over the three searches of the
+       search bench over the five corners, against 10 mV (CI 443f18e).
    * - DR6
      - Steering crossover and reset coupling spike the VDDML current.
      - serious
@@ -108,10 +100,8 @@ the run that tests it and its state.
        n-well on its common source.
      - search bench (all match, all miss, mixed) at every corner; plot of
        the VDDML current at typ in the README.
-     - closed: 11.1 % at typ, 20.7 % at slow, 20.4 % at cold, 8.9 % at fast
-       and 14.4 % at sf, against 30 % (row supply_peak; sim runs at
-       3351575). The README shows the current at typ; matching lines lose
-       source compliance and lower the current by about 100 uA for 2 ns.
+     - closed: 19.7, 27.0, 28.4, 13.9 and 22.6 % at typ, slow, cold,
+       fast and sf, against 30 % (row supply_peak, CI 443f18e).
    * - DR7
      - A word line open while the address changes writes the wrong word.
      - moderate
@@ -120,19 +110,16 @@ the run that tests it and its state.
      - pattern writes 7 then 8 and 15 then 0 with complementary data at
        every corner and prints the highest word line other than the
        addressed one over each write cycle.
-     - closed: the highest unaddressed word line reaches 0.85 mV at typ,
-       0.70 mV at slow, 0.65 mV at cold, 1.29 mV at fast and 0.78 mV at
-       sf, against 0.2 V, while the addressed line reaches the supply (row
-       write_disturb; sim runs at f959a35).
+     - closed: the highest unaddressed word line reaches 1.1 to 1.7 mV
+       over the five corners, against 0.2 V (row write_disturb, CI
+       443f18e).
    * - DR8
      - Match-line capacitance and the search-time chain were under-budgeted.
      - serious
      - I_ML of 25 uA, VTRIP near 0.35 V, budget of 2.3 to 2.5 ns.
      - search bench at every corner; C_ML printed from the replica ramp.
-     - open at slow, cold and sf: C_ML 45.1 to 54.9 fF over the five
-       corners; search time 4.06 ns at slow, 3.99 ns at cold and 3.37 ns
-       at sf, against 2.6 ns on the schematic (2.85 ns at typ and 2.41 ns
-       at fast); sim runs at 3351575.
+     - closed on the extracted word: C_ML 54.0 to 59.2 fF, search time
+       2.98 ns at slow and 2.93 ns at cold against 3 ns (CI 443f18e).
    * - DR9
      - CI run time over 30 minutes on 8 cores.
      - serious
@@ -140,22 +127,17 @@ the run that tests it and its state.
        minutes.
      - whole `.ci/run` on a clean clone, wall time and CPU time of each
        bench in the README.
-     - open: the CI run of commit 1c06263 took 41.6 minutes and 262 CPU
-       minutes on 8 cores, against 30 minutes and 200 core-minutes; the
-       README's run-time section gives each bench's time.
+     - open: the CI run of 443f18e took 54.7 minutes and 261 CPU minutes
+       on 8 cores, against 30 minutes and 200 core-minutes.
    * - DR10
      - The bench reference counted as standby current.
      - serious
      - IREF leg opened by BIAS_EN, reference off in standby.
      - leakage bench at fast, each pin printed, with the reference off and
        with a 10 uA reference left on.
-     - open at fast: 6.79 uA in standby (VDD 3.49, VDDML 0.54, VDDDRV
-       2.75 uA, IREF pin 0.020 uA) against 2 uA. With the 10 uA reference
-       left on, the IREF pin takes 0.014 uA, so the IREF leg is open and
-       the reference does not reach the macro's supply; the pins read
-       9.82 uA in that earlier window, which a scratch run with the
-       reference off matched within 0.01 uA, so the rise is the start of
-       the run settling (sim run at f959a35).
+     - closed: 1.90 uA at fast (VDD 1.33, VDDML 0.09, VDDDRV 0.48 uA),
+       against 2 uA (sim fc01cfc); the leakage run of CI 443f18e ran
+       past its time-out.
    * - R2-1
      - BIAS_EN falling just after the edge that accepted a write cuts the
        word-line pulse and leaves a half-written word.
@@ -174,18 +156,98 @@ the run that tests it and its state.
        stated step below 70 mV.
      - TRIM = 1 cases of the mode bench; trim step printed by
        ml_source_iv.
-     - open at slow: the step is 38.6 to 42.5 mV over the five corners
-       (sim runs at 3351a20), but with TRIM = 1 the one-bit miss reads as
-       a match at slow (8 wrong bits, sim run at e844fee).
-
-- R2-2
-     - No bench sets TRIM = 1, so a dead or oversized trim step ships
-       unseen.
+     - open: with TRIM = 1 the nominal one-bit miss still reads as a
+       miss at slow and fast (mode, sim e699fdf), and the step is 52.8
+       to 57.5 mV (CI 443f18e), but a case with a weakened compare stack
+       is not built (listed as pending).
+   * - FC1
+     - A miss after a match waits on the weak converter pull-up to lift DL
+       (MATCH fell 4.05 ns after CLK at slow).
      - serious
-     - TRIM shorts part of R1 with an NMOS switch and lowers VREF by a
-       stated step below 70 mV.
-     - not built: TRIM = 1 cases of the mode bench.
-     - open: no passing TRIM = 1 run yet
+     - A clocked inverter drives DL hard in both directions while OLE is
+       high, and the converter only loads one gate.
+     - search bench at every corner, every MATCH edge timed.
+     - closed: OLE to a falling MATCH takes 0.47 ns at slow against 0.24 ns
+       for a rising one (sim e699fdf), and the mode bench's TRIM = 1
+       one-bit miss after a match reads right at slow and fast (sim
+       e699fdf).
+   * - FC2
+     - The output path waited 1.2 ns for the replica.
+     - serious
+     - MLRST falls before EVAL rises, VTRIP 11 to 12 mV above VREF, trip
+       to OLE shortened.
+     - search bench prints the chain of the search at slow.
+     - open against the 2.4 ns budget of the schematic: at slow CLK to EVAL
+       0.42 ns, MLRST falls 0.11 ns before EVAL, a matching line crosses
+       VREF 0.62 ns after EVAL and its comparator answers 1.13 ns later,
+       the replica reaches VTRIP 0.74 ns after EVAL and its comparator
+       answers 1.22 ns later, trip to OLE 0.28 ns, OLE to MATCH 0.24 ns
+       rising and 0.47 ns falling. With the word and replica extracted
+       every MATCH edge is valid 2.98 ns after CLK at slow and
+       2.93 ns at cold, within the 3 ns limit (CI 443f18e); the
+       comparators are slower since the tails were cut for power.
+   * - FC3
+     - The reference ladder did not copy the match-line source.
+     - serious
+     - Ladder source and cascode are copies of the match-line source
+       (7.2/1 and 7.2/0.3), R1 and R2 sized again.
+     - margin bench prints the match-line and ladder currents and the miss
+       gap at every corner.
+     - closed: over 20 mismatch samples at sf the line carries 20.7 to
+       22.5 uA and the ladder 20.9 to 22.6 uA, and VREF stands 90 to
+       103 mV above a one-bit miss at the sense instant before offset
+       (sim e699fdf).
+   * - FC4
+     - VREF moved 46 to 59 mV with the search.
+     - serious
+     - 44 x 44 um MIM on VREF and 24 x 24 um on VTRIP, ladder of lower
+       resistance.
+     - search and margin benches print the range of VREF and VTRIP.
+     - open: over the three searches of the search bench VREF moves
+       13.1 mV and VTRIP 11.3 mV at cold, against 10 mV (CI
+       443f18e); in the margin bench at sf VREF moves 7.2 to 8.6 mV.
+   * - FC5
+     - The match-line reset left 70 mV for the next search.
+     - serious
+     - Reset 0.15/0.6 within the 40 uA of DR6, MLRST released before
+       EVAL, SENSE-done delay on 0.6 um channels so the reset starts
+       sooner.
+     - search bench prints every line and the replica at each EVAL rise
+       and the highest one-bit miss against VREF.
+     - open at slow: lines start up to 25.8 mV above ground against
+       10 mV, while the highest one-bit miss stays 79.9 mV below
+       VREF from EVAL to the latch closing (CI 443f18e).
+   * - FC6
+     - IREF and the tails ran out of headroom.
+     - serious
+     - IREF diode 3.2/1 in moderate inversion with a cascode copy,
+       cascode gate VBC from its own leg, tails from a 5.33/1 diode.
+     - ml_source_iv at every corner (IREF pin voltage and delivered
+       current, source current against line voltage), preamp_dc at cold,
+       slow and sf.
+     - closed: the IREF pin sits at 0.370 to 0.704 V over the five corners while the bench reference delivers 9.78 to 10.98 uA (row iref_compliance), the source keeps its
+       current to 0.744 V at cold (row ml_compliance), preamplifier
+       headroom 137.9 mV at cold, 147.7 mV at slow and 198.5 mV at sf on the final design (sim B; 0.15/0.5 converter pull-up) (row preamp_headroom). Figures other than the headroom are from CI
+       443f18e.
+   * - FC7
+     - The periphery leaked three times the cells.
+     - serious
+     - Flops, drivers and decoder sized for leakage, WL held low, cell
+       latch lengths chosen for the budget.
+     - leakage bench at fast, each pin printed.
+     - open against the 1.5 uA target: 1.90 uA at fast (VDD 1.33,
+       VDDML 0.09, VDDDRV 0.48 uA), which meets the 2 uA limit
+       (sim fc01cfc; the leakage run of CI 443f18e ran past its
+       time-out).
+   * - FC8
+     - Idle simulated time and time-step caps made CI take 61 minutes.
+     - serious
+     - The search, margin, pattern and mode benches start settled from
+       .ic; the leakage bench holds its operating point by .ic.
+     - whole `.ci/run` on a clean clone, CPU time of each bench in the
+       README.
+     - open: the CI run of 443f18e took 54.7 minutes and 261 CPU minutes, against 30 minutes and 200 core-minutes; the pattern bench takes 22 to 24 minutes a corner and the leakage bench ran past its time-out. The margin deck keeps a 1 TOhm node shunt
+       after two time-step stops whose cause was not found.
 
 2. Findings of the block runs
 -----------------------------

@@ -5,8 +5,8 @@
 Design failures
 ===============
 
-Each failure below was met in a block simulation or a build of the first
-cut. The corner is the one of the run that showed it.
+Each failure below was met in a block simulation, a layout build or a
+whole-macro run. The corner is the one of the run that showed it.
 
 1. Search-line edge too slow
 ----------------------------
@@ -464,13 +464,31 @@ later in a miss after a match and the search time at slow is 2.98 ns.
 44. Time step at the clock node
 -------------------------------
 
-One mismatch sample of the margin bench at typ stopped at 33.7 ns with
-"timestep too small" at node clk, just as the replica tripped. The clock
-wire along the driver rows was in no netlist, so the macro now carries
-30 fF for the 310 um along the search-line and write driver rows, and the
-margin bench 15 fF for the search-line driver row. That sample then ran to
-its end, but another (sample 19) stopped the same way at 23.7 ns, while the
-comparator of a matching word switched and the clock was static. The cause
-inside the solver was not found. The margin deck sets a 1 TOhm shunt from
-every node to ground (rshunt), under 1 pA a node, and both samples then
-run to their end.
+Mismatch samples of the margin bench stopped with "timestep too small" at
+node clk or xtiming.clkd, as the replica or a matching word's comparator
+switched while the clock was static. A 15 fF clock wire load moved the
+stop to another sample. The cause inside the solver was not found. The
+margin deck sets a 1 TOhm shunt from every node to ground (rshunt), under
+1 pA a node, with which two of the stopped samples ran to their end. On
+the final design two other samples (typ 5 and sf 17) still stop at node
+clk, so the mismatch row stays open.
+
+45. Converter at a low common mode
+----------------------------------
+
+With the tails at 6 uA the preamplifier range bench at sf found the
+comparator wrong at its start point, a common mode of 0.1 V: 20 mV above
+REF left CMP at 0.04 V, because the preamplifier output rose too little for
+the converter's 0.15/0.3 pull-up at slow NMOS. CMP switched from 0.12 V up.
+A 0.15/0.5 pull-up lowers the converter threshold, and the headroom above
+VTRIP is 138 to 199 mV at cold, slow and sf.
+
+46. Ready counter with a clock wire load
+----------------------------------------
+
+With a 30 fF load for the 310 um clock wire along the driver rows in the
+macro, READY never rose in the mode bench at fast, and every search after
+the ready count read all zeros (45 wrong bits). Without the load the
+counter works at slow and fast. The lean reset flops of the counter race at
+fast, and the cause was not traced further. The clock wire load is left
+out of the macro netlist, and the hazard is listed in signoff/pending.

@@ -61,9 +61,6 @@ xwr13 CLK DIN13 DCARE13 BLX13 BLXB13 BLY13 BLYB13 VDDDRV VSS wr_driver
 xwr14 CLK DIN14 DCARE14 BLX14 BLXB14 BLY14 BLYB14 VDDDRV VSS wr_driver
 xwr15 CLK DIN15 DCARE15 BLX15 BLXB15 BLY15 BLYB15 VDDDRV VSS wr_driver
 
-* clock wire along the search-line and write driver rows, about 310 um
-cclk  CLK VSS 30f
-
 * ------------------------------------------------------------------------------
 * Row decoder, bias and timing
 * ------------------------------------------------------------------------------

@@ -12,7 +12,7 @@ or into a sink and is never switched off, so the VDDML supply current stays
 nearly flat. A replica word times the sense instant, and every sense
 amplifier compares its match line with a reference made from a copy of the
 same current through a compare stack, so the reference tracks the miss level.
-Each comparator is a preamplifier on a constant 10 uA tail that runs
+Each comparator is a preamplifier on a constant 6 uA tail that runs
 continuously, so a matching line has already switched it when the replica
 trips, and the output latch only has to open.
 
@@ -30,58 +30,89 @@ trips, and the output latch only has to open.
 
 ## 2 Results
 
-All figures come from the schematic netlists with estimated wire loads and
-junction areas. None comes from an extracted layout or from the model,
-because neither exists yet. Each figure names its run: a `signoff sim` run
-of one bench at one corner on the commit named (sim), or the CI run of
-section 5 (CI 1c06263). The table lists every row
-of the specification, then the project's own rows.
+The word and replica are drawn and extracted (section 3), and every bench
+simulates them from their extracted netlists with wire capacitance. The
+drivers, decoder, bias and timing blocks are schematics with junction
+areas, and the wires outside the drawn rows are estimated. Nothing comes
+from a model, which is not built yet. The figures come from the CI run of
+commit 443f18e described in section 6 (CI 443f18e), or from `signoff sim`
+runs of one bench on the commit named (sim). The design was changed once
+after that CI run: the converter pull-up in the sense amplifier is 0.15/0.5
+instead of 0.15/0.3, and the clock wire load of 30 fF that commit
+443f18e carried in the macro is left out again (doc/failures.rst, entries
+45 and 46). The rows marked sim B were run on that final design. The table
+lists every row of the specification, then the project's own rows.
 
-| row | limit | typ | slow | cold | fast | sf | source, run | state |
+| row | limit | typ | slow | cold | fast | sf | run | state |
 |---|---|---|---|---|---|---|---|---|
-| search_time | at most 3.0 ns | 2.85 | 4.06 | 3.99 | 2.41 | 3.37 | schematic, sim 3351575 | pending |
-| search_time_typ (stretch) | at most 2.0 ns | 2.85 | | | | | schematic, sim 3351575 | printed only |
-| supply_peak | at most 30 % | 11.1 | 20.7 | 20.4 | 8.9 | 14.4 | schematic, sim 3351575 | met |
-| pattern_typ | 0 wrong bits | 0 | | | | | schematic, sim f959a35 | met |
-| pattern | 0 wrong bits | 0 | 0 | 0 | 0 | 0 | schematic, sim f959a35 | met |
-| pattern_checked | at least 256 bits | 256 | 256 | 256 | 256 | 256 | schematic, sim f959a35 | met |
-| sense_margin | at least 50 mV | 68.1 | 55.3 | 62.4 | 64.2 | 67.3 | schematic, CI 1c06263 | met |
-| sense_margin_mismatch | at least 50 mV, 20 samples | 35.8 (2 under, 2 no value) | | | | 31.3 (5 under) | schematic, CI 1c06263 | pending |
-| standby_leakage | at most 2.0 uA | | | | 6.79 | | schematic, sim f959a35 | pending |
-| power | at most 1.2 mW | 1.185 | | | | | schematic, sim f959a35 | met |
+| search_time | at most 3.0 ns | 2.22 | 2.98 | 2.93 | 1.92 | 2.57 | CI 443f18e | met |
+| search_time_typ (stretch) | at most 2.0 ns | 2.22 | | | | | CI 443f18e | printed only |
+| supply_peak | at most 30 % | 19.7 | 27.0 | 28.4 | 13.9 | 22.6 | CI 443f18e | met |
+| pattern_typ, pattern | 0 wrong bits | 0 | 0 | 0 | 0 | 0 | CI 443f18e | met |
+| pattern_checked | at least 256 bits | 256 | 256 | 256 | 256 | 256 | CI 443f18e | met |
+| sense_margin | at least 50 mV | 111.7 | 124.2 | 123.6 | 90.0 | 121.2 | CI 443f18e | met |
+| sense_margin_mismatch | at least 50 mV, 20 samples | 90.1 (19 of 20) | | | | 98.7 (19 of 20) | sim B | pending, 2 samples stop |
+| standby_leakage | at most 2.0 uA | | | | 1.90 | | sim fc01cfc | met; no value in CI 443f18e (time-out) |
+| power | at most 1.2 mW | 1.191 | | | | | CI 443f18e | met |
 | model_agreement | at most 15 % | | | | | | model | not built, pending |
 | bist_bench, bist_reset, bist_routed, bist_setup_slack, bist_hold_slack | 0, 0, 0, at least 0, at least 0 | | | | | | logic | not built, pending |
-| mode (own row, DR2) | 0 wrong bits | | 8 | | 0 | | schematic, sim e844fee | pending |
-| powerup (own row, DR2) | 0 stuck outputs | | 0 | | 0 | | schematic, sim 3abf05f | met |
-| preamp_headroom (own row, DR1) | at least 50 mV | 101.4 (printed) | -20.0 | -49.9 | | 2.0 | schematic, sim 3351a20 | pending |
-| ml_compliance (own row, DR1) | at least 0.6 V | | | 0.670 | | | schematic, sim 3351a20 | met |
-| iref_compliance (own row, FC6) | at least 0.3 V | 0.304 | 0.146 | 0.164 | 0.444 | 0.232 | schematic, sim 3351a20 | pending |
-| write_disturb (own row, DR7) | at most 0.2 V | 0.0009 | 0.0007 | 0.0007 | 0.0013 | 0.0008 | schematic, sim f959a35 | met |
-| ml_settled (own row, DR4) | at most 20 mV | | 0 | | 0 | | schematic, sim 3351575 | met |
+| mode (own row) | 0 wrong bits | | 0 | | 0 | | sim e699fdf | met; 45 at fast in CI 443f18e (entry 46) |
+| powerup (own row) | 0 stuck outputs | | 0 | | 0 | | CI 443f18e | met |
+| preamp_headroom (own row) | at least 50 mV | | 147.7 | 137.9 | | 198.5 | sim B | met |
+| ml_compliance (own row) | at least 0.6 V | | | 0.744 | | | CI 443f18e | met |
+| iref_compliance (own row) | at least 0.3 V | 0.533 | 0.375 | 0.370 | 0.704 | 0.437 | CI 443f18e | met |
+| write_disturb (own row) | at most 0.2 V | 0.0017 | 0.0011 | 0.0011 | 0.0015 | 0.0011 | CI 443f18e | met |
+| ml_settled (own row) | at most 20 mV | | 0 | | 0 | | CI 443f18e | met |
 
-Power at typ splits into 0.752 mW on
-VDDML, 0.238 mW on VDD and 0.195 mW on VDDDRV. The replica ramp gives a
-match-line capacitance of 45.1 to 54.9 fF at the nominal current, and VTRIP
-sits at 0.267 to 0.298 V over the corners before the first search. VREF
-moves 59 to 82 mV over an all-match, an all-miss and a mixed search, against
-the 10 mV that the review allows (DR5). The margin is set by the one-bit miss
-in every run, at 55 to 71 mV before offset. In standby at fast the pins draw
-VDD 3.49, VDDML 0.54 and VDDDRV 2.75 uA. Every unmet row and every part not
-yet built is listed in signoff/pending with its reason; doc/design_review.rst
-gives each finding of the design review with its run and state, and
-doc/failures.rst each design failure met with its cause and fix.
+Power at typ splits into 0.696 mW on VDDML, 0.288 mW on VDD and 0.208 mW
+on VDDDRV. In standby at fast the pins drew VDD 1.33, VDDML 0.09 and VDDDRV 0.48 uA (sim fc01cfc); the leakage run of CI 443f18e ran past its 30-minute time-out on the loaded machine and gave no value. The search bench
+at slow gives this chain for a matching word (CI 443f18e).
+
+| step | slow, ns |
+|---|---|
+| CLK to EVAL | 0.42 |
+| MLRST falls, before EVAL | 0.11 |
+| EVAL to the line crossing VREF | 0.62 |
+| word comparator | 1.13 |
+| EVAL to the replica crossing VTRIP | 0.74 |
+| replica comparator | 1.22 |
+| trip to OLE | 0.28 |
+| OLE to MATCH, rising and falling | 0.24, 0.47 |
+
+The replica ramp gives a match-line capacitance of 54.0 to 59.2 fF over
+the corners. Over the three searches of the search bench VREF moves 12.8
+to 19.1 mV and VTRIP 11.3 to 17.6 mV, against the 10 mV that the design
+review allows, and the lines start a search with 6.9 to 25.8 mV, against
+10 mV. The highest one-bit miss stays 72 to 87 mV below VREF from EVAL to
+the latch closing. The bench reference delivers 9.78 to 10.98 uA, and the
+TRIM step is 52.8 to 57.5 mV over the five corners. Every unmet figure and
+every part not yet built is listed in signoff/pending with its reason.
+doc/design_review.rst gives each finding of the design reviews with its run
+and state, doc/failures.rst each design failure with its cause and fix, and
+doc/crossings.rst the block benches at the corner crossings.
 
 The figure below shows the VDDML current over the three searches at typ
 (all match, all miss, mixed), drawn by `make plots`
-(scripts/plot_supply.py) from the search run at typ of the CI run named in
-section 5. The short peaks sit at the CLK edge
-and at SENSE-done. After a search in which many words match, the current
-falls by about 100 uA for 2 ns, because those match lines rise to about 1 V
-before the steering switches turn and their sources lose compliance.
+(scripts/plot_supply.py) from the search run at typ of CI 443f18e. The
+peaks sit at EVAL rise. In the search where every word matches, the lines
+rise near 1 V before the steering switches turn, their sources lose
+compliance, and the current falls for a while.
 
 ![VDDML current at typ](doc/vddml_current_typ.png)
 
-## 3 Use
+## 3 Layout
+
+The word (16 tcam_cell and one ml_sense) and the replica (16 replica_cell
+and one ml_sense) are drawn in Magic Tcl (layout/) on a 4.7 um row pitch.
+The word is 153.6 um by 4.7 um, with the sense amplifier 80 um wide at the
+right end. signoff/word.toml holds their DRC, LVS and extraction, the
+match-line load (ml_load) and the row loads (word_load); its last run
+ended SIGNOFF PASS on the final design (sim B). The picture below is drawn
+by `make doc/word_layout.png` from the built GDS.
+
+![Drawn word](doc/word_layout.png)
+
+## 4 Use
 
 Two commands run on a fresh machine with the kits in $PDK_ROOT. The first
 writes the 16 words and searches them at typical, lists every match vector
@@ -93,14 +124,14 @@ runs the measurement tests and then the whole sign-off.
 | main job | `make demo` |
 | tests | `make check` |
 
-The main job takes about 35 CPU minutes, two benches of the whole macro. The
+The main job takes about 30 CPU minutes, two benches of the whole macro. The
 project needs `signoff`, the sign-off command installed on the machine,
 besides ngspice, xschem and Python 3 with pytest (`.ci/run` installs pytest
 and the rest of what it uses); `make plots` also needs matplotlib. Only a last line
 `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that
 every failure is on the pending list, and the macro is not signed off.
 
-## 4 Layout of the sources
+## 5 Layout of the sources
 
 | folder | content |
 |---|---|
@@ -112,37 +143,31 @@ every failure is on the pending list, and the macro is not signed off.
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | review table and design notes |
 
-## 5 Run time
+## 6 Run time
 
-One `.ci/run` was made on a clean clone of commit 1c06263 on 23 December
-2026, with an empty HOME, on this 8-core machine with nothing else running.
-It ended SIGNOFF OPEN (every failure on the pending list) and exit status 0.
-It took 41.6 minutes of wall time and 262 CPU minutes, so it misses the aim
-of 30 minutes on 8 cores by 11.6 minutes and the 200 core-minute budget by
-62 core-minutes (31 %). On a 2-core machine the same work would take at
-least 131 minutes, past the 120 minutes in which CI must end. The table
-gives the time of each bench's runs in that CI run, from the time stamps of
-each run's deck and log; each run is one ngspice thread, so wall time and
-CPU time are nearly the same.
+One `.ci/run` was made on a clean clone of commit 443f18e on 23 December
+2026, with an empty HOME, on this 8-core machine. For part of its run the
+machine also ran the crossings of doc/crossings.rst and single bench runs,
+so its times are longer than on an idle machine. It ended SIGNOFF FAIL after 54.7 minutes of wall time and 261 CPU minutes: the leakage run passed its time-out, the mode bench failed at fast with the clock wire load of entry 46, the preamplifier range bench gave no value at sf (entry 45), and one mismatch sample stopped on a time step (entry 44). The table gives
+the time of each bench's runs in that CI run, from the time stamps of each
+run's deck and log. Each run is one ngspice thread, so wall time and CPU
+time are nearly the same.
 
 | bench | runs in CI | minutes per run | minutes in all |
 |---|---|---|---|
-| pattern | 5 corners | 17.9 to 20.9 | 98.4 |
-| search | 5 corners | 11.6 to 13.2 | 62.3 |
-| margin | 5 corners, 20 samples at typ and 20 at sf | 0.9 to 1.7 | 62.4 |
-| mode | slow, fast | 13.5 to 14.7 | 28.2 |
-| leakage | fast | 11.2 | 11.2 |
-| powerup | slow, fast | 0.1 | 0.2 |
+| pattern | 5 corners | 21.7 to 24.1 | 114.0 |
+| search | 5 corners | 6.4 to 9.3 | 38.5 |
+| margin | 5 corners, 20 samples at typ and 20 at sf | 1.0 to 1.4 | 53.6 |
+| mode | slow, fast | 13.7 to 18.0 | 31.7 |
+| leakage | fast | over 30 (time-out) | over 30 |
+| powerup | slow, fast | 0.1 | 0.3 |
 | preamp_dc | cold, slow, sf | under 0.1 | 0.1 |
 | ml_source_iv | 5 corners | under 0.1 | 0.1 |
 
-Most of the time goes into the PSP models of the 5,600 transistors, at
-about 8 us per transistor and Newton iteration, and into simulated time that
-tests nothing: the search and pattern benches run the 16-cycle ready count
-(160 ns of the search bench's 213 ns) because the operating point with the
-bias on does not converge in reasonable time (doc/failures.rst, entry 18).
-The sign-off also started the mode and leakage runs only after the margin
-samples, 27 minutes in, so the last 15 minutes ran on three cores or
-fewer. The
-pattern bench's `minutes` is 45, about twice its longest run, and the
-leakage bench's is 30.
+The benches add up to about 260 core-minutes, above the 200
+core-minutes that fit 30 minutes on 8 cores. The pattern bench is the
+largest part: 16 writes and 16 searches of the whole macro, at 18 to 24
+minutes a corner against the 12 minutes planned. The leakage bench spends
+most of its time on Newton iterations in the stack nodes of the lean flops.
+On a 2-core machine the same work would take more than the 120 minutes in
+which CI must end.
