@@ -227,7 +227,7 @@ the run that tests it and its state.
        slow and sf.
      - closed: the IREF pin sits at 0.370 to 0.704 V over the five corners while the bench reference delivers 9.78 to 10.98 uA (row iref_compliance), the source keeps its
        current to 0.744 V at cold (row ml_compliance), preamplifier
-       headroom 137.9 mV at cold, 147.7 mV at slow and 198.5 mV at sf on the final design (sim B; 0.15/0.5 converter pull-up) (row preamp_headroom). Figures other than the headroom are from CI
+       headroom 137.9 mV at cold, 147.7 mV at slow and 198.5 mV at sf on the final design (sim B; the 0.15/0.4 converter pull-up gives the same figures) (row preamp_headroom). Figures other than the headroom are from CI
        443f18e.
    * - FC7
      - The periphery leaked three times the cells.

@@ -480,15 +480,19 @@ With the tails at 6 uA the preamplifier range bench at sf found the
 comparator wrong at its start point, a common mode of 0.1 V: 20 mV above
 REF left CMP at 0.04 V, because the preamplifier output rose too little for
 the converter's 0.15/0.3 pull-up at slow NMOS. CMP switched from 0.12 V up.
-A 0.15/0.5 pull-up lowers the converter threshold, and the headroom above
+A 0.15/0.5 pull-up lowered the converter threshold, but the search time
+at slow then rose to 3.009 ns. A 0.15/0.4 pull-up gives 2.991 ns at slow,
+and the headroom above
 VTRIP is 138 to 199 mV at cold, slow and sf.
 
-46. Ready counter with a clock wire load
-----------------------------------------
+46. Ready counter at fast
+-------------------------
 
-With a 30 fF load for the 310 um clock wire along the driver rows in the
-macro, READY never rose in the mode bench at fast, and every search after
-the ready count read all zeros (45 wrong bits). Without the load the
-counter works at slow and fast. The lean reset flops of the counter race at
-fast, and the cause was not traced further. The clock wire load is left
-out of the macro netlist, and the hazard is listed in signoff/pending.
+In the mode bench at fast, READY never rose and every search after the
+ready count read all zeros (45 wrong bits), once with a 30 fF clock wire
+load in the macro (CI run of 443f18e) and once with the 0.15/0.5 converter
+pull-up and no clock load (CI run of a3a6275). The same bench read 0 wrong
+bits at fast on commit e699fdf. The lean reset flops of the ripple counter
+race at fast, and small changes elsewhere in the macro decide the race.
+The cause was not traced further, and the clock wire load is left out of
+the macro netlist until the counter is mended.

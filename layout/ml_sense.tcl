@@ -27,7 +27,7 @@ set devices {
    MPREF       p     1.5    0.3    PA       REF      NPT      NPT
    MPMD        n     0.6    0.3    PM       PM       VSS      VSS
    MPMO        n     0.6    0.3    PA       PM       VSS      VSS
-   MCVP        p     0.15   0.5    CVN      PA       VDD      VDD
+   MCVP        p     0.15   0.4    CVN      PA       VDD      VDD
    MCVN        n     0.4    0.13   CVN      PA       VSS      VSS
    MCMPP       p     2      0.13   CMP      CVN      VDD      VDD
    MCMPN       n     1      0.13   CMP      CVN      VSS      VSS

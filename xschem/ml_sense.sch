@@ -147,14 +147,14 @@ C {lab_pin.sym} 720 800 0 0 {name=l60 lab=VSS}
 T {MPMO: matches MPMD} 790 790 0 0 0.2 0.2 {}
 T {conversion to VDD} 1400 -240 0 0 0.3 0.3 {}
 T {PA swings from ground to about 0.6 V, so the pull-up is weak and the threshold sits near the NMOS threshold} 1400 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MCVP l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MCVP l=0.4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1420 -30 0 0 {name=l61 lab=VDD}
 C {lab_pin.sym} 1380 0 2 0 {name=l62 lab=PA}
 C {lab_pin.sym} 1420 30 0 0 {name=l63 lab=CVN}
 C {lab_pin.sym} 1420 0 0 0 {name=l64 lab=VDD}
-T {MCVP 0.15/0.5: weak pull-up, so PA from a common mode of 0.1 V still flips the converter at sf} 1490 -10 0 0 0.2 0.2 {}
+T {MCVP 0.15/0.4: weak pull-up, so PA from a common mode of 0.1 V still flips the converter at sf} 1490 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MCVN l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}

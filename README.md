@@ -37,7 +37,7 @@ areas, and the wires outside the drawn rows are estimated. Nothing comes
 from a model, which is not built yet. The figures come from the CI run of
 commit 443f18e described in section 6 (CI 443f18e), or from `signoff sim`
 runs of one bench on the commit named (sim). The design was changed once
-after that CI run: the converter pull-up in the sense amplifier is 0.15/0.5
+after that CI run: the converter pull-up in the sense amplifier is 0.15/0.4
 instead of 0.15/0.3, and the clock wire load of 30 fF that commit
 443f18e carried in the macro is left out again (doc/failures.rst, entries
 45 and 46). The rows marked sim B were run on that final design. The table
@@ -45,7 +45,7 @@ lists every row of the specification, then the project's own rows.
 
 | row | limit | typ | slow | cold | fast | sf | run | state |
 |---|---|---|---|---|---|---|---|---|
-| search_time | at most 3.0 ns | 2.22 | 2.98 | 2.93 | 1.92 | 2.57 | CI 443f18e | met |
+| search_time | at most 3.0 ns | 2.22 | 2.98 (2.99 sim B) | 2.93 | 1.92 | 2.57 | CI 443f18e | met |
 | search_time_typ (stretch) | at most 2.0 ns | 2.22 | | | | | CI 443f18e | printed only |
 | supply_peak | at most 30 % | 19.7 | 27.0 | 28.4 | 13.9 | 22.6 | CI 443f18e | met |
 | pattern_typ, pattern | 0 wrong bits | 0 | 0 | 0 | 0 | 0 | CI 443f18e | met |
@@ -56,7 +56,7 @@ lists every row of the specification, then the project's own rows.
 | power | at most 1.2 mW | 1.191 | | | | | CI 443f18e | met |
 | model_agreement | at most 15 % | | | | | | model | not built, pending |
 | bist_bench, bist_reset, bist_routed, bist_setup_slack, bist_hold_slack | 0, 0, 0, at least 0, at least 0 | | | | | | logic | not built, pending |
-| mode (own row) | 0 wrong bits | | 0 | | 0 | | sim e699fdf | met; 45 at fast in CI 443f18e (entry 46) |
+| mode (own row) | 0 wrong bits | | 0 | | 0 | | sim e699fdf | 45 wrong bits at fast in CI 443f18e and a3a6275 (entry 46) |
 | powerup (own row) | 0 stuck outputs | | 0 | | 0 | | CI 443f18e | met |
 | preamp_headroom (own row) | at least 50 mV | | 147.7 | 137.9 | | 198.5 | sim B | met |
 | ml_compliance (own row) | at least 0.6 V | | | 0.744 | | | CI 443f18e | met |
