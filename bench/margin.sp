@@ -34,10 +34,12 @@ xsl13 CLK KEY13 SRCH SL13 SLB13 VDDDRV VSS sl_driver
 xsl14 CLK KEY14 SRCH SL14 SLB14 VDDDRV VSS sl_driver
 xsl15 CLK KEY15 SRCH SL15 SLB15 VDDDRV VSS sl_driver
 
-* Mismatch samples stopped on a time step as a matching word's comparator
-* switched. A 1 TOhm shunt from every node to ground let two of them run to
-* the end and adds under 1 pA a node.
-.option rshunt=1e12
+* This deck integrates with the trapezoidal rule instead of Gear. With Gear,
+* 2 of the 40 mismatch samples (typ 14, sf 9) stopped on a time step too
+* small at node clk while the lines were quiet, also with a 1 TOhm node
+* shunt or Sparse 1.3 for KLU; with the trapezoidal rule both run to the
+* end, in less time (Design failures, note 44).
+.option method=trap
 
 * ------------------------------------------------------------------------------
 * Word under test and replica

@@ -13,7 +13,9 @@ made and met its bound at the corners named; otherwise it is open with the
 corner that fails. Each state names the run its figures come from: the CI
 run of commit 443f18e that the README's run-time section describes (CI
 443f18e), or `signoff sim` runs of one bench at one corner on the commit
-named (sim). The word and replica are simulated from their extracted
+named (sim). Sim B names runs of commit e9b28b7 (the 0.15/0.4 converter
+pull-up); sim C names runs of the design of sim B with the mode deck's
+50 ps step cap and the margin deck's trapezoidal rule. The word and replica are simulated from their extracted
 layout in every run named here; the rest of the macro is schematic with
 wire loads.
 
@@ -58,10 +60,11 @@ the run that tests it and its state.
        standby, SE before READY, first search after READY, IREF open, a
        write cut by standby, TRIM = 1); powerup bench (timing block with
        EVAL high at t = 0) at slow and fast.
-     - closed: mode 0 wrong bits at slow and fast (sim e699fdf), with 45
-       at fast in CI 443f18e, whose macro carried a clock wire load that
-       stops the ready counter (listed as pending); powerup 0 stuck
-       outputs at slow and fast (CI 443f18e).
+     - closed: mode 0 wrong bits at slow and fast with the 50 ps step cap
+       (sim C); the 45 wrong bits at fast of CI 443f18e and CI a3a6275
+       came from the 0.2 ns cap of the deck, which crossed the last ripple
+       edge of the ready counter in one step (Design failures, note 46);
+       powerup 0 stuck outputs at slow and fast (CI 443f18e).
    * - DR3
      - A reference made from IREF and a poly resistor drifts away from the
        miss level.
@@ -70,10 +73,10 @@ the run that tests it and its state.
        R1 and a compare stack.
      - margin bench at every corner, with 20 fixed-seed mismatch samples
        at typ and sf; crossings outside CI.
-     - open at typ and sf: without mismatch 90.0 to 124.2 mV over the
-       five corners (CI 443f18e); with mismatch 38 of 40 samples give at
-       least 90.1 mV, and two stop on a time step (sim B). The crossings
-       give 94.9 to 122.2 mV.
+     - closed: without mismatch 96.4 to 125.5 mV over the five corners,
+       and with mismatch all 40 samples give 83.5 to 124.5 mV at typ and
+       77.5 to 130.7 mV at sf (sim C). The crossings give 94.9 to 122.2 mV
+       (Corner crossings, commit 443f18e, Gear integration).
    * - DR4
      - The match-line reset races the far sense latches.
      - serious
@@ -246,8 +249,10 @@ the run that tests it and its state.
        .ic; the leakage bench holds its operating point by .ic.
      - whole `.ci/run` on a clean clone, CPU time of each bench in the
        README.
-     - open: the CI run of 443f18e took 54.7 minutes and 261 CPU minutes, against 30 minutes and 200 core-minutes; the pattern bench takes 22 to 24 minutes a corner and the leakage bench ran past its time-out. The margin deck keeps a 1 TOhm node shunt
-       after two time-step stops whose cause was not found.
+     - open: the CI run of 443f18e took 54.7 minutes and 261 CPU minutes, against 30 minutes and 200 core-minutes; the pattern bench takes 22 to 24 minutes a corner and the leakage bench ran past its time-out. The margin deck integrates with the
+       trapezoidal rule, with which the two samples that stopped under Gear
+       run to the end (Design failures, note 44); the mode deck's 50 ps
+       step cap adds about 20 core-minutes.
 
 2. Findings of the block runs
 -----------------------------

@@ -465,13 +465,18 @@ later in a miss after a match and the search time at slow is 2.98 ns.
 -------------------------------
 
 Mismatch samples of the margin bench stopped with "timestep too small" at
-node clk or xtiming.clkd, as the replica or a matching word's comparator
-switched while the clock was static. A 15 fF clock wire load moved the
-stop to another sample. The cause inside the solver was not found. The
-margin deck sets a 1 TOhm shunt from every node to ground (rshunt), under
-1 pA a node, with which two of the stopped samples ran to their end. On
-the final design two other samples (typ 5 and sf 17) still stop at node
-clk, so the mismatch row stays open.
+node clk or xtiming.clkd while the clock was static. A 15 fF clock wire
+load moved the stop to another sample, and a 1 TOhm shunt from every node
+to ground (rshunt) let two stopped samples run to the end while others
+stopped. On commit bf1d33f two samples still stopped (typ 14 at 23.55 ns,
+sf 9 at 28.61 ns, both at node clk, with the lines quiet and the step cut
+to 3e-22 s). Their decks were run again by hand. Sparse 1.3 in place of
+KLU let typ 14 finish but not sf 9; a 50 ps or 0.1 ns step cap let both
+finish at 1.8 to 2.7 times the time; the trapezoidal rule in place of
+Gear let both finish in 58 to 64 s, less than a Gear run. The margin deck
+now integrates with the trapezoidal rule (.option method=trap after the
+sign-off header), and the node shunt is gone. Which device stops Newton
+at those instants was not traced.
 
 45. Converter at a low common mode
 ----------------------------------
@@ -491,8 +496,21 @@ VTRIP is 138 to 199 mV at cold, slow and sf.
 In the mode bench at fast, READY never rose and every search after the
 ready count read all zeros (45 wrong bits), once with a 30 fF clock wire
 load in the macro (CI run of 443f18e) and once with the 0.15/0.5 converter
-pull-up and no clock load (CI run of a3a6275). The same bench read 0 wrong
-bits at fast on commit e699fdf. The lean reset flops of the ripple counter
-race at fast, and small changes elsewhere in the macro decide the race.
-The cause was not traced further, and the clock wire load is left out of
-the macro netlist until the counter is mended.
+pull-up and no clock load (CI run of a3a6275), while commits e699fdf and
+bf1d33f read 0 wrong bits. The mode run of the 0.15/0.5 design at fast was
+made again with the nodes of the READY flop saved: the counter reached 16,
+QN3 rose, and in the same 0.2 ns step the master node of the READY flop
+fell from 1.32 V to 0.26 V, so the flop kept Q low. The deck's 0.2 ns step
+cap let the solver cross the lean edge (0.3 to 0.5 ns) and the fight of the
+slave keeper against the master's output stage in one or two steps. With
+a 50 ps cap and nothing else changed, the same deck captured READY 0.4 ns
+after QN3 rose. The timing block alone, loaded as in the macro, counted
+to 16 at all five corners with a 10 ps print step, also with 300 fF on
+CLK, and a flop clocked by edges of 0.1 to 3.2 ns took its value at all
+five corners; these block decks were made by hand and are not kept. The
+fault was in the bench, not the counter: the mode deck now caps its step
+at 50 ps. Keeper passes of 0.5 um, tried first, also passed the 0.15/0.5
+case at fast, but were not kept, since they add load to the clock phases
+of the flops in the search path. The 30 fF clock wire load stays out of
+the macro netlist until it is measured again with the new cap.
+

@@ -40,7 +40,10 @@ runs of one bench on the commit named (sim). The design was changed once
 after that CI run: the converter pull-up in the sense amplifier is 0.15/0.4
 instead of 0.15/0.3, and the clock wire load of 30 fF that commit
 443f18e carried in the macro is left out again (doc/failures.rst, entries
-45 and 46). The rows marked sim B were run on that final design. The table
+45 and 46). The rows marked sim B were run on that final design, and the
+rows marked sim C on the same design after two changes to the benches: the
+mode deck caps its step at 50 ps and the margin deck integrates with the
+trapezoidal rule (entries 44 and 46). The table
 lists every row of the specification, then the project's own rows.
 
 | row | limit | typ | slow | cold | fast | sf | run | state |
@@ -50,13 +53,13 @@ lists every row of the specification, then the project's own rows.
 | supply_peak | at most 30 % | 19.7 | 27.0 | 28.4 | 13.9 | 22.6 | CI 443f18e | met |
 | pattern_typ, pattern | 0 wrong bits | 0 | 0 | 0 | 0 | 0 | CI 443f18e | met |
 | pattern_checked | at least 256 bits | 256 | 256 | 256 | 256 | 256 | CI 443f18e | met |
-| sense_margin | at least 50 mV | 111.7 | 124.2 | 123.6 | 90.0 | 121.2 | CI 443f18e | met |
-| sense_margin_mismatch | at least 50 mV, 20 samples | 90.1 (19 of 20) | | | | 98.7 (19 of 20) | sim B | pending, 2 samples stop |
+| sense_margin | at least 50 mV | 114.8 | 125.5 | 122.7 | 96.4 | 122.3 | sim C | met |
+| sense_margin_mismatch | at least 50 mV, 20 samples | 83.5 (20 of 20) | | | | 77.5 (20 of 20) | sim C | met |
 | standby_leakage | at most 2.0 uA | | | | 1.90 | | sim fc01cfc | met; no value in CI 443f18e (time-out) |
 | power | at most 1.2 mW | 1.191 | | | | | CI 443f18e | met |
 | model_agreement | at most 15 % | | | | | | model | not built, pending |
 | bist_bench, bist_reset, bist_routed, bist_setup_slack, bist_hold_slack | 0, 0, 0, at least 0, at least 0 | | | | | | logic | not built, pending |
-| mode (own row) | 0 wrong bits | | 0 | | 0 | | sim B | met; 45 wrong bits at fast in CI 443f18e and a3a6275 (entry 46) |
+| mode (own row) | 0 wrong bits | | 0 | | 0 | | sim C | met; the 45 wrong bits at fast in CI 443f18e and a3a6275 came from the deck's step cap (entry 46) |
 | powerup (own row) | 0 stuck outputs | | 0 | | 0 | | CI 443f18e | met |
 | preamp_headroom (own row) | at least 50 mV | | 147.7 | 137.9 | | 198.5 | sim B | met |
 | ml_compliance (own row) | at least 0.6 V | | | 0.744 | | | CI 443f18e | met |
