@@ -19,7 +19,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from stimulus import (IC_HIGH, PERIOD, SOURCE_OHMS, Stimulus, clock_edges, flop_low, idle_timing,
                       drawn, latch_cleared, ready_ic, word_ic)
-from waveforms import WaveformError, column, read_table, sample
+from waveforms import WaveformError, column, crossing, read_table, sample
 
 BASE = 0x6B3C
 IDLE_CYCLES = 2
@@ -116,19 +116,6 @@ def main(out_dir):
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
-
-def crossing(time, values, level, start, stop, rising):
-    """First crossing of level between start and stop, linearly interpolated."""
-    for k in range(1, len(time)):
-        if time[k] < start or time[k - 1] > stop:
-            continue
-        a, b = values[k - 1] - level, values[k] - level
-        if (rising and a < 0 <= b) or (not rising and a > 0 >= b):
-            t = time[k - 1] + (time[k] - time[k - 1]) * a / (a - b)
-            if start <= t <= stop:
-                return t
-    return None
-
 
 def need(value, what):
     if value is None:

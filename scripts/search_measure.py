@@ -13,7 +13,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from waveforms import WaveformError, column, read_rows, read_table, sample
+from waveforms import WaveformError, column, crossing, read_rows, read_table, sample
 
 WIDTH = 16
 WINDOW = 100e-12
@@ -21,19 +21,6 @@ SETTLED_BEFORE_EDGE = 0.5e-9
 PROBED_WORDS = (0, 15)
 LINES = [f"v(xdut.xarray.ml{word})" for word in range(WIDTH)] + ["v(xdut.xarray.mlr)"]
 CHAIN_WORD = 0
-
-
-def crossing(time, values, level, start, stop, rising):
-    """First crossing of level between start and stop, linearly interpolated."""
-    for k in range(1, len(time)):
-        if time[k] < start or time[k - 1] > stop:
-            continue
-        a, b = values[k - 1] - level, values[k] - level
-        if (rising and a < 0 <= b) or (not rising and a > 0 >= b):
-            t = time[k - 1] + (time[k] - time[k - 1]) * a / (a - b)
-            if start <= t <= stop:
-                return t
-    return None
 
 
 def search_row(fields):

@@ -52,6 +52,19 @@ def sample(time, values, at):
     return values[low] + share * (values[high] - values[low])
 
 
+def crossing(time, values, level, start, stop, rising):
+    """First crossing of level between start and stop, linearly interpolated."""
+    for k in range(1, len(time)):
+        if time[k] < start or time[k - 1] > stop:
+            continue
+        a, b = values[k - 1] - level, values[k] - level
+        if (rising and a < 0 <= b) or (not rising and a > 0 >= b):
+            t = time[k - 1] + (time[k] - time[k - 1]) * a / (a - b)
+            if start <= t <= stop:
+                return t
+    return None
+
+
 def column(columns, name):
     if name not in columns:
         raise WaveformError(f"no column {name}")

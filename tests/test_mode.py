@@ -269,7 +269,7 @@ def test_preset_is_sampled_before_the_first_search(built):
 
 def test_deck_covers_the_last_sample(built):
     _, cases, _ = built
-    stops = [float(stop) * NS for stop in re.findall(r"^tran \S+ ([\d.]+)n$", DECK, re.M)]
+    stops = [float(stop) * NS for stop in re.findall(r"^tran \S+ ([\d.]+)n(?: 0 \d+p)?$", DECK, re.M)]
     assert stops == pytest.approx([mode.stop_time(cases)], abs=1e-12)
     assert set(re.findall(r"at=([\d.]+)n$", DECK, re.M)) == {f"{stops[0] / NS:g}"}
     assert "$ROOT/build/stim/mode.inc" in DECK and DECK.count("wrdata mode.txt") == 1

@@ -314,3 +314,25 @@ def test_missing_replica_line_fails():
     del columns["v(xdut.xarray.mlr)"]
     with pytest.raises(WaveformError, match="no column v\\(xdut.xarray.mlr\\)"):
         measure.lines_at_eval(columns, searches, VDD)
+
+
+# ------------------------------------------------------------------------------
+# crossing, shared by the search and margin measurements
+# ------------------------------------------------------------------------------
+
+from waveforms import crossing
+
+
+def test_crossing_interpolates_and_keeps_the_direction():
+    time = [0.0, 1e-9, 2e-9, 3e-9]
+    ramp = [0.0, 1.2, 1.2, 0.0]
+    assert crossing(time, ramp, 0.3, 0.0, 3e-9, True) == pytest.approx(0.25e-9)
+    assert crossing(time, ramp, 0.3, 0.0, 3e-9, False) == pytest.approx(2.75e-9)
+    assert crossing(time, ramp, 0.9, 0.0, 3e-9, True) == pytest.approx(0.75e-9)
+
+
+def test_crossing_outside_the_window_or_level_is_none():
+    time = [0.0, 1e-9, 2e-9]
+    ramp = [0.0, 1.2, 1.2]
+    assert crossing(time, ramp, 0.6, 0.6e-9, 2e-9, True) is None
+    assert crossing(time, ramp, 1.5, 0.0, 2e-9, True) is None
