@@ -27,6 +27,11 @@ xdut CLK SE WE ADDR0 ADDR1 ADDR2 ADDR3
 + MATCH0 MATCH1 MATCH2 MATCH3 MATCH4 MATCH5 MATCH6 MATCH7 MATCH8 MATCH9 MATCH10 MATCH11 MATCH12 MATCH13 MATCH14 MATCH15
 + READY VDD VDDML VDDDRV VSS tcam16x16
 
+* This deck integrates with the trapezoidal rule instead of Gear, as the
+* margin deck does: under Gear the run at sf of the CI run of 6e53705 stopped
+* on a time step too small at node clk at 164.1 ns (Design failures, note 44).
+.option method=trap
+
 .control
 set num_threads=1
 save v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)

@@ -475,7 +475,10 @@ KLU let typ 14 finish but not sf 9; a 50 ps or 0.1 ns step cap let both
 finish at 1.8 to 2.7 times the time; the trapezoidal rule in place of
 Gear let both finish in 58 to 64 s, less than a Gear run. The margin deck
 now integrates with the trapezoidal rule (.option method=trap after the
-sign-off header), and the node shunt is gone. Which device stops Newton
+sign-off header), and the node shunt is gone. In the CI run of 6e53705
+the pattern run at sf stopped the same way (node clk, 164.1 ns, step cut
+to 1.25e-21 s), where the CI run of 443f18e had finished, so the pattern
+deck integrates with the trapezoidal rule too. Which device stops Newton
 at those instants was not traced.
 
 45. Converter at a low common mode
