@@ -249,7 +249,7 @@ the run that tests it and its state.
        .ic; the leakage bench holds its operating point by .ic.
      - whole `.ci/run` on a clean clone, CPU time of each bench in the
        README.
-     - open: the CI run of 443f18e took 54.7 minutes and 261 CPU minutes, against 30 minutes and 200 core-minutes; the pattern bench takes 22 to 24 minutes a corner and the leakage bench ran past its time-out. The margin deck integrates with the
+     - open: the CI run of 8afa0ec took 50 minutes and about 248 CPU minutes, against 30 minutes and 200 core-minutes; the pattern bench takes 18 to 22 minutes a corner and the mode bench 23 to 26; the leakage bench takes 3.4 minutes. The margin deck integrates with the
        trapezoidal rule, with which the two samples that stopped under Gear
        run to the end (Design failures, note 44); the mode deck's 50 ps
        step cap adds about 20 core-minutes.

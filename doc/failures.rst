@@ -477,9 +477,14 @@ Gear let both finish in 58 to 64 s, less than a Gear run. The margin deck
 now integrates with the trapezoidal rule (.option method=trap after the
 sign-off header), and the node shunt is gone. In the CI run of 6e53705
 the pattern run at sf stopped the same way (node clk, 164.1 ns, step cut
-to 1.25e-21 s), where the CI run of 443f18e had finished, so the pattern
-deck integrates with the trapezoidal rule too. Which device stops Newton
-at those instants was not traced.
+to 1.25e-21 s), where the CI run of 443f18e had finished. Under the
+trapezoidal rule the CI run of 8afa0ec stopped it again, at 313.6 ns. The
+same deck at sf, run by hand with the trapezoidal rule and a 0.25 ns or
+0.5 ns step cap, ran to its end in 17 to 19 minutes with 0 wrong bits, so
+the pattern deck integrates with the trapezoidal rule under a 0.25 ns cap.
+Runs with Gear under a 0.1 or 0.25 ns cap and with the node shunt were
+started alongside and had not finished when this was written. Which device
+stops Newton at those instants was not traced.
 
 45. Converter at a low common mode
 ----------------------------------

@@ -35,60 +35,60 @@ simulates them from their extracted netlists with wire capacitance. The
 drivers, decoder, bias and timing blocks are schematics with junction
 areas, and the wires outside the drawn rows are estimated. Nothing comes
 from a model, which is not built yet. The figures come from the CI run of
-commit 443f18e described in section 6 (CI 443f18e), or from `signoff sim`
-runs of one bench on the commit named (sim). The design was changed once
-after that CI run: the converter pull-up in the sense amplifier is 0.15/0.4
-instead of 0.15/0.3, and the clock wire load of 30 fF that commit
-443f18e carried in the macro is left out again (doc/failures.rst, entries
-45 and 46). The rows marked sim B were run on that final design, and the
-rows marked sim C on the same design after two changes to the benches: the
-mode deck caps its step at 50 ps and the margin deck integrates with the
-trapezoidal rule (entries 44 and 46). The table
+commit 8afa0ec described in section 6 (CI 8afa0ec), or from the runs named
+in the table. Some figures in the text below come from the earlier CI run
+of commit 443f18e (CI 443f18e), whose design differs only in the
+converter pull-up of the sense amplifier (0.15/0.3 then, 0.15/0.4 now)
+and a 30 fF clock wire load that is left out now (doc/failures.rst,
+entries 45 and 46). Sim D is the pattern deck at sf of CI 8afa0ec, run
+by hand with the 0.25 ns step cap that the deck now carries (entry 44);
+the other corners of the pattern come from CI 8afa0ec, without the cap.
+The table
 lists every row of the specification, then the project's own rows.
 
 | row | limit | typ | slow | cold | fast | sf | run | state |
 |---|---|---|---|---|---|---|---|---|
-| search_time | at most 3.0 ns | 2.22 | 2.98 (2.99 sim B) | 2.93 | 1.92 | 2.57 | CI 443f18e | met |
-| search_time_typ (stretch) | at most 2.0 ns | 2.22 | | | | | CI 443f18e | printed only |
-| supply_peak | at most 30 % | 19.7 | 27.0 | 28.4 | 13.9 | 22.6 | CI 443f18e | met |
-| pattern_typ, pattern | 0 wrong bits | 0 | 0 | 0 | 0 | 0 | CI 443f18e | met |
-| pattern_checked | at least 256 bits | 256 | 256 | 256 | 256 | 256 | CI 443f18e | met |
-| sense_margin | at least 50 mV | 114.8 | 125.5 | 122.7 | 96.4 | 122.3 | sim C | met |
-| sense_margin_mismatch | at least 50 mV, 20 samples | 83.5 (20 of 20) | | | | 77.5 (20 of 20) | sim C | met |
-| standby_leakage | at most 2.0 uA | | | | 1.90 | | sim fc01cfc | met; no value in CI 443f18e (time-out) |
-| power | at most 1.2 mW | 1.191 | | | | | CI 443f18e | met |
+| search_time | at most 3.0 ns | 2.24 | 2.99 | 2.95 | 1.92 | 2.58 | CI 8afa0ec | met |
+| search_time_typ (stretch) | at most 2.0 ns | 2.24 | | | | | CI 8afa0ec | printed only |
+| supply_peak | at most 30 % | 19.5 | 27.6 | 29.0 | 14.4 | 22.0 | CI 8afa0ec | met |
+| pattern_typ, pattern | 0 wrong bits | 0 | 0 | 0 | 0 | 0 | CI 8afa0ec; sf: sim D | met |
+| pattern_checked | at least 256 bits | 256 | 256 | 256 | 256 | 256 | CI 8afa0ec; sf: sim D | met |
+| sense_margin | at least 50 mV | 114.8 | 125.5 | 122.7 | 96.4 | 122.3 | CI 8afa0ec | met |
+| sense_margin_mismatch | at least 50 mV, 20 samples | 83.5 (20 of 20) | | | | 77.5 (20 of 20) | CI 8afa0ec | met |
+| standby_leakage | at most 2.0 uA | | | | 1.84 | | CI 8afa0ec | met |
+| power | at most 1.2 mW | 1.197 | | | | | CI 8afa0ec | met |
 | model_agreement | at most 15 % | | | | | | model | not built, pending |
 | bist_bench, bist_reset, bist_routed, bist_setup_slack, bist_hold_slack | 0, 0, 0, at least 0, at least 0 | | | | | | logic | not built, pending |
-| mode (own row) | 0 wrong bits | | 0 | | 0 | | sim C | met; the 45 wrong bits at fast in CI 443f18e and a3a6275 came from the deck's step cap (entry 46) |
-| powerup (own row) | 0 stuck outputs | | 0 | | 0 | | CI 443f18e | met |
-| preamp_headroom (own row) | at least 50 mV | | 147.7 | 137.9 | | 198.5 | sim B | met |
-| ml_compliance (own row) | at least 0.6 V | | | 0.744 | | | CI 443f18e | met |
-| iref_compliance (own row) | at least 0.3 V | 0.533 | 0.375 | 0.370 | 0.704 | 0.437 | CI 443f18e | met |
-| write_disturb (own row) | at most 0.2 V | 0.0017 | 0.0011 | 0.0011 | 0.0015 | 0.0011 | CI 443f18e | met |
-| ml_settled (own row) | at most 20 mV | | 0 | | 0 | | CI 443f18e | met |
+| mode (own row) | 0 wrong bits | | 0 | | 0 | | CI 8afa0ec | met |
+| powerup (own row) | 0 stuck outputs | | 0 | | 0 | | CI 8afa0ec | met |
+| preamp_headroom (own row) | at least 50 mV | | 147.7 | 137.9 | | 198.5 | CI 8afa0ec | met |
+| ml_compliance (own row) | at least 0.6 V | | | 0.744 | | | CI 8afa0ec | met |
+| iref_compliance (own row) | at least 0.3 V | 0.533 | 0.375 | 0.370 | 0.704 | 0.437 | CI 8afa0ec | met |
+| write_disturb (own row) | at most 0.2 V | 0.0014 | 0.0012 | 0.0011 | 0.0014 | 0.0009 | CI 8afa0ec; sf: sim D | met |
+| ml_settled (own row) | at most 20 mV | | 0 | | 0 | | CI 8afa0ec | met |
 
-Power at typ splits into 0.696 mW on VDDML, 0.288 mW on VDD and 0.208 mW
-on VDDDRV. In standby at fast the pins drew VDD 1.33, VDDML 0.09 and VDDDRV 0.48 uA (sim fc01cfc); the leakage run of CI 443f18e ran past its 30-minute time-out on the loaded machine and gave no value. The search bench
-at slow gives this chain for a matching word (CI 443f18e).
+Power at typ splits into 0.695 mW on VDDML, 0.288 mW on VDD and 0.213 mW
+on VDDDRV (CI 8afa0ec). In standby at fast the pins drew VDD 1.26, VDDML 0.09 and VDDDRV 0.48 uA (CI 8afa0ec). The search bench
+at slow gives this chain for a matching word (CI 8afa0ec).
 
 | step | slow, ns |
 |---|---|
 | CLK to EVAL | 0.42 |
 | MLRST falls, before EVAL | 0.11 |
 | EVAL to the line crossing VREF | 0.62 |
-| word comparator | 1.13 |
+| word comparator | 1.14 |
 | EVAL to the replica crossing VTRIP | 0.74 |
-| replica comparator | 1.22 |
+| replica comparator | 1.25 |
 | trip to OLE | 0.28 |
 | OLE to MATCH, rising and falling | 0.24, 0.47 |
 
 The replica ramp gives a match-line capacitance of 54.0 to 59.2 fF over
-the corners. Over the three searches of the search bench VREF moves 12.8
-to 19.1 mV and VTRIP 11.3 to 17.6 mV, against the 10 mV that the design
-review allows, and the lines start a search with 6.9 to 25.8 mV, against
-10 mV. The highest one-bit miss stays 72 to 87 mV below VREF from EVAL to
-the latch closing. The bench reference delivers 9.78 to 10.98 uA, and the
-TRIM step is 52.8 to 57.5 mV over the five corners. Every unmet figure and
+the corners (CI 443f18e). Over the three searches of the search bench VREF
+moves 12.9 to 19.1 mV (CI 8afa0ec) and VTRIP 11.3 to 17.6 mV (CI 443f18e),
+against the 10 mV that the design review allows, and the lines start a
+search with 7.1 to 26.5 mV, against 10 mV. The highest one-bit miss stays
+72.6 to 87.0 mV below VREF from EVAL to the latch closing (CI 8afa0ec). The bench reference delivers 9.78 to 10.98 uA, and the
+TRIM step is 52.8 to 57.5 mV over the five corners (CI 443f18e). Every unmet figure and
 every part not yet built is listed in signoff/pending with its reason.
 doc/design_review.rst gives each finding of the design reviews with its run
 and state, doc/failures.rst each design failure with its cause and fix, and
@@ -148,29 +148,31 @@ every failure is on the pending list, and the macro is not signed off.
 
 ## 6 Run time
 
-One `.ci/run` was made on a clean clone of commit 443f18e on 23 December
-2026, with an empty HOME, on this 8-core machine. For part of its run the
-machine also ran the crossings of doc/crossings.rst and single bench runs,
-so its times are longer than on an idle machine. It ended SIGNOFF FAIL after 54.7 minutes of wall time and 261 CPU minutes: the leakage run passed its time-out, the mode bench failed at fast with the clock wire load of entry 46, the preamplifier range bench gave no value at sf (entry 45), and one mismatch sample stopped on a time step (entry 44). The table gives
-the time of each bench's runs in that CI run, from the time stamps of each
+Two whole `.ci/run` were made on clean clones on 23 December 2026, with an
+empty HOME, on this 8-core machine with nothing else running: of commit
+6e53705 (47 minutes) and of commit 8afa0ec (50 minutes). Both ended
+SIGNOFF FAIL on one run only: the pattern run at sf stopped on a time step
+too small at node clk, under Gear at 164.1 ns in the first and under the
+trapezoidal rule at 313.6 ns in the second (doc/failures.rst, entry 44).
+Every other row passed or is on the pending list. The table gives the time
+of each bench's runs in the CI run of 8afa0ec, from the time stamps of each
 run's deck and log. Each run is one ngspice thread, so wall time and CPU
 time are nearly the same.
 
 | bench | runs in CI | minutes per run | minutes in all |
 |---|---|---|---|
-| pattern | 5 corners | 21.7 to 24.1 | 114.0 |
-| search | 5 corners | 6.4 to 9.3 | 38.5 |
-| margin | 5 corners, 20 samples at typ and 20 at sf | 1.0 to 1.4 | 53.6 |
-| mode | slow, fast | 13.7 to 18.0 | 31.7 |
-| leakage | fast | over 30 (time-out) | over 30 |
-| powerup | slow, fast | 0.1 | 0.3 |
+| pattern | 5 corners | 17.6 to 22.4 | 101.2 |
+| search | 5 corners | 7.1 to 9.4 | 40.4 |
+| margin | 5 corners, 20 samples at typ and 20 at sf | 1.0 to 1.4 | 53.4 |
+| mode | slow, fast | 23.0 to 25.9 | 48.9 |
+| leakage | fast | 3.4 | 3.4 |
+| powerup | slow, fast | 0.2 | 0.3 |
 | preamp_dc | cold, slow, sf | under 0.1 | 0.1 |
 | ml_source_iv | 5 corners | under 0.1 | 0.1 |
 
-The benches add up to about 260 core-minutes, above the 200
-core-minutes that fit 30 minutes on 8 cores. The pattern bench is the
-largest part: 16 writes and 16 searches of the whole macro, at 18 to 24
-minutes a corner against the 12 minutes planned. The leakage bench spends
-most of its time on Newton iterations in the stack nodes of the lean flops.
-On a 2-core machine the same work would take more than the 120 minutes in
-which CI must end.
+The benches add up to about 248 core-minutes, above the 200 core-minutes
+that fit 30 minutes on 8 cores. The pattern bench is the largest part: 16
+writes and 16 searches of the whole macro, at 18 to 22 minutes a corner
+against the 12 minutes planned; the mode bench's 50 ps step cap doubled its
+time. On a 2-core machine the same work would take about 125 minutes,
+more than the 120 minutes in which CI must end.
