@@ -28,11 +28,11 @@ xdut CLK SE WE ADDR0 ADDR1 ADDR2 ADDR3
 + READY VDD VDDML VDDDRV VSS tcam16x16
 
 * This deck integrates with the trapezoidal rule instead of Gear, as the
-* margin deck does, with a 0.25 ns step cap: under Gear the run at sf of the
-* CI run of 6e53705 stopped on a time step too small at node clk at 164.1 ns,
-* and under the trapezoidal rule alone the run at sf of the CI run of 8afa0ec
-* at 313.6 ns; with the cap the same deck ran to its end in 17 minutes with
-* 0 wrong bits (Design failures, note 44).
+* margin deck does. Under Gear the run at sf of the CI run of 6e53705
+* stopped on a time step too small at node clk at 164.1 ns; under the
+* trapezoidal rule the run at sf of the CI run of 8afa0ec stopped at
+* 313.6 ns, and a 0.25 ns step cap moved the stop to cold (32.7 ns), so no
+* cap is kept. The cause is not found (Design failures, note 44).
 .option method=trap
 
 .control
@@ -42,7 +42,7 @@ save v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(mat
 + v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7)
 + v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
 + v(ready) v(vdd) v(vddml) v(vdddrv) i(vvdd) i(vvddml) i(vvdddrv)
-tran 1n 342n 0 0.25n
+tran 1n 342n
 
 * power over the 16 searches, all supply pins
 let supply = -(v(vdd)*i(vvdd) + v(vddml)*i(vvddml) + v(vdddrv)*i(vvdddrv))

@@ -481,12 +481,13 @@ to 1.25e-21 s), where the CI run of 443f18e had finished. Under the
 trapezoidal rule the CI run of 8afa0ec stopped it again, at 313.6 ns. The
 same deck at sf, run by hand with the trapezoidal rule and a 0.25 ns or
 0.5 ns step cap, ran to its end in 17 to 19 minutes with 0 wrong bits, so
-the pattern deck integrates with the trapezoidal rule under a 0.25 ns cap.
+the cap was tried on the pattern deck.
 The other corners with that deck, run once with signoff sim, read 0 wrong
 bits at slow and fast, but the run at cold stopped the same way at 32.7 ns
 (node clk), so the cap moves the stop and does not cure it; the pattern
 row is open at one corner in every deck tried, and the cause is still to
-be found in the circuit or the solver. Which device
+be found in the circuit or the solver. The cap was taken out again, and
+the pattern deck is the one of CI run 8afa0ec, whose only stop was at sf. Which device
 stops Newton at those instants was not traced.
 
 45. Converter at a low common mode

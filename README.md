@@ -41,7 +41,7 @@ of commit 443f18e (CI 443f18e), whose design differs only in the
 converter pull-up of the sense amplifier (0.15/0.3 then, 0.15/0.4 now)
 and a 30 fF clock wire load that is left out now (doc/failures.rst,
 entries 45 and 46). Sim D is the pattern deck at sf of CI 8afa0ec, run
-by hand with the 0.25 ns step cap that the deck now carries (entry 44);
+by hand with a 0.25 ns step cap, which moved the stop to cold and was not kept (entry 44);
 the other corners of the pattern come from CI 8afa0ec, without the cap.
 The table
 lists every row of the specification, then the project's own rows.
@@ -51,8 +51,8 @@ lists every row of the specification, then the project's own rows.
 | search_time | at most 3.0 ns | 2.24 | 2.99 | 2.95 | 1.92 | 2.58 | CI 8afa0ec | met |
 | search_time_typ (stretch) | at most 2.0 ns | 2.24 | | | | | CI 8afa0ec | printed only |
 | supply_peak | at most 30 % | 19.5 | 27.6 | 29.0 | 14.4 | 22.0 | CI 8afa0ec | met |
-| pattern_typ, pattern | 0 wrong bits | 0 | 0 | 0 | 0 | 0 | CI 8afa0ec; sf: sim D | met at each corner in some deck, but the deck of this commit stopped at cold (entry 44) |
-| pattern_checked | at least 256 bits | 256 | 256 | 256 | 256 | 256 | CI 8afa0ec; sf: sim D | met at each corner in some deck, but the deck of this commit stopped at cold (entry 44) |
+| pattern_typ, pattern | 0 wrong bits | 0 | 0 | 0 | 0 | 0 | CI 8afa0ec; sf: sim D | open at sf: the deck stops on a time step there (entry 44) |
+| pattern_checked | at least 256 bits | 256 | 256 | 256 | 256 | 256 | CI 8afa0ec; sf: sim D | open at sf: the deck stops on a time step there (entry 44) |
 | sense_margin | at least 50 mV | 114.8 | 125.5 | 122.7 | 96.4 | 122.3 | CI 8afa0ec | met |
 | sense_margin_mismatch | at least 50 mV, 20 samples | 83.5 (20 of 20) | | | | 77.5 (20 of 20) | CI 8afa0ec | met |
 | standby_leakage | at most 2.0 uA | | | | 1.84 | | CI 8afa0ec | met |
@@ -64,7 +64,7 @@ lists every row of the specification, then the project's own rows.
 | preamp_headroom (own row) | at least 50 mV | | 147.7 | 137.9 | | 198.5 | CI 8afa0ec | met |
 | ml_compliance (own row) | at least 0.6 V | | | 0.744 | | | CI 8afa0ec | met |
 | iref_compliance (own row) | at least 0.3 V | 0.533 | 0.375 | 0.370 | 0.704 | 0.437 | CI 8afa0ec | met |
-| write_disturb (own row) | at most 0.2 V | 0.0014 | 0.0012 | 0.0011 | 0.0014 | 0.0009 | CI 8afa0ec; sf: sim D | met at each corner in some deck, but the deck of this commit stopped at cold (entry 44) |
+| write_disturb (own row) | at most 0.2 V | 0.0014 | 0.0012 | 0.0011 | 0.0014 | 0.0009 | CI 8afa0ec; sf: sim D | open at sf: the deck stops on a time step there (entry 44) |
 | ml_settled (own row) | at most 20 mV | | 0 | | 0 | | CI 8afa0ec | met |
 
 Power at typ splits into 0.695 mW on VDDML, 0.288 mW on VDD and 0.213 mW
