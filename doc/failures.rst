@@ -464,31 +464,62 @@ later in a miss after a match and the search time at slow is 2.98 ns.
 44. Time step at the clock node
 -------------------------------
 
-Mismatch samples of the margin bench stopped with "timestep too small" at
-node clk or xtiming.clkd while the clock was static. A 15 fF clock wire
-load moved the stop to another sample, and a 1 TOhm shunt from every node
-to ground (rshunt) let two stopped samples run to the end while others
-stopped. On commit bf1d33f two samples still stopped (typ 14 at 23.55 ns,
-sf 9 at 28.61 ns, both at node clk, with the lines quiet and the step cut
-to 3e-22 s). Their decks were run again by hand. Sparse 1.3 in place of
-KLU let typ 14 finish but not sf 9; a 50 ps or 0.1 ns step cap let both
-finish at 1.8 to 2.7 times the time; the trapezoidal rule in place of
-Gear let both finish in 58 to 64 s, less than a Gear run. The margin deck
-now integrates with the trapezoidal rule (.option method=trap after the
-sign-off header), and the node shunt is gone. In the CI run of 6e53705
-the pattern run at sf stopped the same way (node clk, 164.1 ns, step cut
-to 1.25e-21 s), where the CI run of 443f18e had finished. Under the
-trapezoidal rule the CI run of 8afa0ec stopped it again, at 313.6 ns. The
-same deck at sf, run by hand with the trapezoidal rule and a 0.25 ns or
-0.5 ns step cap, ran to its end in 17 to 19 minutes with 0 wrong bits, so
-the cap was tried on the pattern deck.
-The other corners with that deck, run once with signoff sim, read 0 wrong
-bits at slow and fast, but the run at cold stopped the same way at 32.7 ns
-(node clk), so the cap moves the stop and does not cure it; the pattern
-row is open at one corner in every deck tried, and the cause is still to
-be found in the circuit or the solver. The cap was taken out again, and
-the pattern deck is the one of CI run 8afa0ec, whose only stop was at sf. Which device
-stops Newton at those instants was not traced.
+Mismatch samples of the margin bench and single corners of the pattern
+bench stopped with "timestep too small" at node clk: margin samples typ 14
+(23.55 ns) and sf 9 (28.61 ns) on commit bf1d33f under Gear; the pattern run
+at sf under Gear (CI run of 6e53705, 164.1 ns) and under the trapezoidal
+rule (CI run of 8afa0ec, 313.6 ns); the pattern run at cold under the
+trapezoidal rule with a 0.25 ns step cap (32.7 ns) and with trtol = 3
+(289.6 ns). A 15 fF clock wire load, a 1 TOhm shunt on every node and
+Sparse 1.3 in place of KLU each moved the stops to other samples or
+corners.
+
+What was run on the two stopped margin decks, which stop at the same
+instant every time they are run:
+
+- With ngspice's debug output the operating point already reports NaN
+  solutions ("node clk is nan"); ngspice names the first node of the list
+  whose iterate fails, and clk is the deck's first node, so the name points
+  at no device. After ten such reports ngspice reports no more, so the
+  transient stop itself could not be shown as NaN this way.
+- With the iteration limit of a time step at 4, 6, 10 (the default) and
+  100, both decks stop at the same instant with the same number of time
+  points: the failing step fails within its first four iterations.
+- The induced gate noise of the transistor model switched off in a copy of
+  the kit's model cards: same stop instants.
+- Ideal resistors with small end capacitors in place of the three rppd of
+  the reference ladder: both decks run to the end. Any change of the
+  circuit moves the trajectory, so one run each shows no more than that.
+  DC sweeps of the rppd alone in 10 uV steps from -1.5 to 1.5 V, with the
+  other end at -0.5 to 1.5 V, and in 10 mV steps to +-1000 V, gave no NaN.
+- A trace of floating-point exceptions under gdb: the transistor model
+  raises invalid operations in normal evaluation, so the first NaN of the
+  failing step could not be told apart.
+
+The ngspice source (its Verilog-A device load routine, transient loop and
+Newton iteration) shows why a failing step is never left: a step whose
+iteration fails is retried at an eighth of the step, but the Verilog-A
+devices are evaluated at the last iterate of the failed attempt, which is
+not restored to the last accepted point; the built-in devices instead
+extrapolate from their stored states. Once an iterate is out of range
+every retry fails, down to the smallest step.
+
+Large steps through a regenerating latch are also wrong in themselves. Two
+cross-coupled minimum inverters released 1 nV, 100 nV, 10 uV and 1 mV from
+balance (a scratch deck, not kept): with step caps of 100 ps, 200 ps,
+0.5 ns and 1 ns, 7 of the 12 runs below 1 mV resolved to the wrong side or
+stayed near mid-rail; with 20 and 50 ps caps every run resolved to the
+right side, and 1 mV resolved right under every cap.
+
+The margin deck integrates with the trapezoidal rule: all 40 samples ran
+to the end in the CI runs of 6e53705 and 8afa0ec and again with trtol = 3,
+while under Gear 2 of 28 samples stopped again (typ 7 at 81.1 ns, sf 9).
+A rerun inside the deck after a stop was tried on the margin bench; the
+run still counts as failed, because its log holds the stop, so it was not
+kept. The pattern deck now runs under Gear with a 50 ps step cap, the
+setting of the mode deck: all five corners ran to the end with 0 wrong
+bits and 256 checked bits, in 27 minutes a run against 20. The device or
+node whose iterate goes out of range is not found.
 
 45. Converter at a low common mode
 ----------------------------------
