@@ -11,9 +11,10 @@ cut of the whole macro added FC1 to FC8. Every finding is listed below with
 the bench or run that tests it. A finding is closed only where that run was
 made and met its bound at the corners named; otherwise it is open with the
 corner that fails. Each state names the run its figures come from: the CI
-run of commit 443f18e that the README's run-time section describes (CI
-443f18e), or `signoff sim` runs of one bench at one corner on the commit
-named (sim). Sim B names runs of commit e9b28b7 (the 0.15/0.4 converter
+run of commit 8f070f5 that the README's run-time section describes (CI
+8f070f5), the earlier CI runs of commits 443f18e and 8afa0ec (CI 443f18e,
+CI 8afa0ec), or `signoff sim` runs of one bench at one corner on the
+commit named (sim). Sim B names runs of commit e9b28b7 (the 0.15/0.4 converter
 pull-up); sim C names runs of the design of sim B with the mode deck's
 50 ps step cap and the margin deck's trapezoidal rule. The word and replica are simulated from their extracted
 layout in every run named here; the rest of the macro is schematic with
@@ -87,7 +88,7 @@ the run that tests it and its state.
        slow; pattern with 15 matches and one miss at every corner.
      - closed: lines 0 and 15 move 0 mV toward the wrong side in the 100
        ps before OLE closes at slow and fast (row ml_settled), and the
-       pattern met at every corner (CI 443f18e).
+       pattern met at every corner (CI 8f070f5).
    * - DR5
      - Kickback of 16 latches moves a high-impedance VREF.
      - moderate
@@ -113,9 +114,9 @@ the run that tests it and its state.
      - pattern writes 7 then 8 and 15 then 0 with complementary data at
        every corner and prints the highest word line other than the
        addressed one over each write cycle.
-     - closed: the highest unaddressed word line reaches 1.1 to 1.7 mV
+     - closed: the highest unaddressed word line reaches 1.1 to 1.4 mV
        over the five corners, against 0.2 V (row write_disturb, CI
-       443f18e).
+       8f070f5).
    * - DR8
      - Match-line capacitance and the search-time chain were under-budgeted.
      - serious
@@ -130,7 +131,7 @@ the run that tests it and its state.
        minutes.
      - whole `.ci/run` on a clean clone, wall time and CPU time of each
        bench in the README.
-     - open: the CI run of 443f18e took 54.7 minutes and 261 CPU minutes
+     - open: the CI run of 8f070f5 took 47.8 minutes and 263 CPU minutes
        on 8 cores, against 30 minutes and 200 core-minutes.
    * - DR10
      - The bench reference counted as standby current.
@@ -249,10 +250,13 @@ the run that tests it and its state.
        .ic; the leakage bench holds its operating point by .ic.
      - whole `.ci/run` on a clean clone, CPU time of each bench in the
        README.
-     - open: the CI run of 8afa0ec took 50 minutes and about 248 CPU minutes, against 30 minutes and 200 core-minutes; the pattern bench takes 18 to 22 minutes a corner and the mode bench 23 to 26; the leakage bench takes 3.4 minutes. The margin deck integrates with the
-       trapezoidal rule, with which the two samples that stopped under Gear
-       run to the end (Design failures, note 44); the mode deck's 50 ps
-       step cap adds about 20 core-minutes.
+     - open: the CI run of 8f070f5 took 47.8 minutes and 263 CPU minutes,
+       against 30 minutes and 200 core-minutes; the pattern bench takes 26
+       to 28 minutes a corner under its 50 ps step cap and the mode bench
+       21 to 24 under the same cap; the leakage bench takes 3.3 minutes.
+       Without the cap a pattern run stopped on a time step at one corner
+       in each of four decks, and the margin deck runs to the end under the
+       trapezoidal rule (Design failures, note 44).
 
 2. Findings of the block runs
 -----------------------------

@@ -35,40 +35,40 @@ simulates them from their extracted netlists with wire capacitance. The
 drivers, decoder, bias and timing blocks are schematics with junction
 areas, and the wires outside the drawn rows are estimated. Nothing comes
 from a model, which is not built yet. The figures come from the CI run of
-commit 8afa0ec described in section 6 (CI 8afa0ec), or from the runs named
-in the table. Some figures in the text below come from the earlier CI run
-of commit 443f18e (CI 443f18e), whose design differs only in the
-converter pull-up of the sense amplifier (0.15/0.3 then, 0.15/0.4 now)
-and a 30 fF clock wire load that is left out now (doc/failures.rst,
-entries 45 and 46). Sim D is the pattern deck at sf of CI 8afa0ec, run
-by hand with a 0.25 ns step cap, which moved the stop to cold and was not kept (entry 44);
-the other corners of the pattern come from CI 8afa0ec, without the cap.
+commit 8f070f5 described in section 6 (CI 8f070f5), or from the runs named
+in the table or text. Some figures in the text below come from the earlier
+CI runs of commit 8afa0ec (CI 8afa0ec), whose design is the same and whose
+pattern deck stopped at sf, and of commit 443f18e (CI 443f18e), whose design
+differs in the converter pull-up of the sense amplifier (0.15/0.3 then,
+0.15/0.4 now) and a 30 fF clock wire load that is left out now
+(doc/failures.rst, entries 45 and 46).
 The table
 lists every row of the specification, then the project's own rows.
 
 | row | limit | typ | slow | cold | fast | sf | run | state |
 |---|---|---|---|---|---|---|---|---|
-| search_time | at most 3.0 ns | 2.24 | 2.99 | 2.95 | 1.92 | 2.58 | CI 8afa0ec | met |
-| search_time_typ (stretch) | at most 2.0 ns | 2.24 | | | | | CI 8afa0ec | printed only |
-| supply_peak | at most 30 % | 19.5 | 27.6 | 29.0 | 14.4 | 22.0 | CI 8afa0ec | met |
-| pattern_typ, pattern | 0 wrong bits | 0 | 0 | 0 | 0 | 0 | CI 8afa0ec; sf: sim D | open at sf: the deck stops on a time step there (entry 44) |
-| pattern_checked | at least 256 bits | 256 | 256 | 256 | 256 | 256 | CI 8afa0ec; sf: sim D | open at sf: the deck stops on a time step there (entry 44) |
-| sense_margin | at least 50 mV | 114.8 | 125.5 | 122.7 | 96.4 | 122.3 | CI 8afa0ec | met |
-| sense_margin_mismatch | at least 50 mV, 20 samples | 83.5 (20 of 20) | | | | 77.5 (20 of 20) | CI 8afa0ec | met |
-| standby_leakage | at most 2.0 uA | | | | 1.84 | | CI 8afa0ec | met |
-| power | at most 1.2 mW | 1.197 | | | | | CI 8afa0ec | met |
+| search_time | at most 3.0 ns | 2.24 | 2.99 | 2.95 | 1.92 | 2.58 | CI 8f070f5 | met |
+| search_time_typ (stretch) | at most 2.0 ns | 2.24 | | | | | CI 8f070f5 | printed only |
+| supply_peak | at most 30 % | 19.5 | 27.6 | 29.0 | 14.4 | 22.0 | CI 8f070f5 | met |
+| pattern_typ, pattern | 0 wrong bits | 0 | 0 | 0 | 0 | 0 | CI 8f070f5 | met |
+| pattern_checked | at least 256 bits | 256 | 256 | 256 | 256 | 256 | CI 8f070f5 | met |
+| sense_margin | at least 50 mV | 114.8 | 125.5 | 122.7 | 96.4 | 122.3 | CI 8f070f5 | met |
+| sense_margin_mismatch | at least 50 mV, 20 samples | 83.5 (20 of 20) | | | | 77.5 (20 of 20) | CI 8f070f5 | met |
+| standby_leakage | at most 2.0 uA | | | | 1.84 | | CI 8f070f5 | met |
+| power | at most 1.2 mW | 1.190 | | | | | CI 8f070f5 | met |
 | model_agreement | at most 15 % | | | | | | model | not built, pending |
 | bist_bench, bist_reset, bist_routed, bist_setup_slack, bist_hold_slack | 0, 0, 0, at least 0, at least 0 | | | | | | logic | not built, pending |
-| mode (own row) | 0 wrong bits | | 0 | | 0 | | CI 8afa0ec | met |
-| powerup (own row) | 0 stuck outputs | | 0 | | 0 | | CI 8afa0ec | met |
-| preamp_headroom (own row) | at least 50 mV | | 147.7 | 137.9 | | 198.5 | CI 8afa0ec | met |
-| ml_compliance (own row) | at least 0.6 V | | | 0.744 | | | CI 8afa0ec | met |
-| iref_compliance (own row) | at least 0.3 V | 0.533 | 0.375 | 0.370 | 0.704 | 0.437 | CI 8afa0ec | met |
-| write_disturb (own row) | at most 0.2 V | 0.0014 | 0.0012 | 0.0011 | 0.0014 | 0.0009 | CI 8afa0ec; sf: sim D | open at sf: the deck stops on a time step there (entry 44) |
-| ml_settled (own row) | at most 20 mV | | 0 | | 0 | | CI 8afa0ec | met |
+| mode (own row) | 0 wrong bits | | 0 | | 0 | | CI 8f070f5 | met |
+| powerup (own row) | 0 stuck outputs | | 0 | | 0 | | CI 8f070f5 | met |
+| preamp_headroom (own row) | at least 50 mV | | 147.7 | 137.9 | | 198.5 | CI 8f070f5 | met |
+| ml_compliance (own row) | at least 0.6 V | | | 0.744 | | | CI 8f070f5 | met |
+| iref_compliance (own row) | at least 0.3 V | 0.533 | 0.375 | 0.370 | 0.704 | 0.437 | CI 8f070f5 | met |
+| write_disturb (own row) | at most 0.2 V | 0.0012 | 0.0011 | 0.0011 | 0.0014 | 0.0011 | CI 8f070f5 | met |
+| ml_settled (own row) | at most 20 mV | | 0 | | 0 | | CI 8f070f5 | met |
 
-Power at typ splits into 0.695 mW on VDDML, 0.288 mW on VDD and 0.213 mW
-on VDDDRV (CI 8afa0ec). In standby at fast the pins drew VDD 1.26, VDDML 0.09 and VDDDRV 0.48 uA (CI 8afa0ec). The search bench
+Power at typ splits into 0.695 mW on VDDML, 0.285 mW on VDD and 0.209 mW
+on VDDDRV (CI 8f070f5). In standby at fast the pins drew VDD 1.27, VDDML
+0.09 and VDDDRV 0.48 uA (CI 8f070f5). The search bench
 at slow gives this chain for a matching word (CI 8afa0ec).
 
 | step | slow, ns |
@@ -127,7 +127,7 @@ runs the measurement tests and then the whole sign-off.
 | main job | `make demo` |
 | tests | `make check` |
 
-The main job takes about 30 CPU minutes, two benches of the whole macro. The
+The main job takes about 35 CPU minutes, two benches of the whole macro. The
 project needs `signoff`, the sign-off command installed on the machine,
 besides ngspice, xschem and Python 3 with pytest (`.ci/run` installs pytest
 and the rest of what it uses); `make plots` also needs matplotlib. Only a last line
@@ -148,31 +148,33 @@ every failure is on the pending list, and the macro is not signed off.
 
 ## 6 Run time
 
-Two whole `.ci/run` were made on clean clones on 23 December 2026, with an
-empty HOME, on this 8-core machine with nothing else running: of commit
-6e53705 (47 minutes) and of commit 8afa0ec (50 minutes). Both ended
-SIGNOFF FAIL on one run only: the pattern run at sf stopped on a time step
-too small at node clk, under Gear at 164.1 ns in the first and under the
-trapezoidal rule at 313.6 ns in the second (doc/failures.rst, entry 44).
-Every other row passed or is on the pending list. The table gives the time
-of each bench's runs in the CI run of 8afa0ec, from the time stamps of each
-run's deck and log. Each run is one ngspice thread, so wall time and CPU
-time are nearly the same.
+The whole `.ci/run` of commit 8f070f5 was made on a clean clone on
+24 December 2026, with an empty HOME, on this 8-core machine. It ended
+green: SIGNOFF OPEN for tcam (every failure on the pending list) and
+SIGNOFF PASS for word, in 47.8 minutes of wall time and 263 CPU minutes.
+Single-bench runs of a scratch bench were made alongside its last 20
+minutes, on cores the CI run left idle. The two CI runs before it, of
+commits 6e53705 and 8afa0ec on 23 December, ended SIGNOFF FAIL on one run
+each: the pattern run at sf stopped on a time step too small, under Gear
+and under the trapezoidal rule (doc/failures.rst, entry 44). The table
+gives the time of each bench's runs in the CI run of 8f070f5, from the
+time stamps of each run's deck and log. Each run is one ngspice thread, so
+wall time and CPU time are nearly the same.
 
 | bench | runs in CI | minutes per run | minutes in all |
 |---|---|---|---|
-| pattern | 5 corners | 17.6 to 22.4 | 101.2 |
-| search | 5 corners | 7.1 to 9.4 | 40.4 |
-| margin | 5 corners, 20 samples at typ and 20 at sf | 1.0 to 1.4 | 53.4 |
-| mode | slow, fast | 23.0 to 25.9 | 48.9 |
-| leakage | fast | 3.4 | 3.4 |
-| powerup | slow, fast | 0.2 | 0.3 |
-| preamp_dc | cold, slow, sf | under 0.1 | 0.1 |
+| pattern | 5 corners | 26.1 to 27.5 | 134.1 |
+| margin | 5 corners, 20 samples at typ and 20 at sf | 0.9 to 1.3 | 49.9 |
+| mode | slow, fast | 21.4 to 24.0 | 45.4 |
+| search | 5 corners | 4.9 to 7.1 | 29.3 |
+| leakage | fast | 3.3 | 3.3 |
+| powerup | slow, fast | 0.1 | 0.3 |
+| preamp_dc | cold, slow, sf | under 0.1 | under 0.1 |
 | ml_source_iv | 5 corners | under 0.1 | 0.1 |
 
-The benches add up to about 248 core-minutes, above the 200 core-minutes
+The benches add up to about 262 core-minutes, above the 200 core-minutes
 that fit 30 minutes on 8 cores. The pattern bench is the largest part: 16
-writes and 16 searches of the whole macro, at 18 to 22 minutes a corner
-against the 12 minutes planned; the mode bench's 50 ps step cap doubled its
-time. On a 2-core machine the same work would take about 125 minutes,
-more than the 120 minutes in which CI must end.
+writes and 16 searches of the whole macro under a 50 ps step cap, at 26 to
+28 minutes a corner against the 12 minutes planned; the mode bench's
+50 ps step cap doubled its time. On a 2-core machine the same work would
+take about 131 minutes, more than the 120 minutes in which CI must end.
