@@ -158,12 +158,16 @@ the run that tests it and its state.
      - serious
      - TRIM shorts part of R1 with an NMOS switch and lowers VREF by a
        stated step below 70 mV.
-     - TRIM = 1 cases of the mode bench; trim step printed by
-       ml_source_iv.
-     - open: with TRIM = 1 the nominal one-bit miss still reads as a
-       miss at slow and fast (mode, sim e699fdf), and the step is 52.8
-       to 57.5 mV (CI 443f18e), but a case with a weakened compare stack
-       is not built (listed as pending).
+     - TRIM = 1 cases of the mode bench; trim bench at every corner with
+       the word, a nominal line and a line whose compare stack has 9.5 kOhm
+       in series.
+     - closed: with TRIM = 1 the nominal one-bit miss still reads as a
+       miss at slow and fast (mode, CI 8f070f5) and at every corner
+       (trim_screen, CI TRIMRUN), and the weakened stack reads as a miss at TRIM = 0
+       and as a match at TRIM = 1 at every corner; the step is 51.6 to
+       54.4 mV. The band of weak stacks the screen catches is narrow,
+       about 9 to 10 kOhm added to a 5.4 kOhm stack (Design failures,
+       note 47).
    * - FC1
      - A miss after a match waits on the weak converter pull-up to lift DL
        (MATCH fell 4.05 ns after CLK at slow).

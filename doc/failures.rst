@@ -557,3 +557,40 @@ case at fast, but were not kept, since they add load to the clock phases
 of the flops in the search path. The 30 fF clock wire load stays out of
 the macro netlist until it is measured again with the new cap.
 
+47. Trim screen against a weakened stack
+----------------------------------------
+
+The trim bench (bench/trim.sp) is cut from the margin bench: the drawn word
+and fifteen single-cell load lines, one of which reaches its cell through a
+series resistance, a compare stack weakened by that much. It searches a
+one-bit miss at TRIM = 0, raises TRIM, and searches a one-bit miss and a
+full match at TRIM = 1. Scratch runs of it at the five corners, made while
+it was built:
+
+- With 3 idle cycles after TRIM rose, VREF was still falling at the TRIM = 1
+  searches: it settles with a time constant of about 25 ns on its MIM
+  decoupling. The bench now waits 10 cycles, and the step reads 51.6 to
+  54.4 mV.
+- Under the trapezoidal rule with 0.25 ns steps, 4.2 kOhm (with the 3
+  idle cycles), 4.9 and 6.5 kOhm in series gave one wrong read at every
+  corner; where the read was looked at (4.9 kOhm at typ and slow, 6.5 kOhm
+  at every corner) it was the weak line reading a miss at TRIM = 1,
+  although at 6.5 kOhm it stood 35 to 55 mV above the trimmed VREF at the
+  SENSE instant. The weak line rises slowly (its stack resistance times the line
+  capacitance), and the preamplifier, slewing on its 6 uA tail, decides on
+  the part of the rise before SENSE. The 8 kOhm run at fast and the 10 kOhm
+  run at sf stopped on a time step too small, and the deck now runs under
+  Gear with a 50 ps step cap (note 44).
+- Under Gear with the cap: 8 kOhm still missed at TRIM = 1 at fast and sf;
+  9 and 10 kOhm read as a miss at TRIM = 0 and as a match at TRIM = 1 at
+  all five corners; 11 kOhm already matched at TRIM = 0 at typ and cold,
+  and 13 kOhm (trapezoidal rule) at every corner.
+
+So TRIM = 1 screens a narrow band of weak stacks, about 9 to 10 kOhm added
+to the 5.4 kOhm of a nominal stack; weaker stacks read as a match without
+TRIM, and less weak ones pass the screen. The bench holds the case in the
+middle of the band, 9.5 kOhm, and the row trim_screen requires every read
+right at every corner. A nominal one-bit miss stays 67 to 82 mV below the
+trimmed VREF at the SENSE instant, so a larger step would widen the band
+towards less weak stacks; the step is not changed here.
+

@@ -65,6 +65,7 @@ lists every row of the specification, then the project's own rows.
 | iref_compliance (own row) | at least 0.3 V | 0.533 | 0.375 | 0.370 | 0.704 | 0.437 | CI 8f070f5 | met |
 | write_disturb (own row) | at most 0.2 V | 0.0012 | 0.0011 | 0.0011 | 0.0014 | 0.0011 | CI 8f070f5 | met |
 | ml_settled (own row) | at most 20 mV | | 0 | | 0 | | CI 8f070f5 | met |
+| trim_screen (own row) | 0 wrong reads | 0 | 0 | 0 | 0 | 0 | CI TRIMRUN | met |
 
 Power at typ splits into 0.695 mW on VDDML, 0.285 mW on VDD and 0.209 mW
 on VDDDRV (CI 8f070f5). In standby at fast the pins drew VDD 1.27, VDDML
@@ -88,7 +89,9 @@ moves 12.9 to 19.1 mV (CI 8afa0ec) and VTRIP 11.3 to 17.6 mV (CI 443f18e),
 against the 10 mV that the design review allows, and the lines start a
 search with 7.1 to 26.5 mV, against 10 mV. The highest one-bit miss stays
 72.6 to 87.0 mV below VREF from EVAL to the latch closing (CI 8afa0ec). The bench reference delivers 9.78 to 10.98 uA, and the
-TRIM step is 52.8 to 57.5 mV over the five corners (CI 443f18e). Every unmet figure and
+TRIM step is 51.6 to 54.4 mV over the five corners (trim bench, CI TRIMRUN); with
+TRIM = 1 a compare stack with 9.5 kOhm in series reads as a match and a nominal
+one-bit miss as a miss (doc/failures.rst, entry 47). Every unmet figure and
 every part not yet built is listed in signoff/pending with its reason.
 doc/design_review.rst gives each finding of the design reviews with its run
 and state, doc/failures.rst each design failure with its cause and fix, and
