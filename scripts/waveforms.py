@@ -2,6 +2,9 @@
 # waveforms.py       Read ngspice wrdata tables and sample them
 # ==============================================================================
 import math
+import os
+import sys
+from pathlib import Path
 
 
 class WaveformError(Exception):
@@ -94,3 +97,18 @@ def read_rows(path, parse, shape, what):
     if not rows:
         raise WaveformError(f"{path}: no {what}")
     return rows
+
+
+def bench_script(name, table, write, measure, argv=None):
+    """Command line of a bench script: 'measure [TABLE]' prints the figures of
+    TABLE (by default $SIGNOFF_DIR/table), anything else writes the stimulus
+    to the folder given (by default build/stim). A waveform fault exits non-zero."""
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["measure"]:
+        path = argv[1] if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", ".")) / table
+        try:
+            measure(path)
+        except WaveformError as error:
+            sys.exit(f"{name}: {error}")
+    else:
+        write(argv[0] if argv else "build/stim")

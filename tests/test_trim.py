@@ -129,11 +129,10 @@ def test_right_reads_and_known_levels():
     wrong, values = trim.figures(*record())
     assert wrong == []
     assert values["wrong_reads"] == 0
-    assert values["trim_step_mv"] == pytest.approx(55, abs=0.1)
-    assert values["weak_below_vref_mv"] == pytest.approx(30, abs=0.1)
-    assert values["weak_above_trimmed_mv"] == pytest.approx(25, abs=0.1)
-    assert values["nominal_below_trimmed_mv"] == pytest.approx(65, abs=0.1)
-    assert values["weak_rise_mv"] == pytest.approx(90, abs=0.1)
+    known = {"trim_step_mv": 55, "weak_below_vref_mv": 30, "weak_above_trimmed_mv": 25,
+             "nominal_below_trimmed_mv": 65, "weak_rise_mv": 90}
+    for name, answer in known.items():
+        assert values[name] == pytest.approx(answer, abs=0.1), name
 
 
 def test_weak_line_missing_under_trim_is_a_wrong_read():
@@ -163,27 +162,30 @@ def test_levels_have_their_signs_in_both_orders():
     assert values["weak_above_trimmed_mv"] == pytest.approx(10, abs=0.1)
 
 
-def test_missing_sense_edge_fails():
-    columns, marks = record()
+def no_sense(columns):
     columns["v(sense)"] = [0.0] * len(columns["time"])
-    with pytest.raises(WaveformError, match="no SENSE rise"):
-        trim.figures(columns, marks)
 
 
-def test_missing_output_column_fails():
+def no_weak_output(columns):
+    del columns["v(match_load1)"]
+
+
+def no_reference(columns):
+    del columns["v(vref)"]
+
+
+@pytest.mark.parametrize("fault", [no_sense, no_weak_output, no_reference])
+def test_record_without_a_needed_trace_fails(fault):
     columns, marks = record()
-    del columns["v(match_load2)"]
+    fault(columns)
     with pytest.raises(WaveformError):
         trim.figures(columns, marks)
 
 
-def test_garbled_table_fails(tmp_path):
+@pytest.mark.parametrize("text", [None, "time v(vdd)\n0 1.2\n1e-9 abc\n", "time v(vdd)\n0 1.2\n"])
+def test_missing_garbled_or_short_table_fails(tmp_path, text):
     path = tmp_path / "trim.txt"
-    path.write_text("time v(vdd)\n0 1.2\n1e-9 abc\n")
+    if text is not None:
+        path.write_text(text)
     with pytest.raises(WaveformError):
         trim.measure(path)
-
-
-def test_missing_table_fails(tmp_path):
-    with pytest.raises(WaveformError):
-        trim.measure(tmp_path / "trim.txt")
