@@ -42,16 +42,16 @@ save v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(mat
 * The operating point and the first search run with the IREF reference off.
 * The reference is turned on (its 10 uA) during the standby that follows,
 * before BIAS_EN wakes the bias, so one operating point serves the whole run.
-* The step cap is 50 ps. The ripple edges of the ready counter come from
+* The step cap is 100 ps. The ripple edges of the ready counter come from
 * lean gates and take 0.3 to 0.5 ns; with a 0.2 ns cap the fast run crossed
 * the last edge, and the fight inside the READY flop, in one step, and READY
-* never rose (45 wrong bits); with 50 ps READY rises on the 16th edge
-* (Design failures, note 46).
+* never rose (45 wrong bits); with 50 and 100 ps READY rises on the 16th
+* edge (Design failures, notes 46 and 48).
 alterparam iref_on=0
 reset
 
 stop when time = 16.5n
-tran 0.2n 311.5n 0 50p
+tran 0.2n 311.5n 0 100p
 alter iref_in dc = 10u
 resume
 

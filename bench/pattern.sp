@@ -27,16 +27,11 @@ xdut CLK SE WE ADDR0 ADDR1 ADDR2 ADDR3
 + MATCH0 MATCH1 MATCH2 MATCH3 MATCH4 MATCH5 MATCH6 MATCH7 MATCH8 MATCH9 MATCH10 MATCH11 MATCH12 MATCH13 MATCH14 MATCH15
 + READY VDD VDDML VDDDRV VSS tcam16x16
 
-* This deck integrates with Gear under a 50 ps step cap, the setting of the
-* mode deck. With larger steps a run stopped on "timestep too small" at one
-* corner in each of four decks: Gear at sf (CI run of 6e53705, 164.1 ns),
-* the trapezoidal rule at sf (CI run of 8afa0ec, 313.6 ns), the trapezoidal
-* rule with a 0.25 ns cap at cold (32.7 ns) and with trtol = 3 at cold
-* (289.6 ns). A step whose Newton iteration fails is retried at an eighth
-* of the step, but the kit's Verilog-A devices are evaluated at the failed
-* iterate, not at the last accepted point, so the retries fail down to the
-* smallest step (Design failures, note 44). With the 50 ps cap all five
-* corners ran to the end; a run takes about 27 minutes instead of 20.
+* Gear under a 100 ps step cap. Without a cap, or under the trapezoidal
+* rule with a 0.25 ns cap, runs stopped on "timestep too small" at sf or
+* cold: a failed step is retried with the kit's Verilog-A devices at the
+* failed iterate, and every retry fails down to the smallest step. With the
+* cap all five corners run to the end (Design failures, notes 44 and 48).
 .option method=gear
 
 .control
@@ -46,7 +41,7 @@ save v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(mat
 + v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7)
 + v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
 + v(ready) v(vdd) v(vddml) v(vdddrv) i(vvdd) i(vvddml) i(vvdddrv)
-tran 1n 342n 0 50p
+tran 1n 342n 0 100p
 
 * power over the 16 searches, all supply pins
 let supply = -(v(vdd)*i(vvdd) + v(vddml)*i(vvddml) + v(vdddrv)*i(vvdddrv))

@@ -36,6 +36,10 @@ save v(clk) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6
 + v(xdut.xarray.mlr) v(xdut.xarray.cmp0) v(xdut.sense) v(xdut.sfar) v(xdut.trip) v(xdut.xtiming.sdn)
 + v(xdut.mlrst) v(xdut.ole) v(xdut.eval) v(xdut.xarray.xword0.xsense_dl) v(xdut.xarray.xword15.xsense_dl)
 + v(xdut.vref) v(xdut.vtrip) v(t_first) v(t_last)
+* The operating point is held at the .ic nodes and found by a 2 us
+* transient (optran). The direct iteration meets a singular matrix, and
+* gmin stepping took 10 minutes at typ against under 2 for the transient.
+optran 0 0 0 10n 2u 0
 tran 0.25n 43n
 let t_first = v(t_first)[0]
 let t_last  = v(t_last)[0]

@@ -594,3 +594,57 @@ right at every corner. A nominal one-bit miss stays 67 to 82 mV below the
 trimmed VREF at the SENSE instant, so a larger step would widen the band
 towards less weak stacks; the step is not changed here.
 
+
+48. Operating point of the settled benches
+------------------------------------------
+
+The search bench starts settled, with the bias on and every latch, flop
+and cell held by .ic. Its operating point met a singular matrix in the
+direct iteration (at node xdut.xarray.cmp1) and then spent about 10
+minutes in gmin stepping at typ, in a run of 15.2 minutes on a machine
+with other runs. ngspice's optran finds the operating point instead by a
+transient that starts from the .ic nodes. A 2 us transient took under 2
+minutes, and the bias nodes (VBP, VBS, VBC, IREF, VREF and VTRIP) came
+within 0.02 mV of the gmin-stepping point, while after 3 ns VBP and VBS
+had not settled. Scratch runs of the search bench with optran at the five
+corners gave the search time, the supply peak and the line move of the CI
+run of 8f070f5 to every printed digit, in about 6.5 minutes a run. The
+deck now takes its operating point this way.
+
+The same change was tried on three other benches and kept on none:
+
+- Margin bench: its operating point takes only about 25 s, and the run
+  at typ took 2.0 minutes against 1.8 without optran.
+- Mode bench: the MATCH preset (aaaa), which only the .ic of the output
+  latches sets, read 0000 at fast after the 2 us transient (8 wrong bits),
+  and the run at slow took 23.7 minutes, no shorter than before.
+- Pattern bench, with a shorter pattern: the macro started settled as in
+  the search bench, each word preloaded with the complement of its data,
+  every bit a care bit, and the 16 writes ran on a 5 ns clock, which cut
+  the simulated time from 342 to 247 ns. Every bit read right at typ and
+  fast. At slow and cold every search read 0000 (240 wrong bits), and 214
+  bits were wrong at sf, because no word line opened: WLEN rises after the
+  decoder replica, 2.46 ns after the CLK edge at typ, and falls at the
+  falling CLK edge, 2.5 ns after it. The five runs took 24.2 to 26.6
+  minutes, against 26.1 to 27.5 for the deck of the CI run of 8f070f5.
+
+ngspice's rusage at the end of each run shows where the time goes. Nearly
+nine tenths of it is the loading of the device equations, about 58 ms per
+Newton iteration for the whole macro, and a time point takes 4 to 5
+iterations. The pattern deck under its 50 ps cap at typ took 29,212
+iterations on 7,887 time points (33.3 minutes beside seven other runs).
+Under a 100 ps cap the five corners took 22,553 to 25,200 iterations on
+4,733 to 5,342 time points, 25.7 to 29.3 minutes a run beside seven other
+runs, with 0 wrong bits and 256 checked bits at each and the power at typ
+within 0.1 % (1.1892 against 1.1899 mW). The pattern deck now runs under
+the 100 ps cap. The latch test of note 44 resolved wrongly under such a
+cap only when released within 1 mV of balance, and the pattern writes its
+cells from driven bit lines and opens each output latch on a comparator
+that has already switched. Between edges the steps grow to the cap, and at the edges
+the accuracy of the integration bounds them, so the run time follows the
+number of edges more than the simulated time.
+
+The mode deck under the same 100 ps cap read every bit right at fast and
+slow (0 of 160 wrong), on 4,269 and 3,963 time points against 6,996 under
+the 50 ps cap at fast; the runs took 18.9 and 15.8 minutes of transient
+analysis against 23.9 at fast. It now runs under the 100 ps cap.
