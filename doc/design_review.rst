@@ -11,9 +11,9 @@ cut of the whole macro added FC1 to FC8. Every finding is listed below with
 the bench or run that tests it. A finding is closed only where that run was
 made and met its bound at the corners named; otherwise it is open with the
 corner that fails. Each state names the run its figures come from: the CI
-run of commit 8f070f5 that the README's run-time section describes (CI
-8f070f5), the earlier CI runs of commits 443f18e and 8afa0ec (CI 443f18e,
-CI 8afa0ec), or `signoff sim` runs of one bench at one corner on the
+run of commit 87e17f0 that the README's run-time section describes (CI
+87e17f0), the earlier CI runs of commits 8f070f5, 443f18e and 8afa0ec (CI
+8f070f5, CI 443f18e, CI 8afa0ec), or `signoff sim` runs of one bench at one corner on the
 commit named (sim). Sim B names runs of commit e9b28b7 (the 0.15/0.4 converter
 pull-up); sim C names runs of the design of sim B with the mode deck's
 50 ps step cap and the margin deck's trapezoidal rule. The word and replica are simulated from their extracted
@@ -88,7 +88,7 @@ the run that tests it and its state.
        slow; pattern with 15 matches and one miss at every corner.
      - closed: lines 0 and 15 move 0 mV toward the wrong side in the 100
        ps before OLE closes at slow and fast (row ml_settled), and the
-       pattern met at every corner (CI 8f070f5).
+       pattern met at every corner (CI 87e17f0).
    * - DR5
      - Kickback of 16 latches moves a high-impedance VREF.
      - moderate
@@ -114,9 +114,9 @@ the run that tests it and its state.
      - pattern writes 7 then 8 and 15 then 0 with complementary data at
        every corner and prints the highest word line other than the
        addressed one over each write cycle.
-     - closed: the highest unaddressed word line reaches 1.1 to 1.4 mV
+     - closed: the highest unaddressed word line reaches 1.0 to 1.4 mV
        over the five corners, against 0.2 V (row write_disturb, CI
-       8f070f5).
+       87e17f0).
    * - DR8
      - Match-line capacitance and the search-time chain were under-budgeted.
      - serious
@@ -131,7 +131,7 @@ the run that tests it and its state.
        minutes.
      - whole `.ci/run` on a clean clone, wall time and CPU time of each
        bench in the README.
-     - open: the CI run of 8f070f5 took 47.8 minutes and 263 CPU minutes
+     - open: the CI run of 87e17f0 took 42.7 minutes and 257 CPU minutes
        on 8 cores, against 30 minutes and 200 core-minutes.
    * - DR10
      - The bench reference counted as standby current.
@@ -162,8 +162,9 @@ the run that tests it and its state.
        the word, a nominal line and a line whose compare stack has 9.5 kOhm
        in series.
      - closed: with TRIM = 1 the nominal one-bit miss still reads as a
-       miss at slow and fast (mode, CI 8f070f5) and at every corner
-       (trim_screen, CI TRIMRUN), and the weakened stack reads as a miss at TRIM = 0
+       miss at slow and fast (mode, CI 87e17f0) and at every corner
+       (trim_screen, CI 87e17f0), and the weakened stack reads as a miss
+       at TRIM = 0
        and as a match at TRIM = 1 at every corner; the step is 51.6 to
        54.4 mV. The band of weak stacks the screen catches is narrow,
        about 9 to 10 kOhm added to a 5.4 kOhm stack (Design failures,
@@ -250,17 +251,20 @@ the run that tests it and its state.
    * - FC8
      - Idle simulated time and time-step caps made CI take 61 minutes.
      - serious
-     - The search, margin, pattern and mode benches start settled from
-       .ic; the leakage bench holds its operating point by .ic.
+     - The search, margin and mode benches start settled from .ic, the
+       search bench finding its operating point by a 2 us transient, and
+       the pattern bench writes during the ready count; the leakage bench
+       holds its operating point by .ic.
      - whole `.ci/run` on a clean clone, CPU time of each bench in the
        README.
-     - open: the CI run of 8f070f5 took 47.8 minutes and 263 CPU minutes,
-       against 30 minutes and 200 core-minutes; the pattern bench takes 26
-       to 28 minutes a corner under its 50 ps step cap and the mode bench
-       21 to 24 under the same cap; the leakage bench takes 3.3 minutes.
-       Without the cap a pattern run stopped on a time step at one corner
-       in each of four decks, and the margin deck runs to the end under the
-       trapezoidal rule (Design failures, note 44).
+     - open: the CI run of 87e17f0 took 42.7 minutes and 257 CPU minutes,
+       against 30 minutes and 200 core-minutes. The pattern bench takes
+       22.7 to 27.0 minutes a corner and the mode bench 19.8 to 20.9, both
+       under a 100 ps step cap; about nine tenths of each run is the
+       evaluation of the transistor models. Without a cap a pattern run
+       stopped on a time step at sf; a settled pattern with 5 ns writes
+       ran no faster and opened no word line at slow (Design failures,
+       notes 44 and 48).
 
 2. Findings of the block runs
 -----------------------------

@@ -35,7 +35,7 @@ simulates them from their extracted netlists with wire capacitance. The
 drivers, decoder, bias and timing blocks are schematics with junction
 areas, and the wires outside the drawn rows are estimated. Nothing comes
 from a model, which is not built yet. The figures come from the CI run of
-commit 8f070f5 described in section 6 (CI 8f070f5), or from the runs named
+commit 87e17f0 described in section 6 (CI 87e17f0), or from the runs named
 in the table or text. Some figures in the text below come from the earlier
 CI runs of commit 8afa0ec (CI 8afa0ec), whose design is the same and whose
 pattern deck stopped at sf, and of commit 443f18e (CI 443f18e), whose design
@@ -47,29 +47,29 @@ lists every row of the specification, then the project's own rows.
 
 | row | limit | typ | slow | cold | fast | sf | run | state |
 |---|---|---|---|---|---|---|---|---|
-| search_time | at most 3.0 ns | 2.24 | 2.99 | 2.95 | 1.92 | 2.58 | CI 8f070f5 | met |
-| search_time_typ (stretch) | at most 2.0 ns | 2.24 | | | | | CI 8f070f5 | printed only |
-| supply_peak | at most 30 % | 19.5 | 27.6 | 29.0 | 14.4 | 22.0 | CI 8f070f5 | met |
-| pattern_typ, pattern | 0 wrong bits | 0 | 0 | 0 | 0 | 0 | CI 8f070f5 | met |
-| pattern_checked | at least 256 bits | 256 | 256 | 256 | 256 | 256 | CI 8f070f5 | met |
-| sense_margin | at least 50 mV | 114.8 | 125.5 | 122.7 | 96.4 | 122.3 | CI 8f070f5 | met |
-| sense_margin_mismatch | at least 50 mV, 20 samples | 83.5 (20 of 20) | | | | 77.5 (20 of 20) | CI 8f070f5 | met |
-| standby_leakage | at most 2.0 uA | | | | 1.84 | | CI 8f070f5 | met |
-| power | at most 1.2 mW | 1.190 | | | | | CI 8f070f5 | met |
+| search_time | at most 3.0 ns | 2.24 | 2.99 | 2.95 | 1.92 | 2.58 | CI 87e17f0 | met |
+| search_time_typ (stretch) | at most 2.0 ns | 2.24 | | | | | CI 87e17f0 | printed only |
+| supply_peak | at most 30 % | 19.5 | 27.6 | 29.0 | 14.7 | 22.0 | CI 87e17f0 | met |
+| pattern_typ, pattern | 0 wrong bits | 0 | 0 | 0 | 0 | 0 | CI 87e17f0 | met |
+| pattern_checked | at least 256 bits | 256 | 256 | 256 | 256 | 256 | CI 87e17f0 | met |
+| sense_margin | at least 50 mV | 114.8 | 125.5 | 122.7 | 96.4 | 122.3 | CI 87e17f0 | met |
+| sense_margin_mismatch | at least 50 mV, 20 samples | 83.5 (20 of 20) | | | | 77.5 (20 of 20) | CI 87e17f0 | met |
+| standby_leakage | at most 2.0 uA | | | | 1.84 | | CI 87e17f0 | met |
+| power | at most 1.2 mW | 1.189 | | | | | CI 87e17f0 | met |
 | model_agreement | at most 15 % | | | | | | model | not built, pending |
 | bist_bench, bist_reset, bist_routed, bist_setup_slack, bist_hold_slack | 0, 0, 0, at least 0, at least 0 | | | | | | logic | not built, pending |
-| mode (own row) | 0 wrong bits | | 0 | | 0 | | CI 8f070f5 | met |
-| powerup (own row) | 0 stuck outputs | | 0 | | 0 | | CI 8f070f5 | met |
-| preamp_headroom (own row) | at least 50 mV | | 147.7 | 137.9 | | 198.5 | CI 8f070f5 | met |
-| ml_compliance (own row) | at least 0.6 V | | | 0.744 | | | CI 8f070f5 | met |
-| iref_compliance (own row) | at least 0.3 V | 0.533 | 0.375 | 0.370 | 0.704 | 0.437 | CI 8f070f5 | met |
-| write_disturb (own row) | at most 0.2 V | 0.0012 | 0.0011 | 0.0011 | 0.0014 | 0.0011 | CI 8f070f5 | met |
-| ml_settled (own row) | at most 20 mV | | 0 | | 0 | | CI 8f070f5 | met |
-| trim_screen (own row) | 0 wrong reads | 0 | 0 | 0 | 0 | 0 | CI TRIMRUN | met |
+| mode (own row) | 0 wrong bits | | 0 | | 0 | | CI 87e17f0 | met |
+| powerup (own row) | 0 stuck outputs | | 0 | | 0 | | CI 87e17f0 | met |
+| preamp_headroom (own row) | at least 50 mV | | 147.7 | 137.9 | | 198.5 | CI 87e17f0 | met |
+| ml_compliance (own row) | at least 0.6 V | | | 0.744 | | | CI 87e17f0 | met |
+| iref_compliance (own row) | at least 0.3 V | 0.533 | 0.375 | 0.370 | 0.704 | 0.437 | CI 87e17f0 | met |
+| write_disturb (own row) | at most 0.2 V | 0.0013 | 0.0011 | 0.0010 | 0.0014 | 0.0011 | CI 87e17f0 | met |
+| ml_settled (own row) | at most 20 mV | | 0 | | 0 | | CI 87e17f0 | met |
+| trim_screen (own row) | 0 wrong reads | 0 | 0 | 0 | 0 | 0 | CI 87e17f0 | met |
 
-Power at typ splits into 0.695 mW on VDDML, 0.285 mW on VDD and 0.209 mW
-on VDDDRV (CI 8f070f5). In standby at fast the pins drew VDD 1.27, VDDML
-0.09 and VDDDRV 0.48 uA (CI 8f070f5). The search bench
+Power at typ splits into 0.696 mW on VDDML, 0.286 mW on VDD and 0.208 mW
+on VDDDRV (CI 87e17f0). In standby at fast the pins drew VDD 1.27, VDDML
+0.09 and VDDDRV 0.48 uA (CI 87e17f0). The search bench
 at slow gives this chain for a matching word (CI 8afa0ec).
 
 | step | slow, ns |
@@ -89,7 +89,7 @@ moves 12.9 to 19.1 mV (CI 8afa0ec) and VTRIP 11.3 to 17.6 mV (CI 443f18e),
 against the 10 mV that the design review allows, and the lines start a
 search with 7.1 to 26.5 mV, against 10 mV. The highest one-bit miss stays
 72.6 to 87.0 mV below VREF from EVAL to the latch closing (CI 8afa0ec). The bench reference delivers 9.78 to 10.98 uA, and the
-TRIM step is 51.6 to 54.4 mV over the five corners (trim bench, CI TRIMRUN); with
+TRIM step is 51.6 to 54.4 mV over the five corners (trim bench, CI 87e17f0); with
 TRIM = 1 a compare stack with 9.5 kOhm in series reads as a match and a nominal
 one-bit miss as a miss (doc/failures.rst, entry 47). Every unmet figure and
 every part not yet built is listed in signoff/pending with its reason.
@@ -130,7 +130,7 @@ runs the measurement tests and then the whole sign-off.
 | main job | `make demo` |
 | tests | `make check` |
 
-The main job takes about 35 CPU minutes, two benches of the whole macro. The
+The main job takes about 30 CPU minutes, two benches of the whole macro. The
 project needs `signoff`, the sign-off command installed on the machine,
 besides ngspice, xschem and Python 3 with pytest (`.ci/run` installs pytest
 and the rest of what it uses); `make plots` also needs matplotlib. Only a last line
@@ -151,33 +151,34 @@ every failure is on the pending list, and the macro is not signed off.
 
 ## 6 Run time
 
-The whole `.ci/run` of commit 8f070f5 was made on a clean clone on
-24 December 2026, with an empty HOME, on this 8-core machine. It ended
-green: SIGNOFF OPEN for tcam (every failure on the pending list) and
-SIGNOFF PASS for word, in 47.8 minutes of wall time and 263 CPU minutes.
-Single-bench runs of a scratch bench were made alongside its last 20
-minutes, on cores the CI run left idle. The two CI runs before it, of
-commits 6e53705 and 8afa0ec on 23 December, ended SIGNOFF FAIL on one run
-each: the pattern run at sf stopped on a time step too small, under Gear
-and under the trapezoidal rule (doc/failures.rst, entry 44). The table
-gives the time of each bench's runs in the CI run of 8f070f5, from the
-time stamps of each run's deck and log. Each run is one ngspice thread, so
-wall time and CPU time are nearly the same.
+The whole `.ci/run` of commit 87e17f0 was made on a clean clone on
+24 December 2026, with an empty HOME, on this 8-core machine with nothing
+else running. It ended green: SIGNOFF OPEN for tcam (every failure on the
+pending list) and SIGNOFF PASS for word, in 42.7 minutes of wall time and
+257 CPU minutes. The table gives the time of each bench's runs in that
+CI run, from the time stamps of each run's deck and log. Each run is one
+ngspice thread, so wall time and CPU time are nearly the same.
+The CI run of commit 8f070f5, before the changes of doc/failures.rst entry
+48 and without the trim bench, took 47.8 minutes and 263 CPU minutes.
 
 | bench | runs in CI | minutes per run | minutes in all |
 |---|---|---|---|
-| pattern | 5 corners | 26.1 to 27.5 | 134.1 |
-| margin | 5 corners, 20 samples at typ and 20 at sf | 0.9 to 1.3 | 49.9 |
-| mode | slow, fast | 21.4 to 24.0 | 45.4 |
-| search | 5 corners | 4.9 to 7.1 | 29.3 |
-| leakage | fast | 3.3 | 3.3 |
-| powerup | slow, fast | 0.1 | 0.3 |
-| preamp_dc | cold, slow, sf | under 0.1 | under 0.1 |
+| pattern | 5 corners | 22.7 to 27.0 | 122.6 |
+| margin | 5 corners, 20 samples at typ and 20 at sf | 1.0 to 1.5 | 52.6 |
+| mode | slow, fast | 19.8 to 20.9 | 40.7 |
+| search | 5 corners | 3.5 to 4.0 | 18.7 |
+| trim | 5 corners | 2.9 to 3.4 | 16.1 |
+| leakage | fast | 4.1 | 4.1 |
+| powerup | slow, fast | 0.2 | 0.4 |
+| preamp_dc | cold, slow, sf | under 0.1 | 0.1 |
 | ml_source_iv | 5 corners | under 0.1 | 0.1 |
 
-The benches add up to about 262 core-minutes, above the 200 core-minutes
-that fit 30 minutes on 8 cores. The pattern bench is the largest part: 16
-writes and 16 searches of the whole macro under a 50 ps step cap, at 26 to
-28 minutes a corner against the 12 minutes planned; the mode bench's
-50 ps step cap doubled its time. On a 2-core machine the same work would
-take about 131 minutes, more than the 120 minutes in which CI must end.
+The benches add up to about 255 core-minutes, above the 200 core-minutes
+that fit 30 minutes on 8 cores. About nine tenths of a run of the whole
+macro is the evaluation of the transistor models, some 58 ms per Newton
+iteration, and the pattern bench needs about 23,000 iterations at a corner
+(doc/failures.rst, entry 48). signoff starts the benches in the order of
+the rows they serve, so the mode runs began after 21 minutes, behind the
+margin samples, and set the wall time. On a 2-core machine the same work
+would take about 128 minutes, more than the 120 minutes in which CI must
+end.
