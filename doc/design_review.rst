@@ -139,9 +139,9 @@ the run that tests it and its state.
      - IREF leg opened by BIAS_EN, reference off in standby.
      - leakage bench at fast, each pin printed, with the reference off and
        with a 10 uA reference left on.
-     - closed: 1.90 uA at fast (VDD 1.33, VDDML 0.09, VDDDRV 0.48 uA),
-       against 2 uA (sim fc01cfc); the leakage run of CI 443f18e ran
-       past its time-out.
+     - closed: 1.84 uA at fast (VDD 1.26, VDDML 0.10, VDDDRV 0.48 uA),
+       against 2 uA, and 1.83 uA with the 10 uA reference left on, of
+       which the IREF pin takes 0.20 uA (CI 87e17f0).
    * - R2-1
      - BIAS_EN falling just after the edge that accepted a write cuts the
        word-line pulse and leaves a half-written word.
@@ -188,12 +188,12 @@ the run that tests it and its state.
      - search bench prints the chain of the search at slow.
      - open against the 2.4 ns budget of the schematic: at slow CLK to EVAL
        0.42 ns, MLRST falls 0.11 ns before EVAL, a matching line crosses
-       VREF 0.62 ns after EVAL and its comparator answers 1.13 ns later,
+       VREF 0.62 ns after EVAL and its comparator answers 1.14 ns later,
        the replica reaches VTRIP 0.74 ns after EVAL and its comparator
-       answers 1.22 ns later, trip to OLE 0.28 ns, OLE to MATCH 0.24 ns
+       answers 1.25 ns later, trip to OLE 0.28 ns, OLE to MATCH 0.24 ns
        rising and 0.47 ns falling. With the word and replica extracted
-       every MATCH edge is valid 2.98 ns after CLK at slow and
-       2.93 ns at cold, within the 3 ns limit (CI 443f18e); the
+       every MATCH edge is valid 2.99 ns after CLK at slow and
+       2.95 ns at cold, within the 3 ns limit (CI 87e17f0); the
        comparators are slower since the tails were cut for power.
    * - FC3
      - The reference ladder did not copy the match-line source.
@@ -213,8 +213,9 @@ the run that tests it and its state.
        resistance.
      - search and margin benches print the range of VREF and VTRIP.
      - open: over the three searches of the search bench VREF moves
-       13.1 mV and VTRIP 11.3 mV at cold, against 10 mV (CI
-       443f18e); in the margin bench at sf VREF moves 7.2 to 8.6 mV.
+       12.9 to 19.2 mV and VTRIP 11.3 to 17.6 mV over the five corners,
+       against 10 mV (CI 87e17f0); in the margin bench at sf VREF moves
+       7.2 to 8.6 mV (CI 443f18e).
    * - FC5
      - The match-line reset left 70 mV for the next search.
      - serious
@@ -223,9 +224,11 @@ the run that tests it and its state.
        sooner.
      - search bench prints every line and the replica at each EVAL rise
        and the highest one-bit miss against VREF.
-     - open at slow: lines start up to 25.8 mV above ground against
-       10 mV, while the highest one-bit miss stays 79.9 mV below
-       VREF from EVAL to the latch closing (CI 443f18e).
+     - open at slow, cold and sf: lines start up to 26.5 mV above
+       ground at slow, 13.0 mV at cold and 10.1 mV at sf against 10 mV,
+       while the highest one-bit
+       miss stays 72.6 to 87.0 mV below VREF from EVAL to the latch
+       closing over the five corners (CI 87e17f0).
    * - FC6
      - IREF and the tails ran out of headroom.
      - serious
@@ -244,10 +247,9 @@ the run that tests it and its state.
      - Flops, drivers and decoder sized for leakage, WL held low, cell
        latch lengths chosen for the budget.
      - leakage bench at fast, each pin printed.
-     - open against the 1.5 uA target: 1.90 uA at fast (VDD 1.33,
-       VDDML 0.09, VDDDRV 0.48 uA), which meets the 2 uA limit
-       (sim fc01cfc; the leakage run of CI 443f18e ran past its
-       time-out).
+     - open against the 1.5 uA target: 1.84 uA at fast (VDD 1.26,
+       VDDML 0.10, VDDDRV 0.48 uA), which meets the 2 uA limit (CI
+       87e17f0).
    * - FC8
      - Idle simulated time and time-step caps made CI take 61 minutes.
      - serious

@@ -68,9 +68,9 @@ lists every row of the specification, then the project's own rows.
 | trim_screen (own row) | 0 wrong reads | 0 | 0 | 0 | 0 | 0 | CI 87e17f0 | met |
 
 Power at typ splits into 0.696 mW on VDDML, 0.286 mW on VDD and 0.208 mW
-on VDDDRV (CI 87e17f0). In standby at fast the pins drew VDD 1.27, VDDML
-0.09 and VDDDRV 0.48 uA (CI 87e17f0). The search bench
-at slow gives this chain for a matching word (CI 8afa0ec).
+on VDDDRV (CI 87e17f0). In standby at fast the pins drew VDD 1.26, VDDML
+0.10 and VDDDRV 0.48 uA (CI 87e17f0). The search bench
+at slow gives this chain for a matching word (CI 87e17f0).
 
 | step | slow, ns |
 |---|---|
@@ -83,15 +83,15 @@ at slow gives this chain for a matching word (CI 8afa0ec).
 | trip to OLE | 0.28 |
 | OLE to MATCH, rising and falling | 0.24, 0.47 |
 
-The replica ramp gives a match-line capacitance of 54.0 to 59.2 fF over
-the corners (CI 443f18e). Over the three searches of the search bench VREF
-moves 12.9 to 19.1 mV (CI 8afa0ec) and VTRIP 11.3 to 17.6 mV (CI 443f18e),
-against the 10 mV that the design review allows, and the lines start a
-search with 7.1 to 26.5 mV, against 10 mV. The highest one-bit miss stays
-72.6 to 87.0 mV below VREF from EVAL to the latch closing (CI 8afa0ec). The bench reference delivers 9.78 to 10.98 uA, and the
-TRIM step is 51.6 to 54.4 mV over the five corners (trim bench, CI 87e17f0); with
-TRIM = 1 a compare stack with 9.5 kOhm in series reads as a match and a nominal
-one-bit miss as a miss (doc/failures.rst, entry 47). Every unmet figure and
+The replica ramp gives a match-line capacitance of 53.9 to 59.2 fF over
+the corners. Over the three searches of the search bench VREF moves 12.9
+to 19.2 mV and VTRIP 11.3 to 17.6 mV, against the 10 mV that the design
+review allows, and the lines start a search with 7.1 to 26.5 mV, against
+10 mV. The highest one-bit miss stays 72.6 to 87.0 mV below VREF from
+EVAL to the latch closing (all CI 87e17f0). The bench reference delivers
+9.78 to 10.98 uA (CI 87e17f0). The TRIM step is 51.6 to 54.4 mV over the
+five corners (trim bench, CI 87e17f0). With TRIM = 1 a compare stack with
+9.5 kOhm in series reads as a match and a nominal one-bit miss as a miss (doc/failures.rst, entry 47). Every unmet figure and
 every part not yet built is listed in signoff/pending with its reason.
 doc/design_review.rst gives each finding of the design reviews with its run
 and state, doc/failures.rst each design failure with its cause and fix, and
