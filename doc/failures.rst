@@ -648,3 +648,11 @@ The mode deck under the same 100 ps cap read every bit right at fast and
 slow (0 of 160 wrong), on 4,269 and 3,963 time points against 6,996 under
 the 50 ps cap at fast; the runs took 18.9 and 15.8 minutes of transient
 analysis against 23.9 at fast. It now runs under the 100 ps cap.
+
+Two more runs of the pattern deck at typ, with one other run beside them,
+show where its iterations go. Up to the first search (182 ns: the bias
+start, the ready count and the 16 writes) it took 10,755 iterations on
+2,411 time points, and the 16 searches took 13,983 on 2,702. Looser
+Newton tolerances (vntol 10 uV, abstol 0.1 nA) saved only 3 % of the
+iterations (23,998 against 24,738), so the deck keeps the defaults. Each
+run took 21 minutes, against 27.5 minutes beside seven other runs.
