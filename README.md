@@ -36,9 +36,8 @@ drivers, decoder, bias and timing blocks are schematics with junction
 areas, and the wires outside the drawn rows are estimated. Nothing comes
 from a model, which is not built yet. The figures come from the CI run of
 commit 87e17f0 described in section 6 (CI 87e17f0), or from the runs named
-in the table or text. Some figures in the text below come from the earlier
-CI runs of commit 8afa0ec (CI 8afa0ec), whose design is the same and whose
-pattern deck stopped at sf, and of commit 443f18e (CI 443f18e), whose design
+in the table or text. The supply-current figure below comes from the
+earlier CI run of commit 443f18e (CI 443f18e), whose design
 differs in the converter pull-up of the sense amplifier (0.15/0.3 then,
 0.15/0.4 now) and a 30 fF clock wire load that is left out now
 (doc/failures.rst, entries 45 and 46).
