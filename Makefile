@@ -49,7 +49,7 @@ build/spice/replica.spice: spice/replica.spice build/xschem/replica_cell.spice b
 # Bench stimulus
 # ------------------------------------------------------------------------------
 
-stimulus: build/stim/pattern.inc build/stim/search.inc build/stim/leakage.inc build/stim/margin.inc build/stim/mode.inc build/stim/trim.inc
+stimulus: build/stim/pattern.inc build/stim/search.inc build/stim/leakage.inc build/stim/margin.inc build/stim/mode.inc build/stim/mode_trim.inc build/stim/trim.inc
 
 build/stim/pattern.inc: scripts/pattern.py scripts/stimulus.py
 	$(PYTHON) scripts/pattern.py build/stim
@@ -68,6 +68,9 @@ build/stim/trim.inc: scripts/trim.py scripts/margin.py scripts/stimulus.py
 
 build/stim/mode.inc: scripts/mode.py scripts/search.py scripts/margin.py scripts/stimulus.py
 	$(PYTHON) scripts/mode.py build/stim
+
+build/stim/mode_trim.inc: scripts/mode_trim.py scripts/mode.py scripts/search.py scripts/stimulus.py
+	$(PYTHON) scripts/mode_trim.py build/stim
 
 test:
 	$(PYTHON) -m pytest -q tests

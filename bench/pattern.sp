@@ -27,12 +27,17 @@ xdut CLK SE WE ADDR0 ADDR1 ADDR2 ADDR3
 + MATCH0 MATCH1 MATCH2 MATCH3 MATCH4 MATCH5 MATCH6 MATCH7 MATCH8 MATCH9 MATCH10 MATCH11 MATCH12 MATCH13 MATCH14 MATCH15
 + READY VDD VDDML VDDDRV VSS tcam16x16
 
-* Gear under a 100 ps step cap. Without a cap, or under the trapezoidal
-* rule with a 0.25 ns cap, runs stopped on "timestep too small" at sf or
-* cold: a failed step is retried with the kit's Verilog-A devices at the
-* failed iterate, and every retry fails down to the smallest step. With the
-* cap all five corners run to the end (Design failures, notes 44 and 48).
-.option method=gear
+* Trapezoidal rule under a 100 ps step cap, with the truncation tolerance
+* trtol at 14 instead of 7. Without a cap, or under a 0.25 ns cap, runs
+* stopped on "timestep too small" at sf or cold: a failed step is retried
+* with the kit's Verilog-A devices at the failed iterate, and every retry
+* fails down to the smallest step; under Gear with a 200 ps cap the run at fast
+* stopped at 163.5 ns. With the 100 ps cap all five corners run to the end
+* (Design failures, notes 44 and 48). The bench checks logic levels and the
+* average power: against Gear at trtol 7 the five corners read the same 256
+* bits, the power at typ is 0.5 % higher (1.1959 against 1.1899 mW), and a
+* run at typ takes 18 % fewer Newton iterations (Design failures, note 49).
+.option method=trap trtol=14
 
 .control
 set num_threads=1

@@ -33,10 +33,12 @@ xsl13 CLK KEY13 SRCH SL13 SLB13 VDDDRV VSS sl_driver
 xsl14 CLK KEY14 SRCH SL14 SLB14 VDDDRV VSS sl_driver
 xsl15 CLK KEY15 SRCH SL15 SLB15 VDDDRV VSS sl_driver
 
-* This deck integrates with Gear under a 50 ps step cap, as the pattern and
+* This deck integrates with Gear under a 100 ps step cap, as the pattern and
 * mode decks do. Under the trapezoidal rule with 0.25 ns steps, scratch runs
 * of this deck stopped on a time step too small at fast and at sf (Design
-* failures, note 44).
+* failures, note 44). Against the 50 ps cap it had before, the 100 ps cap
+* gave the same reads at all five corners and every figure within 0.7 mV, on
+* 2,009 to 2,206 time points against about 3,300 (Design failures, note 49).
 .option method=gear
 
 * ------------------------------------------------------------------------------
@@ -173,7 +175,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vdd) v(clk) v(sense) v(trim) v(vref) v(match) v(match_load1) v(match_load2)
 + v(ml) v(ml_load1) v(ml_load2)
-tran 0.25n $&t_stop 0 50p
+tran 0.25n $&t_stop 0 100p
 
 * waveforms for scripts/trim.py
 wrdata trim.txt v(vdd) v(clk) v(sense) v(trim) v(vref) v(match) v(match_load1) v(match_load2)

@@ -656,3 +656,65 @@ start, the ready count and the 16 writes) it took 10,755 iterations on
 Newton tolerances (vntol 10 uV, abstol 0.1 nA) saved only 3 % of the
 iterations (23,998 against 24,738), so the deck keeps the defaults. Each
 run took 21 minutes, against 27.5 minutes beside seven other runs.
+
+49. CI time of the whole-macro benches
+--------------------------------------
+
+The CI run of 87e17f0 took 42.7 minutes and 257 CPU minutes against 30 and
+200. Its pattern runs took 22.7 to 27.0 minutes each, its two mode runs
+19.8 and 20.9, and the mode runs started only after 21 minutes, because
+signoff starts the benches in the order of the rows they serve and the
+project's rows come after the 45 margin runs. Scratch runs on 24
+December 2026, each beside six or seven other runs, and what came of them:
+
+- Pattern deck under Gear with a 200 ps cap instead of 100 ps: typ, slow,
+  cold and sf ran to the end, but typ took 24,324 Newton iterations
+  against 24,738 under the 100 ps cap (note 48), and the run at fast
+  stopped on a time step too small at 163.5 ns. A time point between
+  edges costs about one iteration; the iterations are spent at the edges,
+  about eight a point, and in the points rejected there. The cap stays.
+- Pattern deck under Gear with trtol 14 instead of 7: typ 22,061
+  iterations with 346 rejected points against 776; fast and sf ran too,
+  every bit right. Under the trapezoidal rule at trtol 7: typ 21,401,
+  fast ran. Under the trapezoidal rule at trtol 14: all five corners ran
+  to the end with 0 wrong bits of 256, in 19,148 to 20,561 iterations
+  with 20 to 111 rejected points, 15.8 to 17.4 minutes a run. The power
+  at typ reads 1.1959 mW against 1.1899 under Gear at trtol 7 (1.1942
+  trapezoidal at 7, 1.1874 Gear at 14), and the highest unaddressed word
+  line 1.05 to 1.36 mV. The pattern deck now runs so.
+- Mode deck under Gear at trtol 14, whole sequence: 0 wrong bits at fast
+  and slow (4,103 and 3,919 time points); under the trapezoidal rule at
+  trtol 14 no faster. The mode cases are now two benches that run side by
+  side: mode keeps the reference loss, the standby, the write cut by
+  standby and the wake-up with the first searches after READY; the new
+  mode_trim bench starts settled with TRIM high, as the search bench
+  starts, and runs the two searches at TRIM = 1 and the search cut by a
+  bias loss, then reads the stored cells back. The first search after
+  READY now comes at the 17th edge after BIAS_EN rises, the first edge
+  after READY (3.1 ns after the 16th edge at slow, note 40), instead of
+  the 19th. Mode at fast took 12,688 iterations at trtol 7 and 12,041 at
+  trtol 14 (15.3 and 14.2 minutes), at slow 10,907 at trtol 14
+  (15.8 minutes), 0 wrong bits of 112 each; mode_trim took 3.2 and 3.4
+  minutes at slow and fast, 0 wrong bits of 48 and no cell lost.
+- Trim deck under a 100 ps cap instead of 50 ps: the same reads at all
+  five corners, every figure within 0.7 mV, 2,009 to 2,206 time points
+  against about 3,300. Under a 250 ps cap it also ran at all five, within
+  a further 0.5 mV; it keeps the 100 ps cap of the macro decks.
+- Margin bench, offset sweep at 10 and 15 mV/ns instead of 5 mV/ns, on
+  the decks of CI 87e17f0 at typ, sf and four samples of each: at typ the
+  averaged offset moved by at most 0.3 mV, at sf by -0.7 mV at 10 mV/ns
+  and by -1.3 to -1.8 mV at 15 mV/ns, because the comparator lags the
+  ramp a little more one way than the other. The sweep now runs at
+  10 mV/ns and takes 60 ns instead of 120; a run takes about 45 s beside
+  seven other runs.
+- Margin bench at trtol 14: the one-bit-miss level at the sense instant
+  moved by up to 19 mV and the match level by up to 60 mV, so the bench
+  keeps trtol 7. At trtol 3.5 the levels move the other way by up to
+  5.7 mV (typ sample 1: miss 124.2 against 129.9 mV, margin 118.9 against
+  124.5; typ sample 20: margin 80.7 against 83.5; sf sample 9, the
+  lowest: 77.2 against 77.5), and at trtol 1.75 they stay within 0.2 mV
+  of trtol 3.5, so the margins of the CI runs at trtol 7 stand up to
+  about 6 mV high at typ. The deck at sf stopped on a time step too small
+  at 28.7 ns at trtol 3.5, so the bench keeps trtol 7.
+- Search bench at slow at trtol 3.5: 2.9893 ns against 2.9909 at trtol 7,
+  supply peak 28.1 against 27.7 %.

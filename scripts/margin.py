@@ -29,10 +29,13 @@ LOADS = 15
 # The comparator lags the ramp, so the sweep goes up and back down at the
 # same rate and the two crossings are averaged. MRST pulls the probed line
 # down by up to a sixth of its level, so the top of the span reaches only
-# 86 mV above VREF at cold and 89 mV at sf. The rate keeps the run length.
+# 86 mV above VREF at cold and 89 mV at sf. The lag is not quite the same
+# both ways: at sf the averaged offset moved by -0.7 mV from 5 to 10 mV/ns
+# and by -1.4 mV at 15 mV/ns, at typ by at most 0.3 mV (Design failures,
+# note 49). 10 mV/ns takes 60 ns instead of 120 for the sweep.
 RAMP_DELAY = 5e-9
 OFFSET_SPAN = 0.30
-OFFSET_RATE = 5e6
+OFFSET_RATE = 10e6
 STOP_AFTER_RAMP = 1e-9
 
 

@@ -9,6 +9,9 @@ reference off, so the first search runs with no bias current at all. The
 deck turns the reference on during the standby that follows (at
 reference_on), and the rest of the sequence runs with it. Data kept follows
 the first search after READY, so its one-bit misses must clear a MATCH of 1.
+The searches at TRIM = 1 and the bias loss mid-search run in a bench of
+their own (scripts/mode_trim.py), which starts settled, so that it runs
+beside this one.
 """
 import sys
 from collections import namedtuple
@@ -21,9 +24,8 @@ from stimulus import (IC_HIGH, PERIOD, Stimulus, clock_edges, flop_low, free_flo
                       drawn, ready_ic, word_ic)
 
 SHORT_PERIOD = 5e-9
-READY_CYCLES = 18
+READY_CYCLES = 16
 EARLY_SEARCH = 14
-TRIM_SETTLE_CYCLES = 3
 SEARCH_DROP = 0.8e-9
 WRITE_DROP = 0.4e-9
 STANDBY_AFTER_EDGE = 7e-9
@@ -102,17 +104,12 @@ def plan():
     first = timeline.cycles(1, PERIOD)
     kept = timeline.cycles(1, PERIOD)
     written = timeline.cycles(1, PERIOD)
-    trim_rise = timeline.cycles(TRIM_SETTLE_CYCLES, PERIOD)
-    trim_match = timeline.cycles(1, PERIOD)
-    trim_miss = timeline.cycles(1, PERIOD)
-    loss = timeline.cycles(1, PERIOD)
     # The clock does not rise at the last listed edge, so one cycle more
     # gives the last sample its following edge.
     timeline.cycles(1, SHORT_PERIOD)
     edges = clock_edges(timeline.periods)
     return edges, dict(iref_open=iref_open, standby=standby, write=write, rise=rise,
-                       early=rise + EARLY_SEARCH, first=first, written=written, kept=kept,
-                       trim_rise=trim_rise, trim_match=trim_match, trim_miss=trim_miss, loss=loss)
+                       early=rise + EARLY_SEARCH, first=first, written=written, kept=kept)
 
 
 def build():
@@ -125,9 +122,6 @@ def build():
         ("first after ready", at["first"], BASE, match_vector(BASE, written=True)),
         ("data kept", at["kept"], ONE_BIT_MISS, match_vector(ONE_BIT_MISS, written=True)),
         ("written word", at["written"], WRITE_DATA, match_vector(WRITE_DATA, written=True)),
-        ("trim full match", at["trim_match"], BASE, match_vector(BASE, written=True)),
-        ("trim one-bit miss", at["trim_miss"], ONE_BIT_MISS, match_vector(ONE_BIT_MISS, written=True)),
-        ("bias lost mid-search", at["loss"], BASE, 0),
     ]
 
     # searches, SE and KEY launched in the cycle before each edge
@@ -144,7 +138,6 @@ def build():
     stim.set(at["standby"], "BIAS_EN", 1)
     stim.set(at["write"], "BIAS_EN", 0, at=stim.edge(at["write"]) + WRITE_DROP)
     stim.set(at["rise"], "BIAS_EN", 1)
-    stim.set(at["loss"], "BIAS_EN", 0, at=stim.edge(at["loss"]) + SEARCH_DROP)
 
     # write of the inverse word
     # The write flop samples BIAS_EN high at the edge and WLEN does not
@@ -154,9 +147,6 @@ def build():
     stim.set_bus(at["write"] - 1, "DIN", 16, WRITE_DATA)
     stim.set_bus(at["write"] - 1, "DCARE", 16, WRITE_CARE)
     stim.set(at["write"], "WE", 0)
-
-    # trim, raised after the last default-trim search
-    stim.set(at["trim_rise"], "TRIM", 1)
 
     def sample(edge):
         return stim.edge(edge + 1) - SAMPLE_BEFORE_EDGE

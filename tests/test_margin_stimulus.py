@@ -53,8 +53,8 @@ def test_sweep_goes_up_and_back_down_after_the_miss_search():
     assert marks["ramp_start"] > marks["miss_edge"] + PERIOD / 2
     up = margin.OFFSET_SPAN / (marks["ramp_turn"] - marks["ramp_start"])
     down = margin.OFFSET_SPAN / (marks["ramp_stop"] - marks["ramp_turn"])
-    assert abs(up - 5e6) < 1e3 and abs(down - 5e6) < 1e3
-    assert marks["ramp_stop"] - marks["ramp_start"] < 120.1e-9
+    assert abs(up - 10e6) < 1e3 and abs(down - 10e6) < 1e3
+    assert marks["ramp_stop"] - marks["ramp_start"] < 60.1e-9
     ramp = margin.probe_sources(marks)[0]
     levels = [float(v) for v in re.findall(r"n (-?[\d.]+)", ramp)]
     assert levels == [-0.15, 0.15, -0.15]

@@ -25,11 +25,8 @@ KNOWN = {
     "first after ready":    0xFFFE,
     "data kept":            0x5554,
     "written word":         0x0001,
-    "trim full match":      0xFFFE,
-    "trim one-bit miss":    0x5554,
-    "bias lost mid-search": 0x0000,
 }
-LIVE = {"first after ready", "written word", "data kept", "trim full match", "trim one-bit miss"}
+LIVE = {"first after ready", "written word", "data kept"}
 
 
 @pytest.fixture(scope="module")
@@ -136,12 +133,12 @@ def test_keys_of_each_case(built):
     _, cases, _ = built
     keys = [case.key for case in searches(cases)]
     miss = BASE ^ 0x8000
-    assert keys == [BASE, BASE, BASE, BASE, miss, ~BASE & 0xFFFF, BASE, miss, BASE]
+    assert keys == [BASE, BASE, BASE, BASE, miss, ~BASE & 0xFFFF]
 
 
 def test_one_bit_miss_key_differs_from_odd_words_in_one_care_bit(built):
     _, cases, _ = built
-    key = next(case.key for case in cases if case.label == "trim one-bit miss")
+    key = next(case.key for case in cases if case.label == "data kept")
     for word in range(1, 16):
         din, care = mode.search.stored(word)
         assert bin((key ^ din) & care).count("1") == word % 2
@@ -169,10 +166,9 @@ def test_bias_edges(sources, rising, built):
     falls = changes(sources["bias_en"], 1, 0)
     rises = changes(sources["bias_en"], 0, 1)
     assert sources["bias_en"][0] == (0, 1)
-    assert len(falls) == 3 and len(rises) == 2
+    assert len(falls) == 2 and len(rises) == 2
     assert falls[0] - rising[at["iref_open"]] == pytest.approx(7 * NS, abs=TOLERANCE)
     assert falls[1] - rising[at["write"]] == pytest.approx(0.4 * NS, abs=TOLERANCE)
-    assert falls[2] - rising[at["loss"]] == pytest.approx(0.8 * NS, abs=TOLERANCE)
     assert rises[0] - rising[at["standby"]] == pytest.approx(1 * NS, abs=TOLERANCE)
     assert rises[1] - rising[at["rise"]] == pytest.approx(1 * NS, abs=TOLERANCE)
 
@@ -216,15 +212,8 @@ def test_bias_and_trim_at_each_case(sources, rising, built):
     bias = {case.label: level(sources["bias_en"], rising[case.edge]) for case in cases}
     trim = {case.label: level(sources["trim"], rising[case.edge]) for case in cases}
     assert bias == {label: int(label != "bias off") for label in KNOWN}
-    assert trim == {label: int(label.startswith("trim") or label == "bias lost mid-search") for label in KNOWN}
-    assert changes(sources["trim"], 0, 1) and not changes(sources["trim"], 1, 0)
-
-
-def test_trim_settles_before_its_searches(sources, rising, built):
-    _, _, at = built
-    rise = changes(sources["trim"], 0, 1)[0]
-    assert rise > rising[at["written"] + 1]
-    assert rising[at["trim_match"]] - rise > 25 * NS
+    assert trim == {label: 0 for label in KNOWN}
+    assert sources["trim"] == [(0, 0)]
 
 
 def test_samples_lie_one_ns_before_the_next_edge(rising, built):
@@ -240,9 +229,9 @@ def test_ready_count(sources, rising, built):
     wake = changes(sources["bias_en"], 0, 1)[-1]
     edges = {case.label: rising[case.edge] for case in cases}
     counted = [t for t in rising if wake < t < edges["first after ready"]]
-    assert len(counted) == 18
+    assert len(counted) == 16
     gaps = [b - a for a, b in zip(counted, counted[1:] + [edges["first after ready"]])]
-    assert gaps == pytest.approx([10 * NS] * 18, abs=TOLERANCE)
+    assert gaps == pytest.approx([10 * NS] * 16, abs=TOLERANCE)
     assert len([t for t in rising if wake < t <= edges["before ready"]]) == 14
     # the only edges with BIAS_EN high before the wake-up are the write's
     first = changes(sources["bias_en"], 0, 1)[0]
@@ -271,21 +260,4 @@ def test_deck_covers_the_last_sample(built):
     _, cases, _ = built
     stops = [float(stop) * NS for stop in re.findall(r"^tran \S+ ([\d.]+)n(?: 0 \d+p)?$", DECK, re.M)]
     assert stops == pytest.approx([mode.stop_time(cases)], abs=1e-12)
-    assert set(re.findall(r"at=([\d.]+)n$", DECK, re.M)) == {f"{stops[0] / NS:g}"}
     assert "$ROOT/build/stim/mode.inc" in DECK and DECK.count("wrdata mode.txt") == 1
-
-
-def test_deck_reads_back_the_stored_data():
-    nodes = dict(re.findall(r"^meas tran (\w+)\s+find v\(xdut\.xarray\.(\S+)\)", DECK, re.M))
-    checks = re.findall(r"\((\w+) (gt|lt) 0\.\d\*level\)", DECK)
-    assert len(checks) == len(nodes) == 8
-    written = {"x": mode.WRITE_DATA, "y": ~mode.WRITE_DATA}
-    for name, sign in checks:
-        word, bit, node = re.fullmatch(r"xword(\d+)\.xbit(\d+)_(\w+)", nodes[name]).groups()
-        word, bit = int(word), int(bit)
-        din, care = mode.search.stored(word)
-        stored = {"x": din & care, "y": ~din & care}
-        value = (written if word == mode.WRITE_ADDRESS else stored)[node] >> bit & 1
-        assert value == (1 if sign == "lt" else 0), name
-    assert re.search(r"^if lost gt 0\n\s+echo \"Error: ", DECK, re.M)
-
