@@ -131,8 +131,8 @@ the run that tests it and its state.
        minutes.
      - whole `.ci/run` on a clean clone, wall time and CPU time of each
        bench in the README.
-     - open: the CI run of 87e17f0 took 42.7 minutes and 257 CPU minutes
-       on 8 cores, against 30 minutes and 200 core-minutes.
+     - open: the CI run of b4bbb97 took 32.8 minutes and 198.7 CPU
+       minutes on 8 cores, against 30 minutes and 200 core-minutes.
    * - DR10
      - The bench reference counted as standby current.
      - serious
@@ -259,14 +259,14 @@ the run that tests it and its state.
        holds its operating point by .ic.
      - whole `.ci/run` on a clean clone, CPU time of each bench in the
        README.
-     - open: the CI run of 87e17f0 took 42.7 minutes and 257 CPU minutes,
-       against 30 minutes and 200 core-minutes. The pattern bench takes
-       22.7 to 27.0 minutes a corner and the mode bench 19.8 to 20.9, both
-       under a 100 ps step cap; about nine tenths of each run is the
-       evaluation of the transistor models. Without a cap a pattern run
-       stopped on a time step at sf; a settled pattern with 5 ns writes
-       ran no faster and opened no word line at slow (Design failures,
-       notes 44 and 48).
+     - open: the CI run of b4bbb97 took 32.8 minutes and 198.7 CPU
+       minutes, against 30 minutes and 200 core-minutes. The pattern bench
+       takes 17.3 to 19.0 minutes a corner under the trapezoidal rule at
+       trtol 14 with a 100 ps cap; the mode runs start after 17.4 minutes,
+       behind the margin runs, and take 13.9 to 14.9, about 4 of them in
+       the operating point. A 200 ps cap stopped the pattern at fast; a
+       settled pattern with 5 ns writes opened no word line at slow
+       (Design failures, notes 44, 48 and 49).
 
 2. Findings of the block runs
 -----------------------------

@@ -718,3 +718,18 @@ December 2026, each beside six or seven other runs, and what came of them:
   at 28.7 ns at trtol 3.5, so the bench keeps trtol 7.
 - Search bench at slow at trtol 3.5: 2.9893 ns against 2.9909 at trtol 7,
   supply peak 28.1 against 27.7 %.
+
+The CI run of b4bbb97, with the pattern, mode, mode_trim, trim and margin
+changes above, took 32.8 minutes and 198.7 CPU minutes: the pattern runs
+17.3 to 19.0 minutes, the margin runs 41.2 minutes in all, and the two
+mode runs 13.9 and 14.9 minutes, which started after 17.4 minutes and
+ended last. A further split of the mode bench was run outside CI: its
+first three cases (preset held, search without reference, search with
+BIAS_EN low) in a bench of their own, and the rest starting in standby.
+Both read every bit right at slow and fast, but the rest still took 13.4
+minutes, because the operating point of either deck meets a singular
+matrix at a comparator output of the array and falls back to dynamic gmin
+stepping, which took 3.7 to 4.8 minutes a run; that split was not kept.
+A transient operating point (optran) for the mode deck was started and
+stopped unfinished when the session ran out of time; it is the next step
+for the wall time, with the preset of the output latches to be kept.

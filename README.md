@@ -35,8 +35,10 @@ simulates them from their extracted netlists with wire capacitance. The
 drivers, decoder, bias and timing blocks are schematics with junction
 areas, and the wires outside the drawn rows are estimated. Nothing comes
 from a model, which is not built yet. The figures come from the CI run of
-commit 87e17f0 described in section 6 (CI 87e17f0), or from the runs named
-in the table or text. The supply-current figure below comes from the
+commit 87e17f0 (CI 87e17f0) and of commit b4bbb97 described in section 6
+(CI b4bbb97), or from the runs named in the table or text. CI b4bbb97
+changed only benches (doc/failures.rst, entry 49): the pattern, pattern
+power, margin, mode and trim figures come from it. The supply-current figure below comes from the
 earlier CI run of commit 443f18e (CI 443f18e), whose design
 differs in the converter pull-up of the sense amplifier (0.15/0.3 then,
 0.15/0.4 now) and a 30 fF clock wire load that is left out now
@@ -49,25 +51,30 @@ lists every row of the specification, then the project's own rows.
 | search_time | at most 3.0 ns | 2.24 | 2.99 | 2.95 | 1.92 | 2.58 | CI 87e17f0 | met |
 | search_time_typ (stretch) | at most 2.0 ns | 2.24 | | | | | CI 87e17f0 | printed only |
 | supply_peak | at most 30 % | 19.5 | 27.6 | 29.0 | 14.7 | 22.0 | CI 87e17f0 | met |
-| pattern_typ, pattern | 0 wrong bits | 0 | 0 | 0 | 0 | 0 | CI 87e17f0 | met |
-| pattern_checked | at least 256 bits | 256 | 256 | 256 | 256 | 256 | CI 87e17f0 | met |
-| sense_margin | at least 50 mV | 114.8 | 125.5 | 122.7 | 96.4 | 122.3 | CI 87e17f0 | met |
-| sense_margin_mismatch | at least 50 mV, 20 samples | 83.5 (20 of 20) | | | | 77.5 (20 of 20) | CI 87e17f0 | met |
+| pattern_typ, pattern | 0 wrong bits | 0 | 0 | 0 | 0 | 0 | CI b4bbb97 | met |
+| pattern_checked | at least 256 bits | 256 | 256 | 256 | 256 | 256 | CI b4bbb97 | met |
+| sense_margin | at least 50 mV | 114.8 | 124.9 | 121.1 | 95.8 | 123.0 | CI b4bbb97 | met |
+| sense_margin_mismatch | at least 50 mV, 20 samples | 83.5 (20 of 20) | | | | 77.1 (20 of 20) | CI b4bbb97 | met |
 | standby_leakage | at most 2.0 uA | | | | 1.84 | | CI 87e17f0 | met |
-| power | at most 1.2 mW | 1.189 | | | | | CI 87e17f0 | met |
+| power | at most 1.2 mW | 1.196 | | | | | CI b4bbb97 | met |
 | model_agreement | at most 15 % | | | | | | model | not built, pending |
 | bist_bench, bist_reset, bist_routed, bist_setup_slack, bist_hold_slack | 0, 0, 0, at least 0, at least 0 | | | | | | logic | not built, pending |
-| mode (own row) | 0 wrong bits | | 0 | | 0 | | CI 87e17f0 | met |
+| mode (own row) | 0 wrong bits | | 0 | | 0 | | CI b4bbb97 | met |
+| mode_trim (own row) | 0 wrong bits | | 0 | | 0 | | CI b4bbb97 | met |
 | powerup (own row) | 0 stuck outputs | | 0 | | 0 | | CI 87e17f0 | met |
 | preamp_headroom (own row) | at least 50 mV | | 147.7 | 137.9 | | 198.5 | CI 87e17f0 | met |
 | ml_compliance (own row) | at least 0.6 V | | | 0.744 | | | CI 87e17f0 | met |
 | iref_compliance (own row) | at least 0.3 V | 0.533 | 0.375 | 0.370 | 0.704 | 0.437 | CI 87e17f0 | met |
-| write_disturb (own row) | at most 0.2 V | 0.0013 | 0.0011 | 0.0010 | 0.0014 | 0.0011 | CI 87e17f0 | met |
+| write_disturb (own row) | at most 0.2 V | 0.0012 | 0.0011 | 0.0011 | 0.0014 | 0.0011 | CI b4bbb97 | met |
 | ml_settled (own row) | at most 20 mV | | 0 | | 0 | | CI 87e17f0 | met |
-| trim_screen (own row) | 0 wrong reads | 0 | 0 | 0 | 0 | 0 | CI 87e17f0 | met |
+| trim_screen (own row) | 0 wrong reads | 0 | 0 | 0 | 0 | 0 | CI b4bbb97 | met |
 
-Power at typ splits into 0.696 mW on VDDML, 0.286 mW on VDD and 0.208 mW
-on VDDDRV (CI 87e17f0). In standby at fast the pins drew VDD 1.26, VDDML
+Power at typ splits into 0.695 mW on VDDML, 0.291 mW on VDD and 0.210 mW
+on VDDDRV (CI b4bbb97; the pattern deck now integrates with the
+trapezoidal rule, which reads 0.5 % more than Gear did, doc/failures.rst
+entry 49). The margins are levels at the sense instant on moving lines:
+at a tighter time-step tolerance (trtol 3.5) they read up to 5.7 mV lower
+at typ and within 1 mV at sf (doc/failures.rst, entry 49). In standby at fast the pins drew VDD 1.26, VDDML
 0.10 and VDDDRV 0.48 uA (CI 87e17f0). The search bench
 at slow gives this chain for a matching word (CI 87e17f0).
 
@@ -150,34 +157,35 @@ every failure is on the pending list, and the macro is not signed off.
 
 ## 6 Run time
 
-The whole `.ci/run` of commit 87e17f0 was made on a clean clone on
+The whole `.ci/run` of commit b4bbb97 was made on a clean clone on
 24 December 2026, with an empty HOME, on this 8-core machine with nothing
 else running. It ended green: SIGNOFF OPEN for tcam (every failure on the
-pending list) and SIGNOFF PASS for word, in 42.7 minutes of wall time and
-257 CPU minutes. The table gives the time of each bench's runs in that
+pending list) and SIGNOFF PASS for word, in 32.8 minutes of wall time and
+198.7 CPU minutes. The table gives the time of each bench's runs in that
 CI run, from the time stamps of each run's deck and log. Each run is one
-ngspice thread, so wall time and CPU time are nearly the same.
-The CI run of commit 8f070f5, before the changes of doc/failures.rst entry
-48 and without the trim bench, took 47.8 minutes and 263 CPU minutes.
+ngspice thread, so wall time and CPU time are nearly the same. The CI run
+of commit 87e17f0 took 42.7 minutes and 257 CPU minutes.
 
 | bench | runs in CI | minutes per run | minutes in all |
 |---|---|---|---|
-| pattern | 5 corners | 22.7 to 27.0 | 122.6 |
-| margin | 5 corners, 20 samples at typ and 20 at sf | 1.0 to 1.5 | 52.6 |
-| mode | slow, fast | 19.8 to 20.9 | 40.7 |
-| search | 5 corners | 3.5 to 4.0 | 18.7 |
-| trim | 5 corners | 2.9 to 3.4 | 16.1 |
-| leakage | fast | 4.1 | 4.1 |
-| powerup | slow, fast | 0.2 | 0.4 |
+| pattern | 5 corners | 17.3 to 19.0 | 90.1 |
+| margin | 5 corners, 20 samples at typ and 20 at sf | 0.7 to 1.1 | 41.2 |
+| mode | slow, fast | 13.9 to 14.9 | 28.9 |
+| search | 5 corners | 3.3 to 3.6 | 17.5 |
+| trim | 5 corners | 1.9 to 2.2 | 10.3 |
+| mode_trim | slow, fast | 2.8 to 3.0 | 5.8 |
+| leakage | fast | 3.4 | 3.4 |
+| powerup | slow, fast | 0.1 to 0.2 | 0.3 |
 | preamp_dc | cold, slow, sf | under 0.1 | 0.1 |
 | ml_source_iv | 5 corners | under 0.1 | 0.1 |
 
-The benches add up to about 255 core-minutes, above the 200 core-minutes
-that fit 30 minutes on 8 cores. About nine tenths of a run of the whole
-macro is the evaluation of the transistor models, some 58 ms per Newton
-iteration, and the pattern bench needs about 23,000 iterations at a corner
-(doc/failures.rst, entry 48). signoff starts the benches in the order of
-the rows they serve, so the mode runs began after 21 minutes, behind the
-margin samples, and set the wall time. On a 2-core machine the same work
-would take about 128 minutes, more than the 120 minutes in which CI must
-end.
+The benches add up to about 198 core-minutes, within the 200 that fit 30
+minutes on 8 cores, but the wall time is 32.8 minutes against 30: signoff
+starts the benches in the order of the rows they serve, so the mode runs
+began after 17.4 minutes, behind the 45 margin runs, and ended last. The
+operating point of the mode deck meets a singular matrix and falls back to
+gmin stepping, which took 3.7 to 4.8 minutes in scratch runs of parts of
+the mode sequence (doc/failures.rst, entry 49); the search bench avoids
+this with a transient operating point, which in the mode bench lost the
+preset output latches at fast (entry 48). On a 2-core machine
+the same work would take about 100 minutes.
