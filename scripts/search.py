@@ -32,14 +32,15 @@ def expected(key):
     return match_vector([stored(word) for word in range(16)], key)
 
 
-def initial_conditions():
+def initial_conditions(table=stored):
+    """.ic lines of the awake, settled macro with table(word) preloaded as (din, care)."""
     lines = ready_ic("xdut.xtiming") + idle_timing("xdut.xtiming")
     lines += [flop_low(flop) for flop in free_flops() if not flop.endswith(".xtiming.xfw")]
     senses = [drawn(f"xdut.xarray.xword{word}", "xsense") for word in range(16)]
     senses.append(drawn("xdut.xarray.xreplica", "xsense"))
     lines += [latch_cleared(path) for path in senses]
     for word in range(16):
-        lines += word_ic(f"xdut.xarray.xword{word}", *stored(word))
+        lines += word_ic(f"xdut.xarray.xword{word}", *table(word))
     return lines
 
 

@@ -136,7 +136,7 @@ runs the measurement tests and then the whole sign-off.
 | main job | `make demo` |
 | tests | `make check` |
 
-The main job takes about 30 CPU minutes, two benches of the whole macro. The
+The main job takes about 21 CPU minutes, two benches of the whole macro (pattern at typ 18.1, search at typ 3.6 in CI b4bbb97). The
 project needs `signoff`, the sign-off command installed on the machine,
 besides ngspice, xschem and Python 3 with pytest (`.ci/run` installs pytest
 and the rest of what it uses); `make plots` also needs matplotlib. Only a last line
