@@ -34,7 +34,7 @@ xdut CLK SE WE ADDR0 ADDR1 ADDR2 ADDR3
 
 .control
 set num_threads=1
-save v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
+save v(clk) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
 + v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(ready)
 
 * ------------------------------------------------------------------------------
@@ -58,7 +58,7 @@ resume
 
 set wr_singlescale
 set wr_vecnames
-wrdata mode.txt v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
+wrdata mode.txt v(clk) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
 + v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(ready)
 
 .endc

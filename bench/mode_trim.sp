@@ -33,7 +33,7 @@ xdut CLK SE WE ADDR0 ADDR1 ADDR2 ADDR3
 
 .control
 set num_threads=1
-save v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
+save v(clk) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
 + v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(ready) v(vdd)
 + v(xdut.xarray.xword0.xbit0_x)   v(xdut.xarray.xword0.xbit0_y)
 + v(xdut.xarray.xword0.xbit15_x)  v(xdut.xarray.xword0.xbit15_y)
@@ -52,7 +52,7 @@ tran 0.2n 41.5n 0 100p
 
 set wr_singlescale
 set wr_vecnames
-wrdata mode_trim.txt v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
+wrdata mode_trim.txt v(clk) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
 + v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(ready)
 
 * ------------------------------------------------------------------------------

@@ -41,7 +41,7 @@ xdut CLK SE WE ADDR0 ADDR1 ADDR2 ADDR3
 
 .control
 set num_threads=1
-save v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
+save v(clk) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
 + v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
 + v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7)
 + v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
@@ -68,7 +68,7 @@ echo "power_vdddrv_mw = $&power_drv"
 
 set wr_singlescale
 set wr_vecnames
-wrdata pattern.txt v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
+wrdata pattern.txt v(clk) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
 + v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(ready)
 + v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7)
 + v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)

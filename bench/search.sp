@@ -35,14 +35,17 @@ save v(clk) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6
 + v(xdut.xarray.ml0) v(xdut.xarray.ml1) v(xdut.xarray.ml2) v(xdut.xarray.ml3) v(xdut.xarray.ml4) v(xdut.xarray.ml5) v(xdut.xarray.ml6) v(xdut.xarray.ml7) v(xdut.xarray.ml8) v(xdut.xarray.ml9) v(xdut.xarray.ml10) v(xdut.xarray.ml11) v(xdut.xarray.ml12) v(xdut.xarray.ml13) v(xdut.xarray.ml14) v(xdut.xarray.ml15)
 + v(xdut.xarray.mlr) v(xdut.xarray.cmp0) v(xdut.sense) v(xdut.sfar) v(xdut.trip) v(xdut.xtiming.sdn)
 + v(xdut.mlrst) v(xdut.ole) v(xdut.eval) v(xdut.xarray.xword0.xsense_dl) v(xdut.xarray.xword15.xsense_dl)
-+ v(xdut.vref) v(xdut.vtrip) v(t_first) v(t_last)
++ v(xdut.vref) v(xdut.vtrip) v(t_first) v(t_last) v(t_power_from) v(t_power_to)
++ v(vdd) v(vddml) v(vdddrv) i(vvdd) i(vvdddrv)
 * The operating point is held at the .ic nodes and found by a 2 us
 * transient (optran). The direct iteration meets a singular matrix, and
 * gmin stepping took 10 minutes at typ against under 2 for the transient.
 optran 0 0 0 10n 2u 0
-tran 0.25n 43n
+tran 0.25n 73n
 let t_first = v(t_first)[0]
 let t_last  = v(t_last)[0]
+let t_power_from = v(t_power_from)[0]
+let t_power_to   = v(t_power_to)[0]
 
 * replica ramp of the first search gives the match-line capacitance at the
 * nominal 22.5 uA
@@ -67,6 +70,27 @@ if t_end >= t_last
   let vtrip_move = (vtrip_max - vtrip_min)*1e3
   echo "vref_move_mv = $&vref_move"
   echo "vtrip_move_mv = $&vtrip_move"
+end
+
+* power over the full-activity stretch, every pin, printed only when the run
+* reached its end
+if t_end >= t_power_to
+  let supply     = -(v(vdd)*i(vvdd) + v(vddml)*i(vvddml) + v(vdddrv)*i(vvdddrv))
+  let supply_vdd = -v(vdd)*i(vvdd)
+  let supply_ml  = -v(vddml)*i(vvddml)
+  let supply_drv = -v(vdddrv)*i(vvdddrv)
+  meas tran power_w     avg supply     from=$&t_power_from to=$&t_power_to
+  meas tran power_vdd_w avg supply_vdd from=$&t_power_from to=$&t_power_to
+  meas tran power_ml_w  avg supply_ml  from=$&t_power_from to=$&t_power_to
+  meas tran power_drv_w avg supply_drv from=$&t_power_from to=$&t_power_to
+  let power     = power_w*1e3
+  let power_vdd = power_vdd_w*1e3
+  let power_ml  = power_ml_w*1e3
+  let power_drv = power_drv_w*1e3
+  echo "power_toggle_mw = $&power"
+  echo "power_toggle_vdd_mw = $&power_vdd"
+  echo "power_toggle_vddml_mw = $&power_ml"
+  echo "power_toggle_vdddrv_mw = $&power_drv"
 end
 
 * Every match line, the replica line, the references and the timing nets go

@@ -3,12 +3,13 @@
 # ==============================================================================
 """Prints wrong_bits and checked_bits for a pattern or mode run.
 
-Usage: pattern_check.py [BENCH [--word-lines] | TABLE EXPECTED VDD]; with a
-bench name (default pattern) it reads $SIGNOFF_DIR/BENCH.txt,
+Usage: pattern_check.py [BENCH [--word-lines] [--timed] | TABLE EXPECTED VDD];
+with a bench name (default pattern) it reads $SIGNOFF_DIR/BENCH.txt,
 build/stim/BENCH_expect.txt and $SIGNOFF_VDD. With --word-lines it also reads
 the write cycles from build/stim/BENCH_writes.txt and prints
 wl_unaddressed_v, the highest word line other than the addressed one in any
-write cycle. With "show TABLE EXPECTED VDD" it lists every vector read, and
+write cycle. With --timed it reads the searches of build/stim/BENCH_timed.txt
+and prints search_ns, the slowest output edge after CLK over all of them. With "show TABLE EXPECTED VDD" it lists every vector read, and
 with "show-word-lines TABLE WRITES" the highest other line of each write.
 """
 import bisect
@@ -17,9 +18,13 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from search_measure import read_expected as read_searches
+from search_measure import search_times
 from waveforms import WaveformError, column, read_rows, read_table, sample
 
 WIDTH = 16
+SAMPLE_BEFORE_EDGE = 1e-9
+FLAGS = ("--word-lines", "--timed")
 
 
 def expected_row(fields):
@@ -110,26 +115,36 @@ def main(argv):
     if len(argv) == 3 and argv[0] == "show-word-lines":
         show_word_lines(argv[1], argv[2])
         return
-    writes_path = None
-    if len(argv) == 3:
+    writes_path = timed_path = None
+    if len(argv) == 3 and argv[1] not in FLAGS:
         table, expected_path, vdd = argv[0], argv[1], float(argv[2])
-    elif len(argv) <= 1 or (len(argv) == 2 and argv[1] == "--word-lines"):
+    elif len(argv) <= 3 and all(flag in FLAGS for flag in argv[1:]) and len(set(argv[1:])) == len(argv[1:]):
         bench = argv[0] if argv else "pattern"
         run = os.environ.get("SIGNOFF_DIR")
         vdd = os.environ.get("SIGNOFF_VDD")
         if not run or not vdd:
             raise WaveformError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
         table, expected_path, vdd = os.path.join(run, f"{bench}.txt"), f"build/stim/{bench}_expect.txt", float(vdd)
-        if len(argv) == 2:
+        if "--word-lines" in argv:
             writes_path = f"build/stim/{bench}_writes.txt"
+        if "--timed" in argv:
+            timed_path = f"build/stim/{bench}_timed.txt"
     else:
-        raise WaveformError("usage: pattern_check.py [BENCH [--word-lines] | TABLE EXPECTED VDD]")
+        raise WaveformError("usage: pattern_check.py [BENCH [--word-lines] [--timed] | TABLE EXPECTED VDD]")
     columns = read_table(table)
     wrong, checked = compare(columns, read_expected(expected_path), vdd)
     print(f"wrong_bits = {wrong}")
     print(f"checked_bits = {checked}")
     if writes_path:
         print(f"wl_unaddressed_v = {unaddressed_peak(columns, read_writes(writes_path)):.4g}")
+    if timed_path:
+        print(f"search_ns = {slowest_search(columns, read_searches(timed_path), vdd) * 1e9:.4f}")
+
+
+def slowest_search(columns, searches, vdd):
+    """Slowest MATCH edge after CLK (s) over the timed searches. An output
+    that ends a search at the wrong value is a wrong bit and is not timed."""
+    return max(search_times(columns, searches, vdd, strict=False, settled_before=SAMPLE_BEFORE_EDGE))
 
 
 if __name__ == "__main__":

@@ -1,15 +1,17 @@
 # ==============================================================================
 # search_measure.py  Search time and VDDML peak of a search run
 # ==============================================================================
-"""Prints search_ns, peak_over_mean_pct, ml_move_mv, the order of the
-latch-closing events, the search-time chain and the match-line levels of a
-search run.
+"""Prints search_ns, peak_over_mean_pct, hold_crossings, the OLE-to-MATCH
+delays both ways, the dependence on the previous cycle, ml_move_mv, the
+order of the latch-closing events, the search-time chain of the slowest
+search and the match-line levels of a search run.
 
 Usage: search_measure.py [TABLE EXPECTED VDD]; without arguments it reads
 $SIGNOFF_DIR/search.txt, build/stim/search_expect.txt and $SIGNOFF_VDD.
 """
 import os
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -21,40 +23,104 @@ SETTLED_BEFORE_EDGE = 0.5e-9
 PROBED_WORDS = (0, 15)
 LINES = [f"v(xdut.xarray.ml{word})" for word in range(WIDTH)] + ["v(xdut.xarray.mlr)"]
 CHAIN_WORD = 0
+PREVIOUS = ("idle", "busy")
+
+Edge = namedtuple("Edge", "search bit clk valid rising")
 
 
 def search_row(fields):
-    edge, end, vector = fields
-    return float(edge), float(end), int(vector, 16)
+    """CLK edge, next edge, expected MATCH[15:0] and, in the search bench, the
+    kind of the cycle before (idle or busy)."""
+    if len(fields) == 4 and fields[3] not in PREVIOUS:
+        raise ValueError
+    if len(fields) not in (3, 4):
+        raise ValueError
+    return float(fields[0]), float(fields[1]), int(fields[2], 16), (fields[3] if len(fields) == 4 else None)
 
 
 def read_expected(path):
     """Searches as (CLK edge, next edge, expected MATCH[15:0])."""
-    return read_rows(path, search_row, "edge end hex", "searches")
+    return [row[:3] for row in read_rows(path, search_row, "edge end hex [idle|busy]", "searches")]
 
 
-def search_times(columns, searches, vdd):
-    """Delay from each CLK rise to every MATCH output that changes in that search."""
+def read_previous(path):
+    """Kind of the cycle before each search, idle or busy; every row must give it."""
+    rows = read_rows(path, search_row, "edge end hex idle|busy", "searches")
+    if any(row[3] is None for row in rows):
+        raise WaveformError(f"{path}: a search without its previous cycle (idle or busy)")
+    return [row[3] for row in rows]
+
+
+def output_edges(columns, searches, vdd, strict=True, settled_before=SETTLED_BEFORE_EDGE):
+    """Every MATCH output that changes in a search, as Edge records, and the
+    count of outputs that must hold but cross half VDD during the search.
+
+    Each output is read settled_before the next edge. With strict, an output
+    that ends the search at the wrong value fails; otherwise it is left out
+    here (the pattern counts it as a wrong bit).
+    """
     time = next(iter(columns.values()))
-    delays = []
-    for edge, end, vector in searches:
+    edges = []
+    crossings = 0
+    for number, (edge, end, vector) in enumerate(searches):
         clk_rise = clock_rise(columns, edge, vdd)
         for bit in range(WIDTH):
             match = column(columns, f"v(match{bit})")
             before = sample(time, match, clk_rise) > vdd / 2
-            after = sample(time, match, end - SETTLED_BEFORE_EDGE) > vdd / 2
+            after = sample(time, match, end - settled_before) > vdd / 2
             want = bool((vector >> bit) & 1)
             if after != want:
-                raise WaveformError(f"MATCH{bit} reads {int(after)} after the search at {edge:.4e} s, expected {int(want)}")
+                if strict:
+                    raise WaveformError(f"MATCH{bit} reads {int(after)} after the search at {edge:.4e} s, "
+                                        f"expected {int(want)}")
+                continue
             if before == after:
+                if crossing(time, match, vdd / 2, clk_rise, end, not before) is not None:
+                    crossings += 1
                 continue
             valid = crossing(time, match, vdd / 2, clk_rise, end, after)
             if valid is None:
                 raise WaveformError(f"MATCH{bit} changes without a crossing after {edge:.4e} s")
-            delays.append(valid - clk_rise)
-    if not delays:
+            edges.append(Edge(number, bit, clk_rise, valid, after))
+    if not edges:
         raise WaveformError("no MATCH output changed in any search")
-    return delays
+    return edges, crossings
+
+
+def search_times(columns, searches, vdd, strict=True, settled_before=SETTLED_BEFORE_EDGE):
+    """Delay from each CLK rise to every MATCH output that changes in that search."""
+    edges, _ = output_edges(columns, searches, vdd, strict, settled_before)
+    return [edge.valid - edge.clk for edge in edges]
+
+
+def ole_to_match(columns, searches, edges, vdd):
+    """Slowest delay (s) from OLE rising to a MATCH output rising and to one
+    falling, over every search; None for a direction with no edge."""
+    time = next(iter(columns.values()))
+    worst = {True: None, False: None}
+    for edge in edges:
+        _, end, _ = searches[edge.search]
+        ole = first_crossing(columns, "v(xdut.ole)", vdd / 2, edge.clk, end, True, "OLE")
+        if edge.valid < ole:
+            raise WaveformError(f"MATCH{edge.bit} changes before OLE opens after {edge.clk:.4e} s")
+        delay = edge.valid - ole
+        if worst[edge.rising] is None or delay > worst[edge.rising]:
+            worst[edge.rising] = delay
+    return worst[True], worst[False]
+
+
+def previous_cycle(edges, previous):
+    """Largest difference (s) between the slowest edge of one direction after
+    an idle cycle and the slowest of that direction back to back."""
+    slowest = {}
+    for edge in edges:
+        key = (edge.rising, previous[edge.search])
+        slowest[key] = max(slowest.get(key, 0.0), edge.valid - edge.clk)
+    differences = [abs(slowest[(rising, "idle")] - slowest[(rising, "busy")])
+                   for rising in (True, False) if (rising, "idle") in slowest and (rising, "busy") in slowest]
+    if not differences:
+        raise WaveformError("no direction has edges both after an idle cycle and back to back")
+    return max(differences)
 
 
 def window_average_peak(time, values, start, stop, window=WINDOW):
@@ -167,40 +233,43 @@ def crossing_of(columns, values, start, stop, label):
     return found
 
 
-def chain(columns, searches, vdd, word=CHAIN_WORD):
-    """Steps of the search-time chain (s) for a full-match search followed by
-    a search in which every word misses, taken on one word and the replica."""
-    if len(searches) < 2:
-        raise WaveformError("the chain needs a full-match search and a miss after it")
-    (edge, end, vector), (miss_edge, miss_end, miss_vector) = searches[0], searches[1]
-    if not (vector >> word) & 1 or (miss_vector >> word) & 1:
-        raise WaveformError(f"word {word} must match in the first search and miss in the second")
+def chain(columns, searches, vdd, edges, word=CHAIN_WORD):
+    """Steps of the search-time chain (s) of the slowest search, ending at
+    its slowest MATCH edge, with the word comparator of word in the slowest
+    search where that word matches."""
     half = vdd / 2
-    clk = clock_rise(columns, edge, vdd)
+    slowest = max(edges, key=lambda edge: edge.valid - edge.clk)
+    edge, end, _ = searches[slowest.search]
+    clk = slowest.clk
     evaluate = first_crossing(columns, "v(xdut.eval)", half, clk, end, True, "EVAL")
     reset_off = first_crossing(columns, "v(xdut.mlrst)", half, clk - 1e-9, end, False, "MLRST")
-    line = f"v(xdut.xarray.ml{word})"
-    above_ref = crossing_of(columns, difference(columns, line, "v(xdut.vref)"), evaluate, end,
-                            f"ML{word} crossing VREF")
-    compared = first_crossing(columns, f"v(xdut.xarray.cmp{word})", half, above_ref, end, True, f"CMP{word}")
     above_trip = crossing_of(columns, difference(columns, "v(xdut.xarray.mlr)", "v(xdut.vtrip)"), evaluate, end,
                              "replica line crossing VTRIP")
     trip = first_crossing(columns, "v(xdut.trip)", half, above_trip, end, True, "TRIP")
     ole = first_crossing(columns, "v(xdut.ole)", half, trip, end, True, "OLE")
-    rise = first_crossing(columns, f"v(match{word})", half, ole, end, True, f"MATCH{word}")
+    steps = {"search": slowest.search + 1,
+             "clk_to_eval": evaluate - clk,
+             "mlrst_after_eval": reset_off - evaluate,
+             "eval_to_vtrip": above_trip - evaluate,
+             "replica_comparator": trip - above_trip,
+             "trip_to_ole": ole - trip,
+             "ole_to_match": slowest.valid - ole}
 
-    miss_clk = clock_rise(columns, miss_edge, vdd)
-    miss_ole = first_crossing(columns, "v(xdut.ole)", half, miss_clk, miss_end, True, "OLE")
-    fall = first_crossing(columns, f"v(match{word})", half, miss_ole, miss_end, False, f"MATCH{word}")
-    return {"clk_to_eval": evaluate - clk,
-            "mlrst_after_eval": reset_off - evaluate,
-            "eval_to_vref": above_ref - evaluate,
-            "comparator": compared - above_ref,
-            "eval_to_vtrip": above_trip - evaluate,
-            "replica_comparator": trip - above_trip,
-            "trip_to_ole": ole - trip,
-            "ole_to_match_rise": rise - ole,
-            "ole_to_match_fall": fall - miss_ole}
+    line = f"v(xdut.xarray.ml{word})"
+    compared = None
+    for edge, end, vector in searches:
+        if not (vector >> word) & 1:
+            continue
+        evaluate = first_crossing(columns, "v(xdut.eval)", half, clock_rise(columns, edge, vdd), end, True, "EVAL")
+        above_ref = crossing_of(columns, difference(columns, line, "v(xdut.vref)"), evaluate, end,
+                                f"ML{word} crossing VREF")
+        output = first_crossing(columns, f"v(xdut.xarray.cmp{word})", half, above_ref, end, True, f"CMP{word}")
+        if compared is None or output - above_ref > compared[1]:
+            compared = (above_ref - evaluate, output - above_ref)
+    if compared is None:
+        raise WaveformError(f"word {word} matches in no search")
+    steps["eval_to_vref"], steps["comparator"] = compared
+    return steps
 
 
 def lines_at_eval(columns, searches, vdd):
@@ -247,7 +316,21 @@ def main(argv):
         table, expected_path, vdd = os.path.join(run, "search.txt"), "build/stim/search_expect.txt", float(vdd)
     columns = read_table(table)
     searches = read_expected(expected_path)
-    print(f"search_ns = {max(search_times(columns, searches, vdd)) * 1e9:.4f}")
+    previous = read_previous(expected_path)
+    edges, crossings = output_edges(columns, searches, vdd)
+    print(f"search_ns = {max(edge.valid - edge.clk for edge in edges) * 1e9:.4f}")
+    for number in range(len(searches)):
+        delays = [edge.valid - edge.clk for edge in edges if edge.search == number]
+        if delays:
+            print(f"search_ns_{number + 1} = {max(delays) * 1e9:.4f}")
+    print(f"hold_crossings = {crossings}")
+    rise, fall = ole_to_match(columns, searches, edges, vdd)
+    if rise is None or fall is None:
+        raise WaveformError("the searches need MATCH edges of both directions")
+    print(f"ole_to_match_rise_ns = {rise * 1e9:.4f}")
+    print(f"ole_to_match_fall_ns = {fall * 1e9:.4f}")
+    print(f"ole_to_match_skew_ps = {abs(fall - rise) * 1e12:.1f}")
+    print(f"previous_cycle_ps = {previous_cycle(edges, previous) * 1e12:.1f}")
     print(f"peak_over_mean_pct = {peak_over_mean(columns, searches):.3f}")
 
     events = latch_events(columns, searches, vdd)
@@ -258,7 +341,9 @@ def main(argv):
         print(f"done_to_ole_ns_{number} = {(event['ole'] - event['done']) * 1e9:.4f}")
         print(f"done_to_mlrst_ns_{number} = {(event['mlrst'] - event['done']) * 1e9:.4f}")
 
-    for step, seconds in chain(columns, searches, vdd).items():
+    steps = chain(columns, searches, vdd, edges)
+    print(f"chain_search = {steps.pop('search')}")
+    for step, seconds in steps.items():
         print(f"chain_{step}_ns = {seconds * 1e9:.4f}")
     print(f"lines_at_eval_mv = {lines_at_eval(columns, searches, vdd) * 1e3:.2f}")
     print(f"miss_over_vref_mv = {miss_over_reference(columns, searches, events, vdd) * 1e3:.2f}")

@@ -69,7 +69,7 @@ def test_half_supply_threshold(tmp_path):
 
 
 def test_pattern_expects_fifteen_matches_each_search():
-    _, samples, _ = pattern.build()
+    _, samples, _, _ = pattern.build()
     assert len(samples) == 16
     for j, (_, vector) in enumerate(samples):
         assert vector == 0xFFFF ^ (1 << j)
@@ -103,7 +103,7 @@ def test_garbled_expected_file_fails(tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_writes_keep_their_order_and_complementary_neighbours():
-    _, _, writes = pattern.build()
+    _, _, writes, _ = pattern.build()
     assert [address for _, _, address in writes] == pattern.WRITE_ORDER
     for first, second in ((7, 8), (15, 0)):
         assert pattern.WRITE_ORDER.index(second) == pattern.WRITE_ORDER.index(first) + 1
@@ -111,7 +111,7 @@ def test_writes_keep_their_order_and_complementary_neighbours():
 
 
 def test_write_cycles_follow_each_other_before_the_searches():
-    stim, samples, writes = pattern.build()
+    stim, samples, writes, _ = pattern.build()
     for (start, stop, _), (next_start, _, _) in zip(writes, writes[1:]):
         assert stop - start == pytest.approx(PERIOD, abs=1e-15)
         assert next_start == stop
@@ -225,3 +225,75 @@ def test_bench_run_prints_the_word_line_figure(tmp_path, monkeypatch, capsys):
     assert capsys.readouterr().out.split("\n")[:3] == ["wrong_bits = 0", "checked_bits = 16", "wl_unaddressed_v = 0.07"]
     pattern_check.main(["pattern"])
     assert "wl_unaddressed_v" not in capsys.readouterr().out
+
+
+# ------------------------------------------------------------------------------
+# Search time of every search
+# ------------------------------------------------------------------------------
+
+def clocked(vectors, delays, period=10e-9, first=5e-9, step=20e-12):
+    """Columns with CLK rising at first + k periods and MATCH changing to
+    vectors[k] delays[k] after that edge (bit 0 of each delays entry, given
+    as {bit: delay}, default 1 ns), on a fine grid."""
+    stop = first + len(vectors) * period + 1e-9
+    time = [k * step for k in range(int(round(stop / step)) + 1)]
+    columns = {"time": time}
+    columns["v(clk)"] = [VDD if any(0 <= t - (first + k * period) < period / 2 for k in range(len(vectors))) else 0.0
+                         for t in time]
+    for bit in range(16):
+        levels = []
+        for t in time:
+            level = 0
+            for k, vector in enumerate(vectors):
+                if t >= first + k * period + delays[k].get(bit, 1e-9):
+                    level = (vector >> bit) & 1
+            levels.append(VDD * level)
+        columns[f"v(match{bit})"] = levels
+    return columns
+
+
+def test_slowest_search_known_answer():
+    columns = clocked([0xFFFE, 0xFFFD], [{}, {0: 2.7e-9}])
+    searches = [(5e-9, 15e-9, 0xFFFE), (15e-9, 25e-9, 0xFFFD)]
+    assert pattern_check.slowest_search(columns, searches, VDD) == pytest.approx(2.7e-9, abs=25e-12)
+
+
+@pytest.mark.parametrize("late", [0, 1])
+def test_slowest_search_found_in_either_order(late):
+    # bit 5 rises in the first search, bit 0 in the second
+    delays = [{5: 1.4e-9}, {0: 1.4e-9}]
+    delays[late] = {(5, 0)[late]: 2.9e-9}
+    columns = clocked([0xFFFE, 0xFFFD], delays)
+    searches = [(5e-9, 15e-9, 0xFFFE), (15e-9, 25e-9, 0xFFFD)]
+    assert pattern_check.slowest_search(columns, searches, VDD) == pytest.approx(2.9e-9, abs=25e-12)
+
+
+def test_wrong_output_is_not_timed():
+    # bit 3 should fall in the second search but never does
+    columns = clocked([0xFFFE, 0xFFFE], [{}, {}])
+    searches = [(5e-9, 15e-9, 0xFFFE), (15e-9, 25e-9, 0xFFF6)]
+    assert pattern_check.slowest_search(columns, searches, VDD) == pytest.approx(1.0e-9, abs=25e-12)
+
+
+def test_timed_run_without_clock_fails(tmp_path, monkeypatch):
+    stim = tmp_path / "build" / "stim"
+    stim.mkdir(parents=True)
+    (stim / "pattern_expect.txt").write_text("14e-9 fffe\n")
+    (stim / "pattern_timed.txt").write_text("5e-9 15e-9 fffe\n")
+    columns = clocked([0xFFFE], [{}])
+    del columns["v(clk)"]
+    names = list(columns)
+    rows = zip(*columns.values())
+    (tmp_path / "pattern.txt").write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.6e}" for v in row)
+                                                                           for row in rows) + "\n")
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    with pytest.raises(WaveformError, match=r"no column v\(clk\)"):
+        pattern_check.main(["pattern", "--timed"])
+
+
+def test_garbled_timed_searches_fail(tmp_path):
+    (tmp_path / "timed.txt").write_text("5e-9 15e-9\n")
+    with pytest.raises(WaveformError, match="expected"):
+        pattern_check.read_searches(tmp_path / "timed.txt")

@@ -235,15 +235,14 @@ def chain_table(miss_peak=0.10, line_start=0.0):
     columns["v(xdut.trip)"] = both(CHAIN["trip"], 1.0e-9)
     columns["v(xdut.ole)"] = both(CHAIN["ole"], 0.6e-9)
     columns["v(xdut.xarray.cmp0)"] = pulse(first + CHAIN["cmp"], first + 4e-9)
-    columns["v(match0)"] = pulse(first + CHAIN["match"], second + CHAIN["ole"] + 0.25e-9)
+    for bit in range(16):
+        columns[f"v(match{bit})"] = pulse(first + CHAIN["match"], second + CHAIN["ole"] + 0.25e-9)
     columns["v(xdut.vref)"] = [VREF] * len(time)
     columns["v(xdut.vtrip)"] = [VTRIP] * len(time)
 
-    evaluate = first + CHAIN["eval"]
-
     def matching(t):
         if first < t < first + 4e-9:
-            return line_start + max(t - evaluate, 0.0) * SLOPE
+            return line_start + max(t - first - CHAIN["eval"], 0.0) * SLOPE
         return line_start
 
     def missing(t):
@@ -252,38 +251,136 @@ def chain_table(miss_peak=0.10, line_start=0.0):
             return miss_peak * min((t - second - CHAIN["eval"]) / 0.3e-9, 1.0)
         return matching(t)
 
+    def replica(t):
+        for edge in (first, second):
+            if edge < t < edge + 4e-9:
+                return line_start + max(t - edge - CHAIN["eval"], 0.0) * SLOPE * 0.5
+        return line_start
+
     for word in range(16):
         columns[f"v(xdut.xarray.ml{word})"] = [missing(t) for t in time]
-    columns["v(xdut.xarray.mlr)"] = [matching(t) * 0.5 for t in time]
+    columns["v(xdut.xarray.mlr)"] = [replica(t) for t in time]
     return columns, [(first, 9e-9, 0xFFFF), (second, 19e-9, 0x0000)]
 
 
 def test_chain_known_answer():
+    # the fall in the second search (OLE + 0.25 ns) is the slowest edge
     columns, searches = chain_table()
-    steps = measure.chain(columns, searches, VDD)
+    edges, _ = measure.output_edges(columns, searches, VDD)
+    steps = measure.chain(columns, searches, VDD, edges)
+    assert steps["search"] == 2
     assert steps["clk_to_eval"] == pytest.approx(CHAIN["eval"], abs=5e-12)
     assert steps["mlrst_after_eval"] == pytest.approx(CHAIN["mlrst"] - CHAIN["eval"], abs=5e-12)
-    assert steps["eval_to_vref"] == pytest.approx(VREF / SLOPE, abs=5e-12)
-    assert steps["comparator"] == pytest.approx(CHAIN["cmp"] - CHAIN["eval"] - VREF / SLOPE, abs=5e-12)
     assert steps["eval_to_vtrip"] == pytest.approx(VTRIP / (SLOPE * 0.5), abs=5e-12)
     assert steps["replica_comparator"] == pytest.approx(CHAIN["trip"] - CHAIN["eval"] - VTRIP / (SLOPE * 0.5),
                                                         abs=5e-12)
     assert steps["trip_to_ole"] == pytest.approx(CHAIN["ole"] - CHAIN["trip"], abs=5e-12)
-    assert steps["ole_to_match_rise"] == pytest.approx(CHAIN["match"] - CHAIN["ole"], abs=5e-12)
-    assert steps["ole_to_match_fall"] == pytest.approx(0.25e-9, abs=5e-12)
+    assert steps["ole_to_match"] == pytest.approx(0.25e-9, abs=5e-12)
+    assert steps["eval_to_vref"] == pytest.approx(VREF / SLOPE, abs=5e-12)
+    assert steps["comparator"] == pytest.approx(CHAIN["cmp"] - CHAIN["eval"] - VREF / SLOPE, abs=5e-12)
 
 
-def test_chain_refuses_a_first_search_that_misses():
+def test_chain_follows_the_slowest_search():
+    # a rise at OLE + 0.5 ns in the first search makes it the slowest
     columns, searches = chain_table()
-    with pytest.raises(WaveformError, match="must match"):
-        measure.chain(columns, [searches[1], searches[0]], VDD)
+    time = columns["time"]
+    slow = ramp(time, 1e-9 + CHAIN["ole"] + 0.5e-9 - 50e-12, 0, VDD)
+    columns["v(match7)"] = [a - b for a, b in zip(slow, ramp(time, 11e-9 + CHAIN["ole"] + 0.2e-9 - 50e-12, 0, VDD))]
+    edges, _ = measure.output_edges(columns, searches, VDD)
+    steps = measure.chain(columns, searches, VDD, edges)
+    assert steps["search"] == 1
+    assert steps["ole_to_match"] == pytest.approx(0.5e-9, abs=5e-12)
+
+
+def test_chain_needs_a_matching_search_of_its_word():
+    columns, searches = chain_table()
+    edges, _ = measure.output_edges(columns, searches, VDD)
+    with pytest.raises(WaveformError, match="matches in no search"):
+        measure.chain(columns, [searches[0][:2] + (0xFFFE,), searches[1]], VDD, edges)
 
 
 def test_chain_without_trip_fails():
     columns, searches = chain_table()
+    edges, _ = measure.output_edges(columns, searches, VDD)
     columns["v(xdut.trip)"] = [0.0] * len(columns["time"])
     with pytest.raises(WaveformError, match="no TRIP"):
-        measure.chain(columns, searches, VDD)
+        measure.chain(columns, searches, VDD, edges)
+
+
+# ------------------------------------------------------------------------------
+# Output edges both ways, holding outputs and the previous cycle
+# ------------------------------------------------------------------------------
+
+def test_ole_to_match_known_answer_both_ways():
+    columns, searches = chain_table()
+    edges, _ = measure.output_edges(columns, searches, VDD)
+    rise, fall = measure.ole_to_match(columns, searches, edges, VDD)
+    assert rise == pytest.approx(CHAIN["match"] - CHAIN["ole"], abs=5e-12)
+    assert fall == pytest.approx(0.25e-9, abs=5e-12)
+
+
+def test_slowest_fall_found_in_either_order():
+    for slow, quick in ((2, 13), (13, 2)):
+        columns, searches = chain_table()
+        time = columns["time"]
+        rise = ramp(time, 1e-9 + CHAIN["match"] - 50e-12, 0, VDD)
+        for bit, late in ((slow, 0.45e-9), (quick, 0.30e-9)):
+            fall = ramp(time, 11e-9 + CHAIN["ole"] + late - 50e-12, 0, VDD)
+            columns[f"v(match{bit})"] = [a - b for a, b in zip(rise, fall)]
+        edges, _ = measure.output_edges(columns, searches, VDD)
+        assert measure.ole_to_match(columns, searches, edges, VDD)[1] == pytest.approx(0.45e-9, abs=5e-12)
+
+
+def test_holding_output_that_crosses_counts():
+    # MATCH5 stays high through the second search but dips to 0.2 V for 300 ps
+    columns, searches = chain_table()
+    time = columns["time"]
+    columns["v(match5)"] = [VDD if not 13e-9 <= t <= 13.3e-9 else 0.2 for t in time]
+    searches = [searches[0], searches[1][:2] + (0x0020,)]
+    columns["v(match5)"] = [0.0 if t < 2.3e-9 else v for t, v in zip(time, columns["v(match5)"])]
+    _, crossings = measure.output_edges(columns, searches, VDD)
+    assert crossings == 1
+
+
+def test_holding_output_that_stays_does_not_count():
+    columns, searches = chain_table()
+    time = columns["time"]
+    columns["v(match5)"] = [0.0 if t < 2.3e-9 else (VDD if not 13e-9 <= t <= 13.3e-9 else 0.7) for t in time]
+    searches = [searches[0], searches[1][:2] + (0x0020,)]
+    _, crossings = measure.output_edges(columns, searches, VDD)
+    assert crossings == 0
+
+
+def previous_edges(idle, busy):
+    """Rising edges: one after an idle cycle with delay idle, one back to back with delay busy."""
+    return [measure.Edge(0, 0, 1e-9, 1e-9 + idle, True), measure.Edge(1, 0, 11e-9, 11e-9 + busy, True)]
+
+
+def test_previous_cycle_known_answer_in_either_order():
+    assert measure.previous_cycle(previous_edges(2.3e-9, 2.2e-9), ["idle", "busy"]) == pytest.approx(0.1e-9)
+    assert measure.previous_cycle(previous_edges(2.2e-9, 2.3e-9), ["idle", "busy"]) == pytest.approx(0.1e-9)
+
+
+def test_previous_cycle_keeps_directions_apart():
+    # a fall after an idle cycle is not compared with a rise back to back
+    edges = [measure.Edge(0, 0, 1e-9, 3.0e-9, False), measure.Edge(1, 0, 11e-9, 13.2e-9, True),
+             measure.Edge(2, 0, 21e-9, 23.1e-9, False)]
+    assert measure.previous_cycle(edges, ["idle", "busy", "busy"]) == pytest.approx(0.1e-9)
+
+
+def test_previous_cycle_without_both_kinds_fails():
+    with pytest.raises(WaveformError, match="both after an idle cycle and back to back"):
+        measure.previous_cycle(previous_edges(2.3e-9, 2.2e-9), ["busy", "busy"])
+
+
+def test_previous_cycle_labels_garbled_or_missing_fail(tmp_path):
+    (tmp_path / "a.txt").write_text("1e-9 11e-9 ffff idle\n11e-9 21e-9 0000 later\n")
+    with pytest.raises(WaveformError, match="expected"):
+        measure.read_previous(tmp_path / "a.txt")
+    (tmp_path / "b.txt").write_text("1e-9 11e-9 ffff idle\n11e-9 21e-9 0000\n")
+    with pytest.raises(WaveformError, match="previous cycle"):
+        measure.read_previous(tmp_path / "b.txt")
+    assert measure.read_expected(tmp_path / "b.txt")[1] == (11e-9, 21e-9, 0)
 
 
 def test_lines_at_eval_known_answer():
