@@ -179,9 +179,15 @@ cmatch  MATCH   VSS 15f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(clk) v(eval) v(sense) v(ole) v(match) v(cmp) v(ml) v(mlr) v(vref) v(vtrip)
+save v(vdd) v(clk) v(eval) v(sense) v(ole) v(match) v(cmp) v(trip) v(ml) v(mlr) v(vref) v(vtrip)
 + @n.xload1.xmsrc.nsg13_lv_pmos[ids] @n.xbias.xmst2.nsg13_lv_nmos[ids]
-tran 0.25n $&t_stop
+
+* Steps are capped at 100 ps. At 250 ps one step carried the word's, the
+* replica's and the load comparators through their whole decision, the next
+* step then failed to converge (fast samples 1, 17 and 19), and the levels at
+* SENSE were interpolated across it. Under 100, 50 and 25 ps caps the margin
+* at typ agrees within 0.05 mV.
+tran 0.25n $&t_stop 0 100p
 
 * source currents, read before the first search
 let iml_a    = @n.xload1.xmsrc.nsg13_lv_pmos[ids]
@@ -194,6 +200,6 @@ echo "ml_current_ua = $&ml_current_ua"
 echo "ladder_ua = $&ladder_ua"
 
 * waveforms for scripts/margin.py
-wrdata margin.txt v(vdd) v(clk) v(eval) v(sense) v(ole) v(match) v(cmp) v(ml) v(mlr) v(vref) v(vtrip)
+wrdata margin.txt v(vdd) v(clk) v(eval) v(sense) v(ole) v(match) v(cmp) v(trip) v(ml) v(mlr) v(vref) v(vtrip)
 .endc
 .end

@@ -150,6 +150,17 @@ def offset(columns, marks, vdd):
     return 0.5 * (at_up + at_down), at_up - at_down
 
 
+def replica_after_word(columns, edge, vdd):
+    """Time from the word's comparator rising to the replica's TRIP rising in the match search."""
+    time = columns["time"]
+    half = vdd / 2
+    end = edge + PERIOD
+    clk = need(crossing(time, column(columns, "v(clk)"), half, edge - 1e-9, end, True), f"CLK edge near {edge:.4e} s")
+    word = need(crossing(time, column(columns, "v(cmp)"), half, clk, end, True), f"CMP rise after {clk:.4e} s")
+    replica = need(crossing(time, column(columns, "v(trip)"), half, clk, end, True), f"TRIP rise after {clk:.4e} s")
+    return replica - word
+
+
 def figures(columns, marks):
     vdd = max(column(columns, "v(vdd)"))
     match = search_figures(columns, marks["match_edge"], vdd, True)
@@ -170,6 +181,7 @@ def figures(columns, marks):
         "ml_start_mv": max(match["start"], miss["start"]) * 1e3,
         "match_out_ns": match["out_ns"],
         "miss_out_ns": miss["out_ns"],
+        "replica_after_word_ps": replica_after_word(columns, marks["match_edge"], vdd) * 1e12,
     }
 
 

@@ -84,6 +84,7 @@ VREF = 0.240
 MATCH_AT_SENSE = 0.400
 MISS_AT_SENSE = 0.120
 SENSE_DELAY = 1.8e-9
+TRIP_DELAY = 1.45e-9
 
 
 def ramp(t, t0, t1, v0, v1):
@@ -98,15 +99,16 @@ def pulse(t, rise, fall, level=VDD):
     return level if rise <= t < fall else 0.0
 
 
-def record(offset=0.010, miss_level=MISS_AT_SENSE, vref_miss=VREF, pull_down=0.0, lag=0.0):
+def record(offset=0.010, miss_level=MISS_AT_SENSE, vref_miss=VREF, pull_down=0.0, lag=0.0, trip_delay=TRIP_DELAY):
     """One match and one miss search, then the sweep, with the comparator offset given.
 
     pull_down takes that share of the probed line's level off it, as the
-    reset device does, and the comparator answers lag seconds late.
+    reset device does, and the comparator answers lag seconds late. The
+    replica's TRIP rises trip_delay after CLK in both searches.
     """
     marks = margin.times(margin.build())
     edges = (marks["match_edge"], marks["miss_edge"])
-    names = ["time", "v(vdd)", "v(clk)", "v(eval)", "v(sense)", "v(ole)", "v(match)", "v(cmp)",
+    names = ["time", "v(vdd)", "v(clk)", "v(eval)", "v(sense)", "v(ole)", "v(match)", "v(cmp)", "v(trip)",
              "v(ml)", "v(mlr)", "v(vref)", "v(vtrip)"]
     columns = {name: [] for name in names}
     step = 10e-12
@@ -134,7 +136,8 @@ def record(offset=0.010, miss_level=MISS_AT_SENSE, vref_miss=VREF, pull_down=0.0
         eval_ = max(pulse(t, e + 0.4e-9, e + 3e-9) for e in edges)
         sense_ = max(pulse(t, e + SENSE_DELAY, e + 4e-9) for e in edges)
         ole = max(pulse(t, e + SENSE_DELAY, e + 2.5e-9) for e in edges)
-        row = [t, VDD, clk, eval_, sense_, ole, match, comparator, ml, 0.0, vref, vref + 0.02]
+        trip = max(pulse(t, e + trip_delay, e + 3e-9) for e in edges)
+        row = [t, VDD, clk, eval_, sense_, ole, match, comparator, trip, ml, 0.0, vref, vref + 0.02]
         for name, value in zip(names, row):
             columns[name].append(value)
         t += step
@@ -196,6 +199,47 @@ def test_reference_move_between_searches():
     values = margin.figures(columns, marks)
     assert values["vref_move_mv"] == pytest.approx(20, abs=0.5)
     assert values["miss_mv"] == pytest.approx(100, abs=1)
+
+
+# ------------------------------------------------------------------------------
+# Replica after the word
+# ------------------------------------------------------------------------------
+# The record's match line ramps from 0 to MATCH_AT_SENSE between 0.4 ns after
+# CLK and SENSE_DELAY, so the word's comparator rises where the line passes
+# VREF plus the offset.
+
+def word_rise(offset):
+    return 0.4e-9 + (SENSE_DELAY - 0.4e-9) * (VREF + offset) / MATCH_AT_SENSE
+
+
+def test_replica_after_word_known_answer():
+    columns, marks = record()
+    expected = (TRIP_DELAY - word_rise(0.010)) * 1e12
+    assert expected == pytest.approx(175, abs=0.5)
+    assert margin.figures(columns, marks)["replica_after_word_ps"] == pytest.approx(expected, abs=10)
+
+
+def test_replica_before_word_is_negative():
+    columns, marks = record(offset=0.040, trip_delay=1.2e-9)
+    expected = (1.2e-9 - word_rise(0.040)) * 1e12
+    assert expected == pytest.approx(-180, abs=0.5)
+    assert margin.figures(columns, marks)["replica_after_word_ps"] == pytest.approx(expected, abs=10)
+
+
+def test_replica_order_is_read_in_the_match_search():
+    columns, marks = record()
+    # a TRIP that never rises in the match search must not be taken from the miss search
+    first_miss = marks["miss_edge"]
+    columns["v(trip)"] = [v if t >= first_miss else 0.0 for t, v in zip(columns["time"], columns["v(trip)"])]
+    with pytest.raises(WaveformError):
+        margin.figures(columns, marks)
+
+
+def test_missing_trip_column_fails():
+    columns, marks = record()
+    del columns["v(trip)"]
+    with pytest.raises(WaveformError):
+        margin.figures(columns, marks)
 
 
 def test_missing_comparator_flip_fails():
