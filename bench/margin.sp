@@ -182,11 +182,16 @@ set wr_vecnames
 save v(vdd) v(clk) v(eval) v(sense) v(ole) v(match) v(cmp) v(trip) v(ml) v(mlr) v(vref) v(vtrip)
 + @n.xload1.xmsrc.nsg13_lv_pmos[ids] @n.xbias.xmst2.nsg13_lv_nmos[ids]
 
-* Steps are capped at 100 ps. At 250 ps one step carried the word's, the
-* replica's and the load comparators through their whole decision, the next
-* step then failed to converge (fast samples 1, 17 and 19), and the levels at
-* SENSE were interpolated across it. Under 100, 50 and 25 ps caps the margin
-* at typ agrees within 0.05 mV.
+* Steps are capped at 100 ps. Without the cap the steps grow to 250 ps between
+* edges, one step then carries a comparator rail to rail (the word's
+* in the match search of fast sample 1, the loads' as the reset empties their
+* lines in sample 19), and every retry of the next step fails down to the
+* smallest step. The node named in the stop is only the first one that fails
+* the convergence test (clk in sample 1, se in sample 19). Damping the
+* trapezoidal rule (xmu 0.45) let both samples finish uncapped, but sample 1
+* then read its one-bit miss 52 mV high, so the cap is there for the levels at
+* SENSE as much as for the stop. Under 100, 50 and 25 ps caps the margin at
+* typ agrees within 0.05 mV.
 tran 0.25n $&t_stop 0 100p
 
 * source currents, read before the first search
