@@ -28,24 +28,23 @@ set devices {
    MPMD        n     0.6    0.3    PM       PM       VSS      VSS
    MPMO        n     0.6    0.3    PA       PM       VSS      VSS
    MCVP        p     0.15   0.4    CVN      PA       VDD      VDD
-   MCVN        n     0.4    0.13   CVN      PA       VSS      VSS
+   MCVN        n     1      0.13   CVN      PA       VSS      VSS
    MCMPP       p     2      0.13   CMP      CVN      VDD      VDD
    MCMPN       n     1      0.13   CMP      CVN      VSS      VSS
-   XOLB.MP     p     0.6    0.13   OLEB     OLE      VDD      VDD
-   XOLB.MN     n     0.3    0.13   OLEB     OLE      VSS      VSS
-   MDP1        p     2      0.13   NDP      CMP      VDD      VDD
-   MDP2        p     2      0.13   DL       OLEB     NDP      VDD
+   MUPN        n     1      0.13   UPB      OLE      CMP      VSS
+   MUPP        p     0.3    0.13   UPB      OLE      VDD      VDD
+   MDP         p     2.5    0.13   DL       UPB      VDD      VDD
    MDN2        n     1.5    0.13   DL       OLE      NDN      VSS
    MDN1        n     1.5    0.13   NDN      CMP      VSS      VSS
    MOUTP       p     2      0.13   MATCH    DL       VDD      VDD
-   MOUTN       n     1      0.13   MATCH    DL       VSS      VSS
-   XCLR.MPB    p     1.2    0.13   XCLR.PS  MCLR     VDD      VDD
-   XCLR.MPA    p     1.2    0.13   NQ       DL       XCLR.PS  VDD
-   XCLR.MNA    n     0.3    0.13   NQ       DL       VSS      VSS
-   XCLR.MNB    n     0.3    0.13   NQ       MCLR     VSS      VSS
+   MOUTN       n     2      0.13   MATCH    DL       VSS      VSS
+   MCLRPB      p     0.6    0.13   NCLR     MCLR     VDD      VDD
+   MCLRPA      p     0.6    0.13   NQ       DL       NCLR     VDD
+   MCLRNA      n     0.3    0.13   NQ       DL       VSS      VSS
+   MCLRNB      n     0.3    0.13   NQ       MCLR     VSS      VSS
    XQB.MP      p     0.6    0.13   QB       NQ       VDD      VDD
    XQB.MN      n     0.3    0.13   QB       NQ       VSS      VSS
-   MFBN        n     0.15   0.13   QB       OLEB     DL       VSS
+   MFBN        n     0.15   0.13   QB       UPB      DL       VSS
    MFBP        p     0.15   0.13   DL       OLE      QB       VDD
 }
 
@@ -63,9 +62,9 @@ set order {
    MSRC MPT
    pair
    MPMD MPMO MCVN MCMPN
-   MCVP MCMPP XOLB.MP MDP1 MDP2
-   XOLB.MN MDN2 MDN1 MFBN XCLR.MNB XCLR.MNA XQB.MN MOUTN
-   MFBP XCLR.MPB XCLR.MPA XQB.MP MOUTP
+   MCVP MCMPP MUPP MDP
+   MUPN MDN2 MDN1 MFBN MCLRNB MCLRNA XQB.MN MOUTN
+   MFBP MCLRPB MCLRPA XQB.MP MOUTP
 }
 
 # Lines that run through the column on metal 3, and outputs on metal 3 stubs

@@ -155,14 +155,14 @@ C {lab_pin.sym} 1380 0 2 0 {name=l62 lab=PA}
 C {lab_pin.sym} 1420 30 0 0 {name=l63 lab=CVN}
 C {lab_pin.sym} 1420 0 0 0 {name=l64 lab=VDD}
 T {MCVP 0.15/0.4: weak pull-up, so PA from a common mode of 0.1 V still flips the converter at sf} 1490 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MCVN l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.136p ad=0.136p ps=1.48u pd=1.48u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MCVN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1420 170 0 0 {name=l65 lab=CVN}
 C {lab_pin.sym} 1380 200 2 0 {name=l66 lab=PA}
 C {lab_pin.sym} 1420 230 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 1420 200 0 0 {name=l68 lab=VSS}
-T {MCVN 0.4/0.13: sets the threshold, small gate on PA} 1490 190 0 0 0.2 0.2 {}
+T {MCVN 1/0.13: threshold well under the ceiling of PA at fast, where the offset came from} 1490 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 400 0 0 {name=MCMPP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -180,87 +180,114 @@ C {lab_pin.sym} 1420 630 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 1420 600 0 0 {name=l76 lab=VSS}
 T {MCMPN 1/0.13: half of p} 1490 590 0 0 0.2 0.2 {}
 T {output latch} 2800 -240 0 0 0.3 0.3 {}
-T {A clocked inverter drives DL hard both ways while OLE is high, and MATCH is an inverter of DL. MCLR clears through the latch NOR and the keeper, which is closed whenever MCLR can rise} 2800 -210 0 0 0.2 0.2 {}
-C {tcam_inv.sym} 2800 20 0 0 {name=XOLB}
-C {lab_pin.sym} 2720 0 0 0 {name=l77 lab=OLE}
-C {lab_pin.sym} 2880 0 0 0 {name=l78 lab=OLEB}
-C {lab_pin.sym} 2880 20 0 0 {name=l79 lab=VDD}
-C {lab_pin.sym} 2880 40 0 0 {name=l80 lab=VSS}
-T {XOLB: enable complement} 2950 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 200 0 0 {name=MDP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
-format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2820 170 0 0 {name=l81 lab=VDD}
-C {lab_pin.sym} 2780 200 2 0 {name=l82 lab=CMP}
-C {lab_pin.sym} 2820 230 0 0 {name=l83 lab=NDP}
-C {lab_pin.sym} 2820 200 0 0 {name=l84 lab=VDD}
-T {MDP1 2/0.13: data pull-up} 2890 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 400 0 0 {name=MDP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
-format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2820 370 0 0 {name=l85 lab=NDP}
-C {lab_pin.sym} 2780 400 2 0 {name=l86 lab=OLEB}
-C {lab_pin.sym} 2820 430 0 0 {name=l87 lab=DL}
-C {lab_pin.sym} 2820 400 0 0 {name=l88 lab=VDD}
-T {MDP2 2/0.13: enable, next to DL} 2890 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 600 0 0 {name=MDN2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.51p ad=0.51p ps=3.68u pd=3.68u
-format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2820 570 0 0 {name=l89 lab=DL}
-C {lab_pin.sym} 2780 600 2 0 {name=l90 lab=OLE}
-C {lab_pin.sym} 2820 630 0 0 {name=l91 lab=NDN}
-C {lab_pin.sym} 2820 600 0 0 {name=l92 lab=VSS}
-T {MDN2 1.5/0.13: enable, next to DL} 2890 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 800 0 0 {name=MDN1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.51p ad=0.51p ps=3.68u pd=3.68u
-format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2820 770 0 0 {name=l93 lab=NDN}
-C {lab_pin.sym} 2780 800 2 0 {name=l94 lab=CMP}
-C {lab_pin.sym} 2820 830 0 0 {name=l95 lab=VSS}
-C {lab_pin.sym} 2820 800 0 0 {name=l96 lab=VSS}
-T {MDN1 1.5/0.13: data pull-down, a match is the fast edge} 2890 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1000 0 0 {name=MOUTP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
-format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2820 970 0 0 {name=l97 lab=VDD}
-C {lab_pin.sym} 2780 1000 2 0 {name=l98 lab=DL}
-C {lab_pin.sym} 2820 1030 0 0 {name=l99 lab=MATCH}
-C {lab_pin.sym} 2820 1000 0 0 {name=l100 lab=VDD}
-T {MOUTP 2/0.13: raises MATCH, 15 fF} 2890 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1200 0 0 {name=MOUTN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {While OLE is high, DL is pulled down by an NMOS stack on OLE and CMP, or pulled up by one PMOS whose gate UPB takes a low CMP through MUPN, so both edges start from OLE itself. UPB floats high for a match while OLE is high. CVN carries no latch gate because its rise is slow. MATCH is an inverter of DL. MCLR clears through the latch NOR and the keeper, which is closed whenever MCLR can rise} 2800 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=MUPN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2820 1170 0 0 {name=l101 lab=MATCH}
-C {lab_pin.sym} 2780 1200 2 0 {name=l102 lab=DL}
-C {lab_pin.sym} 2820 1230 0 0 {name=l103 lab=VSS}
-C {lab_pin.sym} 2820 1200 0 0 {name=l104 lab=VSS}
-T {MOUTN 1/0.13: half of p} 2890 1190 0 0 0.2 0.2 {}
-C {tcam_nor2.sym} 2800 1820 0 0 {name=XCLR}
-C {lab_pin.sym} 2720 1800 0 0 {name=l105 lab=DL}
-C {lab_pin.sym} 2720 1820 0 0 {name=l106 lab=MCLR}
-C {lab_pin.sym} 2880 1800 0 0 {name=l107 lab=NQ}
-C {lab_pin.sym} 2880 1820 0 0 {name=l108 lab=VDD}
-C {lab_pin.sym} 2880 1840 0 0 {name=l109 lab=VSS}
-T {XCLR: MCLR clears asynchronously} 2950 1810 0 0 0.2 0.2 {}
-C {tcam_inv.sym} 2800 2020 0 0 {name=XQB}
-C {lab_pin.sym} 2720 2000 0 0 {name=l110 lab=NQ}
-C {lab_pin.sym} 2880 2000 0 0 {name=l111 lab=QB}
-C {lab_pin.sym} 2880 2020 0 0 {name=l112 lab=VDD}
-C {lab_pin.sym} 2880 2040 0 0 {name=l113 lab=VSS}
-T {XQB: loop inverter} 2950 2010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 2200 0 0 {name=MFBN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 2820 -30 0 0 {name=l200 lab=UPB}
+C {lab_pin.sym} 2780 0 2 0 {name=l201 lab=OLE}
+C {lab_pin.sym} 2820 30 0 0 {name=l202 lab=CMP}
+C {lab_pin.sym} 2820 0 0 0 {name=l203 lab=VSS}
+T {MUPN 1/0.13: passes a low CMP onto UPB while OLE is high} 2890 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 400 0 0 {name=MUPP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2820 370 0 0 {name=l208 lab=VDD}
+C {lab_pin.sym} 2780 400 2 0 {name=l209 lab=OLE}
+C {lab_pin.sym} 2820 430 0 0 {name=l210 lab=UPB}
+C {lab_pin.sym} 2820 400 0 0 {name=l211 lab=VDD}
+T {MUPP 0.3/0.13: releases the pull-up as OLE falls} 2890 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 800 0 0 {name=MDP l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.85p ad=0.85p ps=5.68u pd=5.68u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2820 770 0 0 {name=l216 lab=VDD}
+C {lab_pin.sym} 2780 800 2 0 {name=l217 lab=UPB}
+C {lab_pin.sym} 2820 830 0 0 {name=l218 lab=DL}
+C {lab_pin.sym} 2820 800 0 0 {name=l219 lab=VDD}
+T {MDP 2.5/0.13: data pull-up, one device} 2890 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1000 0 0 {name=MDN2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.51p ad=0.51p ps=3.68u pd=3.68u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2820 970 0 0 {name=l220 lab=DL}
+C {lab_pin.sym} 2780 1000 2 0 {name=l221 lab=OLE}
+C {lab_pin.sym} 2820 1030 0 0 {name=l222 lab=NDN}
+C {lab_pin.sym} 2820 1000 0 0 {name=l223 lab=VSS}
+T {MDN2 1.5/0.13: enable, next to DL} 2890 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1200 0 0 {name=MDN1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.51p ad=0.51p ps=3.68u pd=3.68u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2820 1170 0 0 {name=l224 lab=NDN}
+C {lab_pin.sym} 2780 1200 2 0 {name=l225 lab=CMP}
+C {lab_pin.sym} 2820 1230 0 0 {name=l226 lab=VSS}
+C {lab_pin.sym} 2820 1200 0 0 {name=l227 lab=VSS}
+T {MDN1 1.5/0.13: data pull-down} 2890 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1400 0 0 {name=MOUTP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2820 1370 0 0 {name=l228 lab=VDD}
+C {lab_pin.sym} 2780 1400 2 0 {name=l229 lab=DL}
+C {lab_pin.sym} 2820 1430 0 0 {name=l230 lab=MATCH}
+C {lab_pin.sym} 2820 1400 0 0 {name=l231 lab=VDD}
+T {MOUTP 2/0.13: raises MATCH, 15 fF} 2890 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1600 0 0 {name=MOUTN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2820 1570 0 0 {name=l232 lab=MATCH}
+C {lab_pin.sym} 2780 1600 2 0 {name=l233 lab=DL}
+C {lab_pin.sym} 2820 1630 0 0 {name=l234 lab=VSS}
+C {lab_pin.sym} 2820 1600 0 0 {name=l235 lab=VSS}
+T {MOUTN 2/0.13: drops MATCH as fast as p raises it} 2890 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1800 0 0 {name=MCLRPB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.204p ad=0.204p ps=1.88u pd=1.88u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2820 1770 0 0 {name=l236 lab=VDD}
+C {lab_pin.sym} 2780 1800 2 0 {name=l237 lab=MCLR}
+C {lab_pin.sym} 2820 1830 0 0 {name=l238 lab=NCLR}
+C {lab_pin.sym} 2820 1800 0 0 {name=l239 lab=VDD}
+T {MCLRPB 0.6/0.13: latch NOR, MCLR side} 2890 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 2000 0 0 {name=MCLRPA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.204p ad=0.204p ps=1.88u pd=1.88u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2820 1970 0 0 {name=l240 lab=NCLR}
+C {lab_pin.sym} 2780 2000 2 0 {name=l241 lab=DL}
+C {lab_pin.sym} 2820 2030 0 0 {name=l242 lab=NQ}
+C {lab_pin.sym} 2820 2000 0 0 {name=l243 lab=VDD}
+T {MCLRPA 0.6/0.13: latch NOR, small load on DL} 2890 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 2200 0 0 {name=MCLRNA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2820 2170 0 0 {name=l244 lab=NQ}
+C {lab_pin.sym} 2780 2200 2 0 {name=l245 lab=DL}
+C {lab_pin.sym} 2820 2230 0 0 {name=l246 lab=VSS}
+C {lab_pin.sym} 2820 2200 0 0 {name=l247 lab=VSS}
+T {MCLRNA 0.3/0.13: latch NOR} 2890 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 2400 0 0 {name=MCLRNB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2820 2370 0 0 {name=l248 lab=NQ}
+C {lab_pin.sym} 2780 2400 2 0 {name=l249 lab=MCLR}
+C {lab_pin.sym} 2820 2430 0 0 {name=l250 lab=VSS}
+C {lab_pin.sym} 2820 2400 0 0 {name=l251 lab=VSS}
+T {MCLRNB 0.3/0.13: MCLR clears asynchronously} 2890 2390 0 0 0.2 0.2 {}
+C {tcam_inv.sym} 2800 2620 0 0 {name=XQB}
+C {lab_pin.sym} 2720 2600 0 0 {name=l252 lab=NQ}
+C {lab_pin.sym} 2880 2600 0 0 {name=l253 lab=QB}
+C {lab_pin.sym} 2880 2620 0 0 {name=l254 lab=VDD}
+C {lab_pin.sym} 2880 2640 0 0 {name=l255 lab=VSS}
+T {XQB: loop inverter} 2950 2610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 2800 0 0 {name=MFBN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2820 2170 0 0 {name=l114 lab=QB}
-C {lab_pin.sym} 2780 2200 2 0 {name=l115 lab=OLEB}
-C {lab_pin.sym} 2820 2230 0 0 {name=l116 lab=DL}
-C {lab_pin.sym} 2820 2200 0 0 {name=l117 lab=VSS}
-T {MFBN 0.15/0.13: keeper gate} 2890 2190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 2400 0 0 {name=MFBP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 2820 2770 0 0 {name=l256 lab=QB}
+C {lab_pin.sym} 2780 2800 2 0 {name=l257 lab=UPB}
+C {lab_pin.sym} 2820 2830 0 0 {name=l258 lab=DL}
+C {lab_pin.sym} 2820 2800 0 0 {name=l259 lab=VSS}
+T {MFBN 0.15/0.13: keeper gate, open while UPB is low} 2890 2790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 3000 0 0 {name=MFBP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2820 2370 0 0 {name=l118 lab=QB}
-C {lab_pin.sym} 2780 2400 2 0 {name=l119 lab=OLE}
-C {lab_pin.sym} 2820 2430 0 0 {name=l120 lab=DL}
-C {lab_pin.sym} 2820 2400 0 0 {name=l121 lab=VDD}
-T {MFBP 0.15/0.13: keeper gate} 2890 2390 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2820 2970 0 0 {name=l260 lab=QB}
+C {lab_pin.sym} 2780 3000 2 0 {name=l261 lab=OLE}
+C {lab_pin.sym} 2820 3030 0 0 {name=l262 lab=DL}
+C {lab_pin.sym} 2820 3000 0 0 {name=l263 lab=VDD}
+T {MFBP 0.15/0.13: keeper gate} 2890 2990 0 0 0.2 0.2 {}
