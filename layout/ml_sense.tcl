@@ -36,7 +36,7 @@ set devices {
    MDP         p     2.5    0.13   DL       UPB      VDD      VDD
    MDN2        n     1.5    0.13   DL       OLE      NDN      VSS
    MDN1        n     1.5    0.13   NDN      CMP      VSS      VSS
-   MOUTP       p     2      0.13   MATCH    DL       VDD      VDD
+   MOUTP       p     3      0.13   MATCH    DL       VDD      VDD
    MOUTN       n     2      0.13   MATCH    DL       VSS      VSS
    MCLRPB      p     0.6    0.13   NCLR     MCLR     VDD      VDD
    MCLRPA      p     0.6    0.13   NQ       DL       NCLR     VDD

@@ -221,14 +221,14 @@ C {lab_pin.sym} 2780 1200 2 0 {name=l225 lab=CMP}
 C {lab_pin.sym} 2820 1230 0 0 {name=l226 lab=VSS}
 C {lab_pin.sym} 2820 1200 0 0 {name=l227 lab=VSS}
 T {MDN1 1.5/0.13: data pull-down} 2890 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1400 0 0 {name=MOUTP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1400 0 0 {name=MOUTP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2820 1370 0 0 {name=l228 lab=VDD}
 C {lab_pin.sym} 2780 1400 2 0 {name=l229 lab=DL}
 C {lab_pin.sym} 2820 1430 0 0 {name=l230 lab=MATCH}
 C {lab_pin.sym} 2820 1400 0 0 {name=l231 lab=VDD}
-T {MOUTP 2/0.13: raises MATCH, 15 fF} 2890 1390 0 0 0.2 0.2 {}
+T {MOUTP 3/0.13: raises MATCH as fast as MOUTN drops it} 2890 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1600 0 0 {name=MOUTN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -236,7 +236,7 @@ C {lab_pin.sym} 2820 1570 0 0 {name=l232 lab=MATCH}
 C {lab_pin.sym} 2780 1600 2 0 {name=l233 lab=DL}
 C {lab_pin.sym} 2820 1630 0 0 {name=l234 lab=VSS}
 C {lab_pin.sym} 2820 1600 0 0 {name=l235 lab=VSS}
-T {MOUTN 2/0.13: drops MATCH as fast as p raises it} 2890 1590 0 0 0.2 0.2 {}
+T {MOUTN 2/0.13: drops MATCH, 15 fF} 2890 1590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1800 0 0 {name=MCLRPB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
