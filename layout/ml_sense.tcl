@@ -27,8 +27,9 @@ set devices {
    MPREF       p     1.5    0.3    PA       REF      NPT      NPT
    MPMD        n     0.6    0.3    PM       PM       VSS      VSS
    MPMO        n     0.6    0.3    PA       PM       VSS      VSS
-   MCVP        p     0.15   0.4    CVN      PA       VDD      VDD
-   MCVN        n     1      0.13   CVN      PA       VSS      VSS
+   MCVS        p     0.15   0.6    NCV      VSS      VDD      VDD
+   MCVP        p     0.15   0.13   CVN      PA       NCV      VDD
+   MCVN        n     0.8    0.13   CVN      PA       VSS      VSS
    MCMPP       p     2      0.13   CMP      CVN      VDD      VDD
    MCMPN       n     1      0.13   CMP      CVN      VSS      VSS
    MUPN        n     1      0.13   UPB      OLE      CMP      VSS
@@ -62,7 +63,7 @@ set order {
    MSRC MPT
    pair
    MPMD MPMO MCVN MCMPN
-   MCVP MCMPP MUPP MDP
+   MCVP MCMPP MCVS MUPP MDP
    MUPN MDN2 MDN1 MFBN MCLRNB MCLRNA XQB.MN MOUTN
    MFBP MCLRPB MCLRPA XQB.MP MOUTP
 }

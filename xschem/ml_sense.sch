@@ -146,23 +146,31 @@ C {lab_pin.sym} 720 830 0 0 {name=l59 lab=VSS}
 C {lab_pin.sym} 720 800 0 0 {name=l60 lab=VSS}
 T {MPMO: matches MPMD} 790 790 0 0 0.2 0.2 {}
 T {conversion to VDD} 1400 -240 0 0 0.3 0.3 {}
-T {PA swings from ground to about 0.6 V, so the pull-up is weak and the threshold sits near the NMOS threshold} 1400 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MCVP l=0.4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {PA swings from ground to about 0.6 V at fast, so the pull-up is weak and the threshold sits near the NMOS threshold} 1400 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=MCVS l=0.6u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1420 -30 0 0 {name=l61 lab=VDD}
+C {lab_pin.sym} 1120 -30 0 0 {name=l300 lab=VDD}
+C {lab_pin.sym} 1080 0 2 0 {name=l301 lab=VSS}
+C {lab_pin.sym} 1120 30 0 0 {name=l302 lab=NCV}
+C {lab_pin.sym} 1120 0 0 0 {name=l303 lab=VDD}
+T {MCVS 0.15/0.6: always on, starves the pull-up} 1190 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MCVP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.051p ad=0.051p ps=0.98u pd=0.98u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1420 -30 0 0 {name=l61 lab=NCV}
 C {lab_pin.sym} 1380 0 2 0 {name=l62 lab=PA}
 C {lab_pin.sym} 1420 30 0 0 {name=l63 lab=CVN}
 C {lab_pin.sym} 1420 0 0 0 {name=l64 lab=VDD}
-T {MCVP 0.15/0.4: weak pull-up, so PA from a common mode of 0.1 V still flips the converter at sf} 1490 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MCVN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+T {MCVP 0.15/0.13: the only pull-up gate on PA, kept small because PA sets the comparator delay} 1490 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MCVN l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.272p ad=0.272p ps=2.28u pd=2.28u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1420 170 0 0 {name=l65 lab=CVN}
 C {lab_pin.sym} 1380 200 2 0 {name=l66 lab=PA}
 C {lab_pin.sym} 1420 230 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 1420 200 0 0 {name=l68 lab=VSS}
-T {MCVN 1/0.13: threshold well under the ceiling of PA at fast, where the offset came from} 1490 190 0 0 0.2 0.2 {}
+T {MCVN 0.8/0.13: threshold well under the ceiling of PA at fast, where the offset came from} 1490 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 400 0 0 {name=MCMPP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
