@@ -19,10 +19,11 @@ xbias   IREF BIAS_EN TRIM VBP VBC VBS VREF VTRIP VDDML VDD VSS bias
 * Controls
 * ------------------------------------------------------------------------------
 * A match (line ramps from its reset), a miss (source left on its sink) and
-* a match after an idle cycle, then an offset sweep with the source off.
+* a match after an idle cycle, then an offset sweep with the source off. OLE
+* rises in 0.3 ns, as the timing block drives it into the array.
 veval   EVAL_SRC  0 pwl(0 0 1n 0 1.1n {vdd} 4n {vdd} 4.1n 0 15n 0 15.1n {vdd} 18n {vdd} 18.1n 0)
 vmlrst  MLRST_SRC 0 pwl(0 {vdd} 0.9n {vdd} 1n 0 4n 0 4.1n {vdd} 14.9n {vdd} 15n 0 18n 0 18.1n {vdd} 20n {vdd} 20.1n 0)
-vole    OLE_SRC   0 pwl(0 0 3.5n 0 3.6n {vdd} 4n {vdd} 4.1n 0 12.5n 0 12.6n {vdd} 13n {vdd} 13.1n 0 17.5n 0 17.6n {vdd} 18n {vdd} 18.1n 0)
+vole    OLE_SRC   0 pwl(0 0 3.5n 0 3.8n {vdd} 4n {vdd} 4.1n 0 12.5n 0 12.8n {vdd} 13n {vdd} 13.1n 0 17.5n 0 17.8n {vdd} 18n {vdd} 18.1n 0)
 vmclr   MCLR_SRC  0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0)
 reval   EVAL_SRC  EVAL  200
 rmlrst  MLRST_SRC MLRST 200
