@@ -40,8 +40,8 @@ C {lab_pin.sym} 380 300 0 0 {name=l13 lab=SRCH}
 C {lab_pin.sym} 420 300 0 0 {name=l14 lab=VSS}
 T {one strobe for both lines, off in standby} 490 290 0 0 0.2 0.2 {}
 T {SL gate select and driver} -100 490 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MTSLN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MTSLN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 570 0 0 {name=l15 lab=GSL}
 C {lab_pin.sym} 20 630 0 0 {name=l16 lab=SRCHB}
@@ -64,14 +64,14 @@ C {lab_pin.sym} 820 630 0 0 {name=l24 lab=GSL}
 C {lab_pin.sym} 780 600 0 0 {name=l25 lab=KQ}
 C {lab_pin.sym} 820 600 0 0 {name=l26 lab=VDDDRV}
 T {holds the other line off} 890 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MDSLP l=0.25u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=2.72p ad=2.72p ps=16.68u pd=16.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MDSLP l=0.17u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1220 570 0 0 {name=l27 lab=VDDDRV}
 C {lab_pin.sym} 1220 630 0 0 {name=l28 lab=SL}
 C {lab_pin.sym} 1180 600 0 0 {name=l29 lab=GSL}
 C {lab_pin.sym} 1220 600 0 0 {name=l30 lab=VDDDRV}
-T {0.25 um: a quarter of the leakage for half the drive} 1290 590 0 0 0.2 0.2 {}
+T {3/0.17: a third of the 8/0.25 gate, no more leakage} 1290 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MDSLN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -81,8 +81,8 @@ C {lab_pin.sym} 1580 600 0 0 {name=l33 lab=GSL}
 C {lab_pin.sym} 1620 600 0 0 {name=l34 lab=VSS}
 T {release is not timed} 1690 590 0 0 0.2 0.2 {}
 T {SLB gate select and driver} -100 790 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=MTSLBN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=MTSLBN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 870 0 0 {name=l35 lab=GSLB}
 C {lab_pin.sym} 20 930 0 0 {name=l36 lab=SRCHB}
@@ -105,14 +105,14 @@ C {lab_pin.sym} 820 930 0 0 {name=l44 lab=GSLB}
 C {lab_pin.sym} 780 900 0 0 {name=l45 lab=KQN}
 C {lab_pin.sym} 820 900 0 0 {name=l46 lab=VDDDRV}
 T {holds the other line off} 890 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=MDSLBP l=0.25u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=2.72p ad=2.72p ps=16.68u pd=16.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=MDSLBP l=0.17u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1220 870 0 0 {name=l47 lab=VDDDRV}
 C {lab_pin.sym} 1220 930 0 0 {name=l48 lab=SLB}
 C {lab_pin.sym} 1180 900 0 0 {name=l49 lab=GSLB}
 C {lab_pin.sym} 1220 900 0 0 {name=l50 lab=VDDDRV}
-T {0.25 um: a quarter of the leakage for half the drive} 1290 890 0 0 0.2 0.2 {}
+T {3/0.17: a third of the 8/0.25 gate, no more leakage} 1290 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 900 0 0 {name=MDSLBN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
