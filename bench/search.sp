@@ -41,7 +41,12 @@ save v(clk) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6
 * transient (optran). The direct iteration meets a singular matrix, and
 * gmin stepping took 10 minutes at typ against under 2 for the transient.
 optran 0 0 0 10n 2u 0
-tran 0.25n 73n
+
+* Steps are capped at 100 ps, as in the margin deck. Uncapped, the steps grew
+* to 250 ps between edges and the run at fast stopped on a time step too small
+* at 43.3 ns (node clk), once one step had carried comparators from rail to
+* rail. The cap adds about 20 ps to the search time read at slow.
+tran 0.25n 73n 0 100p
 let t_first = v(t_first)[0]
 let t_last  = v(t_last)[0]
 let t_power_from = v(t_power_from)[0]

@@ -733,3 +733,104 @@ stepping, which took 3.7 to 4.8 minutes a run; that split was not kept.
 A transient operating point (optran) for the mode deck was started and
 stopped unfinished when the session ran out of time; it is the next step
 for the wall time, with the preset of the output latches to be kept.
+
+50. Output latch gated by the converter node
+--------------------------------------------
+
+A first output latch for a falling MATCH as fast as a rising one drove its
+DL pull-up from NAND(OLE, CVN). At slow the search bench gave 3.258 ns
+against 3.086 ns before it, and both comparators took about 0.3 ns longer
+(word 1.467 ns, replica 1.564 ns). CVN is the weak node of the converter,
+and the NAND input with the extracted CVN wire (2.2 fF to CMP) loaded it.
+CVN also rises slowly after a match, so the pull-up waited on it. The
+pull-up gate UPB now takes a low CMP through an NMOS pass device on OLE,
+so no latch gate sits on CVN.
+
+51. Falling MATCH slower than a rising one
+------------------------------------------
+
+OLE to MATCH took 0.473 ns falling against 0.236 ns rising at slow
+(search bench, commit 525b97c). DL was pulled up through two series
+2/0.13 PMOS, one of them on OLEB from a unit inverter, and MATCH fell
+through a 1/0.13 NMOS. DL is now pulled up by one 2.5/0.13 PMOS and MATCH
+falls through a 2/0.13 NMOS. That made the rising edge the slow one
+(0.2995 ns rising, 0.2629 ns falling), so the MATCH pull-up went from
+2/0.13 to 3/0.13.
+
+52. Comparator delay set by the preamplifier output node
+--------------------------------------------------------
+
+With one sense amplifier on the step bench at slow, 3 fF more on PA, the
+preamplifier output, added 0.29 ns to the comparator, against 31 ps for
+3 fF on PM, 46 ps for 3 fF on CVN and 55 ps for 6 fF on NPT. The
+preamplifier slews PA by about 0.5 V on its 6 uA tail before the
+converter trips. The converter pull-up was split into a 0.15/0.13 PMOS on
+PA and an always-on 0.15/0.6 PMOS, which leaves one small gate on PA, and
+the drawn order keeps the PA wire short (2.68 fF extracted). The replica
+comparator went from 1.25 to 1.134 ns and the word's from 1.14 to
+1.048 ns at slow. A shorter input pair (1.5/0.13) or pair and mirror
+(1/0.2 and 0.4/0.3) gained another 104 and 83 ps on the step bench but
+cut the device area that sets the random offset, so they were not taken.
+
+53. Systematic comparator offset
+--------------------------------
+
+The margin bench read a comparator offset of +18.9 mV at fast (commit
+525b97c). The step bench shows the cause: at fast the converter trips with
+PA at 0.437 V while the mirror diode PM stands at 0.341 V, so the two
+sides of the mirror work at different drain voltages. A converter NMOS of
+1/0.13 in place of 0.4/0.13 lowered the trip level, and the offset fell
+to +7.6 mV (commit 88cb809), and +8.45 mV with the split converter
+pull-up of note 52. A 1.5/0.13 converter NMOS moved it to +2.5 mV at fast
+but -8.1 mV at slow, and a 1.2/0.6 mirror gave +12.8 mV at fast and 0.17 ns
+more delay at slow (step bench, not taken). The residue follows the
+converter threshold against the diode voltage over the corners, so it
+needs a converter whose trip level tracks PM, which was not built.
+
+54. Time-step stops of the margin bench at fast
+-----------------------------------------------
+
+Without a step cap, fast samples 1 and 19 of the margin bench stopped
+with "timestep too small" at 23.552 ns (node clk) and 26.392 ns (node
+se). The steps grow to 250 ps between edges, and one step then carries a
+comparator from rail to rail: the word's in the match search of sample 1,
+the loads' as the reset empties their lines in sample 19. Every retry of
+the next step fails down to the smallest step, and the node named is only
+the first one that fails the convergence test. CLK rings by 2 mV from
+point to point under the trapezoidal rule, which is not the cause. The
+100 ps cap stays. Damping the trapezoidal rule (xmu 0.45) let both
+samples finish without a cap, but sample 1 then read its one-bit miss
+52 mV high, so the cap is needed for the levels at SENSE as well.
+
+55. SENSE-done slowed by a larger inverter
+------------------------------------------
+
+To reset the match lines sooner, MLRST was made to rise once SENSE-done
+has closed OLE, and the SENSE-done inverter became an inv4 to carry the
+new gate. Its input loaded the lean 0.3/0.6 stage before it, and
+SENSE-done came 1.48 ns after the trip instead of 1.14 ns at slow, which
+ate the gain (previous-cycle dependence 81.2 ps against 80.6 ps). A unit
+inverter with lighter gates on SDN gave 69.1 ps but 8 ps more search time
+at slow, and that change was not taken (signoff/pending, row
+previous_cycle).
+
+56. Old word line opened by a gated address clock
+-------------------------------------------------
+
+Putting the address and write-data flops on a clock gated by WE saved
+power at full output activity, but the pattern bench at slow read 15 wrong
+bits and an unaddressed word line reached 1.093 V. The gated clock fires
+later than the decoder replica in the timing block, which stays on CLK, so
+WLEN opened the word line of the old address. Typ hid it at 12.8 mV. The
+address flops went back on CLK.
+
+57. Write-data clock gate and the unaddressed word lines
+--------------------------------------------------------
+
+With only the 32 write-data flops on the gated clock, the pattern bench
+at slow read every bit right, but word line 13 rose to 10.9 mV while word
+line 1 opened for the first write, against 1.1 mV at most on the design
+without the gate; the later writes stayed at 0.8 to 1.2 mV. The cause was
+not found. The gate saved about 30 uW at full output activity, but it
+cost margin on the write-disturb row, so it was not taken and the power
+aim stays open (signoff/pending, row power_goal).
