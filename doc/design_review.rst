@@ -7,14 +7,15 @@ Design review
 
 The plan of the macro was reviewed against the specification before the
 design work, a second review added two cases, and a review of the first
-cut of the whole macro added FC1 to FC8. Every finding is listed below with
+cut of the whole macro added FC1 to FC8. A review of the macro as landed
+at commit 00bf71a added CR1 to CR4. Every finding is listed below with
 the bench or run that tests it. A finding is closed only where that run was
 made and met its bound at the corners named; otherwise it is open with the
 corner that fails. Each state names the run its figures come from: the CI
 run of commit 87e17f0 that the README's run-time section describes (CI
 87e17f0), the earlier CI runs of commits 8f070f5, 443f18e and 8afa0ec (CI
 8f070f5, CI 443f18e, CI 8afa0ec), or `signoff sim` runs of one bench at one corner on the
-commit named (sim). Sim B names runs of commit e9b28b7 (the 0.15/0.4 converter
+commit named (sim). CI 661b7e0 is the CI run of the design that closes CR1 to CR4 as far as they are closed. Sim B names runs of commit e9b28b7 (the 0.15/0.4 converter
 pull-up); sim C names runs of the design of sim B with the mode deck's
 50 ps step cap and the margin deck's trapezoidal rule. The word and replica are simulated from their extracted
 layout in every run named here; the rest of the macro is schematic with
@@ -212,9 +213,9 @@ the run that tests it and its state.
      - 44 x 44 um MIM on VREF and 24 x 24 um on VTRIP, ladder of lower
        resistance.
      - search and margin benches print the range of VREF and VTRIP.
-     - open: over the three searches of the search bench VREF moves
-       12.9 to 19.2 mV and VTRIP 11.3 to 17.6 mV over the five corners,
-       against 10 mV (CI 87e17f0); in the margin bench at sf VREF moves
+     - open: over the searches of the search bench VREF moves
+       13.0 to 18.7 mV and VTRIP 11.6 to 17.0 mV over the five corners,
+       against 10 mV (CI 661b7e0); in the margin bench at sf VREF moves
        7.2 to 8.6 mV (CI 443f18e).
    * - FC5
      - The match-line reset left 70 mV for the next search.
@@ -224,11 +225,13 @@ the run that tests it and its state.
        sooner.
      - search bench prints every line and the replica at each EVAL rise
        and the highest one-bit miss against VREF.
-     - open at slow, cold and sf: lines start up to 26.5 mV above
-       ground at slow, 13.0 mV at cold and 10.1 mV at sf against 10 mV,
+     - open at slow, cold and sf: lines start up to 24.2 mV above
+       ground at slow, 12.3 mV at cold and 10.1 mV at sf against 10 mV,
        while the highest one-bit
-       miss stays 72.6 to 87.0 mV below VREF from EVAL to the latch
-       closing over the five corners (CI 87e17f0).
+       miss stays 81.8 to 96.9 mV below VREF from EVAL to the latch
+       closing over the five corners (CI 661b7e0). Three timing changes
+       that reset the lines sooner were tried and not taken (Design
+       failures, note 55).
    * - FC6
      - IREF and the tails ran out of headroom.
      - serious
@@ -247,8 +250,9 @@ the run that tests it and its state.
      - Flops, drivers and decoder sized for leakage, WL held low, cell
        latch lengths chosen for the budget.
      - leakage bench at fast, each pin printed.
-     - open against the 1.5 uA target: 1.84 uA at fast (VDD 1.26,
-       VDDML 0.10, VDDDRV 0.48 uA), which meets the 2 uA limit (CI
+     - open against the 1.5 uA target: 1.93 uA at fast (VDD 1.37,
+       VDDML 0.10, VDDDRV 0.47 uA), which meets the 2 uA limit (CI
+       661b7e0), against 1.84 uA before the output latch of CR1 (CI
        87e17f0).
    * - FC8
      - Idle simulated time and time-step caps made CI take 61 minutes.
@@ -259,8 +263,11 @@ the run that tests it and its state.
        holds its operating point by .ic.
      - whole `.ci/run` on a clean clone, CPU time of each bench in the
        README.
-     - open: the CI run of b4bbb97 took 32.8 minutes and 198.7 CPU
-       minutes, against 30 minutes and 200 core-minutes. The pattern bench
+     - open: the CI run of 661b7e0 took 63.3 minutes and 401 CPU
+       minutes, and the best one, of b4bbb97, 32.8 minutes and 198.7 CPU
+       minutes, against 30 minutes and 200 core-minutes. With the output
+       latch of CR1 the leakage and mode decks fall back to gmin stepping
+       (README, section 6). The pattern bench
        takes 17.3 to 19.0 minutes a corner under the trapezoidal rule at
        trtol 14 with a 100 ps cap; the mode runs start after 17.4 minutes,
        behind the margin runs, and take 13.9 to 14.9, about 4 of them in
@@ -268,7 +275,89 @@ the run that tests it and its state.
        settled pattern with 5 ns writes opened no word line at slow
        (Design failures, notes 44, 48 and 49).
 
-2. Findings of the block runs
+2. Findings of the review of the landed macro
+---------------------------------------------
+
+A review of the macro as landed at commit 00bf71a timed the searches of
+the pattern and mode benches, reran the search deck with changed stimulus
+and ran the margin bench at fast with the 20 fixed-seed samples. Its four
+findings are listed below with the run that tests each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 24 8 22 20 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - CR1
+     - A miss after an idle cycle, and every search of the pattern, miss
+       the search time at slow: every MATCH falls 3.09 ns after CLK, and
+       OLE to MATCH takes 0.47 ns falling against 0.24 ns rising.
+     - serious
+     - DL pulled up by one 2.5/0.13 PMOS whose gate takes a low CMP
+       through an NMOS pass device on OLE, MATCH driven by 3/0.13 and
+       2/0.13 (Design failures, notes 50 and 51); the search deck
+       capped at 100 ps steps.
+     - search bench at every corner with a match and a miss each after an
+       idle cycle and back to back, the nearest and farthest bit and
+       outputs that hold (rows output_skew, output_hold); every search of
+       the pattern, mode and mode_trim benches timed (rows
+       pattern_search_time, mode_search_time, mode_trim_search_time).
+     - closed at every corner: OLE to MATCH differs by at most 35.4 ps between
+       the two edges, no held output crosses mid-supply, and the slowest
+       search takes 2.884 ns in the search bench and 2.978 ns in
+       the pattern bench at slow, and 2.930 and 2.741 ns in the mode and
+       mode_trim benches (CI 661b7e0). The 2.7 ns aim is missed (pending
+       row search_goal).
+   * - CR2
+     - With every output toggling on every search at typ the macro draws
+       1.225 mW against 1.2 mW.
+     - serious
+     - Search-line driver gate 3/0.17 in place of 8/0.25 and select
+       pass devices 1 um in place of 2 um.
+     - search bench at typ, two searches in which every MATCH toggles
+       (row power_full_activity).
+     - closed: 1.164 mW at typ (VDD 0.320, VDDML 0.699, VDDDRV
+       0.145 mW, CI 661b7e0). The 1.14 mW aim is missed (pending row
+       power_goal, Design failures, note 57).
+   * - CR3
+     - Mismatch at fast, where the margin is least and the comparator
+       carries +18.9 mV of offset, was never run, and 3 of its 20 samples
+       stopped on a time step too small at node clk.
+     - serious
+     - Converter NMOS 0.8/0.13 and a split converter pull-up, so the
+       converter trips nearer the mirror diode voltage; the 100 ps step
+       cap of the margin deck kept, its cause found (Design failures,
+       notes 53 and 54).
+     - margin bench at fast, 20 fixed-seed samples (row
+       sense_margin_mismatch_fast).
+     - closed for the row: the 20 samples at fast give 74.4 to
+       116.3 mV and every run reaches its end, with a nominal offset of
+       +8.45 mV (CI 661b7e0). The offset is not removed (pending row
+       comparator_offset).
+   * - CR4
+     - The comparators take 1.14 ns (word) and 1.25 ns (replica) of the
+       3 ns at slow.
+     - design
+     - Less gate on the preamplifier output PA (split converter
+       pull-up, short PA wire), the same amplifier in every word and the
+       replica (Design failures, note 52).
+     - chain of the search bench at slow and cold; replica_after_word_ps
+       of the margin bench at slow and fast.
+     - open against the 2.7 ns aim: at slow the replica comparator takes
+       1.155 ns and the word's 1.090 ns (CI 661b7e0). Over the 20 samples the
+       replica trips at least 0.4 ps after the word's comparator at fast
+       (CI 661b7e0), but 4.1 ps before it in one sample at slow (sim
+       661b7e0) and up to 20.8 ps before it in 2 samples at sf (CI 661b7e0).
+       OLE opens a further 0.28 ns after the trip at slow and 0.23 ns
+       at sf, so every read stays right, but the ordering aim is not
+       met.
+
+3. Findings of the block runs
 -----------------------------
 
 The block runs of the first cut, made outside CI on one block at a time,

@@ -802,6 +802,11 @@ point to point under the trapezoidal rule, which is not the cause. The
 samples finish without a cap, but sample 1 then read its one-bit miss
 52 mV high, so the cap is needed for the levels at SENSE as well.
 
+The search deck, which had no cap, stopped the same way at fast in the
+CI run of 3efba85 (43.3 ns, node clk) once the faster comparator was in.
+It now takes the same 100 ps cap, which adds about 20 ps to the search
+time read at slow.
+
 55. SENSE-done slowed by a larger inverter
 ------------------------------------------
 
@@ -834,3 +839,15 @@ without the gate; the later writes stayed at 0.8 to 1.2 mV. The cause was
 not found. The gate saved about 30 uW at full output activity, but it
 cost margin on the write-disturb row, so it was not taken and the power
 aim stays open (signoff/pending, row power_goal).
+
+58. Standby leakage and operating point after the output latch
+--------------------------------------------------------------
+
+With the output latch of notes 50 and 51 the leakage bench at fast read
+1.93 uA against 1.84 uA, 0.09 uA more on VDD, and its operating point,
+like that of the mode deck, fell back to dynamic gmin stepping (CI run of
+661b7e0): the leakage run took 31 minutes against 3.4. The larger output
+devices and the new pass device of the pull-up gate are off in standby
+and are the likely source of the VDD leakage, which no run has confirmed. Initial conditions on the two new latch nodes (UPB high,
+NDN low) did not avoid the gmin stepping. Neither is fixed yet
+(signoff/pending, rows margin_kept and ci_time).

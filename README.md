@@ -34,74 +34,108 @@ The word and replica are drawn and extracted (section 3), and every bench
 simulates them from their extracted netlists with wire capacitance. The
 drivers, decoder, bias and timing blocks are schematics with junction
 areas, and the wires outside the drawn rows are estimated. Nothing comes
-from a model, which is not built yet. The figures come from the CI run of
-commit 87e17f0 (CI 87e17f0) and of commit b4bbb97 described in section 6
-(CI b4bbb97), or from the runs named in the table or text. CI b4bbb97
-changed only benches (doc/failures.rst, entry 49): the pattern, pattern
-power, margin, mode and trim figures come from it. The supply-current figure below comes from the
-earlier CI run of commit 443f18e (CI 443f18e), whose design
-differs in the converter pull-up of the sense amplifier (0.15/0.3 then,
-0.15/0.4 now) and a 30 fF clock wire load that is left out now
-(doc/failures.rst, entries 45 and 46).
-The table
-lists every row of the specification, then the project's own rows.
+from a model, which is not built yet. Every figure of this section comes
+from the CI run of commit 661b7e0 described in section 6 (CI 661b7e0)
+unless another run is named. The table lists every row of the
+specification, then the project's own rows.
 
 | row | limit | typ | slow | cold | fast | sf | run | state |
 |---|---|---|---|---|---|---|---|---|
-| search_time | at most 3.0 ns | 2.24 | 2.99 | 2.95 | 1.92 | 2.58 | CI 87e17f0 | met |
-| search_time_typ (stretch) | at most 2.0 ns | 2.24 | | | | | CI 87e17f0 | printed only |
-| supply_peak | at most 30 % | 19.5 | 27.6 | 29.0 | 14.7 | 22.0 | CI 87e17f0 | met |
-| pattern_typ, pattern | 0 wrong bits | 0 | 0 | 0 | 0 | 0 | CI b4bbb97 | met |
-| pattern_checked | at least 256 bits | 256 | 256 | 256 | 256 | 256 | CI b4bbb97 | met |
-| sense_margin | at least 50 mV | 114.8 | 124.9 | 121.1 | 95.8 | 123.0 | CI b4bbb97 | met |
-| sense_margin_mismatch | at least 50 mV, 20 samples | 83.5 (20 of 20) | | | | 77.1 (20 of 20) | CI b4bbb97 | met |
-| standby_leakage | at most 2.0 uA | | | | 1.84 | | CI 87e17f0 | met |
-| power | at most 1.2 mW | 1.196 | | | | | CI b4bbb97 | met |
+| search_time | at most 3.0 ns | 2.12 | 2.88 | 2.80 | 1.80 | 2.44 | CI 661b7e0 | met |
+| search_time_typ (stretch) | at most 2.0 ns | 2.12 | | | | | CI 661b7e0 | printed only |
+| supply_peak | at most 30 % | 19.1 | 25.1 | 27.6 | 14.5 | 21.3 | CI 661b7e0 | met |
+| pattern_typ, pattern | 0 wrong bits | 0 | 0 | 0 | 0 | 0 | CI 661b7e0 | met |
+| pattern_checked | at least 256 bits | 256 | 256 | 256 | 256 | 256 | CI 661b7e0 | met |
+| sense_margin | at least 50 mV | 117.1 | 120.4 | 117.3 | 104.9 | 125.3 | CI 661b7e0 | met |
+| sense_margin_mismatch | at least 50 mV, 20 samples | 86.9 (20 of 20) | | | | 95.9 (20 of 20) | CI 661b7e0 | met |
+| standby_leakage | at most 2.0 uA | | | | 1.93 | | CI 661b7e0 | met |
+| power | at most 1.2 mW | 1.126 | | | | | CI 661b7e0 | met |
 | model_agreement | at most 15 % | | | | | | model | not built, pending |
 | bist_bench, bist_reset, bist_routed, bist_setup_slack, bist_hold_slack | 0, 0, 0, at least 0, at least 0 | | | | | | logic | not built, pending |
-| mode (own row) | 0 wrong bits | | 0 | | 0 | | CI b4bbb97 | met |
-| mode_trim (own row) | 0 wrong bits | | 0 | | 0 | | CI b4bbb97 | met |
-| powerup (own row) | 0 stuck outputs | | 0 | | 0 | | CI 87e17f0 | met |
-| preamp_headroom (own row) | at least 50 mV | | 147.7 | 137.9 | | 198.5 | CI 87e17f0 | met |
-| ml_compliance (own row) | at least 0.6 V | | | 0.744 | | | CI 87e17f0 | met |
-| iref_compliance (own row) | at least 0.3 V | 0.533 | 0.375 | 0.370 | 0.704 | 0.437 | CI 87e17f0 | met |
-| write_disturb (own row) | at most 0.2 V | 0.0012 | 0.0011 | 0.0011 | 0.0014 | 0.0011 | CI b4bbb97 | met |
-| ml_settled (own row) | at most 20 mV | | 0 | | 0 | | CI 87e17f0 | met |
-| trim_screen (own row) | 0 wrong reads | 0 | 0 | 0 | 0 | 0 | CI b4bbb97 | met |
+| pattern_search_time (own row) | at most 3.0 ns | 2.19 | 2.98 | 2.90 | 1.84 | 2.51 | CI 661b7e0 | met |
+| mode_search_time (own row) | at most 3.0 ns | | 2.93 | | 1.80 | | CI 661b7e0 | met |
+| mode_trim_search_time (own row) | at most 3.0 ns | | 2.74 | | 1.68 | | CI 661b7e0 | met |
+| output_hold (own row) | 0 crossings | 0 | 0 | 0 | 0 | 0 | CI 661b7e0 | met |
+| output_skew (own row) | at most 50 ps | 26.1 | 33.3 | 35.4 | 19.5 | 24.7 | CI 661b7e0 | met |
+| power_full_activity (own row) | at most 1.2 mW | 1.164 | | | | | CI 661b7e0 | met |
+| sense_margin_mismatch_fast (own row) | at least 50 mV, 20 samples | | | | 74.4 (20 of 20) | | CI 661b7e0 | met |
+| mode (own row) | 0 wrong bits | | 0 | | 0 | | CI 661b7e0 | met |
+| mode_trim (own row) | 0 wrong bits | | 0 | | 0 | | CI 661b7e0 | met |
+| powerup (own row) | 0 stuck outputs | | 0 | | 0 | | CI 661b7e0 | met |
+| preamp_headroom (own row) | at least 50 mV | | 147.7 | 137.9 | | 198.5 | CI 661b7e0 | met |
+| ml_compliance (own row) | at least 0.6 V | | | 0.744 | | | CI 661b7e0 | met |
+| iref_compliance (own row) | at least 0.3 V | 0.533 | 0.375 | 0.370 | 0.704 | 0.437 | CI 661b7e0 | met |
+| write_disturb (own row) | at most 0.2 V | 0.0012 | 0.0011 | 0.0011 | 0.0014 | 0.0011 | CI 661b7e0 | met |
+| ml_settled (own row) | at most 20 mV | | 0 | | 0 | | CI 661b7e0 | met |
+| trim_screen (own row) | 0 wrong reads | 0 | 0 | 0 | 0 | 0 | CI 661b7e0 | met |
 
-Power at typ splits into 0.695 mW on VDDML, 0.291 mW on VDD and 0.210 mW
-on VDDDRV (CI b4bbb97; the pattern deck now integrates with the
-trapezoidal rule, which reads 0.5 % more than Gear did, doc/failures.rst
-entry 49). The margins are levels at the sense instant on moving lines:
-at a tighter time-step tolerance (trtol 3.5) they read up to 5.7 mV lower
-at typ and within 1 mV at sf (doc/failures.rst, entry 49). In standby at fast the pins drew VDD 1.26, VDDML
-0.10 and VDDDRV 0.48 uA (CI 87e17f0). The search bench
-at slow gives this chain for a matching word (CI 87e17f0).
+The search bench runs, after a settled start, a full match after an idle
+cycle, an idle cycle, a miss on the bit farthest from the sense amplifier
+after the idle cycle, a full match back to back, a miss on the nearest
+bit in which the even words must hold their outputs, and a miss on the
+farthest bit in which the odd words must hold theirs. Every output that
+changes is timed from CLK, and every output that must hold is checked
+against mid-supply. The slowest search at every corner is the full match
+after an idle cycle. The table gives its chain at each corner.
 
-| step | slow, ns |
-|---|---|
-| CLK to EVAL | 0.42 |
-| MLRST falls, before EVAL | 0.11 |
-| EVAL to the line crossing VREF | 0.62 |
-| word comparator | 1.14 |
-| EVAL to the replica crossing VTRIP | 0.74 |
-| replica comparator | 1.25 |
-| trip to OLE | 0.28 |
-| OLE to MATCH, rising and falling | 0.24, 0.47 |
+| step, ns | typ | slow | cold | fast | sf |
+|---|---|---|---|---|---|
+| CLK to EVAL | 0.27 | 0.42 | 0.42 | 0.20 | 0.34 |
+| EVAL to the line crossing VREF | 0.41 | 0.62 | 0.58 | 0.35 | 0.53 |
+| word comparator | 0.91 | 1.09 | 1.05 | 0.85 | 0.95 |
+| EVAL to the replica crossing VTRIP | 0.53 | 0.74 | 0.70 | 0.46 | 0.65 |
+| replica comparator | 0.96 | 1.15 | 1.12 | 0.89 | 1.01 |
+| trip to OLE | 0.18 | 0.28 | 0.28 | 0.14 | 0.23 |
+| OLE to MATCH, rising | 0.17 | 0.28 | 0.29 | 0.11 | 0.22 |
+| OLE to MATCH, falling | 0.15 | 0.25 | 0.25 | 0.10 | 0.20 |
+| CLK to the last MATCH edge | 2.12 | 2.88 | 2.80 | 1.80 | 2.44 |
 
-The replica ramp gives a match-line capacitance of 53.9 to 59.2 fF over
-the corners. Over the three searches of the search bench VREF moves 12.9
-to 19.2 mV and VTRIP 11.3 to 17.6 mV, against the 10 mV that the design
-review allows, and the lines start a search with 7.1 to 26.5 mV, against
-10 mV. The highest one-bit miss stays 72.6 to 87.0 mV below VREF from
-EVAL to the latch closing (all CI 87e17f0). The bench reference delivers
-9.78 to 10.98 uA (CI 87e17f0). The TRIM step is 51.6 to 54.4 mV over the
-five corners (trim bench, CI 87e17f0). With TRIM = 1 a compare stack with
-9.5 kOhm in series reads as a match and a nominal one-bit miss as a miss (doc/failures.rst, entry 47). Every unmet figure and
-every part not yet built is listed in signoff/pending with its reason.
-doc/design_review.rst gives each finding of the design reviews with its run
-and state, doc/failures.rst each design failure with its cause and fix, and
-doc/crossings.rst the block benches at the corner crossings.
+The slowest search of all benches at slow is in the pattern, 2.98 ns
+against 2.88 ns in the search bench, and at cold 2.90 ns against 2.80 ns.
+The cause of the difference was not found. Each search of the pattern
+writes one word and reads one rising and one falling output, and the
+pattern deck integrates with the trapezoidal rule at trtol 14 under a
+100 ps step cap, while the search deck keeps the default tolerance under
+the same cap. Search time depends on the previous cycle by up to 73.1 ps
+at slow (a full match after an idle cycle against one back to back).
+
+With every output toggling on every search at typ, power splits into
+0.699 mW on VDDML, 0.320 mW on VDD and 0.145 mW on VDDDRV. Over the
+pattern it is 0.696, 0.281 and 0.149 mW. The margins are levels at the
+sense instant on moving lines: at a tighter time-step tolerance
+(trtol 3.5) they read up to 5.7 mV lower at typ and within 1 mV at sf
+(doc/failures.rst, entry 49, on an earlier design). The comparator
+offset of the nominal runs is +2.8, -5.4, -6.9, +8.5 and -0.1 mV at typ,
+slow, cold, fast and sf. In the match search of the margin bench the
+replica trips 157 ps after the word's comparator at slow and 130 ps at
+fast. Over the 20 samples the least is 0.4 ps at fast and 0.3 ps at typ.
+The replica trips before the word's comparator has switched in 1 of the
+20 samples at slow, by 4.1 ps (sim 661b7e0), and in 2 of those at sf, by
+up to 20.8 ps.
+OLE opens 0.28 ns after the trip at slow and 0.23 ns at sf, so every
+read stays right, but
+the ordering aim is not met (signoff/pending, row search_goal).
+
+In standby at fast the pins drew VDD 1.37, VDDML 0.10 and VDDDRV
+0.47 uA. That is 0.09 uA more on VDD than before the output latch of
+CR1 (1.84 uA in all, CI 87e17f0), so the standby row keeps less margin
+than it had (signoff/pending, row margin_kept). The replica ramp gives a
+match-line capacitance of 53.9 to 59.1 fF over the corners. Over the
+searches of the search bench VREF moves 13.0 to 18.7 mV and VTRIP 11.6
+to 17.0 mV, against the 10 mV that the design review allows, and the
+lines start a search with 7.1 to 24.2 mV, against 10 mV. The highest
+one-bit miss stays 81.8 to 96.9 mV below VREF from EVAL to the latch
+closing. The bench reference delivers 9.78 to 10.98 uA. The TRIM step is
+51.6 to 54.5 mV over the five corners (trim bench). With TRIM = 1 a
+compare stack with 9.5 kOhm in series reads as a match and a nominal
+one-bit miss as a miss (doc/failures.rst, entry 47). Every unmet figure
+and every part not yet built is listed in signoff/pending with its
+reason. doc/design_review.rst gives each finding of the design reviews
+with its run and state, doc/failures.rst each design failure with its
+cause and fix, and doc/crossings.rst the block benches at the corner
+crossings. bench/sense_step.sp runs one sense amplifier on its own
+(`signoff sim signoff/tcam.toml sense_step --corner slow`) for the
+comparator delay, the latch edges and the offset, in seconds.
 
 The figure below shows the VDDML current over the three searches at typ
 (all match, all miss, mixed), drawn by `make plots`
@@ -118,8 +152,8 @@ The word (16 tcam_cell and one ml_sense) and the replica (16 replica_cell
 and one ml_sense) are drawn in Magic Tcl (layout/) on a 4.7 um row pitch.
 The word is 153.6 um by 4.7 um, with the sense amplifier 80 um wide at the
 right end. signoff/word.toml holds their DRC, LVS and extraction, the
-match-line load (ml_load) and the row loads (word_load); its last run
-ended SIGNOFF PASS on the final design (sim B). The picture below is drawn
+match-line load (ml_load) and the row loads (word_load); its run in CI
+661b7e0 ended SIGNOFF PASS. The picture below is drawn
 by `make doc/word_layout.png` from the built GDS.
 
 ![Drawn word](doc/word_layout.png)
@@ -128,7 +162,8 @@ by `make doc/word_layout.png` from the built GDS.
 
 Two commands run on a fresh machine with the kits in $PDK_ROOT. The first
 writes the 16 words and searches them at typical, lists every match vector
-read against the expected one, and then times three searches. The second
+read against the expected one, and then times the searches of the
+search bench. The second
 runs the measurement tests and then the whole sign-off.
 
 | what | command |
@@ -136,7 +171,9 @@ runs the measurement tests and then the whole sign-off.
 | main job | `make demo` |
 | tests | `make check` |
 
-The main job takes about 21 CPU minutes, two benches of the whole macro (pattern at typ 18.1, search at typ 3.6 in CI b4bbb97). The
+The main job takes about 35 CPU minutes, two benches of the whole macro
+(pattern at typ 27.7, search at typ 7.8 in CI 661b7e0, both beside seven
+other runs). The
 project needs `signoff`, the sign-off command installed on the machine,
 besides ngspice, xschem and Python 3 with pytest (`.ci/run` installs pytest
 and the rest of what it uses); `make plots` also needs matplotlib. Only a last line
@@ -157,35 +194,39 @@ every failure is on the pending list, and the macro is not signed off.
 
 ## 6 Run time
 
-The whole `.ci/run` of commit b4bbb97 was made on a clean clone on
-24 December 2026, with an empty HOME, on this 8-core machine with nothing
-else running. It ended green: SIGNOFF OPEN for tcam (every failure on the
-pending list) and SIGNOFF PASS for word, in 32.8 minutes of wall time and
-198.7 CPU minutes. The table gives the time of each bench's runs in that
-CI run, from the time stamps of each run's deck and log. Each run is one
-ngspice thread, so wall time and CPU time are nearly the same. The CI run
-of commit 87e17f0 took 42.7 minutes and 257 CPU minutes.
+The whole `.ci/run` of commit 661b7e0 was made on a clean clone on
+24 December 2026, with an empty HOME, on this 8-core machine. It ended
+green: SIGNOFF OPEN for tcam (every failure on the pending list) and
+SIGNOFF PASS for word, in 63.3 minutes of wall time and 401 CPU minutes.
+A 20-sample margin run at slow and two scratch runs of the leakage deck
+shared the machine during its last 15 minutes. The table gives the time
+of each bench's runs, from the time stamps of each run's deck and log.
+Each run is one ngspice thread. The CI run of commit b4bbb97, on the
+design before CR1 to CR4, took 32.8 minutes and 198.7 CPU minutes.
 
 | bench | runs in CI | minutes per run | minutes in all |
 |---|---|---|---|
-| pattern | 5 corners | 17.3 to 19.0 | 90.1 |
-| margin | 5 corners, 20 samples at typ and 20 at sf | 0.7 to 1.1 | 41.2 |
-| mode | slow, fast | 13.9 to 14.9 | 28.9 |
-| search | 5 corners | 3.3 to 3.6 | 17.5 |
-| trim | 5 corners | 1.9 to 2.2 | 10.3 |
-| mode_trim | slow, fast | 2.8 to 3.0 | 5.8 |
-| leakage | fast | 3.4 | 3.4 |
-| powerup | slow, fast | 0.1 to 0.2 | 0.3 |
+| pattern | 5 corners | 27.1 to 28.6 | 139.5 |
+| margin | 5 corners, 20 samples at typ, sf and fast | 1.4 to 2.2 | 119.0 |
+| mode | slow, fast | 22.5 to 29.7 | 52.1 |
+| search | 5 corners | 6.9 to 7.8 | 36.2 |
+| leakage | fast | 31.1 | 31.1 |
+| trim | 5 corners | 2.7 to 3.1 | 14.1 |
+| mode_trim | slow, fast | 4.1 | 8.2 |
+| powerup | slow, fast | 0.2 | 0.5 |
 | preamp_dc | cold, slow, sf | under 0.1 | 0.1 |
 | ml_source_iv | 5 corners | under 0.1 | 0.1 |
 
-The benches add up to about 198 core-minutes, within the 200 that fit 30
-minutes on 8 cores, but the wall time is 32.8 minutes against 30: signoff
-starts the benches in the order of the rows they serve, so the mode runs
-began after 17.4 minutes, behind the 45 margin runs, and ended last. The
-operating point of the mode deck meets a singular matrix and falls back to
-gmin stepping, which took 3.7 to 4.8 minutes in scratch runs of parts of
-the mode sequence (doc/failures.rst, entry 49); the search bench avoids
-this with a transient operating point, which in the mode bench lost the
-preset output latches at fast (entry 48). On a 2-core machine
-the same work would take about 100 minutes.
+The benches add up to about 400 core-minutes, twice the 200 that fit
+30 minutes on 8 cores. The 20 margin samples at fast, the longer search
+sequence and its 100 ps step cap add about 40 core-minutes. The rest
+comes from longer runs of the same decks: every pattern run took 27 to
+29 minutes against 17 to 19, and the operating point of the leakage and
+mode decks now falls back to gmin stepping, so the leakage run took
+31 minutes against 3.4 and the mode runs 22 to 30 against 14 to 15. The
+leakage and mode runs started after 32 minutes, behind the margin runs,
+and ended last. The cause of the gmin stepping with the new output latch
+was not found: initial conditions on its two new nodes and a 50 ps step
+cap were started on the leakage deck and stopped unfinished when the CI
+run ended (signoff/pending, row ci_time). On a 2-core machine the same
+work would take about 200 minutes.
