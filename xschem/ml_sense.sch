@@ -290,7 +290,7 @@ C {lab_pin.sym} 2820 2770 0 0 {name=l256 lab=QB}
 C {lab_pin.sym} 2780 2800 2 0 {name=l257 lab=UPB}
 C {lab_pin.sym} 2820 2830 0 0 {name=l258 lab=DL}
 C {lab_pin.sym} 2820 2800 0 0 {name=l259 lab=VSS}
-T {MFBN 0.15/0.13: keeper gate, open while UPB is low} 2890 2790 0 0 0.2 0.2 {}
+T {MFBN 0.15/0.13: keeper gate, off while UPB pulls DL up} 2890 2790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 3000 0 0 {name=MFBP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
