@@ -57,7 +57,7 @@ build/stim/pattern.inc: scripts/pattern.py scripts/stimulus.py
 build/stim/search.inc: scripts/search.py scripts/stimulus.py
 	$(PYTHON) scripts/search.py build/stim
 
-build/stim/leakage.inc: scripts/leakage.py scripts/search.py scripts/stimulus.py
+build/stim/leakage.inc: scripts/leakage.py scripts/stimulus.py
 	$(PYTHON) scripts/leakage.py build/stim
 
 build/stim/margin.inc: scripts/margin.py scripts/stimulus.py

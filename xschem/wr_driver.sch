@@ -14,8 +14,13 @@ C {opin.sym} -400 60 0 0 {name=p4 lab=BLX}
 C {opin.sym} -400 80 0 0 {name=p5 lab=BLXB}
 C {opin.sym} -400 100 0 0 {name=p6 lab=BLY}
 C {opin.sym} -400 120 0 0 {name=p7 lab=BLYB}
-C {iopin.sym} -400 140 0 0 {name=p8 lab=VDDDRV}
-C {iopin.sym} -400 160 0 0 {name=p9 lab=VSS}
+C {ipin.sym} -400 140 0 0 {name=p10 lab=EN}
+C {ipin.sym} -400 180 0 0 {name=p11 lab=ENB}
+C {iopin.sym} -400 200 0 0 {name=p8 lab=VDDDRV}
+C {iopin.sym} -400 220 0 0 {name=p9 lab=VSS}
+T {EN high and ENB low while BIAS_EN or WLEN is high. In standby the header and
+the lower pull-downs are off and the four bit lines float, so no access
+device holds the supply across it, whatever the data flops hold.} -100 -200 0 0 0.25 0.25 {}
 T {data flops} -100 -110 0 0 0.3 0.3 {}
 C {tcam_lean_dff.sym} 0 0 0 0 {name=xdin}
 C {lab_pin.sym} -80 -30 0 0 {name=l1 lab=DIN}
@@ -148,7 +153,7 @@ T {bitline drivers, one device per side} -100 790 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MPBLX l=0.3u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 870 0 0 {name=l69 lab=VDDDRV}
+C {lab_pin.sym} 20 870 0 0 {name=l69 lab=VV}
 C {lab_pin.sym} 20 930 0 0 {name=l70 lab=BLX}
 C {lab_pin.sym} -20 900 0 0 {name=l71 lab=XN}
 C {lab_pin.sym} 20 900 0 0 {name=l72 lab=VDDDRV}
@@ -166,13 +171,13 @@ as=0.136p ad=0.136p ps=1.48u pd=1.48u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 870 0 0 {name=l77 lab=BLXS}
 C {lab_pin.sym} 820 930 0 0 {name=l78 lab=VSS}
-C {lab_pin.sym} 780 900 0 0 {name=l79 lab=XN}
+C {lab_pin.sym} 780 900 0 0 {name=l79 lab=EN}
 C {lab_pin.sym} 820 900 0 0 {name=l80 lab=VSS}
-T {stacked pull-down writes through the access device} 890 890 0 0 0.2 0.2 {}
+T {EN low in standby: the bit line floats} 890 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=MPBLXB l=0.3u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1220 870 0 0 {name=l81 lab=VDDDRV}
+C {lab_pin.sym} 1220 870 0 0 {name=l81 lab=VV}
 C {lab_pin.sym} 1220 930 0 0 {name=l82 lab=BLXB}
 C {lab_pin.sym} 1180 900 0 0 {name=l83 lab=X}
 C {lab_pin.sym} 1220 900 0 0 {name=l84 lab=VDDDRV}
@@ -190,13 +195,13 @@ as=0.136p ad=0.136p ps=1.48u pd=1.48u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2020 870 0 0 {name=l89 lab=BLXBS}
 C {lab_pin.sym} 2020 930 0 0 {name=l90 lab=VSS}
-C {lab_pin.sym} 1980 900 0 0 {name=l91 lab=X}
+C {lab_pin.sym} 1980 900 0 0 {name=l91 lab=EN}
 C {lab_pin.sym} 2020 900 0 0 {name=l92 lab=VSS}
-T {stacked pull-down writes through the access device} 2090 890 0 0 0.2 0.2 {}
+T {EN low in standby: the bit line floats} 2090 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 900 0 0 {name=MPBLY l=0.3u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2420 870 0 0 {name=l93 lab=VDDDRV}
+C {lab_pin.sym} 2420 870 0 0 {name=l93 lab=VV}
 C {lab_pin.sym} 2420 930 0 0 {name=l94 lab=BLY}
 C {lab_pin.sym} 2380 900 0 0 {name=l95 lab=YN}
 C {lab_pin.sym} 2420 900 0 0 {name=l96 lab=VDDDRV}
@@ -214,13 +219,13 @@ as=0.136p ad=0.136p ps=1.48u pd=1.48u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 1170 0 0 {name=l101 lab=BLYS}
 C {lab_pin.sym} 420 1230 0 0 {name=l102 lab=VSS}
-C {lab_pin.sym} 380 1200 0 0 {name=l103 lab=YN}
+C {lab_pin.sym} 380 1200 0 0 {name=l103 lab=EN}
 C {lab_pin.sym} 420 1200 0 0 {name=l104 lab=VSS}
-T {stacked pull-down writes through the access device} 490 1190 0 0 0.2 0.2 {}
+T {EN low in standby: the bit line floats} 490 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1200 0 0 {name=MPBLYB l=0.3u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 820 1170 0 0 {name=l105 lab=VDDDRV}
+C {lab_pin.sym} 820 1170 0 0 {name=l105 lab=VV}
 C {lab_pin.sym} 820 1230 0 0 {name=l106 lab=BLYB}
 C {lab_pin.sym} 780 1200 0 0 {name=l107 lab=Y}
 C {lab_pin.sym} 820 1200 0 0 {name=l108 lab=VDDDRV}
@@ -238,6 +243,15 @@ as=0.136p ad=0.136p ps=1.48u pd=1.48u
 format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1620 1170 0 0 {name=l113 lab=BLYBS}
 C {lab_pin.sym} 1620 1230 0 0 {name=l114 lab=VSS}
-C {lab_pin.sym} 1580 1200 0 0 {name=l115 lab=Y}
+C {lab_pin.sym} 1580 1200 0 0 {name=l115 lab=EN}
 C {lab_pin.sym} 1620 1200 0 0 {name=l116 lab=VSS}
-T {stacked pull-down writes through the access device} 1690 1190 0 0 0.2 0.2 {}
+T {EN low in standby: the bit line floats} 1690 1190 0 0 0.2 0.2 {}
+T {standby header, shared by the four pull-ups} -100 1390 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MPEN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @@D @@G @@S @@B @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 1470 0 0 {name=l117 lab=VDDDRV}
+C {lab_pin.sym} 20 1530 0 0 {name=l118 lab=VV}
+C {lab_pin.sym} -20 1500 0 0 {name=l119 lab=ENB}
+C {lab_pin.sym} 20 1500 0 0 {name=l120 lab=VDDDRV}
+T {off in standby; 1/0.13 adds under a fifth of a 0.4/0.3 pull-up} 90 1490 0 0 0.2 0.2 {}
