@@ -394,3 +394,19 @@ with its fix in the design notes on failures.
      - The OLE pulse was too short to flip the output latches after the
        first search. The SENSE-done delay is longer.
      - pattern at typ
+
+4. Findings filed after the landing
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 50 36
+
+   * - Finding
+     - Case, fix and figure
+     - Run
+   * - Standby data
+     - Words opposite to the held write bus drew 2.211 uA at fast. Drivers
+       now float the bit lines in standby (Design failures, note 59):
+       1.762 uA, the worse of two stored sets.
+     - leakage bench, fast, CI bcd9521

@@ -849,5 +849,40 @@ like that of the mode deck, fell back to dynamic gmin stepping (CI run of
 661b7e0): the leakage run took 31 minutes against 3.4. The larger output
 devices and the new pass device of the pull-up gate are off in standby
 and are the likely source of the VDD leakage, which no run has confirmed. Initial conditions on the two new latch nodes (UPB high,
-NDN low) did not avoid the gmin stepping. Neither is fixed yet
-(signoff/pending, rows margin_kept and ci_time).
+NDN low) did not avoid the gmin stepping. The standby figure is restated
+in note 59.
+
+59. Standby leakage through the access devices against a held write bus
+------------------------------------------------------------------------
+
+The write drivers drove their bit lines at all times, standby included,
+from DIN and DCARE flops that take the pins at every CLK rise. A cell
+whose node sits opposite its bit line then has the full supply across a
+0.15/0.13 access device. The leakage bench held every input low, so the
+bus sat at X = Y = 0 against the search table, in which every cared bit
+is opposite to the bus in one half only, and read 1.93 uA at fast (CI
+661b7e0). With every word 0x0000 and the bus at DIN = DCARE = 0xFFFF,
+opposite in both halves of every cell, the same bench read 2.211 uA
+(VDD 1.508, VDDML 0.095, VDDDRV 0.608 uA; sim of the driver of 6622f62),
+against 2 uA. A column of 16 cells and its driver drew 62.8 nA with
+that data, 29.2 nA with the data equal to the bus and 46.0 nA with 8
+cells each way (scratch run of the column deck on the same driver).
+
+Fix: each write driver has a 1/0.13 PMOS header on its four pull-ups,
+and the lower device of each pull-down stack takes EN in place of the
+data. EN is high while BIAS_EN or WLEN is high, so a write that BIAS_EN
+cuts after its edge completes. In standby the bit lines float where the
+driver's off devices and the cells' access devices balance (0.02 and
+0.14 V on the two lines of each pair of column 0 with the opposite
+data), and the held data no longer matters. The column draws 31.7 nA
+with the opposite data, 28.7 nA with the equal data and 34.4 nA with 8
+cells each way, the most over the cases of the column_leak bench (sim
+bcd9521). The leakage bench now holds DIN = DCARE = 0xFFFF and runs two
+stored sets: every word opposite to the bus (1.720 uA) and the odd words
+equal to it (1.762 uA: VDD 1.288, VDDML 0.095, VDDDRV 0.379 uA), and
+holds the larger to the row (CI bcd9521). The old figure was run on the
+first set only. The pattern bench read every bit right at all five
+corners, with unaddressed word lines at 1.0 to 1.6 mV, and the mode bench
+at slow and fast read every bit right, the write cut by standby included
+(CI bcd9521).
+

@@ -35,39 +35,39 @@ simulates them from their extracted netlists with wire capacitance. The
 drivers, decoder, bias and timing blocks are schematics with junction
 areas, and the wires outside the drawn rows are estimated. Nothing comes
 from a model, which is not built yet. Every figure of this section comes
-from the CI run of commit 661b7e0 described in section 6 (CI 661b7e0)
+from the CI run of commit bcd9521 described in section 6 (CI bcd9521)
 unless another run is named. The table lists every row of the
 specification, then the project's own rows.
 
 | row | limit | typ | slow | cold | fast | sf | run | state |
 |---|---|---|---|---|---|---|---|---|
-| search_time | at most 3.0 ns | 2.12 | 2.88 | 2.80 | 1.80 | 2.44 | CI 661b7e0 | met |
-| search_time_typ (stretch) | at most 2.0 ns | 2.12 | | | | | CI 661b7e0 | printed only |
-| supply_peak | at most 30 % | 19.1 | 25.1 | 27.6 | 14.5 | 21.3 | CI 661b7e0 | met |
-| pattern_typ, pattern | 0 wrong bits | 0 | 0 | 0 | 0 | 0 | CI 661b7e0 | met |
-| pattern_checked | at least 256 bits | 256 | 256 | 256 | 256 | 256 | CI 661b7e0 | met |
-| sense_margin | at least 50 mV | 117.1 | 120.4 | 117.3 | 104.9 | 125.3 | CI 661b7e0 | met |
-| sense_margin_mismatch | at least 50 mV, 20 samples | 86.9 (20 of 20) | | | | 95.9 (20 of 20) | CI 661b7e0 | met |
-| standby_leakage | at most 2.0 uA | | | | 1.93 | | CI 661b7e0 | met |
-| power | at most 1.2 mW | 1.126 | | | | | CI 661b7e0 | met |
+| search_time | at most 3.0 ns | 2.12 | 2.88 | 2.80 | 1.80 | 2.44 | CI bcd9521 | met |
+| search_time_typ (stretch) | at most 2.0 ns | 2.12 | | | | | CI bcd9521 | printed only |
+| supply_peak | at most 30 % | 19.1 | 25.1 | 27.6 | 14.4 | 21.3 | CI bcd9521 | met |
+| pattern_typ, pattern | 0 wrong bits | 0 | 0 | 0 | 0 | 0 | CI bcd9521 | met |
+| pattern_checked | at least 256 bits | 256 | 256 | 256 | 256 | 256 | CI bcd9521 | met |
+| sense_margin | at least 50 mV | 117.1 | 120.4 | 117.3 | 104.9 | 125.3 | CI bcd9521 | met |
+| sense_margin_mismatch | at least 50 mV, 20 samples | 86.9 (20 of 20) | | | | 95.9 (20 of 20) | CI bcd9521 | met |
+| standby_leakage | at most 2.0 uA | | | | 1.76 | | CI bcd9521 | met |
+| power | at most 1.2 mW | 1.126 | | | | | CI bcd9521 | met |
 | model_agreement | at most 15 % | | | | | | model | not built, pending |
 | bist_bench, bist_reset, bist_routed, bist_setup_slack, bist_hold_slack | 0, 0, 0, at least 0, at least 0 | | | | | | logic | not built, pending |
-| pattern_search_time (own row) | at most 3.0 ns | 2.19 | 2.98 | 2.90 | 1.84 | 2.51 | CI 661b7e0 | met |
-| mode_search_time (own row) | at most 3.0 ns | | 2.93 | | 1.80 | | CI 661b7e0 | met |
-| mode_trim_search_time (own row) | at most 3.0 ns | | 2.74 | | 1.68 | | CI 661b7e0 | met |
-| output_hold (own row) | 0 crossings | 0 | 0 | 0 | 0 | 0 | CI 661b7e0 | met |
-| output_skew (own row) | at most 50 ps | 26.1 | 33.3 | 35.4 | 19.5 | 24.7 | CI 661b7e0 | met |
-| power_full_activity (own row) | at most 1.2 mW | 1.164 | | | | | CI 661b7e0 | met |
-| sense_margin_mismatch_fast (own row) | at least 50 mV, 20 samples | | | | 74.4 (20 of 20) | | CI 661b7e0 | met |
-| mode (own row) | 0 wrong bits | | 0 | | 0 | | CI 661b7e0 | met |
-| mode_trim (own row) | 0 wrong bits | | 0 | | 0 | | CI 661b7e0 | met |
-| powerup (own row) | 0 stuck outputs | | 0 | | 0 | | CI 661b7e0 | met |
-| preamp_headroom (own row) | at least 50 mV | | 147.7 | 137.9 | | 198.5 | CI 661b7e0 | met |
-| ml_compliance (own row) | at least 0.6 V | | | 0.744 | | | CI 661b7e0 | met |
-| iref_compliance (own row) | at least 0.3 V | 0.533 | 0.375 | 0.370 | 0.704 | 0.437 | CI 661b7e0 | met |
-| write_disturb (own row) | at most 0.2 V | 0.0012 | 0.0011 | 0.0011 | 0.0014 | 0.0011 | CI 661b7e0 | met |
-| ml_settled (own row) | at most 20 mV | | 0 | | 0 | | CI 661b7e0 | met |
-| trim_screen (own row) | 0 wrong reads | 0 | 0 | 0 | 0 | 0 | CI 661b7e0 | met |
+| pattern_search_time (own row) | at most 3.0 ns | 2.19 | 2.98 | 2.90 | 1.84 | 2.51 | CI bcd9521 | met |
+| mode_search_time (own row) | at most 3.0 ns | | 2.93 | | 1.80 | | CI bcd9521 | met |
+| mode_trim_search_time (own row) | at most 3.0 ns | | 2.74 | | 1.68 | | CI bcd9521 | met |
+| output_hold (own row) | 0 crossings | 0 | 0 | 0 | 0 | 0 | CI bcd9521 | met |
+| output_skew (own row) | at most 50 ps | 26.1 | 33.3 | 35.5 | 19.5 | 24.8 | CI bcd9521 | met |
+| power_full_activity (own row) | at most 1.2 mW | 1.164 | | | | | CI bcd9521 | met |
+| sense_margin_mismatch_fast (own row) | at least 50 mV, 20 samples | | | | 74.4 (20 of 20) | | CI bcd9521 | met |
+| mode (own row) | 0 wrong bits | | 0 | | 0 | | CI bcd9521 | met |
+| mode_trim (own row) | 0 wrong bits | | 0 | | 0 | | CI bcd9521 | met |
+| powerup (own row) | 0 stuck outputs | | 0 | | 0 | | CI bcd9521 | met |
+| preamp_headroom (own row) | at least 50 mV | | 147.7 | 137.9 | | 198.5 | CI bcd9521 | met |
+| ml_compliance (own row) | at least 0.6 V | | | 0.744 | | | CI bcd9521 | met |
+| iref_compliance (own row) | at least 0.3 V | 0.533 | 0.375 | 0.370 | 0.704 | 0.437 | CI bcd9521 | met |
+| write_disturb (own row) | at most 0.2 V | 0.0012 | 0.0011 | 0.0010 | 0.0016 | 0.0011 | CI bcd9521 | met |
+| ml_settled (own row) | at most 20 mV | | 0 | | 0 | | CI bcd9521 | met |
+| trim_screen (own row) | 0 wrong reads | 0 | 0 | 0 | 0 | 0 | CI bcd9521 | met |
 
 The search bench runs, after a settled start, a full match after an idle
 cycle, an idle cycle, a miss on the bit farthest from the sense amplifier
@@ -116,15 +116,22 @@ OLE opens 0.28 ns after the trip at slow and 0.23 ns at sf, so every
 read stays right, but
 the ordering aim is not met (signoff/pending, row search_goal).
 
-In standby at fast the pins drew VDD 1.37, VDDML 0.10 and VDDDRV
-0.47 uA. That is 0.09 uA more on VDD than before the output latch of
-CR1 (1.84 uA in all, CI 87e17f0), so the standby row keeps less margin
-than it had (signoff/pending, row margin_kept). The replica ramp gives a
+The standby figure at fast is the larger of two stored data sets with
+the write bus holding DIN = DCARE = 0xFFFF, the data last taken (CI
+bcd9521). With every word 0x0000, opposite to the bus in both halves of
+every cell, the pins drew 1.720 uA in all. With the odd words 0xFFFF, so
+that every column holds 8 cells each way, they drew VDD 1.288, VDDML
+0.095 and VDDDRV 0.379 uA, 1.762 uA in all, the row's figure. While
+BIAS_EN and WLEN are low the write drivers let the bit lines float, so
+the data last taken on DIN and DCARE does not set the figure;
+bench/column_leak.sp gives the current of one column against the data
+its words store (`signoff sim signoff/tcam.toml column_leak --corner
+fast`). The replica ramp gives a
 match-line capacitance of 53.9 to 59.1 fF over the corners. Over the
 searches of the search bench VREF moves 13.0 to 18.7 mV and VTRIP 11.6
 to 17.0 mV, against the 10 mV that the design review allows, and the
 lines start a search with 7.1 to 24.2 mV, against 10 mV. The highest
-one-bit miss stays 81.8 to 96.9 mV below VREF from EVAL to the latch
+one-bit miss stays 81.5 to 96.6 mV below VREF from EVAL to the latch
 closing. The bench reference delivers 9.78 to 10.98 uA. The TRIM step is
 51.6 to 54.5 mV over the five corners (trim bench). With TRIM = 1 a
 compare stack with 9.5 kOhm in series reads as a match and a nominal
@@ -153,7 +160,7 @@ and one ml_sense) are drawn in Magic Tcl (layout/) on a 4.7 um row pitch.
 The word is 153.6 um by 4.7 um, with the sense amplifier 80 um wide at the
 right end. signoff/word.toml holds their DRC, LVS and extraction, the
 match-line load (ml_load) and the row loads (word_load); its run in CI
-661b7e0 ended SIGNOFF PASS. The picture below is drawn
+bcd9521 ended SIGNOFF PASS. The picture below is drawn
 by `make doc/word_layout.png` from the built GDS.
 
 ![Drawn word](doc/word_layout.png)
@@ -171,8 +178,8 @@ runs the measurement tests and then the whole sign-off.
 | main job | `make demo` |
 | tests | `make check` |
 
-The main job takes about 35 CPU minutes, two benches of the whole macro
-(pattern at typ 27.7, search at typ 7.8 in CI 661b7e0, both beside seven
+The main job takes about 29 CPU minutes, two benches of the whole macro
+(pattern at typ 21.6, search at typ 7.0 in CI bcd9521, both beside seven
 other runs). The
 project needs `signoff`, the sign-off command installed on the machine,
 besides ngspice, xschem and Python 3 with pytest (`.ci/run` installs pytest
@@ -194,39 +201,38 @@ every failure is on the pending list, and the macro is not signed off.
 
 ## 6 Run time
 
-The whole `.ci/run` of commit 661b7e0 was made on a clean clone on
-24 December 2026, with an empty HOME, on this 8-core machine. It ended
-green: SIGNOFF OPEN for tcam (every failure on the pending list) and
-SIGNOFF PASS for word, in 63.3 minutes of wall time and 401 CPU minutes.
-A 20-sample margin run at slow and two scratch runs of the leakage deck
-shared the machine during its last 15 minutes. The table gives the time
-of each bench's runs, from the time stamps of each run's deck and log.
-Each run is one ngspice thread. The CI run of commit b4bbb97, on the
-design before CR1 to CR4, took 32.8 minutes and 198.7 CPU minutes.
+The whole `.ci/run` of commit bcd9521 was made on a clean clone on
+25 December 2026, with an empty HOME, on this 8-core machine, with
+nothing else running. It ended green: SIGNOFF OPEN for tcam (every
+failure on the pending list) and SIGNOFF PASS for word, in 40.9 minutes
+of wall time and 281 CPU minutes. The table gives the time of each
+bench's runs, from the time stamps of each run's deck and log. Each run
+is one ngspice thread. The CI run of commit 661b7e0, on the design before
+the write-driver enable, took 63.3 minutes and 401 CPU minutes with other
+runs sharing the machine in its last 15 minutes; the run of commit
+b4bbb97, on the design before CR1 to CR4, took 32.8 minutes and 198.7 CPU
+minutes.
 
 | bench | runs in CI | minutes per run | minutes in all |
 |---|---|---|---|
-| pattern | 5 corners | 27.1 to 28.6 | 139.5 |
-| margin | 5 corners, 20 samples at typ, sf and fast | 1.4 to 2.2 | 119.0 |
-| mode | slow, fast | 22.5 to 29.7 | 52.1 |
-| search | 5 corners | 6.9 to 7.8 | 36.2 |
-| leakage | fast | 31.1 | 31.1 |
-| trim | 5 corners | 2.7 to 3.1 | 14.1 |
-| mode_trim | slow, fast | 4.1 | 8.2 |
-| powerup | slow, fast | 0.2 | 0.5 |
+| pattern | 5 corners | 20.8 to 21.6 | 105.7 |
+| margin | 5 corners, 20 samples at typ, sf and fast | 1.1 to 1.7 | 83.2 |
+| search | 5 corners | 6.3 to 7.0 | 33.2 |
+| mode | slow, fast | 15.7 to 16.6 | 32.4 |
+| trim | 5 corners | 2.2 to 2.3 | 11.2 |
+| leakage | fast, two stored data sets | 6.8 | 6.8 |
+| mode_trim | slow, fast | 3.2 to 3.4 | 6.6 |
+| powerup | slow, fast | 0.2 | 0.4 |
 | preamp_dc | cold, slow, sf | under 0.1 | 0.1 |
 | ml_source_iv | 5 corners | under 0.1 | 0.1 |
 
-The benches add up to about 400 core-minutes, twice the 200 that fit
-30 minutes on 8 cores. The 20 margin samples at fast, the longer search
-sequence and its 100 ps step cap add about 40 core-minutes. The rest
-comes from longer runs of the same decks: every pattern run took 27 to
-29 minutes against 17 to 19, and the operating point of the leakage and
-mode decks now falls back to gmin stepping, so the leakage run took
-31 minutes against 3.4 and the mode runs 22 to 30 against 14 to 15. The
-leakage and mode runs started after 32 minutes, behind the margin runs,
-and ended last. The cause of the gmin stepping with the new output latch
-was not found: initial conditions on its two new nodes and a 50 ps step
-cap were started on the leakage deck and stopped unfinished when the CI
-run ended (signoff/pending, row ci_time). On a 2-core machine the same
-work would take about 200 minutes.
+The benches add up to about 280 core-minutes, against the 200 that fit
+30 minutes on 8 cores (signoff/pending, row ci_time). The pattern runs
+alone take 106 of them, and the 60 margin samples 75. The operating point
+of every bench of the whole macro is reached by dynamic gmin stepping.
+The leakage run took 31.1 minutes in CI 661b7e0: a run of its first data
+set on the write driver of 6622f62, beside three other runs, reached its
+operating point in about 3.4 minutes and spent about 22 minutes in its
+4 ns transient with the bit lines driven; with the bit lines floating
+both data sets take 6.8 minutes. On a 2-core machine the same work would
+take about 140 minutes.
