@@ -5,7 +5,7 @@ column standby leakage bench of tcam16x16
 * The standby current of one bit column (16 cells and their write driver)
 * against the data that its 16 words store. The driver's data flops hold
 * DIN = DCARE = 1, the last data taken, and its enable is off as in standby
-* (BIAS_EN and WLEN low). Case k: the first k words store 0 (X = 0, Y = 1,
+* (BIAS_EN and WLEN low). Case kN: the first N words store 0 (X = 0, Y = 1,
 * opposite to the held data in both halves), the rest store 1 (X = 1, Y = 0,
 * equal to it); dont_care stores X = Y = 0 in every word. The leakage bench
 * holds one data set over the whole macro; this bench shows how the current
@@ -83,70 +83,32 @@ set num_threads=1
 save i(vpin_vdd) i(vpin_vdddrv) v(blx) v(blxb) v(bly) v(blyb)
 * Each case runs in a plot of its own, so the worst is kept in a variable.
 * The operating point holds the cells and flops by .ic and solves the
-* floating bit lines at DC, so the window after it is settled.
-alterparam k=16
-alterparam dc=0
-reset
-tran 0.1n 2n
-meas tran i_cells avg i(vpin_vdd) from=1n to=2n
-meas tran i_drv   avg i(vpin_vdddrv) from=1n to=2n
-let opposite = (i_cells + i_drv)*1e9
-echo "opposite_na = $&opposite"
-set worst = $&opposite
-alterparam k=0
-alterparam dc=0
-reset
-tran 0.1n 2n
-meas tran i_cells avg i(vpin_vdd) from=1n to=2n
-meas tran i_drv   avg i(vpin_vdddrv) from=1n to=2n
-let equal = (i_cells + i_drv)*1e9
-echo "equal_na = $&equal"
-if equal gt $worst
-  set worst = $&equal
-end
-alterparam k=4
-alterparam dc=0
-reset
-tran 0.1n 2n
-meas tran i_cells avg i(vpin_vdd) from=1n to=2n
-meas tran i_drv   avg i(vpin_vdddrv) from=1n to=2n
-let quarter = (i_cells + i_drv)*1e9
-echo "quarter_na = $&quarter"
-if quarter gt $worst
-  set worst = $&quarter
-end
-alterparam k=8
-alterparam dc=0
-reset
-tran 0.1n 2n
-meas tran i_cells avg i(vpin_vdd) from=1n to=2n
-meas tran i_drv   avg i(vpin_vdddrv) from=1n to=2n
-let half = (i_cells + i_drv)*1e9
-echo "half_na = $&half"
-if half gt $worst
-  set worst = $&half
-end
-alterparam k=12
-alterparam dc=0
-reset
-tran 0.1n 2n
-meas tran i_cells avg i(vpin_vdd) from=1n to=2n
-meas tran i_drv   avg i(vpin_vdddrv) from=1n to=2n
-let three_quarters = (i_cells + i_drv)*1e9
-echo "three_quarters_na = $&three_quarters"
-if three_quarters gt $worst
-  set worst = $&three_quarters
-end
-alterparam k=16
-alterparam dc=1
-reset
-tran 0.1n 2n
-meas tran i_cells avg i(vpin_vdd) from=1n to=2n
-meas tran i_drv   avg i(vpin_vdddrv) from=1n to=2n
-let dont_care = (i_cells + i_drv)*1e9
-echo "dont_care_na = $&dont_care"
-if dont_care gt $worst
-  set worst = $&dont_care
+* floating bit lines at DC, so the window after it is settled. Case kN has
+* N words opposite to the held data; the last, written -1 in the
+* list, stores don't care.
+set worst = 0
+foreach words 16 0 4 8 12 -1
+  if $words lt 0
+    alterparam k=16
+    alterparam dc=1
+  else
+    alterparam k=$words
+    alterparam dc=0
+  end
+  reset
+  tran 0.1n 2n
+  meas tran i_cells avg i(vpin_vdd)    from=1n to=2n
+  meas tran i_drv   avg i(vpin_vdddrv) from=1n to=2n
+  let column = (i_cells + i_drv)*1e9
+  if $words lt 0
+    set name = dont_care_na
+  else
+    set name = k{$words}_na
+  end
+  echo "$name = $&column"
+  if column gt $worst
+    set worst = $&column
+  end
 end
 echo "column_worst_na = $worst"
 .endc
