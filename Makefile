@@ -49,7 +49,8 @@ build/spice/replica.spice: spice/replica.spice build/xschem/replica_cell.spice b
 # Bench stimulus
 # ------------------------------------------------------------------------------
 
-stimulus: build/stim/pattern.inc build/stim/search.inc build/stim/leakage.inc build/stim/margin.inc build/stim/mode.inc build/stim/mode_trim.inc build/stim/trim.inc
+stimulus: build/stim/pattern.inc build/stim/search.inc build/stim/leakage.inc build/stim/margin.inc build/stim/mode.inc build/stim/mode_trim.inc build/stim/trim.inc \
+          build/stim/power_toggle.inc
 
 build/stim/pattern.inc: scripts/pattern.py scripts/stimulus.py
 	$(PYTHON) scripts/pattern.py build/stim
@@ -59,6 +60,9 @@ build/stim/search.inc: scripts/search.py scripts/stimulus.py
 
 build/stim/leakage.inc: scripts/leakage.py scripts/stimulus.py
 	$(PYTHON) scripts/leakage.py build/stim
+
+build/stim/power_toggle.inc: scripts/power_toggle.py scripts/search.py scripts/stimulus.py
+	$(PYTHON) scripts/power_toggle.py build/stim
 
 build/stim/margin.inc: scripts/margin.py scripts/stimulus.py
 	$(PYTHON) scripts/margin.py build/stim

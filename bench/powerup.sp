@@ -27,7 +27,7 @@ rtrip  TRIP_SRC TRIP 500
 * ------------------------------------------------------------------------------
 * Timing block and its loads
 * ------------------------------------------------------------------------------
-xtiming CLK SE WE BIAS_EN TRIP SFAR EVAL SRCH SENSE MLRST WLEN OLE MCLR READY VDD VSS timing
+xtiming CLK SE WE BIAS_EN TRIP SFAR EVAL SRCH SENSE MLRST WLEN OLE MCLR READY WCLK VDD VSS timing
 
 * Lines as in the array, plus the gates of 17 sense amplifiers, 16 search-line
 * drivers and the decoder, taken at 13 fF per um2 of gate.
@@ -37,6 +37,7 @@ cole    OLE       VSS 70f
 cmclr   MCLR      VSS 75f
 csrch   SRCH      VSS 120f
 cwlen   WLEN      VSS 20f
+cwclk   WCLK      VSS 50f
 csense1 SENSE     VSS 15f
 rsense1 SENSE     SENSE_MID 60
 csense2 SENSE_MID VSS 15f
@@ -58,7 +59,7 @@ csense3 SFAR      VSS 10f
 
 .control
 set num_threads=1
-save v(clk) v(eval) v(srch) v(sense) v(mlrst) v(ole) v(mclr) v(wlen) v(vdd)
+save v(clk) v(eval) v(srch) v(sense) v(mlrst) v(ole) v(mclr) v(wlen) v(wclk) v(vdd)
 tran 20p 25n
 
 let half = v(vdd)[0]/2
@@ -77,9 +78,12 @@ meas tran srch_idle  find v(srch)  at=7.9n
 meas tran sense_idle find v(sense) at=7.9n
 meas tran mlrst_idle find v(mlrst) at=7.9n
 meas tran wlen_idle  find v(wlen)  at=7.9n
+meas tran wclk_idle  find v(wclk)  at=7.9n
 meas tran eval_next  max  v(eval)  from=8n to=25n
+meas tran wclk_next  max  v(wclk)  from=8n to=25n
 let stuck = (eval_idle gt half) + (srch_idle gt half) + (sense_idle gt half) + (mlrst_idle lt half)
 let stuck = stuck + (wlen_idle gt half) + (eval_next gt half) + (mclr_peak lt half)
+let stuck = stuck + (wclk_idle gt half) + (wclk_next gt half)
 
 * A run whose EVAL did not start high tests nothing, so it prints no figure
 * and the row fails.

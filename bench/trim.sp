@@ -15,7 +15,7 @@ trim screen bench of tcam16x16
 * Bias, timing and search-line drivers
 * ------------------------------------------------------------------------------
 xbias IREF BIAS_EN TRIM VBP VBC VBS VREF VTRIP VDDML VDD VSS bias
-xtiming CLK SE WE BIAS_EN TRIP SFAR EVAL SRCH SENSE MLRST WLEN OLE MCLR READY VDD VSS timing
+xtiming CLK SE WE BIAS_EN TRIP SFAR EVAL SRCH SENSE MLRST WLEN OLE MCLR READY WCLK VDD VSS timing
 xsl0  CLK KEY0 SRCH SL0 SLB0 VDDDRV VSS sl_driver
 xsl1  CLK KEY1 SRCH SL1 SLB1 VDDDRV VSS sl_driver
 xsl2  CLK KEY2 SRCH SL2 SLB2 VDDDRV VSS sl_driver

@@ -44,22 +44,22 @@ xsl13 CLK KEY13 SRCH SL13 SLB13 VDDDRV VSS sl_driver
 xsl14 CLK KEY14 SRCH SL14 SLB14 VDDDRV VSS sl_driver
 xsl15 CLK KEY15 SRCH SL15 SLB15 VDDDRV VSS sl_driver
 
-xwr0  CLK DIN0 DCARE0 WDEN WDENB BLX0 BLXB0 BLY0 BLYB0 VDDDRV VSS wr_driver
-xwr1  CLK DIN1 DCARE1 WDEN WDENB BLX1 BLXB1 BLY1 BLYB1 VDDDRV VSS wr_driver
-xwr2  CLK DIN2 DCARE2 WDEN WDENB BLX2 BLXB2 BLY2 BLYB2 VDDDRV VSS wr_driver
-xwr3  CLK DIN3 DCARE3 WDEN WDENB BLX3 BLXB3 BLY3 BLYB3 VDDDRV VSS wr_driver
-xwr4  CLK DIN4 DCARE4 WDEN WDENB BLX4 BLXB4 BLY4 BLYB4 VDDDRV VSS wr_driver
-xwr5  CLK DIN5 DCARE5 WDEN WDENB BLX5 BLXB5 BLY5 BLYB5 VDDDRV VSS wr_driver
-xwr6  CLK DIN6 DCARE6 WDEN WDENB BLX6 BLXB6 BLY6 BLYB6 VDDDRV VSS wr_driver
-xwr7  CLK DIN7 DCARE7 WDEN WDENB BLX7 BLXB7 BLY7 BLYB7 VDDDRV VSS wr_driver
-xwr8  CLK DIN8 DCARE8 WDEN WDENB BLX8 BLXB8 BLY8 BLYB8 VDDDRV VSS wr_driver
-xwr9  CLK DIN9 DCARE9 WDEN WDENB BLX9 BLXB9 BLY9 BLYB9 VDDDRV VSS wr_driver
-xwr10 CLK DIN10 DCARE10 WDEN WDENB BLX10 BLXB10 BLY10 BLYB10 VDDDRV VSS wr_driver
-xwr11 CLK DIN11 DCARE11 WDEN WDENB BLX11 BLXB11 BLY11 BLYB11 VDDDRV VSS wr_driver
-xwr12 CLK DIN12 DCARE12 WDEN WDENB BLX12 BLXB12 BLY12 BLYB12 VDDDRV VSS wr_driver
-xwr13 CLK DIN13 DCARE13 WDEN WDENB BLX13 BLXB13 BLY13 BLYB13 VDDDRV VSS wr_driver
-xwr14 CLK DIN14 DCARE14 WDEN WDENB BLX14 BLXB14 BLY14 BLYB14 VDDDRV VSS wr_driver
-xwr15 CLK DIN15 DCARE15 WDEN WDENB BLX15 BLXB15 BLY15 BLYB15 VDDDRV VSS wr_driver
+xwr0  WCLK DIN0 DCARE0 WDEN WDENB BLX0 BLXB0 BLY0 BLYB0 VDDDRV VSS wr_driver
+xwr1  WCLK DIN1 DCARE1 WDEN WDENB BLX1 BLXB1 BLY1 BLYB1 VDDDRV VSS wr_driver
+xwr2  WCLK DIN2 DCARE2 WDEN WDENB BLX2 BLXB2 BLY2 BLYB2 VDDDRV VSS wr_driver
+xwr3  WCLK DIN3 DCARE3 WDEN WDENB BLX3 BLXB3 BLY3 BLYB3 VDDDRV VSS wr_driver
+xwr4  WCLK DIN4 DCARE4 WDEN WDENB BLX4 BLXB4 BLY4 BLYB4 VDDDRV VSS wr_driver
+xwr5  WCLK DIN5 DCARE5 WDEN WDENB BLX5 BLXB5 BLY5 BLYB5 VDDDRV VSS wr_driver
+xwr6  WCLK DIN6 DCARE6 WDEN WDENB BLX6 BLXB6 BLY6 BLYB6 VDDDRV VSS wr_driver
+xwr7  WCLK DIN7 DCARE7 WDEN WDENB BLX7 BLXB7 BLY7 BLYB7 VDDDRV VSS wr_driver
+xwr8  WCLK DIN8 DCARE8 WDEN WDENB BLX8 BLXB8 BLY8 BLYB8 VDDDRV VSS wr_driver
+xwr9  WCLK DIN9 DCARE9 WDEN WDENB BLX9 BLXB9 BLY9 BLYB9 VDDDRV VSS wr_driver
+xwr10 WCLK DIN10 DCARE10 WDEN WDENB BLX10 BLXB10 BLY10 BLYB10 VDDDRV VSS wr_driver
+xwr11 WCLK DIN11 DCARE11 WDEN WDENB BLX11 BLXB11 BLY11 BLYB11 VDDDRV VSS wr_driver
+xwr12 WCLK DIN12 DCARE12 WDEN WDENB BLX12 BLXB12 BLY12 BLYB12 VDDDRV VSS wr_driver
+xwr13 WCLK DIN13 DCARE13 WDEN WDENB BLX13 BLXB13 BLY13 BLYB13 VDDDRV VSS wr_driver
+xwr14 WCLK DIN14 DCARE14 WDEN WDENB BLX14 BLXB14 BLY14 BLYB14 VDDDRV VSS wr_driver
+xwr15 WCLK DIN15 DCARE15 WDEN WDENB BLX15 BLXB15 BLY15 BLYB15 VDDDRV VSS wr_driver
 
 * Write-driver enable, high while BIAS_EN or WLEN is high. In standby the
 * write drivers let their bit lines float, so no access device holds the full
@@ -75,12 +75,13 @@ xwden WDENB WDEN VDDDRV VSS tcam_inv
 * ------------------------------------------------------------------------------
 xdecoder CLK ADDR0 ADDR1 ADDR2 ADDR3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS row_decoder
 xbias IREF BIAS_EN TRIM VBP VBC VBS VREF VTRIP VDDML VDD VSS bias
-xtiming CLK SE WE BIAS_EN TRIP SFAR EVAL SRCH SENSE MLRST WLEN OLE MCLR READY VDD VSS timing
+xtiming CLK SE WE BIAS_EN TRIP SFAR EVAL SRCH SENSE MLRST WLEN OLE MCLR READY WCLK VDD VSS timing
 
 * SRCH runs along the 16 column drivers
 csrch SRCH VSS 40f
 cwlen WLEN VSS 10f
-* WDEN and WDENB run along the 16 write drivers
+* WDEN, WDENB and WCLK run along the 16 write drivers
 cwden  WDEN  VSS 20f
 cwdenb WDENB VSS 20f
+cwclk  WCLK  VSS 20f
 .ends tcam16x16

@@ -22,6 +22,7 @@ C {opin.sym} -600 220 0 0 {name=p12 lab=OLE}
 C {opin.sym} -600 240 0 0 {name=p13 lab=MCLR}
 C {opin.sym} -600 260 0 0 {name=p14 lab=READY}
 C {iopin.sym} -600 280 0 0 {name=p15 lab=VDD}
+C {opin.sym} -600 320 0 0 {name=p17 lab=WCLK}
 C {iopin.sym} -600 300 0 0 {name=p16 lab=VSS}
 T {clock buffers} -100 -120 0 0 0.3 0.3 {}
 C {tcam_inv.sym} 0 0 0 0 {name=xckn}
@@ -585,3 +586,55 @@ C {lab_pin.sym} 2220 3230 0 0 {name=l1071 lab=VSS}
 C {lab_pin.sym} 2220 3200 0 0 {name=l1072 lab=VSS}
 T {MOLN 5/0.13: half of p} 2290 3190 0 0 0.2 0.2 {}
 T {Opens at the trip and closes at SENSE-done, several stages before SENSE can fall.} -100 3860 0 0 0.2 0.2 {}
+T {write clock gate} 5300 -120 0 0 0.3 0.3 {}
+C {tcam_nand2.sym} 5400 0 0 0 {name=xwes}
+C {lab_pin.sym} 5320 -20 0 0 {name=l2009 lab=WEQ}
+C {lab_pin.sym} 5320 0 0 0 {name=l2010 lab=CLKN}
+C {lab_pin.sym} 5480 -20 0 0 {name=l2011 lab=WES}
+C {lab_pin.sym} 5480 0 0 0 {name=l2012 lab=VDD}
+C {lab_pin.sym} 5480 20 0 0 {name=l2013 lab=VSS}
+C {tcam_nand2.sym} 5400 200 0 0 {name=xwer}
+C {lab_pin.sym} 5320 180 0 0 {name=l2014 lab=WEQN}
+C {lab_pin.sym} 5320 200 0 0 {name=l2015 lab=CLKN}
+C {lab_pin.sym} 5480 180 0 0 {name=l2016 lab=WER}
+C {lab_pin.sym} 5480 200 0 0 {name=l2017 lab=VDD}
+C {lab_pin.sym} 5480 220 0 0 {name=l2018 lab=VSS}
+C {tcam_nand2.sym} 5400 400 0 0 {name=xwel}
+C {lab_pin.sym} 5320 380 0 0 {name=l2019 lab=WES}
+C {lab_pin.sym} 5320 400 0 0 {name=l2020 lab=WELB}
+C {lab_pin.sym} 5480 380 0 0 {name=l2021 lab=WEL}
+C {lab_pin.sym} 5480 400 0 0 {name=l2022 lab=VDD}
+C {lab_pin.sym} 5480 420 0 0 {name=l2023 lab=VSS}
+C {tcam_nand2.sym} 5400 600 0 0 {name=xwelb}
+C {lab_pin.sym} 5320 580 0 0 {name=l2024 lab=WER}
+C {lab_pin.sym} 5320 600 0 0 {name=l2025 lab=WEL}
+C {lab_pin.sym} 5480 580 0 0 {name=l2026 lab=WELB}
+C {lab_pin.sym} 5480 600 0 0 {name=l2027 lab=VDD}
+C {lab_pin.sym} 5480 620 0 0 {name=l2028 lab=VSS}
+C {tcam_nand2.sym} 5400 800 0 0 {name=xwck}
+C {lab_pin.sym} 5320 780 0 0 {name=l2029 lab=CLK}
+C {lab_pin.sym} 5320 800 0 0 {name=l2030 lab=WEL}
+C {lab_pin.sym} 5480 780 0 0 {name=l2031 lab=WCLKN}
+C {lab_pin.sym} 5480 800 0 0 {name=l2032 lab=VDD}
+C {lab_pin.sym} 5480 820 0 0 {name=l2033 lab=VSS}
+C {tcam_inv4.sym} 5400 1000 0 0 {name=xwcki}
+C {lab_pin.sym} 5320 980 0 0 {name=l2034 lab=WCLKN}
+C {lab_pin.sym} 5480 980 0 0 {name=l2035 lab=WCLK}
+C {lab_pin.sym} 5480 1000 0 0 {name=l2036 lab=VDD}
+C {lab_pin.sym} 5480 1020 0 0 {name=l2037 lab=VSS}
+T {Once READY is set, the write-data flops clock only on the edges
+that start a write. Before, they clock on every edge, so the first
+write finds them holding the bus. The latch is transparent while
+CLK is low, as the search enable latch, so WCLK rises whole or not at all.} 5300 1140 0 0 0.2 0.2 {}
+T {inv4: 32 flop clock inputs and 20 fF of wire} 5500 990 0 0 0.2 0.2 {}
+C {tcam_nand2.sym} 5900 0 0 0 {name=xweq}
+C {lab_pin.sym} 5820 -20 0 0 {name=l2038 lab=WREQN}
+C {lab_pin.sym} 5820 0 0 0 {name=l2039 lab=READYI}
+C {lab_pin.sym} 5980 -20 0 0 {name=l2040 lab=WEQ}
+C {lab_pin.sym} 5980 0 0 0 {name=l2041 lab=VDD}
+C {lab_pin.sym} 5980 20 0 0 {name=l2042 lab=VSS}
+C {tcam_inv.sym} 5900 200 0 0 {name=xweqn}
+C {lab_pin.sym} 5820 180 0 0 {name=l2043 lab=WEQ}
+C {lab_pin.sym} 5980 180 0 0 {name=l2044 lab=WEQN}
+C {lab_pin.sym} 5980 200 0 0 {name=l2045 lab=VDD}
+C {lab_pin.sym} 5980 220 0 0 {name=l2046 lab=VSS}
