@@ -48,9 +48,8 @@ xload13 load_q13 load_qn13 clk_src MATCH13 VLOAD VLOAD VSS sg13g2_dfrbp_1
 xload14 load_q14 load_qn14 clk_src MATCH14 VLOAD VLOAD VSS sg13g2_dfrbp_1
 xload15 load_q15 load_qn15 clk_src MATCH15 VLOAD VLOAD VSS sg13g2_dfrbp_1
 
-* Gear at reltol 2e-4 with a 50 ps step cap: the figure sits within a few
-* uW of the limit, and at the default reltol of 1e-3 with a 100 ps cap the
-* same stretch reads about 2 uW lower.
+* Gear at reltol 2e-4 under a 50 ps step cap. At the default reltol of
+* 1e-3 under a 100 ps cap the figure reads 2.4 uW lower.
 .option method=gear reltol=2e-4
 
 .control

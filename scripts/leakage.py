@@ -43,7 +43,13 @@ HELD_PINS = {"DIN": HELD_DIN, "DCARE": HELD_CARE}
 TIMING_FLOPS = {"xfs": 0, "xfb": 0, "xfr": 1, "xc0": 1, "xc1": 0, "xc2": 0, "xc3": 0, "xcr": 0}
 
 # cross-coupled gate pairs of the timing block, at their standby levels
-TIMING_LATCHES = {("miss", "missn"): 1, ("tl", "tln"): 0, ("enl", "enlb"): 0, ("trq", "trqb"): 0}
+TIMING_LATCHES = {("miss", "missn"): 1, ("tl", "tln"): 0, ("enl", "enlb"): 0, ("trq", "trqb"): 0,
+                  ("wel", "welb"): 1}
+
+# Write clock gate, open with READY low while CLK is low. Left free, these
+# nodes took the operating point 12 minutes and more of gmin stepping at
+# fast, against about 2 minutes when set.
+WRITE_CLOCK = {"xtiming.weq": 1, "xtiming.weqn": 0, "xtiming.wes": 0, "xtiming.wer": 1, "xtiming.wclkn": 1, "wclk": 0}
 
 
 def flop_standby(flop, data=0):
@@ -95,6 +101,8 @@ def standby_timing(timing="xdut.xtiming"):
     for (node, partner), level in TIMING_LATCHES.items():
         high, low = (node, partner) if level else (partner, node)
         lines.append(f".ic v({timing}.{high})={IC_HIGH} v({timing}.{low})=0")
+    macro = timing.rsplit(".", 1)[0]
+    lines.append(".ic " + " ".join(f"v({macro}.{node})={IC_HIGH if level else 0}" for node, level in WRITE_CLOCK.items()))
     return lines
 
 

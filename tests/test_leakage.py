@@ -119,9 +119,15 @@ def test_every_flop_loop_starts_at_its_standby_level(lines):
 
 def test_timing_latches_and_output_latches_start_in_standby(lines):
     levels = loop_nodes(lines)
-    # BIAS_EN low holds MISS high, and GO low holds TL, ENL and TRQ low
-    expected = {"miss": IC_HIGH, "missn": 0, "tl": 0, "tln": IC_HIGH, "enl": 0, "enlb": IC_HIGH, "trq": 0, "trqb": IC_HIGH}
+    # BIAS_EN low holds MISS high, GO low holds TL, ENL and TRQ low, and
+    # READY low holds the write clock latch open (WEL high)
+    expected = {"miss": IC_HIGH, "missn": 0, "tl": 0, "tln": IC_HIGH, "enl": 0, "enlb": IC_HIGH, "trq": 0, "trqb": IC_HIGH,
+                "wel": IC_HIGH, "welb": 0}
     assert {node: levels[f"xdut.xtiming.{node}"] for node in expected} == expected
+    # the write clock gate passes the stopped, low CLK
+    gate = {"xtiming.weq": IC_HIGH, "xtiming.weqn": 0, "xtiming.wes": 0, "xtiming.wer": IC_HIGH,
+            "xtiming.wclkn": IC_HIGH, "wclk": 0}
+    assert {node: levels[f"xdut.{node}"] for node in gate} == gate
     senses = [f"xdut.xarray.xword{word}.xsense_" for word in range(16)] + ["xdut.xarray.xreplica.xsense_"]
     for sense in senses:
         assert [levels[f"{sense}{n}"] for n in ("dl", "nq", "qb")] == [IC_HIGH, 0, IC_HIGH]

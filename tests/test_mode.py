@@ -41,11 +41,10 @@ def built():
     return mode.build()
 
 
-@pytest.fixture(scope="module")
-def sources(generated):
-    """PWL corner points of every source in mode.inc, levels in units of vdd."""
+def read_sources(path):
+    """PWL corner points of every source in a stimulus file, levels in units of vdd."""
     waves = {}
-    for line in (generated / "mode.inc").read_text().splitlines():
+    for line in Path(path).read_text().splitlines():
         found = re.match(r"v(\w+) \w+ 0 pwl\((.*)\)$", line)
         if not found:
             continue
@@ -57,6 +56,11 @@ def sources(generated):
             points.append((seconds, value))
         waves[found.group(1)] = points
     return waves
+
+
+@pytest.fixture(scope="module")
+def sources(generated):
+    return read_sources(generated / "mode.inc")
 
 
 def changes(points, before, after):

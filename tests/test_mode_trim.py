@@ -15,7 +15,7 @@ import mode_trim
 import pattern_check
 from search import BASE
 from stimulus import IC_HIGH
-from test_mode import changes, level, matches
+from test_mode import changes, level, matches, read_sources
 
 NS = 1e-9
 TOLERANCE = 1e-13
@@ -41,19 +41,7 @@ def built():
 
 @pytest.fixture(scope="module")
 def sources(generated):
-    """PWL corner points of every source in mode_trim.inc, levels in units of vdd."""
-    waves = {}
-    for line in (generated / "mode_trim.inc").read_text().splitlines():
-        found = re.match(r"v(\w+) \w+ 0 pwl\((.*)\)$", line)
-        if not found:
-            continue
-        fields = found.group(2).split()
-        points = []
-        for time, value in zip(fields[0::2], fields[1::2]):
-            seconds = float(time.rstrip("n")) * (NS if time.endswith("n") else 1)
-            points.append((seconds, 0 if value == "0" else int(re.fullmatch(r"\{(\d)\*vdd\}", value).group(1))))
-        waves[found.group(1)] = points
-    return waves
+    return read_sources(generated / "mode_trim.inc")
 
 
 @pytest.fixture(scope="module")

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "tests"))
 import pattern_check
 import power_toggle
 from stimulus import IC_HIGH
-from test_mode import changes, level, matches
+from test_mode import changes, level, matches, read_sources
 
 NS = 1e-9
 TOLERANCE = 1e-13
@@ -29,19 +29,7 @@ def generated(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def sources(generated):
-    """PWL corner points of every source in power_toggle.inc, levels in units of vdd."""
-    waves = {}
-    for line in (generated / "power_toggle.inc").read_text().splitlines():
-        found = re.match(r"v(\w+) \w+ 0 pwl\((.*)\)$", line)
-        if not found:
-            continue
-        fields = found.group(2).split()
-        points = []
-        for time, value in zip(fields[0::2], fields[1::2]):
-            seconds = float(time.rstrip("n")) * (NS if time.endswith("n") else 1)
-            points.append((seconds, 0 if value == "0" else int(re.fullmatch(r"\{(\d)\*vdd\}", value).group(1))))
-        waves[found.group(1)] = points
-    return waves
+    return read_sources(generated / "power_toggle.inc")
 
 
 @pytest.fixture(scope="module")

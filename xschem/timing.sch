@@ -626,7 +626,7 @@ T {Once READY is set, the write-data flops clock only on the edges
 that start a write. Before, they clock on every edge, so the first
 write finds them holding the bus. The latch is transparent while
 CLK is low, as the search enable latch, so WCLK rises whole or not at all.} 5300 1140 0 0 0.2 0.2 {}
-T {inv4: 32 flop clock inputs and 20 fF of wire} 5500 990 0 0 0.2 0.2 {}
+T {inv4: 32 flop clock inputs and 20 fF of wire, 0.25 ns edge at slow} 5500 990 0 0 0.2 0.2 {}
 C {tcam_nand2.sym} 5900 0 0 0 {name=xweq}
 C {lab_pin.sym} 5820 -20 0 0 {name=l2038 lab=WREQN}
 C {lab_pin.sym} 5820 0 0 0 {name=l2039 lab=READYI}
