@@ -44,9 +44,11 @@ save v(clk) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6
 * Sequence
 * ------------------------------------------------------------------------------
 * The macro starts awake with TRIM high. The operating point is held at the
-* .ic nodes and found by a 2 us transient (optran), as in the search bench,
+* .ic nodes and found by a 2 us transient (optran) with the node shunt of
+* the search bench,
 * so VREF starts settled at its trimmed level. The step cap is the mode
 * deck's 100 ps.
+option rshunt=1e12
 optran 0 0 0 10n 2u 0
 tran 0.2n 41.5n 0 100p
 

@@ -57,7 +57,8 @@ set num_threads=1
 save v(clk) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
 + v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
 + v(t_power_from) v(t_power_to) v(vdd) v(vddml) v(vdddrv) i(vvdd) i(vvddml) i(vvdddrv)
-* operating point held at the .ic nodes, as in the search bench
+* operating point held at the .ic nodes, node shunt as in the search bench
+option rshunt=1e12
 optran 0 0 0 10n 2u 0
 tran 0.25n 102.5n 0 50p
 

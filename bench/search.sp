@@ -40,6 +40,10 @@ save v(clk) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6
 * The operating point is held at the .ic nodes and found by a 2 us
 * transient (optran). The direct iteration meets a singular matrix, and
 * gmin stepping took 10 minutes at typ against under 2 for the transient.
+* A 1 TOhm shunt on every node keeps the matrix regular: without it the
+* transient stopped at xdut.xbias.stk at typ or at sf, depending on the
+* initial conditions of the write clock gate.
+option rshunt=1e12
 optran 0 0 0 10n 2u 0
 
 * Steps are capped at 100 ps, as in the margin deck. Uncapped, the steps grew

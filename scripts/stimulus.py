@@ -153,6 +153,20 @@ def idle_timing(timing):
     return lines
 
 
+def write_clock_closed(timing):
+    """.ic line for the write clock gate with READY set, no write request
+    and CLK low: the latch closed (WEL low) and WCLK low.
+
+    Left free, the transient operating point of the search bench at sf
+    stopped on a time step too small. The mode, margin and trim benches,
+    which take their operating point without optran, leave these nodes free.
+    """
+    macro = f"{timing.rsplit('.', 1)[0]}." if "." in timing else ""
+    nodes = {"weq": 0, "weqn": 1, "wes": 1, "wer": 0, "wel": 0, "welb": 1, "wclkn": 1}
+    levels = [f"v({timing}.{node})={IC_HIGH if level else 0}" for node, level in nodes.items()]
+    return ".ic " + " ".join(levels + [f"v({macro}wclk)=0"])
+
+
 def free_flops(macro="xdut"):
     """Flops of the macro outside the timing block, none of which has a reset."""
     flops = [f"{macro}.xsl{bit}.xkey" for bit in range(16)]

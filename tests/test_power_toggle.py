@@ -76,6 +76,23 @@ def test_expected_vectors_alternate_between_none_and_all(generated):
     assert [vector for _, vector in rows] == [0x0000, 0xFFFF] * 4 + [0x0000]
 
 
+def test_write_clock_gate_starts_closed_and_consistent(generated):
+    levels = {}
+    for line in (generated / "power_toggle.inc").read_text().splitlines():
+        if line.startswith(".ic") and "xtiming.wel" in line:
+            for node, value in re.findall(r"v\(xdut\.(?:xtiming\.)?(\w+)\)=(0|\{vdd\})", line):
+                levels[node] = int(value == IC_HIGH)
+    nand = lambda *inputs: int(not all(inputs))
+    wreqn, readyi, clk = 1, 1, 0
+    assert levels["weq"] == nand(wreqn, readyi) == 0
+    assert levels["weqn"] == 1 - levels["weq"]
+    assert levels["wes"] == nand(levels["weq"], 1 - clk)
+    assert levels["wer"] == nand(levels["weqn"], 1 - clk)
+    assert levels["wel"] == nand(levels["wes"], levels["welb"]) == 0
+    assert levels["welb"] == nand(levels["wer"], levels["wel"])
+    assert levels["wclkn"] == nand(clk, levels["wel"]) and levels["wclk"] == 0
+
+
 # ------------------------------------------------------------------------------
 # Stimulus
 # ------------------------------------------------------------------------------
