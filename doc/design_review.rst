@@ -410,3 +410,8 @@ with its fix in the design notes on failures.
        now float the bit lines in standby (Design failures, note 59):
        1.762 uA, the worse of two stored sets.
      - leakage bench, fast, CI bcd9521
+   * - Key activity of power
+     - No bench changed every key bit on every search. Row power_key_toggle
+       holds that case (1.1896 mW before the fix); write-data flops now clock
+       only on write edges after READY (Design failures, note 60): 1.168 mW.
+     - power_toggle bench, typ, CI 14a6e4c

@@ -835,10 +835,10 @@ address flops went back on CLK.
 With only the 32 write-data flops on the gated clock, the pattern bench
 at slow read every bit right, but word line 13 rose to 10.9 mV while word
 line 1 opened for the first write, against 1.1 mV at most on the design
-without the gate; the later writes stayed at 0.8 to 1.2 mV. The cause was
-not found. The gate saved about 30 uW at full output activity, but it
-cost margin on the write-disturb row, so it was not taken and the power
-aim stays open (signoff/pending, row power_goal).
+without the gate; the later writes stayed at 0.8 to 1.2 mV. The gate
+saved about 30 uW at full output activity, but it cost margin on the
+write-disturb row, so it was not taken then. Note 60 gives the cause and
+the gate as built.
 
 58. Standby leakage and operating point after the output latch
 --------------------------------------------------------------
@@ -886,3 +886,70 @@ corners, with unaddressed word lines at 1.0 to 1.6 mV, and the mode bench
 at slow and fast read every bit right, the write cut by standby included
 (CI bcd9521).
 
+60. Power with every key bit changing
+-------------------------------------
+
+The full-activity power row was taken over two searches of the search
+bench whose keys differ in one bit, so one search-line pair and one key
+flop changed per search (1.164 mW at typ, CI bcd9521). The power_toggle
+bench stores 0xAAAA in every word with every bit cared and alternates
+the keys 0xAAAA and 0x5555, so every key bit and every output changes on
+every search. It runs under Gear at reltol 2e-4 with a 50 ps step cap,
+because at the default tolerance the figure reads 2.4 uW lower. On the
+circuit of 61cad7b it read 1.1896 mW (VDDML 0.7028, VDD 0.3202, VDDDRV
+0.1666 mW, sim 61cad7b), 1.1898 mW with kit buffers in place of the
+source resistors on every input, and 1.1873 mW from 0 V with the 16
+words written during the ready wait and no flop on the outputs (scratch
+decks). Each read 0.1666 to 0.1667 mW on VDDDRV, a seventh more than the
+search bench (0.145 mW), and each was within the limit.
+
+A scratch copy of the bench with a 1 Ohm resistor in the VDDDRV feed of
+each driver group put 143.7 uW in the 16 search-line drivers and 22.8 uW
+in the 16 write drivers. The 32 write-data flops took every CLK edge,
+though only write edges use them, at 7.1 fJ per flop and cycle. On its
+own, a key flop draws 7.8 fJ per cycle with its key held and 21.0 fJ
+with it changing, and a search-line driver with 40 fF per line 96 and
+109 fJ (scratch deck, typ).
+
+Fix: the timing block gates the clock of the write-data flops (WCLK). A
+latch that is transparent while CLK is low, as the search enable latch,
+holds the write request or a clear READY, and a NAND with CLK and an
+inv4 drive the 32 flop clock inputs and 20 fF of wire. Once READY is set
+the flops clock only on the edges that start a write. The bench now
+reads 1.1684 mW (VDDML 0.7028, VDD 0.3215, VDDDRV 0.1440 mW, sim
+689afa5).
+
+A first gate latched the write request alone, as in note 57, and gave
+the same power. The flops then kept the state of the operating point
+until the first write, and in the pattern bench at slow every word line
+dipped to -18.6 mV about 1.7 ns after the first write edge and rose to
+10.2 mV before word line 1 opened, against 1.1 mV for the later writes.
+The 10.9 mV of note 57, in the first write too, had the same form. With
+the READY term the flops take the bus on every edge of the ready wait,
+as before, and the first write reads 0.6 mV.
+
+The pattern bench read every bit right at slow and fast with unaddressed
+word lines at 1.12 and 1.71 mV and search times of 2.980 and 1.852 ns,
+against 2.978 and 1.844 ns in CI bcd9521 (sim 689afa5). The mode bench
+read every bit right at slow and fast, the write cut by standby
+included, and the powerup bench, which now also holds WCLK low with WE
+low, found no stuck output. At slow the search bench read 2.881 ns, an
+output skew of 35.7 ps against 33.3 ps, a supply peak of 25.6 % against
+25.1 % and a previous-cycle dependence of 73.5 ps against 73.1 ps. The
+cause of these small moves was not traced; CLKN now also drives the two
+latch inputs of the gate.
+
+The gate's nodes also moved the operating points. That of the leakage
+bench took 12 minutes and more of gmin stepping at fast until the
+standby stimulus set the gate's nodes, and about 2 minutes then. The
+transient operating point of the search bench stopped on a time step too
+small after singular matrices at xdut.xbias.stk, at sf with the gate's
+nodes free and at typ with them set. The search, mode_trim and
+power_toggle decks now shunt every node with 1 TOhm (ngspice rshunt) and
+set the gate's nodes, and the search bench then ran at all five corners.
+At typ, slow, cold and fast it read the search time, supply peak, skew
+and line levels of the run without the shunt to every printed digit, and
+the power within 0.01 uW (sim 14a6e4c against CI 689afa5, whose run at
+sf had stopped). The mismatch samples of the margin bench are new draws,
+because the gate added devices that the fixed seeds run through, while
+its nominal runs read the same to 0.1 mV.

@@ -25,7 +25,7 @@ trips, and the output latch only has to open.
                                                          ▼       ▼ ▼
  IREF ─► bias (VDDML) ─ VBP, VBC, VBS, VREF, VTRIP ─► word 0..15: 16 x tcam_cell + ml_sense ─► MATCH[15:0]
  TRIM, BIAS_EN ─┘                                    replica: 16 x replica_cell + ml_sense ─┐
- CLK, SE, WE, BIAS_EN ─► timing (VDD) ─ EVAL, SRCH, MLRST, WLEN, OLE, MCLR ◄─ TRIP ─┘
+ CLK, SE, WE, BIAS_EN ─► timing (VDD) ─ EVAL, SRCH, MLRST, WLEN, OLE, MCLR, WCLK ◄─ TRIP ───┘
 ```
 
 ## 2 Results
@@ -35,39 +35,41 @@ simulates them from their extracted netlists with wire capacitance. The
 drivers, decoder, bias and timing blocks are schematics with junction
 areas, and the wires outside the drawn rows are estimated. Nothing comes
 from a model, which is not built yet. Every figure of this section comes
-from the CI run of commit bcd9521 described in section 6 (CI bcd9521)
+from the CI run of commit 14a6e4c described in section 6 (CI 14a6e4c)
 unless another run is named. The table lists every row of the
 specification, then the project's own rows.
 
 | row | limit | typ | slow | cold | fast | sf | run | state |
 |---|---|---|---|---|---|---|---|---|
-| search_time | at most 3.0 ns | 2.12 | 2.88 | 2.80 | 1.80 | 2.44 | CI bcd9521 | met |
-| search_time_typ (stretch) | at most 2.0 ns | 2.12 | | | | | CI bcd9521 | printed only |
-| supply_peak | at most 30 % | 19.1 | 25.1 | 27.6 | 14.4 | 21.3 | CI bcd9521 | met |
-| pattern_typ, pattern | 0 wrong bits | 0 | 0 | 0 | 0 | 0 | CI bcd9521 | met |
-| pattern_checked | at least 256 bits | 256 | 256 | 256 | 256 | 256 | CI bcd9521 | met |
-| sense_margin | at least 50 mV | 117.1 | 120.4 | 117.3 | 104.9 | 125.3 | CI bcd9521 | met |
-| sense_margin_mismatch | at least 50 mV, 20 samples | 86.9 (20 of 20) | | | | 95.9 (20 of 20) | CI bcd9521 | met |
-| standby_leakage | at most 2.0 uA | | | | 1.76 | | CI bcd9521 | met |
-| power | at most 1.2 mW | 1.126 | | | | | CI bcd9521 | met |
+| search_time | at most 3.0 ns | 2.11 | 2.88 | 2.81 | 1.80 | 2.44 | CI 14a6e4c | met |
+| search_time_typ (stretch) | at most 2.0 ns | 2.11 | | | | | CI 14a6e4c | printed only |
+| supply_peak | at most 30 % | 19.2 | 25.6 | 26.1 | 14.4 | 21.2 | CI 14a6e4c | met |
+| pattern_typ, pattern | 0 wrong bits | 0 | 0 | 0 | 0 | 0 | CI 14a6e4c | met |
+| pattern_checked | at least 256 bits | 256 | 256 | 256 | 256 | 256 | CI 14a6e4c | met |
+| sense_margin | at least 50 mV | 117.1 | 120.4 | 117.3 | 104.9 | 125.3 | CI 14a6e4c | met |
+| sense_margin_mismatch | at least 50 mV, 20 samples | 83.2 (20 of 20) | | | | 84.7 (20 of 20) | CI 14a6e4c | met |
+| standby_leakage | at most 2.0 uA | | | | 1.79 | | CI 14a6e4c | met |
+| power | at most 1.2 mW | 1.103 | | | | | CI 14a6e4c | met |
 | model_agreement | at most 15 % | | | | | | model | not built, pending |
 | bist_bench, bist_reset, bist_routed, bist_setup_slack, bist_hold_slack | 0, 0, 0, at least 0, at least 0 | | | | | | logic | not built, pending |
-| pattern_search_time (own row) | at most 3.0 ns | 2.19 | 2.98 | 2.90 | 1.84 | 2.51 | CI bcd9521 | met |
-| mode_search_time (own row) | at most 3.0 ns | | 2.93 | | 1.80 | | CI bcd9521 | met |
-| mode_trim_search_time (own row) | at most 3.0 ns | | 2.74 | | 1.68 | | CI bcd9521 | met |
-| output_hold (own row) | 0 crossings | 0 | 0 | 0 | 0 | 0 | CI bcd9521 | met |
-| output_skew (own row) | at most 50 ps | 26.1 | 33.3 | 35.5 | 19.5 | 24.8 | CI bcd9521 | met |
-| power_full_activity (own row) | at most 1.2 mW | 1.164 | | | | | CI bcd9521 | met |
-| sense_margin_mismatch_fast (own row) | at least 50 mV, 20 samples | | | | 74.4 (20 of 20) | | CI bcd9521 | met |
-| mode (own row) | 0 wrong bits | | 0 | | 0 | | CI bcd9521 | met |
-| mode_trim (own row) | 0 wrong bits | | 0 | | 0 | | CI bcd9521 | met |
-| powerup (own row) | 0 stuck outputs | | 0 | | 0 | | CI bcd9521 | met |
-| preamp_headroom (own row) | at least 50 mV | | 147.7 | 137.9 | | 198.5 | CI bcd9521 | met |
-| ml_compliance (own row) | at least 0.6 V | | | 0.744 | | | CI bcd9521 | met |
-| iref_compliance (own row) | at least 0.3 V | 0.533 | 0.375 | 0.370 | 0.704 | 0.437 | CI bcd9521 | met |
-| write_disturb (own row) | at most 0.2 V | 0.0012 | 0.0011 | 0.0010 | 0.0016 | 0.0011 | CI bcd9521 | met |
-| ml_settled (own row) | at most 20 mV | | 0 | | 0 | | CI bcd9521 | met |
-| trim_screen (own row) | 0 wrong reads | 0 | 0 | 0 | 0 | 0 | CI bcd9521 | met |
+| pattern_search_time (own row) | at most 3.0 ns | 2.18 | 2.98 | 2.90 | 1.85 | 2.52 | CI 14a6e4c | met |
+| mode_search_time (own row) | at most 3.0 ns | | 2.93 | | 1.80 | | CI 14a6e4c | met |
+| mode_trim_search_time (own row) | at most 3.0 ns | | 2.74 | | 1.67 | | CI 14a6e4c | met |
+| output_hold (own row) | 0 crossings | 0 | 0 | 0 | 0 | 0 | CI 14a6e4c | met |
+| output_skew (own row) | at most 50 ps | 25.8 | 35.7 | 39.7 | 19.6 | 26.3 | CI 14a6e4c | met |
+| power_full_activity (own row) | at most 1.2 mW | 1.141 | | | | | CI 14a6e4c | met |
+| power_key_toggle (own row) | at most 1.2 mW | 1.168 | | | | | CI 14a6e4c | met |
+| power_key_toggle_reads (own row) | 0 wrong bits | 0 | | | | | CI 14a6e4c | met |
+| sense_margin_mismatch_fast (own row) | at least 50 mV, 20 samples | | | | 72.6 (20 of 20) | | CI 14a6e4c | met |
+| mode (own row) | 0 wrong bits | | 0 | | 0 | | CI 14a6e4c | met |
+| mode_trim (own row) | 0 wrong bits | | 0 | | 0 | | CI 14a6e4c | met |
+| powerup (own row) | 0 stuck outputs | | 0 | | 0 | | CI 14a6e4c | met |
+| preamp_headroom (own row) | at least 50 mV | | 147.7 | 137.9 | | 198.5 | CI 14a6e4c | met |
+| ml_compliance (own row) | at least 0.6 V | | | 0.744 | | | CI 14a6e4c | met |
+| iref_compliance (own row) | at least 0.3 V | 0.533 | 0.375 | 0.370 | 0.704 | 0.437 | CI 14a6e4c | met |
+| write_disturb (own row) | at most 0.2 V | 0.0013 | 0.0011 | 0.0011 | 0.0017 | 0.0011 | CI 14a6e4c | met |
+| ml_settled (own row) | at most 20 mV | | 0 | | 0 | | CI 14a6e4c | met |
+| trim_screen (own row) | 0 wrong reads | 0 | 0 | 0 | 0 | 0 | CI 14a6e4c | met |
 
 The search bench runs, after a settled start, a full match after an idle
 cycle, an idle cycle, a miss on the bit farthest from the sense amplifier
@@ -81,68 +83,79 @@ after an idle cycle. The table gives its chain at each corner.
 | step, ns | typ | slow | cold | fast | sf |
 |---|---|---|---|---|---|
 | CLK to EVAL | 0.27 | 0.42 | 0.42 | 0.20 | 0.34 |
-| EVAL to the line crossing VREF | 0.41 | 0.62 | 0.58 | 0.35 | 0.53 |
-| word comparator | 0.91 | 1.09 | 1.05 | 0.85 | 0.95 |
+| EVAL to the line crossing VREF | 0.41 | 0.62 | 0.58 | 0.34 | 0.53 |
+| word comparator | 0.91 | 1.09 | 1.05 | 0.85 | 0.96 |
 | EVAL to the replica crossing VTRIP | 0.53 | 0.74 | 0.70 | 0.46 | 0.65 |
 | replica comparator | 0.96 | 1.15 | 1.12 | 0.89 | 1.01 |
 | trip to OLE | 0.18 | 0.28 | 0.28 | 0.14 | 0.23 |
 | OLE to MATCH, rising | 0.17 | 0.28 | 0.29 | 0.11 | 0.22 |
-| OLE to MATCH, falling | 0.15 | 0.25 | 0.25 | 0.10 | 0.20 |
-| CLK to the last MATCH edge | 2.12 | 2.88 | 2.80 | 1.80 | 2.44 |
+| OLE to MATCH, falling | 0.15 | 0.25 | 0.25 | 0.10 | 0.19 |
+| CLK to the last MATCH edge | 2.11 | 2.88 | 2.81 | 1.80 | 2.44 |
 
 The slowest search of all benches at slow is in the pattern, 2.98 ns
-against 2.88 ns in the search bench, and at cold 2.90 ns against 2.80 ns.
+against 2.88 ns in the search bench, and at cold 2.90 ns against 2.81 ns.
 The cause of the difference was not found. Each search of the pattern
 writes one word and reads one rising and one falling output, and the
 pattern deck integrates with the trapezoidal rule at trtol 14 under a
 100 ps step cap, while the search deck keeps the default tolerance under
-the same cap. Search time depends on the previous cycle by up to 73.1 ps
+the same cap. Search time depends on the previous cycle by up to 73.5 ps
 at slow (a full match after an idle cycle against one back to back).
 
-With every output toggling on every search at typ, power splits into
-0.699 mW on VDDML, 0.320 mW on VDD and 0.145 mW on VDDDRV. Over the
-pattern it is 0.696, 0.281 and 0.149 mW. The margins are levels at the
-sense instant on moving lines: at a tighter time-step tolerance
-(trtol 3.5) they read up to 5.7 mV lower at typ and within 1 mV at sf
-(doc/failures.rst, entry 49, on an earlier design). The comparator
-offset of the nominal runs is +2.8, -5.4, -6.9, +8.5 and -0.1 mV at typ,
-slow, cold, fast and sf. In the match search of the margin bench the
-replica trips 157 ps after the word's comparator at slow and 130 ps at
-fast. Over the 20 samples the least is 0.4 ps at fast and 0.3 ps at typ.
-The replica trips before the word's comparator has switched in 1 of the
-20 samples at slow, by 4.1 ps (sim 661b7e0), and in 2 of those at sf, by
-up to 20.8 ps.
-OLE opens 0.28 ns after the trip at slow and 0.23 ns at sf, so every
-read stays right, but
-the ordering aim is not met (signoff/pending, row search_goal).
+Of the benches, power is highest with every key bit and every output
+changing on every search. The power_toggle bench stores 0xAAAA in every
+word and alternates the keys 0xAAAA and 0x5555. At typ it draws 1.168 mW,
+of which 0.703 mW on VDDML, 0.322 mW on VDD and 0.144 mW on VDDDRV, under
+Gear at reltol 2e-4 with a 50 ps step cap. With the keys of the search
+bench, which differ in one bit from search to search while every output
+still toggles, the split is 0.699, 0.320 and 0.122 mW, and over the
+pattern 0.696, 0.282 and 0.125 mW. Once READY is set, the 32 write-data
+flops take a clock gated by the write request (WCLK), so searches do not
+clock them (doc/failures.rst, entry 60).
 
-The standby figure at fast is the larger of two stored data sets with
-the write bus holding DIN = DCARE = 0xFFFF, the data last taken (CI
-bcd9521). With every word 0x0000, opposite to the bus in both halves of
-every cell, the pins drew 1.720 uA in all. With the odd words 0xFFFF, so
-that every column holds 8 cells each way, they drew VDD 1.288, VDDML
-0.095 and VDDDRV 0.379 uA, 1.762 uA in all, the row's figure. While
-BIAS_EN and WLEN are low the write drivers let the bit lines float, so
-the data last taken on DIN and DCARE does not set the figure;
-bench/column_leak.sp gives the current of one column against the data
-its words store (`signoff sim signoff/tcam.toml column_leak --corner
-fast`). The replica ramp gives a
-match-line capacitance of 53.9 to 59.1 fF over the corners. Over the
-searches of the search bench VREF moves 13.0 to 18.7 mV and VTRIP 11.6
-to 17.0 mV, against the 10 mV that the design review allows, and the
-lines start a search with 7.1 to 24.2 mV, against 10 mV. The highest
-one-bit miss stays 81.5 to 96.6 mV below VREF from EVAL to the latch
-closing. The bench reference delivers 9.78 to 10.98 uA. The TRIM step is
-51.6 to 54.5 mV over the five corners (trim bench). With TRIM = 1 a
-compare stack with 9.5 kOhm in series reads as a match and a nominal
-one-bit miss as a miss (doc/failures.rst, entry 47). Every unmet figure
-and every part not yet built is listed in signoff/pending with its
-reason. doc/design_review.rst gives each finding of the design reviews
-with its run and state, doc/failures.rst each design failure with its
-cause and fix, and doc/crossings.rst the block benches at the corner
-crossings. bench/sense_step.sp runs one sense amplifier on its own
-(`signoff sim signoff/tcam.toml sense_step --corner slow`) for the
-comparator delay, the latch edges and the offset, in seconds.
+The margins are levels at the sense instant on moving lines: at a tighter
+time-step tolerance (trtol 3.5) they read up to 5.7 mV lower at typ and
+within 1 mV at sf (doc/failures.rst, entry 49, on an earlier design). The
+comparator offset of the nominal runs is +2.8, -5.4, -6.9, +8.5 and -0.1
+mV at typ, slow, cold, fast and sf. In the match search of the margin
+bench the replica trips 157 ps after the word's comparator at slow and
+130 ps at fast. The mismatch samples are new draws against CI bcd9521,
+because the write clock gate added devices to the netlist that the fixed
+seeds run through, while the nominal runs read the same to 0.1 mV. In
+these draws the replica trips at least 44.3 ps after the word's
+comparator at typ, 35.6 ps at sf and 51.6 ps at fast. In the draws of CI
+661b7e0 it tripped before the comparator had switched in 2 of the 20
+samples at sf, by up to 20.8 ps, and in 1 sample at slow, by 4.1 ps (sim
+661b7e0). OLE opens 0.28 ns after the trip at slow and 0.23 ns at sf, so
+every read stays right, but the ordering is not shown for every draw
+(signoff/pending, row search_goal).
+
+The standby figure at fast is the larger of two stored data sets with the
+write bus holding DIN = DCARE = 0xFFFF, the data last taken. With every
+word 0x0000, opposite to the bus in both halves of every cell, the pins
+drew 1.747 uA in all. With the odd words 0xFFFF, so that every column
+holds 8 cells each way, they drew VDD 1.316, VDDML 0.095 and VDDDRV 0.379
+uA, 1.790 uA in all, the row's figure. The write clock gate on VDD adds
+28 nA against CI bcd9521. While BIAS_EN and WLEN are low the write
+drivers let the bit lines float, so the data last taken on DIN and DCARE
+does not set the figure; bench/column_leak.sp gives the current of one
+column against the data its words store (`signoff sim signoff/tcam.toml
+column_leak --corner fast`). The replica ramp gives a match-line
+capacitance of 53.9 to 59.1 fF over the corners. Over the searches of the
+search bench VREF moves 13.0 to 18.6 mV and VTRIP 11.5 to 17.0 mV,
+against the 10 mV that the design review allows, and the lines start a
+search with 7.0 to 24.0 mV, against 10 mV. The highest one-bit miss stays
+81.2 to 96.4 mV below VREF from EVAL to the latch closing. The bench
+reference delivers 9.78 to 10.98 uA. The TRIM step is 51.6 to 54.5 mV
+over the five corners (trim bench). With TRIM = 1 a compare stack with
+9.5 kOhm in series reads as a match and a nominal one-bit miss as a miss
+(doc/failures.rst, entry 47). Every unmet figure and every part not yet
+built is listed in signoff/pending with its reason. doc/design_review.rst
+gives each finding of the design reviews with its run and state,
+doc/failures.rst each design failure with its cause and fix, and
+doc/crossings.rst the block benches at the corner crossings.
+bench/sense_step.sp runs one sense amplifier on its own (`signoff sim
+signoff/tcam.toml sense_step --corner slow`) for the comparator delay,
+the latch edges and the offset, in seconds.
 
 The figure below shows the VDDML current over the three searches at typ
 (all match, all miss, mixed), drawn by `make plots`
@@ -160,7 +173,7 @@ and one ml_sense) are drawn in Magic Tcl (layout/) on a 4.7 um row pitch.
 The word is 153.6 um by 4.7 um, with the sense amplifier 80 um wide at the
 right end. signoff/word.toml holds their DRC, LVS and extraction, the
 match-line load (ml_load) and the row loads (word_load); its run in CI
-bcd9521 ended SIGNOFF PASS. The picture below is drawn
+14a6e4c ended SIGNOFF PASS. The picture below is drawn
 by `make doc/word_layout.png` from the built GDS.
 
 ![Drawn word](doc/word_layout.png)
@@ -178,8 +191,8 @@ runs the measurement tests and then the whole sign-off.
 | main job | `make demo` |
 | tests | `make check` |
 
-The main job takes about 29 CPU minutes, two benches of the whole macro
-(pattern at typ 21.6, search at typ 7.0 in CI bcd9521, both beside seven
+The main job takes about 26 CPU minutes, two benches of the whole macro
+(pattern at typ 20.5, search at typ 5.9 in CI 14a6e4c, both beside seven
 other runs). The
 project needs `signoff`, the sign-off command installed on the machine,
 besides ngspice, xschem and Python 3 with pytest (`.ci/run` installs pytest
@@ -201,38 +214,35 @@ every failure is on the pending list, and the macro is not signed off.
 
 ## 6 Run time
 
-The whole `.ci/run` of commit bcd9521 was made on a clean clone on
-25 December 2026, with an empty HOME, on this 8-core machine, with
-nothing else running. It ended green: SIGNOFF OPEN for tcam (every
-failure on the pending list) and SIGNOFF PASS for word, in 40.9 minutes
-of wall time and 281 CPU minutes. The table gives the time of each
-bench's runs, from the time stamps of each run's deck and log. Each run
-is one ngspice thread. The CI run of commit 661b7e0, on the design before
-the write-driver enable, took 63.3 minutes and 401 CPU minutes with other
-runs sharing the machine in its last 15 minutes; the run of commit
-b4bbb97, on the design before CR1 to CR4, took 32.8 minutes and 198.7 CPU
-minutes.
+The whole `.ci/run` of commit 14a6e4c was made on a clean clone on
+25 December 2026, with an empty HOME, on this 8-core machine, with a
+single-core scratch run beside it for its first 6 minutes. It ended
+green: SIGNOFF OPEN for tcam (every failure on the pending list) and
+SIGNOFF PASS for word, in 39.4 minutes of wall time and 283 CPU minutes.
+The table gives the time of each bench's runs, from the time stamps of
+each run's deck and log. Each run is one ngspice thread. The CI run of
+commit bcd9521, before the write clock gate and the power_toggle bench,
+took 40.9 minutes and 281 CPU minutes; the run of commit b4bbb97, on the
+design before CR1 to CR4, took 32.8 minutes and 198.7 CPU minutes.
 
 | bench | runs in CI | minutes per run | minutes in all |
 |---|---|---|---|
-| pattern | 5 corners | 20.8 to 21.6 | 105.7 |
+| pattern | 5 corners | 19.3 to 20.5 | 99.1 |
 | margin | 5 corners, 20 samples at typ, sf and fast | 1.1 to 1.7 | 83.2 |
-| search | 5 corners | 6.3 to 7.0 | 33.2 |
-| mode | slow, fast | 15.7 to 16.6 | 32.4 |
-| trim | 5 corners | 2.2 to 2.3 | 11.2 |
-| leakage | fast, two stored data sets | 6.8 | 6.8 |
-| mode_trim | slow, fast | 3.2 to 3.4 | 6.6 |
+| mode | slow, fast | 15.9 to 16.0 | 31.9 |
+| search | 5 corners | 5.6 to 6.1 | 29.3 |
+| power_toggle | typ | 15.6 | 15.6 |
+| trim | 5 corners | 2.3 to 2.5 | 11.8 |
+| leakage | fast, two stored data sets | 8.9 | 8.9 |
+| mode_trim | slow, fast | 3.0 to 3.1 | 6.1 |
 | powerup | slow, fast | 0.2 | 0.4 |
 | preamp_dc | cold, slow, sf | under 0.1 | 0.1 |
 | ml_source_iv | 5 corners | under 0.1 | 0.1 |
 
-The benches add up to about 280 core-minutes, against the 200 that fit
+The benches add up to about 287 core-minutes, against the 200 that fit
 30 minutes on 8 cores (signoff/pending, row ci_time). The pattern runs
-alone take 106 of them, and the 60 margin samples 75. The operating point
-of every bench of the whole macro is reached by dynamic gmin stepping.
-The leakage run took 31.1 minutes in CI 661b7e0: a run of its first data
-set on the write driver of 6622f62, beside three other runs, reached its
-operating point in about 3.4 minutes and spent about 22 minutes in its
-4 ns transient with the bit lines driven; with the bit lines floating
-both data sets take 6.8 minutes. On a 2-core machine the same work would
-take about 140 minutes.
+alone take 99 of them, and the 60 margin samples 75. The operating point
+of the pattern, mode, margin, trim and leakage benches is reached by
+dynamic gmin stepping, and that of the search, mode_trim and power_toggle
+benches by a 2 us transient from their initial conditions. On a 2-core machine the
+same work would take about 145 minutes.
