@@ -6,9 +6,9 @@
 Every word stores STORED with every bit cared, and the keys alternate between
 STORED and its complement, so every key bit and every MATCH output changes on
 every search of the stretch. DIN, DCARE and ADDR hold the last write of a
-table loaded from address 15 upward. The macro starts awake and settled, as
-in the search bench. One search with the complement key runs ahead of the
-stretch, so its first search changes every key bit as well.
+table loaded in address order, that of word 15. The macro starts awake and
+settled, as in the search bench. One search with the complement key runs
+ahead of the stretch, so its first search changes every key bit as well.
 """
 import sys
 from pathlib import Path
