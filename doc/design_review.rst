@@ -415,3 +415,8 @@ with its fix in the design notes on failures.
        holds that case (1.1896 mW before the fix); write-data flops now clock
        only on write edges after READY (Design failures, note 60): 1.168 mW.
      - power_toggle bench, typ, CI 14a6e4c
+   * - Pin conditions
+     - The README gave no pin table. It now states DCARE polarity, the
+       IREF sink and pin voltage, the clock, the ready count, BIAS_EN at
+       power-up and the MATCH load (50 fF more: +0.09 ns at slow).
+     - sense_step bench, slow, sim c077086

@@ -16,7 +16,7 @@ Each comparator is a preamplifier on a constant 6 uA tail that runs
 continuously, so a matching line has already switched it when the replica
 trips, and the output latch only has to open.
 
-## 1 Block diagram
+## 1 Block diagram and pins
 
 ```
  KEY ──► sl_driver x16 (VDDDRV) ──── SL/SLB columns ───────────────┐
@@ -28,6 +28,61 @@ trips, and the output latch only has to open.
  CLK, SE, WE, BIAS_EN ─► timing (VDD) ─ EVAL, SRCH, MLRST, WLEN, OLE, MCLR, WCLK ◄─ TRIP ───┘
 ```
 
+The pins of the macro are listed below. The timing nets of the diagram
+(EVAL, SRCH, MLRST, WLEN, OLE, MCLR and WCLK) are internal. Digital inputs
+are CMOS levels of VDD and are taken at the rising CLK edge. The macro
+benches change SE, WE, ADDR, DIN, DCARE and KEY 1 ns after that edge.
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| CLK | in | VDD | clock, up to 100 MHz at 50 % duty |
+| SE | in | VDD | 1 searches at this edge, taken only while READY is high |
+| WE | in | VDD | 1 writes at this edge, taken while BIAS_EN is high |
+| ADDR[3:0] | in | VDD | word written |
+| DIN[15:0] | in | VDD | data written |
+| DCARE[15:0] | in | VDD | 1 stores DIN as a cared bit, 0 stores don't care |
+| KEY[15:0] | in | VDD | search key |
+| TRIM | in | VDD | static, 0 for every row of the specification, 1 lowers VREF to screen weak cells |
+| BIAS_EN | in | VDD | 1 turns the bias on and starts the ready count, 0 turns every bias current off and forces MATCH low with the data kept |
+| IREF | in | VDDML | 10 uA sunk by the external reference while BIAS_EN is high, at 0.370 to 0.704 V over the five corners |
+| MATCH[15:0] | out | VDD | 1 where the word matches, held until the next search |
+| READY | out | VDD | rises on the 16th CLK rise after BIAS_EN rises, cleared while BIAS_EN is low |
+| VDD | supply | | cells, decoder, timing and output latches |
+| VDDML | supply | | match-line bias, references and sense amplifiers |
+| VDDDRV | supply | | search-line and write drivers |
+| VSS | ground | | one ground for all domains |
+
+A search must end inside the high phase of CLK. If the replica has not
+tripped by the falling edge, that edge ends the search and MATCH reads all
+zeros, and the low phase resets the match lines for the next search. A
+faster clock or a shorter high phase is therefore outside the figures of
+section 2. SE and WE high at the same edge is no operation.
+
+IREF sets every bias current of the macro. The match-line sources, the
+comparator tails and the reference ladder are mirror copies of it, so the
+VDDML power and the slope of the match-line ramp scale with it. The
+benches sink IREF through an NMOS mirror of their own
+(bench/reference.inc), which delivers 9.78 to 10.98 uA over the five
+corners at the pin voltages of the table (ml_source_iv bench, CI
+14a6e4c).
+
+READY rises 2.0 ns after the 16th CLK rise at typ and 3.2 ns after it at
+slow (pattern waveforms of CI 14a6e4c). A search is taken only at a CLK
+rise where READY is already high, so the first search after BIAS_EN rises
+is taken at the 17th rise. Before that SE is ignored and MATCH stays low. A
+write needs BIAS_EN high only at its own edge, so the words can be
+written during the ready count.
+
+BIAS_EN is held low while the supplies come up. No bench ramps the
+supplies. The pattern bench starts from its operating point at the corner
+voltage with BIAS_EN low, raises it 1 ns after the first CLK rise and
+writes its 16 words during the count. The mode bench runs the count at
+100 MHz, ignores a search at the 14th rise and reads the first search
+after READY right at slow and fast. The powerup bench starts the timing
+block alone with BIAS_EN high and a search in flight, and every timing
+output is at rest one cycle later at slow and fast. The other macro
+benches start with READY set.
+
 ## 2 Results
 
 The word and replica are drawn and extracted (section 3), and every bench
@@ -38,6 +93,15 @@ from a model, which is not built yet. Every figure of this section comes
 from the CI run of commit 14a6e4c described in section 6 (CI 14a6e4c)
 unless another run is named. The table lists every row of the
 specification, then the project's own rows.
+
+Every figure is taken with 15 fF on each MATCH output, the load to the
+classifier in the array netlist, and the power_toggle bench adds the D
+input of one kit flop (sg13g2_dfrbp_1). A heavier load slows the search
+and raises the power. With 65 fF on the output in place of 15 fF, the
+sense_step bench at slow takes 0.09 ns longer from OLE to MATCH rising and
+0.06 ns longer falling (sim c077086). With 50 fF more on each of the 16
+outputs and every output toggling on every search at 100 MHz, the added
+power is 16 x 50 fF x (1.2 V)^2 x 50 MHz, or 58 uW at typ.
 
 | row | limit | typ | slow | cold | fast | sf | run | state |
 |---|---|---|---|---|---|---|---|---|
@@ -107,8 +171,11 @@ word and alternates the keys 0xAAAA and 0x5555. At typ it draws 1.168 mW,
 of which 0.703 mW on VDDML, 0.322 mW on VDD and 0.144 mW on VDDDRV, under
 Gear at reltol 2e-4 with a 50 ps step cap. With the keys of the search
 bench, which differ in one bit from search to search while every output
-still toggles, the split is 0.699, 0.320 and 0.122 mW, and over the
-pattern 0.696, 0.282 and 0.125 mW. Once READY is set, the 32 write-data
+still toggles, the split is 0.699, 0.320 and 0.122 mW (row
+power_full_activity), so VDDDRV draws 18 % more when every key bit
+changes. Over the pattern, whose keys differ in two bits and whose
+outputs change once rising and once falling per search, the split is
+0.696, 0.282 and 0.125 mW. Once READY is set, the 32 write-data
 flops take a clock gated by the write request (WCLK), so searches do not
 clock them (doc/failures.rst, entry 60).
 
@@ -144,11 +211,10 @@ capacitance of 53.9 to 59.1 fF over the corners. Over the searches of the
 search bench VREF moves 13.0 to 18.6 mV and VTRIP 11.5 to 17.0 mV,
 against the 10 mV that the design review allows, and the lines start a
 search with 7.0 to 24.0 mV, against 10 mV. The highest one-bit miss stays
-81.2 to 96.4 mV below VREF from EVAL to the latch closing. The bench
-reference delivers 9.78 to 10.98 uA. The TRIM step is 51.6 to 54.5 mV
-over the five corners (trim bench). With TRIM = 1 a compare stack with
-9.5 kOhm in series reads as a match and a nominal one-bit miss as a miss
-(doc/failures.rst, entry 47). Every unmet figure and every part not yet
+81.2 to 96.4 mV below VREF from EVAL to the latch closing. The TRIM step
+is 51.6 to 54.5 mV over the five corners (trim bench). With TRIM = 1 a
+compare stack with 9.5 kOhm in series reads as a match and a nominal
+one-bit miss as a miss (doc/failures.rst, entry 47). Every unmet figure and every part not yet
 built is listed in signoff/pending with its reason. doc/design_review.rst
 gives each finding of the design reviews with its run and state,
 doc/failures.rst each design failure with its cause and fix, and
