@@ -23,7 +23,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from stimulus import CLOCK_OHMS, IC_HIGH, SOURCE_OHMS, drawn, free_flops, latch_cleared, macro_pins, word_ic
+from stimulus import (CLOCK_OHMS, IC_HIGH, SOURCE_OHMS, drawn, free_flops, latch_cleared, macro_pins, word_ic,
+                      write_clock_gate)
 
 WORDS = 16
 
@@ -43,13 +44,7 @@ HELD_PINS = {"DIN": HELD_DIN, "DCARE": HELD_CARE}
 TIMING_FLOPS = {"xfs": 0, "xfb": 0, "xfr": 1, "xc0": 1, "xc1": 0, "xc2": 0, "xc3": 0, "xcr": 0}
 
 # cross-coupled gate pairs of the timing block, at their standby levels
-TIMING_LATCHES = {("miss", "missn"): 1, ("tl", "tln"): 0, ("enl", "enlb"): 0, ("trq", "trqb"): 0,
-                  ("wel", "welb"): 1}
-
-# Write clock gate, open with READY low while CLK is low. Left free, these
-# nodes took the operating point 12 minutes and more of gmin stepping at
-# fast, against about 2 minutes when set.
-WRITE_CLOCK = {"xtiming.weq": 1, "xtiming.weqn": 0, "xtiming.wes": 0, "xtiming.wer": 1, "xtiming.wclkn": 1, "wclk": 0}
+TIMING_LATCHES = {("miss", "missn"): 1, ("tl", "tln"): 0, ("enl", "enlb"): 0, ("trq", "trqb"): 0}
 
 
 def flop_standby(flop, data=0):
@@ -101,8 +96,7 @@ def standby_timing(timing="xdut.xtiming"):
     for (node, partner), level in TIMING_LATCHES.items():
         high, low = (node, partner) if level else (partner, node)
         lines.append(f".ic v({timing}.{high})={IC_HIGH} v({timing}.{low})=0")
-    macro = timing.rsplit(".", 1)[0]
-    lines.append(".ic " + " ".join(f"v({macro}.{node})={IC_HIGH if level else 0}" for node, level in WRITE_CLOCK.items()))
+    lines.append(write_clock_gate(timing, ready=False))
     return lines
 
 

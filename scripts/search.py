@@ -23,7 +23,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from stimulus import (PERIOD, Stimulus, clock_edges, drawn, flop_low, free_flops, idle_timing, latch_cleared,
-                      macro_pins, match_vector, ready_ic, word_ic, write_clock_closed)
+                      macro_pins, match_vector, ready_ic, word_ic, write_clock_gate)
 
 BASE = 0x6B3C
 FAR_BIT = 0x0001
@@ -54,7 +54,7 @@ def expected(key):
 
 def initial_conditions(table=stored):
     """.ic lines of the awake, settled macro with table(word) preloaded as (din, care)."""
-    lines = ready_ic("xdut.xtiming") + idle_timing("xdut.xtiming") + [write_clock_closed("xdut.xtiming")]
+    lines = ready_ic("xdut.xtiming") + idle_timing("xdut.xtiming") + [write_clock_gate("xdut.xtiming", ready=True)]
     lines += [flop_low(flop) for flop in free_flops() if not flop.endswith(".xtiming.xfw")]
     senses = [drawn(f"xdut.xarray.xword{word}", "xsense") for word in range(16)]
     senses.append(drawn("xdut.xarray.xreplica", "xsense"))

@@ -153,18 +153,31 @@ def idle_timing(timing):
     return lines
 
 
-def write_clock_closed(timing):
-    """.ic line for the write clock gate with READY set, no write request
-    and CLK low: the latch closed (WEL low) and WCLK low.
+def write_clock_gate(timing, ready):
+    """.ic line for the write clock gate (timing instance path) with no write
+    request and CLK low, its levels taken from the gate equations. With
+    READY set the latch holds WEL low, with READY low it passes WEL high,
+    and WCLK is low in both.
 
-    Left free, the transient operating point of the search bench at sf
-    stopped on a time step too small. The mode, margin and trim benches,
-    which take their operating point without optran, leave these nodes free.
+    Left free, these nodes stopped the transient operating point of the
+    search bench at sf, and held the leakage bench in gmin stepping for
+    12 minutes and more at fast. The mode, margin and trim benches leave
+    them free.
     """
+    nand = lambda *inputs: int(not all(inputs))
+    clk, wreqn = 0, 1
+    weq = nand(wreqn, int(ready))
+    weqn = 1 - weq
+    wes = nand(weq, 1 - clk)
+    wer = nand(weqn, 1 - clk)
+    wel = 1 - wes
+    welb = nand(wer, wel)
+    wclkn = nand(clk, wel)
+    wclk = 1 - wclkn
+    nodes = dict(weq=weq, weqn=weqn, wes=wes, wer=wer, wel=wel, welb=welb, wclkn=wclkn)
     macro = f"{timing.rsplit('.', 1)[0]}." if "." in timing else ""
-    nodes = {"weq": 0, "weqn": 1, "wes": 1, "wer": 0, "wel": 0, "welb": 1, "wclkn": 1}
     levels = [f"v({timing}.{node})={IC_HIGH if level else 0}" for node, level in nodes.items()]
-    return ".ic " + " ".join(levels + [f"v({macro}wclk)=0"])
+    return ".ic " + " ".join(levels + [f"v({macro}wclk)={IC_HIGH if wclk else 0}"])
 
 
 def free_flops(macro="xdut"):
