@@ -214,14 +214,14 @@ search with 7.0 to 24.0 mV, against 10 mV. The highest one-bit miss stays
 81.2 to 96.4 mV below VREF from EVAL to the latch closing. The TRIM step
 is 51.6 to 54.5 mV over the five corners (trim bench). With TRIM = 1 a
 compare stack with 9.5 kOhm in series reads as a match and a nominal
-one-bit miss as a miss (doc/failures.rst, entry 47). Every unmet figure and every part not yet
-built is listed in signoff/pending with its reason. doc/design_review.rst
-gives each finding of the design reviews with its run and state,
-doc/failures.rst each design failure with its cause and fix, and
-doc/crossings.rst the block benches at the corner crossings.
-bench/sense_step.sp runs one sense amplifier on its own (`signoff sim
-signoff/tcam.toml sense_step --corner slow`) for the comparator delay,
-the latch edges and the offset, in seconds.
+one-bit miss as a miss (doc/failures.rst, entry 47). Every unmet figure
+and every part not yet built is listed in signoff/pending with its
+reason. doc/design_review.rst gives each finding of the design reviews
+with its run and state, doc/failures.rst each design failure with its
+cause and fix, and doc/crossings.rst the block benches at the corner
+crossings. bench/sense_step.sp runs one sense amplifier on its own
+(`signoff sim signoff/tcam.toml sense_step --corner slow`) for the
+comparator delay, the latch edges and the offset, in seconds.
 
 The figure below shows the VDDML current over the three searches at typ
 (all match, all miss, mixed), drawn by `make plots`
@@ -257,14 +257,14 @@ runs the measurement tests and then the whole sign-off.
 | main job | `make demo` |
 | tests | `make check` |
 
-The main job takes about 26 CPU minutes, two benches of the whole macro
-(pattern at typ 20.5, search at typ 5.9 in CI 14a6e4c, both beside seven
-other runs). The
-project needs `signoff`, the sign-off command installed on the machine,
-besides ngspice, xschem and Python 3 with pytest (`.ci/run` installs pytest
-and the rest of what it uses); `make plots` also needs matplotlib. Only a last line
-`SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that
-every failure is on the pending list, and the macro is not signed off.
+The main job takes about 24 CPU minutes, two benches of the whole macro
+(pattern at typ 18.4, search at typ 5.5 in CI 73e22b5, both beside seven
+other runs). The project needs `signoff`, the sign-off command installed
+on the machine, besides ngspice, xschem and Python 3 with pytest
+(`.ci/run` installs pytest and the rest of what it uses); `make plots`
+also needs matplotlib. Only a last line `SIGNOFF PASS` from `signoff run`
+is signed off; `SIGNOFF OPEN` means that every failure is on the pending
+list, and the macro is not signed off.
 
 ## 5 Layout of the sources
 
@@ -280,35 +280,39 @@ every failure is on the pending list, and the macro is not signed off.
 
 ## 6 Run time
 
-The whole `.ci/run` of commit 14a6e4c was made on a clean clone on
-25 December 2026, with an empty HOME, on this 8-core machine, with a
-single-core scratch run beside it for its first 6 minutes. It ended
-green: SIGNOFF OPEN for tcam (every failure on the pending list) and
-SIGNOFF PASS for word, in 39.4 minutes of wall time and 283 CPU minutes.
-The table gives the time of each bench's runs, from the time stamps of
-each run's deck and log. Each run is one ngspice thread. The CI run of
-commit bcd9521, before the write clock gate and the power_toggle bench,
-took 40.9 minutes and 281 CPU minutes; the run of commit b4bbb97, on the
-design before CR1 to CR4, took 32.8 minutes and 198.7 CPU minutes.
+The whole `.ci/run` of commit 73e22b5 (CI 73e22b5) was made on a fresh
+clone in a temporary folder on 25 December 2026, with an empty HOME, on
+this 8-core machine, with nothing else running. It ended green: SIGNOFF
+OPEN for tcam (every failure on the pending list) and SIGNOFF PASS for
+word, in 34.1 minutes of wall time and 249 CPU minutes. Outside the
+project tree no locked limits sit beside the clone, so its lock check read
+N/A. The run of commit 6b42b7b on a clean clone inside the work tree
+compared the lock and passed it, in 35.2 minutes and 256 CPU minutes. Both
+runs gave the figures of CI 14a6e4c to the last digit, and that run took
+39.4 minutes and 283 CPU minutes with a single-core scratch run beside it
+for its first 6 minutes. The table gives the time of each bench's runs in
+CI 73e22b5, from the time stamps of each run's deck and log. Each run is
+one ngspice thread. The run of commit b4bbb97, on the design before CR1 to
+CR4, took 32.8 minutes and 198.7 CPU minutes.
 
 | bench | runs in CI | minutes per run | minutes in all |
 |---|---|---|---|
-| pattern | 5 corners | 19.3 to 20.5 | 99.1 |
-| margin | 5 corners, 20 samples at typ, sf and fast | 1.1 to 1.7 | 83.2 |
-| mode | slow, fast | 15.9 to 16.0 | 31.9 |
-| search | 5 corners | 5.6 to 6.1 | 29.3 |
-| power_toggle | typ | 15.6 | 15.6 |
-| trim | 5 corners | 2.3 to 2.5 | 11.8 |
-| leakage | fast, two stored data sets | 8.9 | 8.9 |
-| mode_trim | slow, fast | 3.0 to 3.1 | 6.1 |
-| powerup | slow, fast | 0.2 | 0.4 |
+| pattern | 5 corners | 17.1 to 18.4 | 87.6 |
+| margin | 5 corners, 20 samples at typ, sf and fast | 0.9 to 1.4 | 70.8 |
+| mode | slow, fast | 13.3 to 13.5 | 26.8 |
+| search | 5 corners | 5.1 to 5.5 | 26.4 |
+| power_toggle | typ | 13.3 | 13.3 |
+| trim | 5 corners | 1.9 to 2.1 | 10.0 |
+| leakage | fast, two stored data sets | 7.7 | 7.7 |
+| mode_trim | slow, fast | 2.5 to 2.6 | 5.1 |
+| powerup | slow, fast | 0.2 | 0.3 |
 | preamp_dc | cold, slow, sf | under 0.1 | 0.1 |
 | ml_source_iv | 5 corners | under 0.1 | 0.1 |
 
-The benches add up to about 287 core-minutes, against the 200 that fit
+The benches add up to about 248 core-minutes, against the 200 that fit
 30 minutes on 8 cores (signoff/pending, row ci_time). The pattern runs
-alone take 99 of them, and the 60 margin samples 75. The operating point
+alone take 88 of them, and the 60 margin samples 65. The operating point
 of the pattern, mode, margin, trim and leakage benches is reached by
 dynamic gmin stepping, and that of the search, mode_trim and power_toggle
-benches by a 2 us transient from their initial conditions. On a 2-core machine the
-same work would take about 145 minutes.
+benches by a 2 us transient from their initial conditions. On a 2-core
+machine the same work would take about 125 minutes.
