@@ -420,3 +420,8 @@ with its fix in the design notes on failures.
        IREF sink and pin voltage, the clock, the ready count, BIAS_EN at
        power-up and the MATCH load (50 fF more: +0.09 ns at slow).
      - sense_step bench, slow, sim c077086
+   * - Standby clock level
+     - CLK held high after a write edge keeps the word line open and the
+       write drivers on past BIAS_EN falling. The README now says CLK
+       stops low in standby, as in the leakage bench.
+     - none: documents only

@@ -206,7 +206,11 @@ uA, 1.790 uA in all, the row's figure. The write clock gate on VDD adds
 drivers let the bit lines float, so the data last taken on DIN and DCARE
 does not set the figure; bench/column_leak.sp gives the current of one
 column against the data its words store (`signoff sim signoff/tcam.toml
-column_leak --corner fast`). The replica ramp gives a match-line
+column_leak --corner fast`). In standby CLK is stopped low, as the
+leakage bench holds it, with no write pending. If CLK stays high after an
+edge that writes, WLEN stays high for the rest of the high phase, so the
+word line stays open and the write drivers stay on after BIAS_EN falls,
+and the standby figure does not hold. The replica ramp gives a match-line
 capacitance of 53.9 to 59.1 fF over the corners. Over the searches of the
 search bench VREF moves 13.0 to 18.6 mV and VTRIP 11.5 to 17.0 mV,
 against the 10 mV that the design review allows, and the lines start a
