@@ -261,8 +261,8 @@ runs the measurement tests and then the whole sign-off.
 | main job | `make demo` |
 | tests | `make check` |
 
-The main job takes about 24 CPU minutes, two benches of the whole macro
-(pattern at typ 18.4, search at typ 5.5 in CI 73e22b5, both beside seven
+The main job takes about 31 CPU minutes, two benches of the whole macro
+(pattern at typ 23.8, search at typ 7.3 in CI 5e83245, both beside seven
 other runs). The project needs `signoff`, the sign-off command installed
 on the machine, besides ngspice, xschem and Python 3 with pytest
 (`.ci/run` installs pytest and the rest of what it uses); `make plots`
@@ -284,39 +284,40 @@ list, and the macro is not signed off.
 
 ## 6 Run time
 
-The whole `.ci/run` of commit 73e22b5 (CI 73e22b5) was made on a fresh
-clone in a temporary folder on 25 December 2026, with an empty HOME, on
+The whole `.ci/run` of commit 5e83245 (CI 5e83245) was made on a fresh
+clone inside the work tree on 25 December 2026, with an empty HOME, on
 this 8-core machine, with nothing else running. It ended green: SIGNOFF
-OPEN for tcam (every failure on the pending list) and SIGNOFF PASS for
-word, in 34.1 minutes of wall time and 249 CPU minutes. Outside the
-project tree no locked limits sit beside the clone, so its lock check read
-N/A. The run of commit 6b42b7b on a clean clone inside the work tree
-compared the lock and passed it, in 35.2 minutes and 256 CPU minutes. Both
-runs gave the figures of CI 14a6e4c to the last digit, and that run took
-39.4 minutes and 283 CPU minutes with a single-core scratch run beside it
-for its first 6 minutes. The table gives the time of each bench's runs in
-CI 73e22b5, from the time stamps of each run's deck and log. Each run is
-one ngspice thread. The run of commit b4bbb97, on the design before CR1 to
-CR4, took 32.8 minutes and 198.7 CPU minutes.
+OPEN for tcam (every failure on the pending list), SIGNOFF PASS for word
+and LOCK PASS, in 43.9 minutes of wall time and 318 CPU minutes. It gave
+the search time, pattern search time, standby and power figures of CI
+14a6e4c that section 2 quotes (the rest of its figures were not compared).
+The same circuits and benches took 34.1 minutes and 249 CPU minutes in CI
+73e22b5, on the 8-core machine of an earlier session; every bench ran 1.17
+to 1.35 times longer here, so the difference is the machine. The table
+gives the time of each bench's runs in CI 5e83245, from the time stamps of
+each run's deck and log. Each run is one ngspice thread. The run of commit
+b4bbb97, on the design before CR1 to CR4, took 32.8 minutes and 198.7 CPU
+minutes on the earlier machine.
 
 | bench | runs in CI | minutes per run | minutes in all |
 |---|---|---|---|
-| pattern | 5 corners | 17.1 to 18.4 | 87.6 |
-| margin | 5 corners, 20 samples at typ, sf and fast | 0.9 to 1.4 | 70.8 |
-| mode | slow, fast | 13.3 to 13.5 | 26.8 |
-| search | 5 corners | 5.1 to 5.5 | 26.4 |
-| power_toggle | typ | 13.3 | 13.3 |
-| trim | 5 corners | 1.9 to 2.1 | 10.0 |
-| leakage | fast, two stored data sets | 7.7 | 7.7 |
-| mode_trim | slow, fast | 2.5 to 2.6 | 5.1 |
+| pattern | 5 corners | 21.4 to 23.8 | 113.2 |
+| margin | 5 corners, 20 samples at typ, sf and fast | 1.2 to 1.7 | 90.8 |
+| search | 5 corners | 7.0 to 7.3 | 35.6 |
+| mode | slow, fast | 16.5 to 16.6 | 33.1 |
+| power_toggle | typ | 16.9 | 16.9 |
+| trim | 5 corners | 2.2 to 2.4 | 11.8 |
+| leakage | fast, two stored data sets | 9.0 | 9.0 |
+| mode_trim | slow, fast | 3.3 | 6.6 |
 | powerup | slow, fast | 0.2 | 0.3 |
 | preamp_dc | cold, slow, sf | under 0.1 | 0.1 |
 | ml_source_iv | 5 corners | under 0.1 | 0.1 |
 
-The benches add up to about 248 core-minutes, against the 200 that fit
-30 minutes on 8 cores (signoff/pending, row ci_time). The pattern runs
-alone take 88 of them, and the 60 margin samples 65. The operating point
-of the pattern, mode, margin, trim and leakage benches is reached by
-dynamic gmin stepping, and that of the search, mode_trim and power_toggle
-benches by a 2 us transient from their initial conditions. On a 2-core
-machine the same work would take about 125 minutes.
+The benches add up to about 318 core-minutes here (248 in CI 73e22b5),
+against the 200 that fit 30 minutes on 8 cores (signoff/pending, row
+ci_time). The pattern runs alone take 113 of them, and the 65 margin
+runs 91. The operating point of the pattern, mode, margin, trim and
+leakage benches is reached by dynamic gmin stepping, and that of the
+search, mode_trim and power_toggle benches by a 2 us transient from their
+initial conditions. On a 2-core machine of this speed the same work would
+take about 160 minutes.
